@@ -1,0 +1,27 @@
+.subckt twila vdd vss vddl pin ibias out atest gain0 gain1 gain2 gain3 slope0 slope1 slope2 slope3 sel_ptat sel_idiff
+
+xptat vdd vss vptp vptpc vbgp twila_ptat
+xdiff vdd vss pin ibias out vbpc vptpc vbgp g0 g0b g1 g1b g2 g2b g3 g3b twila_diff
+xload vdd vss out ibias vbpc vptp vptpc vlc s0 s0b s1 s1b s2 s2b s3 s3b twila_load
+xatest vdd vss out atest vptp vlc sp spb si sib s0 s0b s1 s1b s2 s2b s3 s3b twila_atest
+
+* level shifters
+xshg0 vdd vss vddl gain0 g0 g0b twila_shift
+xshg1 vdd vss vddl gain1 g1 g1b twila_shift
+xshg2 vdd vss vddl gain2 g2 g2b twila_shift
+xshg3 vdd vss vddl gain3 g3 g3b twila_shift
+xshs0 vdd vss vddl slope0 s0 s0b twila_shift
+xshs1 vdd vss vddl slope1 s1 s1b twila_shift
+xshs2 vdd vss vddl slope2 s2 s2b twila_shift
+xshs3 vdd vss vddl slope3 s3 s3b twila_shift
+xshp vdd vss vddl sel_ptat sp spb twila_shift
+xshi vdd vss vddl sel_idiff si sib twila_shift
+
+* estimated wire capacitance between blocks
+cw_out out vss 30f
+cw_vptp vptp vss 40f
+cw_vptpc vptpc vss 20f
+cw_vbgp vbgp vss 20f
+cw_vbpc vbpc vss 30f
+cw_ibias ibias vss 30f
+.ends twila

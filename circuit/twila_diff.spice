@@ -1,0 +1,220 @@
+.subckt twila_diff vdd vss pin ibias out vbpc vptpc vbgp g0 g0b g1 g1b g2 g2b g3 g3b
+
+* log diodes, q1 at the centre of the 10 x 10 array
+xq1_1 vss vss pin sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq1_2 vss vss pin sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq1_3 vss vss pin sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq1_4 vss vss pin sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_01 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_02 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_03 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_04 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_05 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_06 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_07 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_08 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_09 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_10 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_11 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_12 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_13 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_14 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_15 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_16 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_17 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_18 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_19 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_20 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_21 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_22 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_23 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_24 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_25 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_26 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_27 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_28 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_29 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_30 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_31 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_32 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_33 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_34 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_35 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_36 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_37 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_38 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_39 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_40 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_41 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_42 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_43 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_44 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_45 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_46 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_47 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_48 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_49 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_50 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_51 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_52 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_53 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_54 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_55 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_56 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_57 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_58 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_59 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_60 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_61 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_62 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_63 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_64 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_65 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_66 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_67 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_68 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_69 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_70 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_71 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_72 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_73 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_74 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_75 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_76 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_77 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_78 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_79 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_80 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_81 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_82 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_83 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_84 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_85 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_86 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_87 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_88 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_89 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_90 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_91 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_92 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_93 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_94 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_95 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_96 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* bias from ibias
+xmb0 ibias ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=4 ad=20 as=20 pd=41 ps=41 $ four units take the host's 20 uA
+xmb1 nbn ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=11 ps=11 $ unit, 5 uA
+xmb2 nbn nbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21 $ low overdrive nmos bias diode
+xmb3 vbpc nbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21
+xmb4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=3 ps=3 $ a fifth of the unit leaves the unit about 0.4 v of v_sd
+
+* reference current, a quarter of ibias
+xmr0 nref ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=11 ps=11
+xmr1 dref vbpc nref vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41 $ cascode, q2 sits far below the diode's v_sd
+
+* followers, 10 uA each, bodies at their sources
+xmf0 nf1 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=10 as=10 pd=21 ps=21
+xmf1 s1 vbpc nf1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=40 as=40 pd=81 ps=81
+xmf2 vss pin s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=20 as=20 pd=41 ps=41 $ wide, so v_sg stays near threshold
+xmf3 nf2 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=10 as=10 pd=21 ps=21
+xmf4 s2 vbpc nf2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=40 as=40 pd=81 ps=81
+xmf5 vss dref s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=20 as=20 pd=41 ps=41
+
+* triode converters, five load units each
+xm1 d1 s1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 nf=6 ad=6 as=6 pd=18 ps=18 $ six load units, k/k9 = 6
+xm3 d3 s2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 nf=6 ad=6 as=6 pd=18 ps=18
+
+* companions hold v_ds at the replica's 0.4 v
+xm2 n1 gc d1 vss sky130_fd_pr__nfet_g5v0d10v5 w=304 l=3 nf=8 ad=152 as=152 pd=312 ps=312 $ 912 um2, moderate inversion at 40 uA
+xm4 nr gc d3 vss sky130_fd_pr__nfet_g5v0d10v5 w=304 l=3 nf=8 ad=152 as=152 pd=312 ps=312
+
+* companion replica
+xmc0 gc gc x vss sky130_fd_pr__nfet_g5v0d10v5 w=76 l=3 nf=2 ad=38 as=38 pd=80 ps=80 $ a quarter of the companion at a quarter of i_2
+xmc1 nsd nsd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21
+xmc2 x nsd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21 $ takes the replica's current back out of r_d
+xmsu vdd s2 gc vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=2 ps=2 $ start-up, lifts gc out of the zero-current state and is cut off once gc is near 1.3 v
+xrd x vss vss sky130_fd_pr__res_high_po w=1 l=122 $ 40 kohm, 0.4 v at 10 uA of i_bg
+xmg0 xbg1 vbgp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81 $ four i_bg units
+xmg1 xbg2 vbgp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81
+xmg2 xbg3 vbgp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81
+xmg3 xbg4 vbgp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81
+xmg4 x vptpc xbg1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41
+xmg5 x vptpc xbg2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41
+xmg6 x vptpc xbg3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41
+xmg7 x vptpc xbg4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41
+
+* subtracting mirror, degenerated units of 10 uA
+xmsr1 nr nr nssr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=21 ps=21 $ reference side diode
+xrsr1 vdd nssr1 vss sky130_fd_pr__res_high_po w=1 l=60.4 $ 20 kohm, 0.2 v of degeneration at 10 uA
+xmsr2 nr nr nssr2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=21 ps=21
+xrsr2 vdd nssr2 vss sky130_fd_pr__res_high_po w=1 l=60.4
+xmsr3 nr nr nssr3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=21 ps=21
+xrsr3 vdd nssr3 vss sky130_fd_pr__res_high_po w=1 l=60.4
+xmsr4 nr nr nssr4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=21 ps=21
+xrsr4 vdd nssr4 vss sky130_fd_pr__res_high_po w=1 l=60.4
+xmsp1 n1 nr nssp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=21 ps=21 $ pin side
+xrsp1 vdd nssp1 vss sky130_fd_pr__res_high_po w=1 l=60.4 $ 20 kohm, 0.2 v of degeneration at 10 uA
+xmsp2 n1 nr nssp2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=21 ps=21
+xrsp2 vdd nssp2 vss sky130_fd_pr__res_high_po w=1 l=60.4
+xmsp3 n1 nr nssp3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=21 ps=21
+xrsp3 vdd nssp3 vss sky130_fd_pr__res_high_po w=1 l=60.4
+xmsp4 n1 nr nssp4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=21 ps=21
+xrsp4 vdd nssp4 vss sky130_fd_pr__res_high_po w=1 l=60.4
+xmsa1 gc nr nssa1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=21 ps=21 $ copy into the companion replica
+xrsa1 vdd nssa1 vss sky130_fd_pr__res_high_po w=1 l=60.4 $ 20 kohm, 0.2 v of degeneration at 10 uA
+xmsb1 nsd nr nssb1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=21 ps=21 $ copy into the replica's sink
+xrsb1 vdd nssb1 vss sky130_fd_pr__res_high_po w=1 l=60.4 $ 20 kohm, 0.2 v of degeneration at 10 uA
+
+* output mirror, gain (56 + code)/16
+xmo0 n1 n1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 nf=16 ad=16 as=16 pd=48 ps=48 $ 16 units carry i_diff
+xmo1 no n1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=112 l=8 nf=56 ad=56 as=56 pd=168 ps=168 $ 56 units, 3.5 without trim
+xmo2 out vbpc no vdd sky130_fd_pr__pfet_g5v0d10v5 w=224 l=4 nf=4 ad=112 as=112 pd=225 ps=225 $ cascode, keeps v_sd of the units off vdd and out
+xmt0 nu0 n1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=3 ps=3
+xmt1 nu1 n1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=2 ad=2 as=2 pd=6 ps=6
+xmt2 nu2 n1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=4 ad=4 as=4 pd=12 ps=12
+xmt3 nu3 n1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 nf=8 ad=8 as=8 pd=24 ps=24
+xmc4 nt0 vbpc nu0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=9 ps=9
+xmc5 nt1 vbpc nu1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=8 as=8 pd=17 ps=17
+xmc6 nt2 vbpc nu2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=16 as=16 pd=33 ps=33
+xmc7 nt3 vbpc nu3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=64 l=4 nf=2 ad=32 as=32 pd=65 ps=65
+
+* trim steering, each unit goes to out or to vss
+xso0 out g0b nt0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
+xsd0 vss g0 nt0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
+xso1 out g1b nt1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
+xsd1 vss g1 nt1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
+xso2 out g2b nt2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
+xsd2 vss g2 nt2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
+xso3 out g3b nt3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
+xsd3 vss g3 nt3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
+
+* estimated wire capacitance
+cw_pin pin vss 20f
+cw_dref dref vss 60f
+cw_ibias ibias vss 10f
+cw_nbn nbn vss 5f
+cw_vbpc vbpc vss 10f
+cw_nref nref vss 4f
+cw_nf1 nf1 vss 4f
+cw_nf2 nf2 vss 4f
+cw_s1 s1 vss 6f
+cw_s2 s2 vss 6f
+cw_d1 d1 vss 5f
+cw_d3 d3 vss 5f
+cw_gc gc vss 8f
+cw_x x vss 10f
+cw_nsd nsd vss 5f
+cw_nr nr vss 16f
+cw_n1 n1 vss 16f
+cw_out out vss 12f
+cw_no no vss 10f
+cw_nu0 nu0 vss 3f
+cw_nu1 nu1 vss 3f
+cw_nu2 nu2 vss 3f
+cw_nu3 nu3 vss 3f
+cw_nt0 nt0 vss 5f
+cw_nt1 nt1 vss 5f
+cw_nt2 nt2 vss 5f
+cw_nt3 nt3 vss 5f
+.ends twila_diff

@@ -1,0 +1,103 @@
+.subckt twila_ptat vdd vss vptp vptpc vbgp
+
+* pmos mirror
+xmp1 p1 vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81 $ unit: 800 um2 for 0.5 % matching, vdsat under 0.18 v in moderate inversion
+xmp1c vnc vptpc p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41 $ unit cascode, l=4 because shorter pfets show heavy impact ionization at ff
+xmp2 p2 vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81 $ unit
+xmp2c vptp vptpc p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41 $ unit cascode
+
+* cascode bias drops
+xrn vnc gn vss sky130_fd_pr__res_high_po w=0.5 l=214 $ 140 kohm, 0.35 v above gn at 27 c keeps both nmos of each stack saturated
+xrp vptp vptpc vss sky130_fd_pr__res_high_po w=0.5 l=268 $ 175 kohm, puts a cascoded unit at 0.3 to 0.5 v of vsd
+
+* nmos pair in place of an op-amp, drains held equal by cascodes
+xmn1c gn vnc n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=41 ps=41 $ wide and short for low vgs, leaves 0.18 v or more across mn1
+xmn1 n1 gn ea vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81 $ 800 um2, pair offset about 1 % of dvbe
+xmn2c vptpc vnc n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=41 ps=41 $ matches mn1c
+xmn2 n2 gn rb vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81 $ matches mn1
+
+* delta vbe, 1:8
+xq1 vss vss ea sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2a vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2c vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2d vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2e vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2f vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2g vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2h vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xrptat rb eb vss sky130_fd_pr__res_high_po w=1 l=67.5 $ 22.2 kohm, 2.5 ua in a bare unit at 1 v of vsd
+
+* vbe/r1 branch
+* mn3 runs at mn1's density, so the loop through mpb holds y at ea and q3 carries i_ptat.
+xmp3 p3 vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=20 as=20 pd=41 ps=41 $ half unit, sets the ptat share of i_bg to half of i_ptat
+xmp3c vbgp vptpc p3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=21 ps=21 $ half cascode
+xmn3c vbgp vnc n3 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21 $ half of mn1c
+xmn3 n3 gn y vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=10 ad=20 as=20 pd=41 ps=41 $ half of mn1
+xq3 vss vss y sky130_fd_pr__pnp_05v5_W3p40L3p40
+xmpb pb vbgp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=90.4 l=10 ad=45.2 as=45.2 pd=91.4 ps=91.4 $ 1.13 units, so a unit carries 2.5 ua of i_bg
+xmpbc y vptpc pb vdd sky130_fd_pr__pfet_g5v0d10v5 w=45.2 l=4 ad=22.6 as=22.6 pd=46.2 ps=46.2 $ same density as the unit cascode
+xr1a y r1a vss sky130_fd_pr__res_high_po w=1 l=133 $ 436 kohm in ten segments of the load resistor width, set for the flattest 0.40 v figure
+xr1b r1a r1b vss sky130_fd_pr__res_high_po w=1 l=133
+xr1c r1b r1c vss sky130_fd_pr__res_high_po w=1 l=133
+xr1d r1c r1d vss sky130_fd_pr__res_high_po w=1 l=133
+xr1e r1d r1e vss sky130_fd_pr__res_high_po w=1 l=133
+xr1f r1e r1f vss sky130_fd_pr__res_high_po w=1 l=133
+xr1g r1f r1g vss sky130_fd_pr__res_high_po w=1 l=133
+xr1h r1g r1h vss sky130_fd_pr__res_high_po w=1 l=133
+xr1i r1h r1i vss sky130_fd_pr__res_high_po w=1 l=133
+xr1j r1i vss vss sky130_fd_pr__res_high_po w=1 l=133
+
+* start-up
+* su is high until the core current beats the sink, which then drops to its hold level, so the release has hysteresis.
+xmsi vnc sg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=2 ps=2 $ 1.5 to 6 ua into the cascode bias wakes the right branch at ss and -40 c
+xmsv vss sg vptp vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=2 ps=2 $ slews the heavy vptp gate load
+xmsc vss sg vptpc vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=2 ps=2 $ same for the cascode gates, so rp cannot hold the mirror in triode
+xmdet sg vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81 $ unit, senses the core current itself
+xmsk1 sg vdd sk1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ six in series hold 0.4 to 1.6 ua, 15 to 70 % of the core current
+xmsk2 sk1 vdd sk2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
+xmsk3 sk2 vdd sk3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
+xmsk4 sk3 vdd sk4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
+xmsk5 sk4 vdd sk5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
+xmsk6 sk5 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
+xmsh1 sg su sh1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ four more in series while su is high lift the release level to 40 to 120 %
+xmsh2 sh1 vdd sh2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
+xmsh3 sh2 vdd sh3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
+xmsh4 sh3 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
+xmiu su sg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ minimum inverter, no static current at either rail
+xmid su sg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.42 ps=1.42
+
+* estimated wire capacitance
+cw_p1 p1 vss 4f
+cw_p2 p2 vss 4f
+cw_vnc vnc vss 8f
+cw_gn gn vss 7f
+cw_n1 n1 vss 4f
+cw_n2 n2 vss 4f
+cw_ea ea vss 4f
+cw_rb rb vss 4f
+cw_eb eb vss 11f
+cw_p3 p3 vss 4f
+cw_n3 n3 vss 4f
+cw_y y vss 6f
+cw_pb pb vss 4f
+cw_r1a r1a vss 4f
+cw_r1b r1b vss 4f
+cw_r1c r1c vss 4f
+cw_r1d r1d vss 4f
+cw_r1e r1e vss 4f
+cw_r1f r1f vss 4f
+cw_r1g r1g vss 4f
+cw_r1h r1h vss 4f
+cw_r1i r1i vss 4f
+cw_sg sg vss 10f
+cw_su su vss 5f
+cw_sk1 sk1 vss 4f
+cw_sk2 sk2 vss 4f
+cw_sk3 sk3 vss 4f
+cw_sk4 sk4 vss 4f
+cw_sk5 sk5 vss 4f
+cw_sh1 sh1 vss 4f
+cw_sh2 sh2 vss 4f
+cw_sh3 sh3 vss 4f
+.ends twila_ptat

@@ -1,0 +1,1 @@
+"""TWILA logarithmic amplifier: production trim and bench measurements."""
