@@ -10,8 +10,8 @@ vdd vdd 0 pwl(0 {vdd*reference} 20u {vdd})
 vddl vddl 0 pwl(0 {vddl*reference} 20u {vddl})
 .ic v(xdut.xptat.gn)={ic_gate} v(xdut.vptp)={ic_vptp}
 
-* design string voltage, 5 uA of i_ptat through 196 kohm at 27 c, proportional to t
-btemp design 0 v = 0.98*(temper + 273.15)/300.15
+* design string voltage, 5 uA of i_ptat through 103 kohm at 27 c, proportional to t
+btemp design 0 v = 0.516*(temper + 273.15)/300.15
 
 .control
 set num_threads=1
@@ -29,8 +29,8 @@ alterparam ic_vptp = $&vptp_op
 reset
 tran 20n 40u
 meas tran vref avg v(out) from=35u to=40u
-meas tran top_ref avg v(xdut.xload.t15) from=35u to=40u
-meas tran foot_ref avg v(xdut.xload.rb) from=35u to=40u
+meas tran top_ref avg v(xdut.xload.sb15) from=35u to=40u
+meas tran foot_ref avg v(xdut.xload.bb) from=35u to=40u
 let vstring_ref = top_ref - foot_ref
 meas tran design_ref avg v(design) from=35u to=40u
 
@@ -40,8 +40,8 @@ alterparam ic_gate = 0
 alterparam ic_vptp = 0
 reset
 tran 20n 60u
-meas tran top avg v(xdut.xload.t15) from=55u to=60u
-meas tran foot avg v(xdut.xload.rb) from=55u to=60u
+meas tran top avg v(xdut.xload.sb15) from=55u to=60u
+meas tran foot avg v(xdut.xload.bb) from=55u to=60u
 let vstring = top - foot
 let error = abs(v(out) - tran1.vref)
 let outside = error gt 0.01

@@ -4,28 +4,27 @@
 .param unit_w=80 unit_l=10
 
 * replica i_ptat, two units
-xmptat1 np vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={unit_w} l={unit_l} ad={unit_w/2} as={unit_w/2} pd={unit_w+1} ps={unit_w+1} $ i_ptat unit
-xmptat2 np vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={unit_w} l={unit_l} ad={unit_w/2} as={unit_w/2} pd={unit_w+1} ps={unit_w+1}
-xmptatc t15 vlc np vdd sky130_fd_pr__pfet_g5v0d10v5 w=320 l=4 nf=4 ad=160 as=160 pd=324 ps=324 $ the load's cascode and gate, so the units see the same v_sd
+xmptat1 np vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={2*unit_w} l={unit_l} nf=2 ad={unit_w} as={unit_w} pd={2*unit_w+1} ps={2*unit_w+1} $ two i_ptat units, as in the load
+xmptatc t15 vlc np vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41 $ the load's cascode and gate, so the units see the same v_sd
 cw_np np vss 5f
 
 * replica r_x string
-xrbase t0 vss vss sky130_fd_pr__res_high_po w=1 l=510 $ 166 kohm base, same as twila_load
-xrstep1 t1 t0 vss sky130_fd_pr__res_high_po w=1 l=5 $ 2.004 kohm step
-xrstep2 t2 t1 vss sky130_fd_pr__res_high_po w=1 l=5 $ 2.004 kohm step
-xrstep3 t3 t2 vss sky130_fd_pr__res_high_po w=1 l=5 $ 2.004 kohm step
-xrstep4 t4 t3 vss sky130_fd_pr__res_high_po w=1 l=5 $ 2.004 kohm step
-xrstep5 t5 t4 vss sky130_fd_pr__res_high_po w=1 l=5 $ 2.004 kohm step
-xrstep6 t6 t5 vss sky130_fd_pr__res_high_po w=1 l=5 $ 2.004 kohm step
-xrstep7 t7 t6 vss sky130_fd_pr__res_high_po w=1 l=5 $ 2.004 kohm step
-xrstep8 t8 t7 vss sky130_fd_pr__res_high_po w=1 l=5 $ 2.004 kohm step
-xrstep9 t9 t8 vss sky130_fd_pr__res_high_po w=1 l=5 $ 2.004 kohm step
-xrstep10 t10 t9 vss sky130_fd_pr__res_high_po w=1 l=5 $ 2.004 kohm step
-xrstep11 t11 t10 vss sky130_fd_pr__res_high_po w=1 l=5 $ 2.004 kohm step
-xrstep12 t12 t11 vss sky130_fd_pr__res_high_po w=1 l=5 $ 2.004 kohm step
-xrstep13 t13 t12 vss sky130_fd_pr__res_high_po w=1 l=5 $ 2.004 kohm step
-xrstep14 t14 t13 vss sky130_fd_pr__res_high_po w=1 l=5 $ 2.004 kohm step
-xrstep15 t15 t14 vss sky130_fd_pr__res_high_po w=1 l=5 $ 2.004 kohm step
+xrbase t0 vss vss sky130_fd_pr__res_high_po w=1 l=335 $ 109 kohm base, same as twila_load
+xrstep1 t1 t0 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
+xrstep2 t2 t1 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
+xrstep3 t3 t2 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
+xrstep4 t4 t3 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
+xrstep5 t5 t4 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
+xrstep6 t6 t5 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
+xrstep7 t7 t6 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
+xrstep8 t8 t7 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
+xrstep9 t9 t8 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
+xrstep10 t10 t9 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
+xrstep11 t11 t10 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
+xrstep12 t12 t11 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
+xrstep13 t13 t12 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
+xrstep14 t14 t13 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
+xrstep15 t15 t14 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
 
 * slope code tree
 xmsel0_0 mux0_0 s0b t0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current

@@ -108,6 +108,8 @@ xmb1 nbn ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=11 ps=
 xmb2 nbn nbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21 $ low overdrive nmos bias diode
 xmb3 vbpc nbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21
 xmb4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=3 ps=3 $ a fifth of the unit leaves the unit about 0.4 v of v_sd
+xmb5 vsc vsc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=2 ps=2 $ weaker still, the subtracting mirror's units keep 0.4 v at ss and -40 c
+xmb6 vsc nbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21
 
 * reference current, a quarter of ibias
 xmr0 nref ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=11 ps=11
@@ -122,8 +124,8 @@ xmf4 s2 vbpc nf2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=40 as=40 pd=8
 xmf5 vss dref s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=20 as=20 pd=41 ps=41
 
 * triode converters, five load units each
-xm1 d1 s1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 nf=6 ad=6 as=6 pd=18 ps=18 $ six load units, k/k9 = 6
-xm3 d3 s2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 nf=6 ad=6 as=6 pd=18 ps=18
+xm1 d1 s1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=8 nf=7 ad=7 as=7 pd=21 ps=21 $ seven load units, sets the slope with the load halves of four
+xm3 d3 s2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=8 nf=7 ad=7 as=7 pd=21 ps=21
 
 * companions hold v_ds at the replica's 0.4 v
 xm2 n1 gc d1 vss sky130_fd_pr__nfet_g5v0d10v5 w=304 l=3 nf=8 ad=152 as=152 pd=312 ps=312 $ 912 um2, moderate inversion at 40 uA
@@ -145,26 +147,46 @@ xmg6 x vptpc xbg3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps
 xmg7 x vptpc xbg4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41
 
 * subtracting mirror, degenerated units of 10 uA
-xmsr1 nr nr nssr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=21 ps=21 $ reference side diode
-xrsr1 vdd nssr1 vss sky130_fd_pr__res_high_po w=1 l=60.4 $ 20 kohm, 0.2 v of degeneration at 10 uA
-xmsr2 nr nr nssr2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=21 ps=21
-xrsr2 vdd nssr2 vss sky130_fd_pr__res_high_po w=1 l=60.4
-xmsr3 nr nr nssr3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=21 ps=21
-xrsr3 vdd nssr3 vss sky130_fd_pr__res_high_po w=1 l=60.4
-xmsr4 nr nr nssr4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=21 ps=21
-xrsr4 vdd nssr4 vss sky130_fd_pr__res_high_po w=1 l=60.4
-xmsp1 n1 nr nssp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=21 ps=21 $ pin side
-xrsp1 vdd nssp1 vss sky130_fd_pr__res_high_po w=1 l=60.4 $ 20 kohm, 0.2 v of degeneration at 10 uA
-xmsp2 n1 nr nssp2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=21 ps=21
-xrsp2 vdd nssp2 vss sky130_fd_pr__res_high_po w=1 l=60.4
-xmsp3 n1 nr nssp3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=21 ps=21
-xrsp3 vdd nssp3 vss sky130_fd_pr__res_high_po w=1 l=60.4
-xmsp4 n1 nr nssp4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=21 ps=21
-xrsp4 vdd nssp4 vss sky130_fd_pr__res_high_po w=1 l=60.4
-xmsa1 gc nr nssa1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=21 ps=21 $ copy into the companion replica
-xrsa1 vdd nssa1 vss sky130_fd_pr__res_high_po w=1 l=60.4 $ 20 kohm, 0.2 v of degeneration at 10 uA
-xmsb1 nsd nr nssb1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=21 ps=21 $ copy into the replica's sink
-xrsb1 vdd nssb1 vss sky130_fd_pr__res_high_po w=1 l=60.4 $ 20 kohm, 0.2 v of degeneration at 10 uA
+xmsr1 nusr1 nr nssr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41 $ reference side diode
+xmcsr1 nr vsc nusr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161 $ cascode, every unit sees the same v_sd whatever its drain
+cw_nusr1 nusr1 vss 3f
+xrsr1 vdd nssr1 vss sky130_fd_pr__res_high_po w=1 l=29.6 $ 10 kohm, 0.12 v of degeneration at 12 uA, leaves the companions headroom at ss and 3.0 v
+xmsr2 nusr2 nr nssr2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41
+xmcsr2 nr vsc nusr2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
+cw_nusr2 nusr2 vss 3f
+xrsr2 vdd nssr2 vss sky130_fd_pr__res_high_po w=1 l=29.6
+xmsr3 nusr3 nr nssr3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41
+xmcsr3 nr vsc nusr3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
+cw_nusr3 nusr3 vss 3f
+xrsr3 vdd nssr3 vss sky130_fd_pr__res_high_po w=1 l=29.6
+xmsr4 nusr4 nr nssr4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41
+xmcsr4 nr vsc nusr4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
+cw_nusr4 nusr4 vss 3f
+xrsr4 vdd nssr4 vss sky130_fd_pr__res_high_po w=1 l=29.6
+xmsp1 nusp1 nr nssp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41 $ pin side
+xmcsp1 n1 vsc nusp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
+cw_nusp1 nusp1 vss 3f
+xrsp1 vdd nssp1 vss sky130_fd_pr__res_high_po w=1 l=29.6 $ 10 kohm, 0.12 v of degeneration at 12 uA, leaves the companions headroom at ss and 3.0 v
+xmsp2 nusp2 nr nssp2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41
+xmcsp2 n1 vsc nusp2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
+cw_nusp2 nusp2 vss 3f
+xrsp2 vdd nssp2 vss sky130_fd_pr__res_high_po w=1 l=29.6
+xmsp3 nusp3 nr nssp3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41
+xmcsp3 n1 vsc nusp3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
+cw_nusp3 nusp3 vss 3f
+xrsp3 vdd nssp3 vss sky130_fd_pr__res_high_po w=1 l=29.6
+xmsp4 nusp4 nr nssp4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41
+xmcsp4 n1 vsc nusp4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
+cw_nusp4 nusp4 vss 3f
+xrsp4 vdd nssp4 vss sky130_fd_pr__res_high_po w=1 l=29.6
+xmsa1 nusa1 nr nssa1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41 $ copy into the companion replica
+xmcsa1 gc vsc nusa1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
+cw_nusa1 nusa1 vss 3f
+xrsa1 vdd nssa1 vss sky130_fd_pr__res_high_po w=1 l=29.6 $ 10 kohm, 0.12 v of degeneration at 12 uA, leaves the companions headroom at ss and 3.0 v
+xmsb1 nusb1 nr nssb1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41 $ copy into the replica's sink
+xmcsb1 nsd vsc nusb1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
+cw_nusb1 nusb1 vss 3f
+xrsb1 vdd nssb1 vss sky130_fd_pr__res_high_po w=1 l=29.6 $ 10 kohm, 0.12 v of degeneration at 12 uA, leaves the companions headroom at ss and 3.0 v
 
 * output mirror, gain (56 + code)/16
 xmo0 n1 n1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 nf=16 ad=16 as=16 pd=48 ps=48 $ 16 units carry i_diff
@@ -195,6 +217,7 @@ cw_dref dref vss 60f
 cw_ibias ibias vss 10f
 cw_nbn nbn vss 5f
 cw_vbpc vbpc vss 10f
+cw_vsc vsc vss 10f
 cw_nref nref vss 4f
 cw_nf1 nf1 vss 4f
 cw_nf2 nf2 vss 4f

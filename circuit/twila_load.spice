@@ -1,131 +1,242 @@
 .subckt twila_load vdd vss out ibias vbpc vptp vptpc vlc s0 s0b s1 s1b s2 s2b s3 s3b
+* typed out by circuit/twila_load.py; edit that script, not this file
 
-* triode load, one converter unit
-xm9 out g9 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=3 ps=3 $ k9 of 26 ua/v2, 40 kohm at 1 v of overdrive
+* half a, from mid to vss
+xm9a mid ga vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=4 ad=4 as=4 pd=9 ps=9 $ four converter units, each half sees half of v_out
 
-* divider, tap at a_b/2 of m9
-xr3 out t vss sky130_fd_pr__res_high_po w=0.35 l=2800 $ 2.6 mohm
-xr4 t vss vss sky130_fd_pr__res_high_po w=0.35 l=7970 $ 7.4 mohm, the pair loads out with under 1 % of m9's conductance
-xc3 out t sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf, divider flat well past the output pole
-xc4 t vss sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2 $ 0.52 pf, with the resistors' own capacitance the ratio matches the tap
+* divider across half a, tap at a_b/2
+xr3a mid ta vss sky130_fd_pr__res_high_po w=0.35 l=3231 $ 3.00 mohm
+xr4a ta vss vss sky130_fd_pr__res_high_po w=0.35 l=7538 $ 7.00 mohm, 0.2 % of the half's conductance
+xc3a mid ta sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pf, capacitive ratio equal to the resistive one
+xc4a ta vss sky130_fd_pr__cap_mim_m3_1 w=28.03 l=28.03 $ less the resistors' own capacitance
 
-* tap follower and its matched level drop
-xmf0 nf0 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=10 as=10 pd=21 ps=21 $ 10 uA, two bias units
-xmf1 f vbpc nf0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=40 as=40 pd=81 ps=81
-xmf2 vss t f f sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=20 as=20 pd=41 ps=41 $ pmos follower, an nmos one would need its source below vss
-xmf3 fp fp f f sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=20 as=20 pd=41 ps=41 $ matched to the follower at the same 5 uA, so fp sits at the tap
+* tap follower and matched drop, half a
+xmf0a nfa ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=4 ad=20 as=20 pd=41 ps=41 $ four bias units, 20 ua, so the foot follows a step within a few mv
+xmf1a fa vbpc nfa vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=2 ad=80 as=80 pd=161 ps=161
+xmf2a vss ta fa fa sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=20 as=20 pd=41 ps=41 $ pmos follower, an nmos one would need its source below vss
+xmf3a pa pa fa fa sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=20 as=20 pd=41 ps=41 $ same device at the same 10 ua, so p sits at the tap
+xmka pa nk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=4 ad=100 as=100 pd=201 ps=201 $ i_f plus i_ptat, weak inversion keeps it saturated down to 0.1 v
 
-* sink under the chain, i_f plus i_ptat
-xmk0 nk0 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=11 ps=11
-xmk1 nk nk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=4 ad=100 as=100 pd=204 ps=204
-xmk2 fp nk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=4 ad=100 as=100 pd=204 ps=204 $ weak inversion, saturated down to 0.1 v
-xmk3 nk0 vbpc nk vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41
-xmk4 nk1 vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81 $ i_ptat units
-xmk5 nk2 vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81
-xmk6 nk vptpc nk1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41 $ the ptat block's cascode
-xmk7 nk vptpc nk2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41
+* replica near threshold in an isolated p-well, half a
+xmra ba ba pa pa sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 nf=4 ad=80 as=80 pd=161 ps=161 $ same l as the load, body at source; its overdrive sets the slope's first-order drift
 
-* replica of m9 near threshold, isolated p-well with body at source
-xmr rb rb fp fp sky130_fd_pr__nfet_g5v0d10v5 w=80 l=8 nf=4 ad=40 as=40 pd=84 ps=84
+* floating v_ptat, half a
+xmp0a npa vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=10 nf=2 ad=80 as=80 pd=161 ps=161 $ two i_ptat units, 5 ua, so the string's strays cost half as much on a step
+xmp1a sa15 vlc npa vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41 $ small cascode, so that the string top carries little capacitance
+xrxa0 ba sa0 ba sky130_fd_pr__res_high_po w=1 l=335 $ 109 kohm, v_ptat at code 0
+xrxa1 sa0 sa1 ba sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm, 1 % of v_ptat a code
+xrxa2 sa1 sa2 ba sky130_fd_pr__res_high_po w=2 l=5
+xrxa3 sa2 sa3 ba sky130_fd_pr__res_high_po w=2 l=5
+xrxa4 sa3 sa4 ba sky130_fd_pr__res_high_po w=2 l=5
+xrxa5 sa4 sa5 ba sky130_fd_pr__res_high_po w=2 l=5
+xrxa6 sa5 sa6 ba sky130_fd_pr__res_high_po w=2 l=5
+xrxa7 sa6 sa7 ba sky130_fd_pr__res_high_po w=2 l=5
+xrxa8 sa7 sa8 ba sky130_fd_pr__res_high_po w=2 l=5
+xrxa9 sa8 sa9 ba sky130_fd_pr__res_high_po w=2 l=5
+xrxa10 sa9 sa10 ba sky130_fd_pr__res_high_po w=2 l=5
+xrxa11 sa10 sa11 ba sky130_fd_pr__res_high_po w=2 l=5
+xrxa12 sa11 sa12 ba sky130_fd_pr__res_high_po w=2 l=5
+xrxa13 sa12 sa13 ba sky130_fd_pr__res_high_po w=2 l=5
+xrxa14 sa13 sa14 ba sky130_fd_pr__res_high_po w=2 l=5
+xrxa15 sa14 sa15 ba sky130_fd_pr__res_high_po w=2 l=5
 
-* floating v_ptat, 5 uA of i_ptat through the r_x string
-xmp0 np vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81 $ two i_ptat units
-xmp1 np vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81
-xmp2 t15 vlc np vdd sky130_fd_pr__pfet_g5v0d10v5 w=320 l=4 nf=4 ad=160 as=160 pd=324 ps=324 $ weak inversion cascode, the string top comes within 0.4 v of vdd at ss
-xmq0 vlc vlc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=10 ad=2 as=2 pd=5 ps=5 $ a twentieth of a unit at the unit's current, leaves the units about 0.2 v
-xmq1 vlc nk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=2 ad=25 as=25 pd=51 ps=51 $ 2.5 uA
-xrx0 rb t0 vss sky130_fd_pr__res_high_po w=1 l=510 $ 166 kohm, v_ptat at code 0
-xrx1 t0 t1 vss sky130_fd_pr__res_high_po w=1 l=5 $ 2.004 kohm, 1 % of v_ptat a code
-xrx2 t1 t2 vss sky130_fd_pr__res_high_po w=1 l=5
-xrx3 t2 t3 vss sky130_fd_pr__res_high_po w=1 l=5
-xrx4 t3 t4 vss sky130_fd_pr__res_high_po w=1 l=5
-xrx5 t4 t5 vss sky130_fd_pr__res_high_po w=1 l=5
-xrx6 t5 t6 vss sky130_fd_pr__res_high_po w=1 l=5
-xrx7 t6 t7 vss sky130_fd_pr__res_high_po w=1 l=5
-xrx8 t7 t8 vss sky130_fd_pr__res_high_po w=1 l=5
-xrx9 t8 t9 vss sky130_fd_pr__res_high_po w=1 l=5
-xrx10 t9 t10 vss sky130_fd_pr__res_high_po w=1 l=5
-xrx11 t10 t11 vss sky130_fd_pr__res_high_po w=1 l=5
-xrx12 t11 t12 vss sky130_fd_pr__res_high_po w=1 l=5
-xrx13 t12 t13 vss sky130_fd_pr__res_high_po w=1 l=5
-xrx14 t13 t14 vss sky130_fd_pr__res_high_po w=1 l=5
-xrx15 t14 t15 vss sky130_fd_pr__res_high_po w=1 l=5
-xcx t15 rb sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf, keeps the gate's lag short
+* slope code multiplexer, half a
+xsa0_0l ma0_0 s0 sa0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa0_0h ma0_0 s0b sa1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa0_1l ma0_1 s0 sa2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa0_1h ma0_1 s0b sa3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa0_2l ma0_2 s0 sa4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa0_2h ma0_2 s0b sa5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa0_3l ma0_3 s0 sa6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa0_3h ma0_3 s0b sa7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa0_4l ma0_4 s0 sa8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa0_4h ma0_4 s0b sa9 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa0_5l ma0_5 s0 sa10 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa0_5h ma0_5 s0b sa11 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa0_6l ma0_6 s0 sa12 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa0_6h ma0_6 s0b sa13 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa0_7l ma0_7 s0 sa14 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa0_7h ma0_7 s0b sa15 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa1_0l ma1_0 s1 ma0_0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa1_0h ma1_0 s1b ma0_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa1_1l ma1_1 s1 ma0_2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa1_1h ma1_1 s1b ma0_3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa1_2l ma1_2 s1 ma0_4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa1_2h ma1_2 s1b ma0_5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa1_3l ma1_3 s1 ma0_6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa1_3h ma1_3 s1b ma0_7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa2_0l ma2_0 s2 ma1_0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa2_0h ma2_0 s2b ma1_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa2_1l ma2_1 s2 ma1_2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa2_1h ma2_1 s2b ma1_3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa3_0l ga s3 ma2_0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsa3_0h ga s3b ma2_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
 
-* slope code, tap multiplexer
-xs0_0l m0_0 s0 t0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs0_0h m0_0 s0b t1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs0_1l m0_1 s0 t2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs0_1h m0_1 s0b t3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs0_2l m0_2 s0 t4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs0_2h m0_2 s0b t5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs0_3l m0_3 s0 t6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs0_3h m0_3 s0b t7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs0_4l m0_4 s0 t8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs0_4h m0_4 s0b t9 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs0_5l m0_5 s0 t10 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs0_5h m0_5 s0b t11 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs0_6l m0_6 s0 t12 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs0_6h m0_6 s0b t13 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs0_7l m0_7 s0 t14 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs0_7h m0_7 s0b t15 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs1_0l m1_0 s1 m0_0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs1_0h m1_0 s1b m0_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs1_1l m1_1 s1 m0_2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs1_1h m1_1 s1b m0_3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs1_2l m1_2 s1 m0_4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs1_2h m1_2 s1b m0_5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs1_3l m1_3 s1 m0_6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs1_3h m1_3 s1b m0_7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs2_0l m2_0 s2 m1_0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs2_0h m2_0 s2b m1_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs2_1l m2_1 s2 m1_2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs2_1h m2_1 s2b m1_3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs3_0l g9 s3 m2_0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-xs3_0h g9 s3b m2_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+* estimated wire capacitance, half a
+cw_ga ga vss 5f
+cw_ta ta vss 5f
+cw_fa fa vss 5f
+cw_pa pa vss 5f
+cw_nfa nfa vss 5f
+cw_ba ba vss 5f
+cw_npa npa vss 5f
+cw_sa0 sa0 vss 5f
+cw_sa1 sa1 vss 5f
+cw_sa2 sa2 vss 5f
+cw_sa3 sa3 vss 5f
+cw_sa4 sa4 vss 5f
+cw_sa5 sa5 vss 5f
+cw_sa6 sa6 vss 5f
+cw_sa7 sa7 vss 5f
+cw_sa8 sa8 vss 5f
+cw_sa9 sa9 vss 5f
+cw_sa10 sa10 vss 5f
+cw_sa11 sa11 vss 5f
+cw_sa12 sa12 vss 5f
+cw_sa13 sa13 vss 5f
+cw_sa14 sa14 vss 5f
+cw_sa15 sa15 vss 5f
+cw_ma0_0 ma0_0 vss 5f
+cw_ma0_1 ma0_1 vss 5f
+cw_ma0_2 ma0_2 vss 5f
+cw_ma0_3 ma0_3 vss 5f
+cw_ma0_4 ma0_4 vss 5f
+cw_ma0_5 ma0_5 vss 5f
+cw_ma0_6 ma0_6 vss 5f
+cw_ma0_7 ma0_7 vss 5f
+cw_ma1_0 ma1_0 vss 5f
+cw_ma1_1 ma1_1 vss 5f
+cw_ma1_2 ma1_2 vss 5f
+cw_ma1_3 ma1_3 vss 5f
+cw_ma2_0 ma2_0 vss 5f
+cw_ma2_1 ma2_1 vss 5f
+
+* half b, from out to mid
+xm9b out gb mid mid sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=4 ad=4 as=4 pd=9 ps=9 $ four converter units, each half sees half of v_out
+
+* divider across half b, tap at a_b/2
+xr3b out tb mid sky130_fd_pr__res_high_po w=0.35 l=3231 $ 3.00 mohm
+xr4b tb mid mid sky130_fd_pr__res_high_po w=0.35 l=7538 $ 7.00 mohm, 0.2 % of the half's conductance
+xc3b out tb sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pf, capacitive ratio equal to the resistive one
+xc4b tb mid sky130_fd_pr__cap_mim_m3_1 w=28.03 l=28.03 $ less the resistors' own capacitance
+
+* tap follower and matched drop, half b
+xmf0b nfb ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=4 ad=20 as=20 pd=41 ps=41 $ four bias units, 20 ua, so the foot follows a step within a few mv
+xmf1b fb vbpc nfb vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=2 ad=80 as=80 pd=161 ps=161
+xmf2b vss tb fb fb sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=20 as=20 pd=41 ps=41 $ pmos follower, an nmos one would need its source below vss
+xmf3b pb pb fb fb sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=20 as=20 pd=41 ps=41 $ same device at the same 10 ua, so p sits at the tap
+xmkb pb nk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=4 ad=100 as=100 pd=201 ps=201 $ i_f plus i_ptat, weak inversion keeps it saturated down to 0.1 v
+
+* replica near threshold in an isolated p-well, half b
+xmrb bb bb pb pb sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 nf=4 ad=80 as=80 pd=161 ps=161 $ same l as the load, body at source; its overdrive sets the slope's first-order drift
+
+* floating v_ptat, half b
+xmp0b npb vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=10 nf=2 ad=80 as=80 pd=161 ps=161 $ two i_ptat units, 5 ua, so the string's strays cost half as much on a step
+xmp1b sb15 vlc npb vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41 $ small cascode, so that the string top carries little capacitance
+xrxb0 bb sb0 bb sky130_fd_pr__res_high_po w=1 l=335 $ 109 kohm, v_ptat at code 0
+xrxb1 sb0 sb1 bb sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm, 1 % of v_ptat a code
+xrxb2 sb1 sb2 bb sky130_fd_pr__res_high_po w=2 l=5
+xrxb3 sb2 sb3 bb sky130_fd_pr__res_high_po w=2 l=5
+xrxb4 sb3 sb4 bb sky130_fd_pr__res_high_po w=2 l=5
+xrxb5 sb4 sb5 bb sky130_fd_pr__res_high_po w=2 l=5
+xrxb6 sb5 sb6 bb sky130_fd_pr__res_high_po w=2 l=5
+xrxb7 sb6 sb7 bb sky130_fd_pr__res_high_po w=2 l=5
+xrxb8 sb7 sb8 bb sky130_fd_pr__res_high_po w=2 l=5
+xrxb9 sb8 sb9 bb sky130_fd_pr__res_high_po w=2 l=5
+xrxb10 sb9 sb10 bb sky130_fd_pr__res_high_po w=2 l=5
+xrxb11 sb10 sb11 bb sky130_fd_pr__res_high_po w=2 l=5
+xrxb12 sb11 sb12 bb sky130_fd_pr__res_high_po w=2 l=5
+xrxb13 sb12 sb13 bb sky130_fd_pr__res_high_po w=2 l=5
+xrxb14 sb13 sb14 bb sky130_fd_pr__res_high_po w=2 l=5
+xrxb15 sb14 sb15 bb sky130_fd_pr__res_high_po w=2 l=5
+
+* slope code multiplexer, half b
+xsb0_0l mb0_0 s0 sb0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb0_0h mb0_0 s0b sb1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb0_1l mb0_1 s0 sb2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb0_1h mb0_1 s0b sb3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb0_2l mb0_2 s0 sb4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb0_2h mb0_2 s0b sb5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb0_3l mb0_3 s0 sb6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb0_3h mb0_3 s0b sb7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb0_4l mb0_4 s0 sb8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb0_4h mb0_4 s0b sb9 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb0_5l mb0_5 s0 sb10 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb0_5h mb0_5 s0b sb11 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb0_6l mb0_6 s0 sb12 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb0_6h mb0_6 s0b sb13 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb0_7l mb0_7 s0 sb14 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb0_7h mb0_7 s0b sb15 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb1_0l mb1_0 s1 mb0_0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb1_0h mb1_0 s1b mb0_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb1_1l mb1_1 s1 mb0_2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb1_1h mb1_1 s1b mb0_3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb1_2l mb1_2 s1 mb0_4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb1_2h mb1_2 s1b mb0_5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb1_3l mb1_3 s1 mb0_6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb1_3h mb1_3 s1b mb0_7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb2_0l mb2_0 s2 mb1_0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb2_0h mb2_0 s2b mb1_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb2_1l mb2_1 s2 mb1_2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb2_1h mb2_1 s2b mb1_3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb3_0l gb s3 mb2_0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xsb3_0h gb s3b mb2_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+
+* estimated wire capacitance, half b
+cw_gb gb vss 5f
+cw_tb tb vss 5f
+cw_fb fb vss 5f
+cw_pb pb vss 5f
+cw_nfb nfb vss 5f
+cw_bb bb vss 5f
+cw_npb npb vss 5f
+cw_sb0 sb0 vss 5f
+cw_sb1 sb1 vss 5f
+cw_sb2 sb2 vss 5f
+cw_sb3 sb3 vss 5f
+cw_sb4 sb4 vss 5f
+cw_sb5 sb5 vss 5f
+cw_sb6 sb6 vss 5f
+cw_sb7 sb7 vss 5f
+cw_sb8 sb8 vss 5f
+cw_sb9 sb9 vss 5f
+cw_sb10 sb10 vss 5f
+cw_sb11 sb11 vss 5f
+cw_sb12 sb12 vss 5f
+cw_sb13 sb13 vss 5f
+cw_sb14 sb14 vss 5f
+cw_sb15 sb15 vss 5f
+cw_mb0_0 mb0_0 vss 5f
+cw_mb0_1 mb0_1 vss 5f
+cw_mb0_2 mb0_2 vss 5f
+cw_mb0_3 mb0_3 vss 5f
+cw_mb0_4 mb0_4 vss 5f
+cw_mb0_5 mb0_5 vss 5f
+cw_mb0_6 mb0_6 vss 5f
+cw_mb0_7 mb0_7 vss 5f
+cw_mb1_0 mb1_0 vss 5f
+cw_mb1_1 mb1_1 vss 5f
+cw_mb1_2 mb1_2 vss 5f
+cw_mb1_3 mb1_3 vss 5f
+cw_mb2_0 mb2_0 vss 5f
+cw_mb2_1 mb2_1 vss 5f
+
+* sink reference, i_f plus i_ptat
+xmk0 nk0 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=10 as=10 pd=21 ps=21 $ two bias units, 10 ua
+xmk1 nk vbpc nk0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=40 as=40 pd=81 ps=81
+xmk2 nk2 vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=10 nf=2 ad=80 as=80 pd=161 ps=161 $ two i_ptat units
+xmk3 nk vptpc nk2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=40 as=40 pd=81 ps=81
+xmk4 nk nk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=4 ad=100 as=100 pd=201 ps=201
+
+* low-voltage cascode bias for the chain sources
+xmq0 vlc vlc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=10 ad=2 as=2 pd=5 ps=5 $ a twentieth of a unit at a unit's current, leaves the units about 0.2 v
+xmq1 vlc nk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=33 l=2 ad=16.5 as=16.5 pd=34 ps=34 $ a sixth of the sink, 2.5 ua
 
 * estimated wire capacitance
 cw_out out vss 10f
-cw_g9 g9 vss 6f
-cw_t t vss 8f
-cw_f f vss 6f
-cw_fp fp vss 8f
-cw_nf0 nf0 vss 4f
-cw_nk0 nk0 vss 4f
+cw_mid mid vss 10f
 cw_nk nk vss 8f
-cw_rb rb vss 6f
-cw_np np vss 5f
-cw_vlc vlc vss 5f
-cw_nk1 nk1 vss 5f
-cw_nk2 nk2 vss 5f
-cw_t0 t0 vss 4f
-cw_t1 t1 vss 4f
-cw_t2 t2 vss 4f
-cw_t3 t3 vss 4f
-cw_t4 t4 vss 4f
-cw_t5 t5 vss 4f
-cw_t6 t6 vss 4f
-cw_t7 t7 vss 4f
-cw_t8 t8 vss 4f
-cw_t9 t9 vss 4f
-cw_t10 t10 vss 4f
-cw_t11 t11 vss 4f
-cw_t12 t12 vss 4f
-cw_t13 t13 vss 4f
-cw_t14 t14 vss 4f
-cw_t15 t15 vss 4f
-cw_m0_0 m0_0 vss 5f
-cw_m0_1 m0_1 vss 5f
-cw_m0_2 m0_2 vss 5f
-cw_m0_3 m0_3 vss 5f
-cw_m0_4 m0_4 vss 5f
-cw_m0_5 m0_5 vss 5f
-cw_m0_6 m0_6 vss 5f
-cw_m0_7 m0_7 vss 5f
-cw_m1_0 m1_0 vss 5f
-cw_m1_1 m1_1 vss 5f
-cw_m1_2 m1_2 vss 5f
-cw_m1_3 m1_3 vss 5f
-cw_m2_0 m2_0 vss 5f
-cw_m2_1 m2_1 vss 5f
+cw_nk0 nk0 vss 4f
+cw_nk2 nk2 vss 4f
+cw_vlc vlc vss 6f
 .ends twila_load

@@ -121,8 +121,8 @@ def test_gain_code_is_nearest(read_code, scale):
 @pytest.mark.parametrize("v_ptat", [0.84, 0.88, 0.90, 0.93, 0.96])
 def test_slope_code_is_nearest(read_code, v_ptat):
     def ptat(code):
-        return v_ptat * (166.04 + 2.004 * code) / (166.04 + 2.004 * read_code)
-    if not -0.5 <= (0.90 / v_ptat * (166.04 + 2.004 * read_code) - 166.04) / 2.004 <= 15.5:
+        return v_ptat * (109.20 + 1.012 * code) / (109.20 + 1.012 * read_code)
+    if not -0.5 <= (0.90 / v_ptat * (109.20 + 1.012 * read_code) - 109.20) / 1.012 <= 15.5:
         with pytest.raises(trim.TrimError, match="more than half a step"):
             trim.slope_code(v_ptat, read_code, 0.90)
     else:
@@ -176,9 +176,9 @@ def test_bad_v_ptat(bad):
         trim.slope_code(bad, 8, 0.90)
 
 
-@pytest.mark.parametrize("v_ptat", [0.45, 1.55])
+@pytest.mark.parametrize("v_ptat", [0.2, 1.05])
 def test_v_ptat_out_of_range(v_ptat):
-    with pytest.raises(trim.TrimError, match="outside 0.5 to 1.5 V"):
+    with pytest.raises(trim.TrimError, match="outside 0.25 to 1.0 V"):
         trim.slope_code(v_ptat, 8, v_ptat)
 
 
@@ -208,6 +208,6 @@ def test_garbled_readings():
 
 
 def test_cli_override_target():
-    result = run_cli(CASES / "trim_no_target.json", "--v-ptat-target", "0.90")
+    result = run_cli(CASES / "trim_no_target.json", "--v-ptat-target", "0.48")
     assert result.returncode == 0, result.stderr
     assert "slope_code = 8" in result.stdout

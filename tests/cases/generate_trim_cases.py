@@ -3,7 +3,7 @@
 import json, math, os
 OUT = os.path.dirname(os.path.abspath(__file__))
 G = 10e-6
-TARGET_PTAT = 0.90
+TARGET_PTAT = 0.48
 POINTS = [(0.5e-6, 1.00), (50e-6, 1.00), (50e-6, 0.40)]
 
 def sig(x, n=6):
@@ -19,7 +19,7 @@ def readings(a, g, d, r_on=0.0):
     return out
 
 def case(slope_exact, gain_exact, slope_read=8, gain_read=8, offset_v=0.0, slope_code=None):
-    v_ptat = TARGET_PTAT * (166.04 + 2.004 * slope_read) / (166.04 + 2.004 * slope_exact)
+    v_ptat = TARGET_PTAT * (109.20 + 1.012 * slope_read) / (109.20 + 1.012 * slope_exact)
     s_read = 0.5 * (56 + gain_read) / (56 + gain_exact)
     a = s_read * G / math.log(10)
     d = offset_v * G / a
@@ -66,7 +66,7 @@ variant("trim_missing_reading.json", lambda d: d["i_diff"]["readings"].pop(1), "
 variant("trim_missing_field.json", lambda d: d["i_diff"]["readings"][2].pop("i_atest"), "missing i_atest")
 variant("trim_text_reading.json", lambda d: d["i_diff"]["readings"][1].__setitem__("i_atest", "1.9 uA"), "expected a number")
 variant("trim_missing_v_ptat.json", lambda d: d.pop("v_ptat"), "missing section 'v_ptat'")
-variant("trim_v_ptat_high.json", lambda d: d["v_ptat"].__setitem__("volts", 1.62), "outside 0.5 to 1.5 V")
+variant("trim_v_ptat_high.json", lambda d: d["v_ptat"].__setitem__("volts", 1.05), "outside 0.25 to 1.0 V")
 variant("trim_current_too_large.json", lambda d: d["i_diff"]["readings"][0].__setitem__("i_atest", -2e-3), "exceeds 1 mA")
 def swap_currents(d):
     r = d["i_diff"]["readings"]; r[0]["i_atest"], r[1]["i_atest"] = r[1]["i_atest"], r[0]["i_atest"]
