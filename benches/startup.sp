@@ -10,8 +10,8 @@ vdd vdd 0 pwl(0 {vdd*reference} 20u {vdd})
 vddl vddl 0 pwl(0 {vddl*reference} 20u {vddl})
 .ic v(xdut.xptat.gn)={ic_gate} v(xdut.vptp)={ic_vptp}
 
-* design string voltage, 5 uA of i_ptat through 103 kohm at 27 c, proportional to t
-btemp design 0 v = 0.516*(temper + 273.15)/300.15
+* design string voltage, 5 uA of i_ptat through 124 kohm at 27 c, proportional to t
+btemp design 0 v = 0.622*(temper + 273.15)/300.15
 
 .control
 set num_threads=1

@@ -22,7 +22,7 @@ TESTER_TEMP = 27.0
 TESTER_VDD = 3.3
 TESTER_READINGS = ((0.5e-6, 1.00), (50e-6, 1.00), (50e-6, 0.40))
 
-# replica V_PTAT at code 8, tt, 27 C, from benches/blocks/atest runs
+# replica V_PTAT at code 8, tt, 27 C, as this bench reads it at tt
 V_PTAT_TARGET = 0.5727
 CURVATURE = 1.0
 R_ON = 0.0

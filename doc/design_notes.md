@@ -1,0 +1,33 @@
+# TWILA design notes
+
+Each entry is a failure met while building the first cut, with its cause and the fix. Figures are from schematic simulations; the bench and corner are named with each.
+
+## Slope 18 % low with five converter units
+The first closed loop (converters of five load units, one load unit, V_PTAT about 1.0 V) gave 0.41 V/decade at tt. The loss against the hand estimate came from the companion and follower terms, which take about 9 % off the ideal gain. The converters went to six, then seven units once the load was split.
+
+## Output shift of 21 mV for a supply step
+The supply bench at tt gave 21 mV with the stand-in bias blocks. The floating PTAT source's current sources and the output mirror changed current with their drain voltages. Cascodes were added on the output mirror and on the string's source (attempt 1, still 21.7 mV). A DC sweep of the supply then showed that the string top came within 0.25 V of vdd below 3.4 V, so the cascode left triode only above that. The split load (attempt 2) cut the gate voltage by about 0.3 V: 1.6 mV at tt, 1.1 mV at ff, but 10.1 mV at ss. At ss, -40 C and 3.0 V the subtracting mirror's degenerated diode sat 2.3 V below vdd and pulled the companion M4 to the edge of triode. Halving the degeneration and doubling the unit width (attempt 3) gave 2.0 mV at ss.
+
+## Overshoot of 3 to 11 % on the 50 to 500 V step
+The settling bench overshot by 2.6 % at tt with one load device and 9.2 % at ss. Two causes were found by probing the gate chain during the step.
+- The divider's capacitive ratio did not equal its resistive ratio once the resistors' own capacitance was counted, so the tap relaxed with a 5 us time constant. C4 is now sized for the ratio with the strays included, and every divider resistor sits over a well tied to its own foot, so its strays act across the lower arm.
+- The capacitor across R_X, meant to carry the string with its foot, left the string top charging through R_X (0.9 us) and made V_PTAT dip by 3 to 8 % during the edge. Removing it and putting the string over a well tied to its foot left only the string top's own capacitance, and doubling the string current to 5 uA halved the dip that remained.
+Recorded attempts: split load with 2 and 4 pF across R_X (2.7 % at tt), no capacitor across R_X (0.92 % at tt, 3.0 % at ss), 5 uA string current and a smaller cascode (0.63 % at tt, 1.03 % at ss, 0.30 % at ff). The ss figure still misses the 1 % row.
+
+## A second operating point with the output near 2.7 V
+The trimmed bench at ss returned 2.66 V at two points of the transfer. Under signoff's HSPICE-compatible settings the operating-point solver converged on an unstable equilibrium: a transient started from it returned to the normal state within a few microseconds. The benches now power the circuit up from zero and step the rail in a staircase, sampling each step after 29 us, as a tester would settle, rather than trusting a bare operating point.
+
+## Companion bias stuck at zero current after power-up
+The start-up bench at tt left the output at 0 V. The companion gate gc is fed by a copy of the reference-side current, which is itself zero until the companions conduct, so a ramp from zero left gc near 0.2 V for tens of microseconds. A long, weak NMOS from vdd with its gate on the reference follower now lifts gc at power-up and is cut off once gc reaches its operating level (its current is below 1e-30 A at tt once running).
+
+## Drift of 17 to 57 mV against the 15 mV row
+With the split load the trimmed bench gave 41 and 44 mV of drift at tt. A DC run of the difference block alone at I_PIN = I_REF/24, where the output current should be zero, showed 3.1, 1.5 and 0.7 uA at -40, 27 and 125 C. Most of it came from the subtracting mirror: its pin-side output sat 0.43 V lower in V_SD than its diode, and the 4x output mirror multiplied the 0.4 % difference. Cascodes on every subtracting-mirror unit, biased from their own weak diode so that the units keep 0.4 V at ss and -40 C, brought the zero-signal current to 0.5 to 0.8 uA and the drift at tt to 16.7 and 36.5 mV (attempt 1 of the residual). The remaining drift is mostly slope: 0.512, 0.503 and 0.490 V/decade at -40, 27 and 125 C. A narrower replica (attempt 2) made it worse (29.7 and 49.1 mV); a four-times wider one (attempt 3) gave 12.2 and 31.0 mV, and a sixteen-times wider one did not help further (11.3 and 31.5 mV). The hot-side loss is second order in temperature and needs the converter bias that tracks M9's overdrive; the row stays unmet.
+
+## Impact ionisation in short PMOS cascodes
+The PTAT block's cascodes of l=2 carried 19 % extra current at ff with 2.8 V across them. Every PMOS cascode in the IP now has l of 4 um or more.
+
+## PTAT start-up held at low current
+The PTAT block's first start-up released on a voltage before the core was running and then sat for about 200 us at ss, -40 C. It now senses the core current with a unit device and releases with hysteresis.
+
+## Offset sigma above the 30 mV row
+The offset bench over 30 mismatch samples at tt gave 32.9 mV with 20 kOhm of degeneration in the subtracting mirror (attempt 1). Halving the degeneration for headroom at ss and 3.0 V, and adding the mirror cascodes, raised it to 43.6 mV (attempt 2), because the mirror's own mismatch now passes with less degeneration. The row stays unmet until the pairs are resized against the budget.
