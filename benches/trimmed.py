@@ -4,7 +4,6 @@
 Run by signoff as a command bench: the model header and the cells come from
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the run works in $SIGNOFF_DIR.
 """
-import math
 import os
 import re
 import subprocess

@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
      - M9 saturates above 0.7 V at ss, 3.0 V and -40 C.
      - fatal
      - Load split into two series halves, each gated at a tap of its own drop (R2-2). Each half is in triode at ss, -40 C, 3.0 V with 1.19 V at the output (V_DS 0.59 V against V_DSsat 0.65 V), not yet at 1.5 V.
-     - twila_load DC check at ss, -40 C with the output forced to 1.19 and 1.5 V; trimmed rows at ss.
+     - load_triode row (load bench, output forced to 1.19 V): margin 145, 28 and 308 mV at tt, ss and ff; trimmed rows at ss.
    * - DR-3
      - A tap of V_OUT/2 leaves 8 to 13 % conformance from the bulk-charge factor.
      - fatal
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
      - A fast divider loads the output with non-PTAT conductance; a slow one is moved by the chain's source and sink imbalance.
      - serious
      - 10 MOhm dividers, tap buffered by a PMOS follower and a matched PMOS diode (R2-1), so the imbalance flows in the follower.
-     - twila_load DC check (tap follower error 0.2 mV and -6 mV at tt); the mismatched-chain case is not run yet.
+     - load_tap_follower row; the case with the chain's source and sink mismatched by 1 % is not run yet.
    * - DR-6
      - Standing converter current and companion mismatch push the offset sigma to 44 mV.
      - serious
@@ -90,8 +90,8 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
    * - R2-1
      - An NMOS follower for the tap would need its source below ground.
      - serious
-     - PMOS follower and matched PMOS diode; the sink under it runs in weak inversion down to 0.07 V.
-     - twila_load DC sweep at tt.
+     - PMOS follower and matched PMOS diode. The foot still errs by up to 31 mV at tt at the low end of the output, because the sink under it leaves saturation near 0.07 V; this stays open.
+     - load_tap_follower row (load bench, output forced from 0.19 to 1.19 V); unmet and listed.
    * - R2-2
      - M9 saturates at -40 C below full-scale output, and a higher V_PTAT runs out of supply when hot.
      - serious

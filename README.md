@@ -58,6 +58,8 @@ Every figure below comes from the schematic (no block is drawn yet), from the ru
 | supply step 3.0 to 3.6 V at 500 V | 5 mV | 1.0 mV | 0.17 mV | 0.12 mV | met |
 | supply current | 500 uA | 337 uA | | | met |
 | start-up after a 20 us ramp | 10 us | 3.4 us | 6.7 us | 4.4 us | met |
+| load_triode, margin at 1.19 V (project row) | at least 0 | 145 mV | 28 mV | 308 mV | met |
+| load_tap_follower, chain foot against tap (project row) | 10 mV | 31 mV | 24 mV | 42 mV | unmet |
 
 The system, model, logic and flow rows, the layout of twila_diff, the register, the model, the datasheet and the four planted faults are not built yet and stand in signoff/pending.
 

@@ -31,3 +31,6 @@ The PTAT block's first start-up released on a voltage before the core was runnin
 
 ## Offset sigma above the 30 mV row
 The offset bench over 30 mismatch samples at tt gave 32.9 mV with 20 kOhm of degeneration in the subtracting mirror (attempt 1). Halving the degeneration for headroom at ss and 3.0 V, and adding the mirror cascodes, raised it to 43.6 mV (attempt 2), because the mirror's own mismatch now passes with less degeneration. The row stays unmet until the pairs are resized against the budget.
+
+## Tap follower error at the low end of the output
+The load bench, with the output forced from 0.19 to 1.19 V, showed the foot of the lower chain 31 mV above its tap at 0.19 V and 9 mV above it at 0.54 V (tt). At 0.54 V the sink carried 14.2 uA against its reference's 14.7 uA, and the chain 4.88 uA, so the matched follower pair ran at 10.3 and 9.3 uA. The error in the sink enters both halves of the pair with opposite signs. A four times wider sink (attempt 2) gave 27 mV at tt and raised the overshoot at ss from 1.03 to 1.26 %, so it was not kept. The bench and its row stay in as a listed miss.
