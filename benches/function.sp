@@ -19,15 +19,17 @@ let out = v(out)
 setplot new
 let ipin = vector(21)
 let vout = vector(21)
+let vrail = vector(21)
 let k = 0
 while k < 21
   let index = 139 + 60*k
   let ipin[k] = (tran2.rail[index] - tran2.pin[index])/10e6
   let vout[k] = tran2.out[index]
+  let vrail[k] = tran2.rail[index]
   let k = k + 1
 end
 set wr_singlescale
 set wr_vecnames
-wrdata function.txt vout
+wrdata function.txt vout vrail
 .endc
 .end

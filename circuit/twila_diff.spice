@@ -106,18 +106,18 @@ xq2_96 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
 xmb0 ibias ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=4 ad=20 as=20 pd=41 ps=41 $ four units take the host's 20 uA
 xmb1 nbn ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=11 ps=11 $ unit, 5 uA
 xmb2 nbn nbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21 $ low overdrive nmos bias diode
-xmb3 vbpc nbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21
+xmb3 vbpc nbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21 $ 5 ua into the cascode bias diode
 xmb4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=3 ps=3 $ a fifth of the unit leaves the unit about 0.4 v of v_sd
 xmb5 vsc vsc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=2 ps=2 $ weaker still, the subtracting mirror's units keep 0.4 v at ss and -40 c
-xmb6 vsc nbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21
+xmb6 vsc nbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21 $ 5 ua into the mirror cascode bias diode
 
 * reference current, a quarter of ibias
-xmr0 nref ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=11 ps=11
+xmr0 nref ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=11 ps=11 $ one bias unit, i_ref = ibias/4
 xmr1 dref vbpc nref vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41 $ cascode, q2 sits far below the diode's v_sd
 
 * followers, 10 uA each, bodies at their sources
-xmf0 nf1 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=10 as=10 pd=21 ps=21
-xmf1 s1 vbpc nf1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=40 as=40 pd=81 ps=81
+xmf0 nf1 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=10 as=10 pd=21 ps=21 $ two bias units, 10 ua
+xmf1 s1 vbpc nf1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=40 as=40 pd=81 ps=81 $ cascode, l=4 against impact ionisation at ff
 xmf2 vss pin s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=20 as=20 pd=41 ps=41 $ wide, so v_sg stays near threshold
 xmf3 nf2 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=10 as=10 pd=21 ps=21
 xmf4 s2 vbpc nf2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=40 as=40 pd=81 ps=81
@@ -129,19 +129,19 @@ xm3 d3 s2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=8 nf=7 ad=7 as=7 pd=21 ps=
 
 * companions hold v_ds at the replica's 0.4 v
 xm2 n1 gc d1 vss sky130_fd_pr__nfet_g5v0d10v5 w=304 l=3 nf=8 ad=152 as=152 pd=312 ps=312 $ 912 um2, moderate inversion at 40 uA
-xm4 nr gc d3 vss sky130_fd_pr__nfet_g5v0d10v5 w=304 l=3 nf=8 ad=152 as=152 pd=312 ps=312
+xm4 nr gc d3 vss sky130_fd_pr__nfet_g5v0d10v5 w=304 l=3 nf=8 ad=152 as=152 pd=312 ps=312 $ matches xm2
 
 * companion replica
 xmc0 gc gc x vss sky130_fd_pr__nfet_g5v0d10v5 w=76 l=3 nf=2 ad=38 as=38 pd=80 ps=80 $ a quarter of the companion at a quarter of i_2
-xmc1 nsd nsd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21
+xmc1 nsd nsd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21 $ sink reference, saturated at 0.4 v with 0.25 v to spare
 xmc2 x nsd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21 $ takes the replica's current back out of r_d
 xmsu vdd s2 gc vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=2 ps=2 $ start-up, lifts gc out of the zero-current state and is cut off once gc is near 1.3 v
 xrd x vss vss sky130_fd_pr__res_high_po w=1 l=122 $ 40 kohm, 0.4 v at 10 uA of i_bg
 xmg0 xbg1 vbgp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81 $ four i_bg units
-xmg1 xbg2 vbgp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81
+xmg1 xbg2 vbgp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81 $ the ptat block's unit
 xmg2 xbg3 vbgp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81
 xmg3 xbg4 vbgp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81
-xmg4 x vptpc xbg1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41
+xmg4 x vptpc xbg1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41 $ the ptat block's cascode
 xmg5 x vptpc xbg2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41
 xmg6 x vptpc xbg3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41
 xmg7 x vptpc xbg4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41
@@ -192,17 +192,17 @@ xrsb1 vdd nssb1 vss sky130_fd_pr__res_high_po w=1 l=29.6 $ 10 kohm, 0.12 v of de
 xmo0 n1 n1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 nf=16 ad=16 as=16 pd=48 ps=48 $ 16 units carry i_diff
 xmo1 no n1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=112 l=8 nf=56 ad=56 as=56 pd=168 ps=168 $ 56 units, 3.5 without trim
 xmo2 out vbpc no vdd sky130_fd_pr__pfet_g5v0d10v5 w=224 l=4 nf=4 ad=112 as=112 pd=225 ps=225 $ cascode, keeps v_sd of the units off vdd and out
-xmt0 nu0 n1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=3 ps=3
+xmt0 nu0 n1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=3 ps=3 $ binary trim units, 1/16 of the input each
 xmt1 nu1 n1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=2 ad=2 as=2 pd=6 ps=6
 xmt2 nu2 n1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=4 ad=4 as=4 pd=12 ps=12
 xmt3 nu3 n1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 nf=8 ad=8 as=8 pd=24 ps=24
-xmc4 nt0 vbpc nu0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=9 ps=9
+xmc4 nt0 vbpc nu0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=9 ps=9 $ cascodes ahead of the steering, so a unit's v_sd does not change with its code
 xmc5 nt1 vbpc nu1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=8 as=8 pd=17 ps=17
 xmc6 nt2 vbpc nu2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=16 as=16 pd=33 ps=33
 xmc7 nt3 vbpc nu3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=64 l=4 nf=2 ad=32 as=32 pd=65 ps=65
 
 * trim steering, each unit goes to out or to vss
-xso0 out g0b nt0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
+xso0 out g0b nt0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ minimum, in series with a current source
 xsd0 vss g0 nt0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
 xso1 out g1b nt1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
 xsd1 vss g1 nt1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3

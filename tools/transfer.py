@@ -10,10 +10,9 @@ from twila.measure import MeasureError, read_wrdata  # noqa: E402
 
 def main(path):
     columns, _ = read_wrdata(path)
-    currents, outputs = columns["ipin"], columns["vout"]
+    currents, outputs, rails = columns["ipin"], columns["vout"], columns["vrail"]
     print(f"{'rail (V)':>9} {'pin (uA)':>9} {'out (V)':>8}")
-    for current, output in zip(currents, outputs):
-        rail = 10e6 * current
+    for current, output, rail in zip(currents, outputs, rails):
         print(f"{rail:9.1f} {current * 1e6:9.3f} {output:8.4f}")
     if not all(math.isfinite(value) for value in outputs):
         sys.exit("transfer: non-finite output")
