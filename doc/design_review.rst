@@ -1,7 +1,7 @@
 TWILA design review
 ===================
 
-The plan was reviewed before any circuit was drawn, by reading it against the specification and working concrete cases by hand from the kit's model cards. A second reading of the revised plan added R2-1 to R2-5. Each finding below was then checked against the first-cut schematic where a short simulation could show it. "Not run yet" means that no bench covers the case at this stage.
+The plan was read against the specification before any circuit was drawn, and concrete cases were worked from the kit's model cards without simulation. A second reading of the revised plan added R2-1 to R2-5. Each finding below was then run on the first-cut schematic where a short simulation could show it, as the last column says. "Not run yet" means that no bench covers the case at this stage.
 
 .. list-table::
    :header-rows: 1
