@@ -37,7 +37,9 @@ def half(name, drain, source, body):
     lines.append(f"xr4{n} t{n} {source} {source} {RES} w=0.35 l={lower / OHMS_PER_UM:.0f} $ {lower / 1e6:.2f} mohm, "
                  "0.2 % of the half's conductance")
     side = ((C_UPPER * (1 - TAP) / TAP - C_STRAY) / 2e-15) ** 0.5
-    lines.append(f"xc3{n} {drain} t{n} {CAP} w=44.7 l=44.7 $ 4 pf, capacitive ratio equal to the resistive one")
+    upper_side = (C_UPPER / 2e-15) ** 0.5
+    lines.append(f"xc3{n} {drain} t{n} {CAP} w={upper_side:.1f} l={upper_side:.1f} "
+                 f"$ {C_UPPER * 1e12:g} pf, capacitive ratio equal to the resistive one")
     lines.append(f"xc4{n} t{n} {source} {CAP} w={side:.2f} l={side:.2f} $ less the resistors' own capacitance")
 
     lines.append(f"\n* tap follower and matched drop, half {n}")
