@@ -17,11 +17,12 @@ pytest:
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
+BLOCK_BENCHES := $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/blocks.toml)
+CORNERS := tt ss ff ss_hot ff_cold
 
 blocks:
-	@for deck in $(BLOCK_BENCHES); do for corner in tt ss ff; do \
-	    echo "== $$deck $$corner"; tools/block.sh $$deck $$corner || exit 1; done; done
+	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
+	    signoff sim benches/blocks.toml $$bench --corner $$corner || exit 1; done; done
 
 clean:
 	rm -rf build

@@ -73,7 +73,7 @@ The project needs ngspice 45, the SKY130 PDK (sky130A) under `PDK_ROOT`, Python 
 |---|---|
 | `make` | simulates the whole circuit at tt and prints its transfer |
 | `make test` | runs the tests in tests/ and `signoff run` on each configuration in signoff/ |
-| `make blocks` | runs the block benches in benches/blocks/ at tt, ss and ff (not part of CI) |
+| `make blocks` | runs each block bench of benches/blocks.toml through `signoff sim` at the five corners (not part of CI) |
 | `python3 -m twila.trim READINGS.json` | the production trim from tester readings |
 
 The production trim (twila/trim.py) reads V_PTAT at the default slope code and writes the slope code that brings it nearest its design value, then reads the current out of ATEST in I_DIFF mode at (0.5 uA, 1.00 V), (50 uA, 1.00 V) and (50 uA, 0.40 V), takes A from the two pin currents and G from the two voltages, and writes the gain code nearest 0.50 V/decade. The trimmed bench (benches/trimmed.py) runs exactly this sequence on the circuit at 27 C and 3.3 V before it measures at the run's corner.
