@@ -1,13 +1,13 @@
-TWILA start-up from a 20 us supply ramp, against a run whose PTAT core starts by .ic
+TWILA start-up from supply ramps of 1 us, 20 us and 1 ms, against a run whose PTAT core starts by .ic
 .include ../circuit/twila.spice
 .include harness.spice
 .param gain=8 slope=8 sel_ptat=0 sel_idiff=0
 rpin rail pin 10meg
 vrail rail 0 50
 
-.param reference=0 ic_gate=0 ic_vptp=0
-vdd vdd 0 pwl(0 {vdd*reference} 20u {vdd})
-vddl vddl 0 pwl(0 {vddl*reference} 20u {vddl})
+.param reference=0 ramp=20u ic_gate=0 ic_vptp=0
+vdd vdd 0 pwl(0 {vdd*reference} {ramp} {vdd})
+vddl vddl 0 pwl(0 {vddl*reference} {ramp} {vddl})
 .ic v(xdut.xptat.gn)={ic_gate} v(xdut.vptp)={ic_vptp}
 
 * design string voltage, 5 uA of i_ptat through 124 kohm at 27 c, proportional to t
@@ -15,6 +15,7 @@ btemp design 0 v = 0.622*(temper + 273.15)/300.15
 
 .control
 set num_threads=1
+save v(out) v(design) v(xdut.xload.sb15) v(xdut.xload.bb)
 
 * operating point of the core at full supply
 alterparam reference = 1
@@ -27,37 +28,70 @@ let vptp_op = v(xdut.vptp)
 alterparam ic_gate = $&gate_op
 alterparam ic_vptp = $&vptp_op
 reset
-tran 20n 40u
+tran 20n 40u 0 20n
 meas tran vref avg v(out) from=35u to=40u
 meas tran top_ref avg v(xdut.xload.sb15) from=35u to=40u
 meas tran foot_ref avg v(xdut.xload.bb) from=35u to=40u
-let vstring_ref = top_ref - foot_ref
 meas tran design_ref avg v(design) from=35u to=40u
+let ratio_ref = (top_ref - foot_ref)/design_ref
+echo "i_ptat_ratio_reference = $&ratio_ref"
+set failures = 0
+set failed = ""
+if ratio_ref < 0.75 or ratio_ref > 1.25
+  set failures = 1
+  set failed = " reference"
+end
 
-* ramp from zero
+* ramps from zero, each run 40 us past its ramp
 alterparam reference = 0
 alterparam ic_gate = 0
 alterparam ic_vptp = 0
-reset
-tran 20n 60u
-meas tran top avg v(xdut.xload.sb15) from=55u to=60u
-meas tran foot avg v(xdut.xload.bb) from=55u to=60u
-let vstring = top - foot
-let error = abs(v(out) - tran1.vref)
-let outside = error gt 0.01
-let settled = vecmax(time*outside)
-let ratio = vstring/tran1.design_ref
-let ratio_ref = tran1.vstring_ref/tran1.design_ref
-echo "i_ptat_ratio = $&ratio"
-echo "i_ptat_ratio_reference = $&ratio_ref"
-if ratio > 0.75 and ratio < 1.25 and ratio_ref > 0.75 and ratio_ref < 1.25
-  let startup_us = (settled - 20u)*1e6
-  if startup_us < 0
-    let startup_us = 0
+set worst = 0
+foreach ramp 1u 20u 1m
+  alterparam ramp = $ramp
+  reset
+  let stop = $ramp + 40u
+  let start = stop - 5u
+  let tmax = 20n
+  if $ramp > 100u
+    let tmax = 200n
   end
-  echo "startup_us = $&startup_us"
+  set stop = "$&stop"
+  set start = "$&start"
+  set tmax = "$&tmax"
+  tran 20n $stop 0 $tmax
+  meas tran top avg v(xdut.xload.sb15) from=$start to=$stop
+  meas tran foot avg v(xdut.xload.bb) from=$start to=$stop
+  let ratio = (top - foot)/tran1.design_ref
+  let outside = abs(v(out) - tran1.vref) gt 0.01
+  let last = vecmax(time*outside)
+  let startup = max(0, last - $ramp)*1e6
+  echo "i_ptat_ratio_ramp_$ramp = $&ratio"
+  let bad = 1
+  if ratio < 0.75 or ratio > 1.25
+    echo "startup: i_ptat is $&ratio of design after the $ramp ramp"
+  else
+    if last > $start
+      echo "startup: the output after the $ramp ramp is still 10 mV off the reference at the end of the run"
+    else
+      echo "startup_us_ramp_$ramp = $&startup"
+      let bad = 0
+      if startup > $worst
+        set worst = "$&startup"
+      end
+    end
+  end
+  if bad > 0
+    let count = $failures + 1
+    set failures = "$&count"
+    set failed = "$failed $ramp"
+  end
+end
+
+if $failures = 0
+  echo "startup_us = $worst"
 else
-  echo "startup: i_ptat is not within 25 % of design, no start-up time printed"
+  echo "startup: failed at$failed, no start-up time printed"
 end
 .endc
 .end

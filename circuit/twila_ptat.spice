@@ -49,21 +49,30 @@ xr1i r1h r1i vss sky130_fd_pr__res_high_po w=1 l=133
 xr1j r1i vss vss sky130_fd_pr__res_high_po w=1 l=133
 
 * start-up
-* su is high until the core current beats the sink, which then drops to its hold level, so the release has hysteresis.
-xmsi vnc sg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=2 ps=2 $ 1.5 to 6 ua into the cascode bias wakes the right branch at ss and -40 c
-xmsv vss sg vptp vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=2 ps=2 $ slews the heavy vptp gate load
+* su is high until the detector beats both sink stacks, and then drops the second one, so the release has hysteresis.
+* every injector must be off once released, because a current still pushed into vnc holds the core above design.
+xmsi vnc sg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=5 ps=5 $ into the cascode bias, wakes the right branch at ss and -40 c
+xmsv vss sg vptp vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=5 ps=5 $ slews the heavy vptp gate load within about a microsecond
 xmsc vss sg vptpc vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=2 ps=2 $ same for the cascode gates, so rp cannot hold the mirror in triode
-xmdet sg vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81 $ unit, senses the core current itself
-xmsk1 sg vdd sk1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ six in series hold 0.4 to 1.6 ua, 15 to 70 % of the core current
+xmdet sg vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81 $ two units, so the release level stays below the core current at ff, -40 c and 3.6 v
+xmdet2 sg vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81
+xmsk1 sg vdd sk1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ eight in series hold 0.3 to 1.2 ua, 4 to 35 % of the detector current
 xmsk2 sk1 vdd sk2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
 xmsk3 sk2 vdd sk3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
 xmsk4 sk3 vdd sk4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
 xmsk5 sk4 vdd sk5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
-xmsk6 sk5 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
-xmsh1 sg su sh1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ four more in series while su is high lift the release level to 40 to 120 %
+xmsk6 sk5 vdd sk6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
+xmsk7 sk6 vdd sk7 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
+xmsk8 sk7 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
+xmsh1 sg su sh1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ eight more while su is high
 xmsh2 sh1 vdd sh2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
 xmsh3 sh2 vdd sh3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
-xmsh4 sh3 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
+xmsh4 sh3 vdd sh4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
+xmsh5 sh4 vdd sh5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
+xmsh6 sh5 vdd sh6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
+xmsh7 sh6 vdd sh7 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
+xmsh8 sh7 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
+xcsg sg vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6 $ 1 pf holds sg low through a 1 us supply ramp against the injectors' gate coupling to vdd
 xmiu su sg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ minimum inverter, no static current at either rail
 xmid su sg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.42 ps=1.42
 
@@ -90,14 +99,20 @@ cw_r1f r1f vss 4f
 cw_r1g r1g vss 4f
 cw_r1h r1h vss 4f
 cw_r1i r1i vss 4f
-cw_sg sg vss 10f
+cw_sg sg vss 12f
 cw_su su vss 5f
 cw_sk1 sk1 vss 4f
 cw_sk2 sk2 vss 4f
 cw_sk3 sk3 vss 4f
 cw_sk4 sk4 vss 4f
 cw_sk5 sk5 vss 4f
+cw_sk6 sk6 vss 4f
+cw_sk7 sk7 vss 4f
 cw_sh1 sh1 vss 4f
 cw_sh2 sh2 vss 4f
 cw_sh3 sh3 vss 4f
+cw_sh4 sh4 vss 4f
+cw_sh5 sh5 vss 4f
+cw_sh6 sh6 vss 4f
+cw_sh7 sh7 vss 4f
 .ends twila_ptat
