@@ -1,7 +1,9 @@
-twila_ptat start-up from a 20 us supply ramp
+twila_ptat start-up from a supply ramp, 20 us unless given
 .include ../../circuit/twila_ptat.spice
 
-vsup sup 0 pwl(0 0 20u {vdd})
+.param ramp=20u
+.csparam ramp_length={ramp}
+vsup sup 0 pwl(0 0 {ramp} {vdd})
 rsup sup vdd 10
 xdut vdd 0 vptp vptpc vbgp twila_ptat
 
@@ -48,8 +50,8 @@ meas tran t_bg when err_v=0.01 cross=last
 * a core that never started settles at once, so the figure stands only with i_ptat near design
 let design = 2.5e-6*(kelvin + 273.15)/300.15
 let ratio = i_final/design
-let core_us = max(0, 1e6*t_core - 20)
-let bg_us = max(0, 1e6*t_bg - 20)
+let core_us = max(0, 1e6*(t_core - ramp_length))
+let bg_us = max(0, 1e6*(t_bg - ramp_length))
 let startup = max(core_us, bg_us)
 let i_final_ua = 1e6*i_final
 echo "i_final_ua = $&i_final_ua"

@@ -34,3 +34,19 @@ The offset bench over 30 mismatch samples at tt gave 32.9 mV with 20 kOhm of deg
 
 ## Tap follower error at the low end of the output
 The load bench, with the output forced from 0.19 to 1.19 V, showed the foot of the lower chain 31 mV above its tap at 0.19 V and 9 mV above it at 0.54 V (tt). At 0.54 V the sink carried 14.2 uA against its reference's 14.7 uA, and the chain 4.88 uA, so the matched follower pair ran at 10.3 and 9.3 uA. The error in the sink enters both halves of the pair with opposite signs. A four times wider sink (attempt 2) gave 27 mV at tt and raised the overshoot at ss from 1.03 to 1.26 %, so it was not kept. The bench and its row stay in as a listed miss.
+
+## Bias core
+
+### PTAT start-up held on at fast transistors and cold
+The startup bench at ff_cold, -40 C and 3.6 V left I_PTAT at 1.61 of design in both the ramp and the reference run, so the operating point itself sat in this state. The block bench ptat_probe at the same corner showed sg resting at 1.16 V with su still high: the detector carried 3.04 uA against 1.23 uA in the first sink stack and 1.81 uA in the hysteresis stack, while xmsi still pushed 1.73 uA into vnc. The start-up had become a regulator that held the core current at the sink level, which was above design. The gate-at-vdd stacks lose current with temperature through mobility while I_PTAT rises, so the release level ran from about 8 % of the detector's current at ss_hot to 170 % at ff_cold. The detector is now two units, each stack is eight devices of l = 20 um (the kit's g5v0d10v5 bins end at 20 um, and l = 30 or 40 um fails to find a model), and the release stays below the core current at ff, -40 C and 3.6 V. After the change every combination of the startup row and ff_cold at 3.3 V printed I_PTAT at 0.98 of design in all three ramps.
+
+### Start-up time past 10 us after a 1 us supply ramp
+The 1 us ramp added to the startup bench gave 11.5 us at tt, 125 C and 3.6 V with the first cut. Three causes were found with ptat_probe and ptat_powerup. The injectors' gates couple sg up to 2.6 V during a fast ramp, so injection began only after the sink had discharged sg. The injectors of w = 1 um and l = 20 um slewed vptp (about 15 pF of gates over the whole circuit) for several microseconds. After release the core approaches its operating point along one slow mode, the cascode bias node vptpc behind the 175 kOhm drop resistor with about 4 pF of cascode gates, which the core's own positive loop gain stretches to about 2 us. The mirror, pair and cascode sizes were left as they are.
+Recorded attempts (startup bench with a 1 us ramp unless named):
+- Weaker sink, two detector units and 0.5 pF on sg: I_PTAT within 1 % after 11.6 us at tt, 125 C, 3.6 V and 14.1 us at ss_hot, 3.0 V (ptat_startup).
+- Injectors four times wider: 7.7 us at tt, 125 C, 3.6 V and 11.3 us at ss_hot, 125 C, 3.0 V.
+- Short vptp injector (l = 4 um), 1 pF on sg and a stronger vnc injector: 6.1 to 8.3 us at every corner at 125 C, 9.5 to 12.3 us at -40 C. The 20 us ramp stays under 5 us everywhere and the 1 ms ramp is settled at the end of its ramp. An injector on vbgp was tried and dropped, because it drove the replica's R_D node to 2.7 V at -40 C without shortening the start-up.
+The cold misses come from the companion replica of twila_diff rather than the bias core. At ss, -40 C and 3.0 V (ptat_powerup, 1 us ramp) I_PTAT is within 1 % of its final value 8 us after the ramp, while gc creeps from 0.64 V to 0.82 V and snaps to 1.5 V only at 10.5 us, and the output follows it. A scratch copy with the companion start-up device xmsu four times wider gave 11.3 us against 12.1 us there. The startup row stays unmet at -40 C with a 1 us ramp.
+
+### Tap-chain steps overshoot in the loops bench
+The loops bench injects 2 % of each node's branch current through 10 MOhm with 10 ns edges. The PTAT core (gn, vptp, vbgp) and the companion gate gc stay under 0.05 % at all five corners. The chain feet pa and pb overshoot by 23 to 38 % at ff and ss_hot and by 91 to 120 % at ss and ff_cold. Sampling pb at ss shows no ringing: the node jumps by its own impedance within 100 ns and then decays monotonically over about 1 us to the final step, as the loop through the load gate and mid takes over. The peak-over-final figure therefore reads the loop gain at the chain foot rather than a lack of damping. The row stays unmet, and the load block is left to its owner.
