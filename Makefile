@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all transfer test pytest signoff blocks clean
+.PHONY: all transfer test pytest signoff blocks layout clean
 
 all: transfer
 
@@ -9,7 +9,7 @@ transfer:
 	signoff sim signoff/twila.toml function --corner tt
 	@$(PYTHON) tools/transfer.py build/signoff/twila.sim.function/spec/function/tt/function.txt
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -23,6 +23,15 @@ CORNERS := tt ss ff ss_hot ff_cold
 blocks:
 	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
 	    signoff sim benches/blocks.toml $$bench --corner $$corner || exit 1; done; done
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/twila_diff.gds
+
+build/layout/twila_diff.gds: layout/twila_diff.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/twila_diff.tcl > build/layout/twila_diff.log 2>&1 || (tail -20 build/layout/twila_diff.log; exit 1)
+	@test -s $@
 
 clean:
 	rm -rf build
