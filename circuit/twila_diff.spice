@@ -149,43 +149,33 @@ xmg7 x vptpc xbg4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps
 * subtracting mirror, degenerated units of 10 uA
 xmsr1 nusr1 nr nssr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41 $ reference side diode
 xmcsr1 nr vsc nusr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161 $ cascode, every unit sees the same v_sd whatever its drain
-cw_nusr1 nusr1 vss 3f
 xrsr1 vdd nssr1 vss sky130_fd_pr__res_high_po w=1 l=29.6 $ 10 kohm, 0.12 v of degeneration at 12 uA, leaves the companions headroom at ss and 3.0 v
 xmsr2 nusr2 nr nssr2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41
 xmcsr2 nr vsc nusr2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
-cw_nusr2 nusr2 vss 3f
 xrsr2 vdd nssr2 vss sky130_fd_pr__res_high_po w=1 l=29.6
 xmsr3 nusr3 nr nssr3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41
 xmcsr3 nr vsc nusr3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
-cw_nusr3 nusr3 vss 3f
 xrsr3 vdd nssr3 vss sky130_fd_pr__res_high_po w=1 l=29.6
 xmsr4 nusr4 nr nssr4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41
 xmcsr4 nr vsc nusr4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
-cw_nusr4 nusr4 vss 3f
 xrsr4 vdd nssr4 vss sky130_fd_pr__res_high_po w=1 l=29.6
 xmsp1 nusp1 nr nssp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41 $ pin side
 xmcsp1 n1 vsc nusp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
-cw_nusp1 nusp1 vss 3f
 xrsp1 vdd nssp1 vss sky130_fd_pr__res_high_po w=1 l=29.6 $ 10 kohm, 0.12 v of degeneration at 12 uA, leaves the companions headroom at ss and 3.0 v
 xmsp2 nusp2 nr nssp2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41
 xmcsp2 n1 vsc nusp2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
-cw_nusp2 nusp2 vss 3f
 xrsp2 vdd nssp2 vss sky130_fd_pr__res_high_po w=1 l=29.6
 xmsp3 nusp3 nr nssp3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41
 xmcsp3 n1 vsc nusp3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
-cw_nusp3 nusp3 vss 3f
 xrsp3 vdd nssp3 vss sky130_fd_pr__res_high_po w=1 l=29.6
 xmsp4 nusp4 nr nssp4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41
 xmcsp4 n1 vsc nusp4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
-cw_nusp4 nusp4 vss 3f
 xrsp4 vdd nssp4 vss sky130_fd_pr__res_high_po w=1 l=29.6
 xmsa1 nusa1 nr nssa1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41 $ copy into the companion replica
 xmcsa1 gc vsc nusa1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
-cw_nusa1 nusa1 vss 3f
 xrsa1 vdd nssa1 vss sky130_fd_pr__res_high_po w=1 l=29.6 $ 10 kohm, 0.12 v of degeneration at 12 uA, leaves the companions headroom at ss and 3.0 v
 xmsb1 nusb1 nr nssb1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41 $ copy into the replica's sink
 xmcsb1 nsd vsc nusb1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
-cw_nusb1 nusb1 vss 3f
 xrsb1 vdd nssb1 vss sky130_fd_pr__res_high_po w=1 l=29.6 $ 10 kohm, 0.12 v of degeneration at 12 uA, leaves the companions headroom at ss and 3.0 v
 
 * output mirror, gain (56 + code)/16
@@ -210,34 +200,4 @@ xso2 out g2b nt2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
 xsd2 vss g2 nt2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
 xso3 out g3b nt3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
 xsd3 vss g3 nt3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
-
-* estimated wire capacitance
-cw_pin pin vss 20f
-cw_dref dref vss 60f
-cw_ibias ibias vss 10f
-cw_nbn nbn vss 5f
-cw_vbpc vbpc vss 10f
-cw_vsc vsc vss 10f
-cw_nref nref vss 4f
-cw_nf1 nf1 vss 4f
-cw_nf2 nf2 vss 4f
-cw_s1 s1 vss 6f
-cw_s2 s2 vss 6f
-cw_d1 d1 vss 5f
-cw_d3 d3 vss 5f
-cw_gc gc vss 8f
-cw_x x vss 10f
-cw_nsd nsd vss 5f
-cw_nr nr vss 16f
-cw_n1 n1 vss 16f
-cw_out out vss 12f
-cw_no no vss 10f
-cw_nu0 nu0 vss 3f
-cw_nu1 nu1 vss 3f
-cw_nu2 nu2 vss 3f
-cw_nu3 nu3 vss 3f
-cw_nt0 nt0 vss 5f
-cw_nt1 nt1 vss 5f
-cw_nt2 nt2 vss 5f
-cw_nt3 nt3 vss 5f
 .ends twila_diff

@@ -138,12 +138,14 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc stack12 {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
 proc stack23 {x y} {
-    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
 # a stub is an m3 wire from (x, y) up to its net's track in the row's channel
@@ -197,7 +199,7 @@ proc unit_size {unit} {
             set wf [expr {double($w) / $nf}]
             set span [expr {$nf * ($l + 0.29) + 0.6}]
             set slot [expr {max($span + 1.6, 3.0)}]
-            return [list $slot [expr {$wf / 2 + 0.8}] [expr {$wf / 2 + 0.8}]]
+            return [list $slot [expr {$wf / 2 + 1.1}] [expr {$wf / 2 + 1.1}]]
         }
         r {
             return [list 3.0 [expr {$l / 2 + 2.8}] [expr {$l / 2 + 2.8}]]
@@ -227,7 +229,8 @@ proc draw_mos {unit x1 cy nets} {
     for {set k 0} {$k <= $nf} {incr k} {
         set xc [expr {$cx + ($k - $nf / 2.0) * $col}]
         set yv [expr {$k % 2 == 0 ? $ys : $yd}]
-        rect via1 [expr {$xc - 0.13}] [expr {$yv - $strap / 2}] [expr {$xc + 0.13}] [expr {$yv + $strap / 2}]
+        rect m1 [expr {$xc - 0.13}] [expr {$yv - 0.16}] [expr {$xc + 0.13}] [expr {$yv + 0.16}]
+        rect via1 [expr {$xc - 0.13}] [expr {$yv - 0.13}] [expr {$xc + 0.13}] [expr {$yv + 0.13}]
     }
 
     set off [expr {$kind eq "p" ? 0.205 : 0.16}]
@@ -237,7 +240,10 @@ proc draw_mos {unit x1 cy nets} {
     set xf0 [expr {$cx + (0.5 - $nf / 2.0) * $col}]
     set xfn [expr {$cx + ($nf - 0.5 - $nf / 2.0) * $col}]
     rect m1 [expr {$xf0 - $gl}] $yg1 [expr {$xfn + $gl}] [expr {$yg1 + 0.23}]
-    stack12 $cx $yg
+    set yg [expr {$yg + 0.05}]
+    rect m1 [expr {$cx - 0.16}] $yg1 [expr {$cx + 0.16}] [expr {$yg + 0.16}]
+    rect via1 [expr {$cx - 0.13}] [expr {$yg - 0.13}] [expr {$cx + 0.13}] [expr {$yg + 0.13}]
+    rect m2 [expr {$cx - 0.2}] [expr {$yg - 0.2}] [expr {$cx + 0.2}] [expr {$yg + 0.2}]
     stack23 $cx $yg
     stub $g $cx $yg
 
@@ -346,6 +352,14 @@ proc draw_ring {kind body x1 y1 x2 y2} {
     stub $body $x1 $yb
 }
 
+# tap stripe across a ring, for tall units that the ring alone leaves out of latch-up reach
+proc draw_stripe {kind x y1 y2} {
+    if {$kind eq "p"} { set tap mvnsd; set contact mvnsc } else { set tap mvpsd; set contact mvpsc }
+    rect $tap [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
+    rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    rect $contact [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
+}
+
 # expand a group's unit list into sized units with nets
 proc group_units {group} {
     lassign $group kind body ring names
@@ -406,6 +420,7 @@ foreach row $floorplan {
 
         if {$ring eq "one"} { set x [expr {$x + $m + 0.5}] }
         set gx1 $x
+        set bounds {}
         foreach u $units {
             lassign $u unit nets
             set slot [lindex [unit_size $unit] 0]
@@ -424,6 +439,12 @@ foreach row $floorplan {
                 set x [expr {$x + $slot + 0.5 + $m + $group_gap}]
             } else {
                 set x [expr {$x + $slot}]
+                lappend bounds $x
+            }
+        }
+        if {$ring eq "one" && $kind ne "r" && 2 * ($above - 1.1) > 24} {
+            foreach xb [lrange $bounds 0 end-1] {
+                draw_stripe $kind $xb [expr {$cy - $below - 0.5}] [expr {$cy + $above + 0.5}]
             }
         }
         if {$ring eq "one"} {
@@ -453,7 +474,7 @@ foreach row $floorplan {
         lassign $st net sx sy
         set yt $ty($net)
         rect m3 [expr {$sx - $stub_w / 2}] [expr {$sy - 0.2}] [expr {$sx + $stub_w / 2}] [expr {$yt + 0.2}]
-        rect via3 [expr {$sx - 0.2}] [expr {$yt - 0.2}] [expr {$sx + 0.2}] [expr {$yt + 0.2}]
+        rect via3 [expr {$sx - 0.16}] [expr {$yt - 0.16}] [expr {$sx + 0.16}] [expr {$yt + 0.16}]
         lappend track($net,$yt) $sx
     }
     foreach net $nets {
@@ -489,10 +510,14 @@ foreach t $tracks {
     lassign $t net yt xl xr
     if {[info exists spine($net)]} {
         set xl $spine($net)
-        rect via3 [expr {$xl - 0.2}] [expr {$yt - 0.2}] [expr {$xl + 0.2}] [expr {$yt + 0.2}]
+        rect via3 [expr {$xl - 0.16}] [expr {$yt - 0.16}] [expr {$xl + 0.16}] [expr {$yt + 0.16}]
         lappend spine_y($net) $yt
     }
     rect m4 [expr {$xl - 0.2}] [expr {$yt - 0.2}] [expr {$xr + 0.2}] [expr {$yt + 0.2}]
+    if {[lsearch $ports $net] < 0} {
+        box values [iu $xr] [iu $yt] [iu $xr] [iu $yt]
+        label $net c metal4
+    }
 }
 foreach net $spine_nets {
     set x $spine($net)
