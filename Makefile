@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all transfer test pytest signoff blocks layout clean
+.PHONY: all transfer test pytest signoff blocks layout layout-plot clean
 
 all: transfer
 
@@ -32,6 +32,9 @@ build/layout/twila_diff.gds: layout/twila_diff.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/twila_diff.tcl > build/layout/twila_diff.log 2>&1 || (tail -20 build/layout/twila_diff.log; exit 1)
 	@test -s $@
+
+layout-plot: layout
+	$${PYTHON_EXE:-python3} layout/plot.py
 
 clean:
 	rm -rf build
