@@ -98,9 +98,6 @@ set floorplan {
         {r vss one {rd}}
         {n vss one {dummy m1 m3 m3 m1 m1 m3 m3 m1 m1 m3 m3 m1 m1 m3 dummy}}
         {n vss one {dummy m2 m4 m4 m2 m2 m4 m4 m2 dummy}}
-        {n vss one {dummy mc1 mc2 dummy mc0 msu}}
-        {n vss one {dummy mb2 mb3 mb6 dummy}}
-        {r vss one {rsa1 rsr1 rsp1 rsp2 rsr2 rsr3 rsp3 rsp4 rsr4 rsb1}}
     }
     {
         {p vdd one {dummy mf0 mb0 mf3 mb0 mr0 mb1 mb0 mf3 mb0 mf0 dummy}}
@@ -113,6 +110,7 @@ set floorplan {
         {p vdd each {dummy mf2 mf5 mf5 mf2 mf2 mf5 mf5 mf2 dummy}}
         {p vdd one {dummy mcsa1 mcsr1 mcsp1 mcsp2 mcsr2 mcsr3 mcsp3 mcsp4 mcsr4 mcsb1 dummy}}
         {p vdd one {mr1 mf1 mf4 mo2}}
+        {r vss one {rsa1 rsr1 rsp1 rsp2 rsr2 rsr3 rsp3 rsp4 rsr4 rsb1}}
     }
     {
         {p vdd one {mo0 mo1 mo1 mo1 mo0}}
@@ -121,10 +119,13 @@ set floorplan {
     }
     {
         {p vdd one {mo1 mo1 mo1 mo1 mt0 mt1 mt2 mt3}}
+        {n vss one {dummy mc1 mc2 dummy mc0 msu}}
+        {n vss one {dummy mb2 mb3 mb6 dummy}}
     }
 }
 
 set grid 0.005
+set lying_length 60
 set pitch_track 1.0
 set stub_w 0.4
 set ring_margin 1.0
@@ -186,9 +187,9 @@ proc unit_cell {kind w l nf} {
     return $name
 }
 
-proc place_cell {name x y} {
+proc place_cell {name x y {orientation 0}} {
     box values [iu $x] [iu $y] [iu $x] [iu $y]
-    getcell $name child 0 0
+    getcell $name $orientation child 0 0
 }
 
 # unit sizes: width of its slot and half height above and below its centre
@@ -202,6 +203,7 @@ proc unit_size {unit} {
             return [list $slot [expr {$wf / 2 + 1.1}] [expr {$wf / 2 + 1.1}]]
         }
         r {
+            if {$l > $::lying_length} { return [list [expr {$l + 6.2}] 2.8 2.8] }
             return [list 3.0 [expr {$l / 2 + 2.8}] [expr {$l / 2 + 2.8}]]
         }
         array {
@@ -255,11 +257,23 @@ proc draw_mos {unit x1 cy nets} {
     stub $d $xd $yd
 }
 
-# resistor unit: the upper end is wired straight up, the lower end jogs left on m2
+# resistor unit: the upper end is wired straight up, the lower end jogs left on m2;
+# a long one lies on its side so that it does not set the row's height
 proc draw_res {unit x1 cy nets} {
     lassign $unit kind w l nf
     set top [lindex $nets 0]
     set bottom [lindex $nets 2]
+    if {$l > $::lying_length} {
+        set cx [expr {$x1 + ($l + 6.2) / 2}]
+        place_cell [unit_cell r $w $l 1] $cx $cy 90
+        foreach net [list $top $bottom] side {1 -1} {
+            set xe [expr {$cx + $side * ($l / 2 + 1.0)}]
+            stack12 $xe $cy
+            stack23 $xe $cy
+            stub $net $xe $cy
+        }
+        return
+    }
     set cx [expr {$x1 + 1.9}]
     place_cell [unit_cell r $w $l 1] $cx $cy
     set yt [expr {$cy + $l / 2 + 1.0}]
