@@ -24,6 +24,7 @@ blocks:
 	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
 	    signoff sim benches/blocks.toml $$bench --corner $$corner || exit 1; done; done
 
+PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/twila_diff.gds
