@@ -31,8 +31,11 @@ layout: build/layout/twila_diff.gds
 
 build/layout/twila_diff.gds: layout/twila_diff.tcl
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/twila_diff.tcl > build/layout/twila_diff.log 2>&1 || (tail -20 build/layout/twila_diff.log; exit 1)
-	@test -s $@
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/twila_diff.tcl < /dev/null > build/layout/twila_diff.log 2>&1
+	@# magic exits 0 after a script error, and the script writes the GDS last
+	@if grep -q "Error parsing" build/layout/twila_diff.log || ! test -s $@; then \
+	    tail -20 build/layout/twila_diff.log; rm -f $@; exit 1; fi
 
 layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/plot.py
