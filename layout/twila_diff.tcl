@@ -400,6 +400,7 @@ proc group_units {group} {
 }
 
 # build
+# keep snap internal: with the default snap the generators' contacts come out misshapen
 tech unlock *
 snap internal
 set made_cells {}
