@@ -121,8 +121,10 @@ def test_gain_code_is_nearest(read_code, scale):
 @pytest.mark.parametrize("v_ptat", [0.84, 0.88, 0.90, 0.93, 0.96])
 def test_slope_code_is_nearest(read_code, v_ptat):
     def ptat(code):
-        return v_ptat * (109.20 + 1.012 * code) / (109.20 + 1.012 * read_code)
-    if not -0.5 <= (0.90 / v_ptat * (109.20 + 1.012 * read_code) - 109.20) / 1.012 <= 15.5:
+        base, step = trim.PTAT_BASE, trim.PTAT_STEP
+        return v_ptat * (base + step * code) / (base + step * read_code)
+    base, step = trim.PTAT_BASE, trim.PTAT_STEP
+    if not -0.5 <= (0.90 / v_ptat * (base + step * read_code) - base) / step <= 15.5:
         with pytest.raises(trim.TrimError, match="more than half a step"):
             trim.slope_code(v_ptat, read_code, 0.90)
     else:

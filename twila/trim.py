@@ -43,6 +43,7 @@ CODE_MAX = 15
 DEFAULT_CODE = 8
 
 GAIN_BASE = 56
+# string base and step in kohm, as simulated for the strings that circuit/twila_load.py writes
 PTAT_BASE = 109.20
 PTAT_STEP = 1.012
 

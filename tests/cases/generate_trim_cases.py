@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Write the synthetic test inputs in this folder; rerun after a change of the trim constants."""
-import json, math, os
+import json, math, os, sys
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+from twila.trim import PTAT_BASE, PTAT_STEP
 OUT = os.path.dirname(os.path.abspath(__file__))
 G = 10e-6
 TARGET_PTAT = 0.48
@@ -19,7 +21,7 @@ def readings(a, g, d, r_on=0.0):
     return out
 
 def case(slope_exact, gain_exact, slope_read=8, gain_read=8, offset_v=0.0, slope_code=None):
-    v_ptat = TARGET_PTAT * (109.20 + 1.012 * slope_read) / (109.20 + 1.012 * slope_exact)
+    v_ptat = TARGET_PTAT * (PTAT_BASE + PTAT_STEP * slope_read) / (PTAT_BASE + PTAT_STEP * slope_exact)
     s_read = 0.5 * (56 + gain_read) / (56 + gain_exact)
     a = s_read * G / math.log(10)
     d = offset_v * G / a
