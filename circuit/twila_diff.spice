@@ -116,27 +116,27 @@ xmr0 nref ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=11 ps
 xmr1 dref vbpc nref vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41 $ cascode, q2 sits far below the diode's v_sd
 
 * followers, 10 uA each, bodies at their sources
-xmf0 nf1 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=10 as=10 pd=21 ps=21 $ two bias units, 10 ua
+xmf0 nf1 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=16 nf=4 ad=40 as=40 pd=82 ps=82 $ about 10 ua; long, because only the pair's match matters and the common error cancels
 xmf1 s1 vbpc nf1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=40 as=40 pd=81 ps=81 $ cascode, l=4 against impact ionisation at ff
-xmf2 vss pin s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=20 as=20 pd=41 ps=41 $ wide, so v_sg stays near threshold
-xmf3 nf2 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=10 as=10 pd=21 ps=21
+xmf2 vss pin s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=160 l=8 nf=8 ad=80 as=80 pd=162 ps=162 $ 1280 um2 for 0.34 mv of v_sg mismatch, w/l of 20 keeps v_sg near threshold
+xmf3 nf2 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=16 nf=4 ad=40 as=40 pd=82 ps=82
 xmf4 s2 vbpc nf2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=40 as=40 pd=81 ps=81
-xmf5 vss dref s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=20 as=20 pd=41 ps=41
+xmf5 vss dref s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=160 l=8 nf=8 ad=80 as=80 pd=162 ps=162
 
 * triode converters, five load units each
-xm1 d1 s1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=8 nf=7 ad=7 as=7 pd=21 ps=21 $ seven load units, sets the slope with the load halves of four
-xm3 d3 s2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=8 nf=7 ad=7 as=7 pd=21 ps=21
+xm1 d1 s1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=28 l=16 nf=7 ad=14 as=14 pd=36 ps=36 $ seven load units of 64 um2, 0.36 mv of threshold mismatch; sets the slope with the load halves of four
+xm3 d3 s2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=28 l=16 nf=7 ad=14 as=14 pd=36 ps=36
 
 * companions hold v_ds at the replica's 0.4 v
 xm2 n1 gc d1 vss sky130_fd_pr__nfet_g5v0d10v5 w=304 l=3 nf=8 ad=152 as=152 pd=312 ps=312 $ 912 um2, moderate inversion at 40 uA
 xm4 nr gc d3 vss sky130_fd_pr__nfet_g5v0d10v5 w=304 l=3 nf=8 ad=152 as=152 pd=312 ps=312 $ matches xm2
 
 * companion replica
-xmc0 gc gc x vss sky130_fd_pr__nfet_g5v0d10v5 w=76 l=3 nf=2 ad=38 as=38 pd=80 ps=80 $ a quarter of the companion at a quarter of i_2
-xmc1 nsd nsd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21 $ sink reference, saturated at 0.4 v with 0.25 v to spare
-xmc2 x nsd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21 $ takes the replica's current back out of r_d
+xmc0 gc gc x vss sky130_fd_pr__nfet_g5v0d10v5 w=19 l=3 ad=9.5 as=9.5 pd=20 ps=20 $ a sixteenth of the companion at a sixteenth of i_2
+xmc1 nsd nsd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=10 as=10 pd=21 ps=21 $ sink reference, a quarter of the old w/l at a quarter of the current, long for matching
+xmc2 x nsd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=10 as=10 pd=21 ps=21 $ takes the replica's current back out of r_d
 xmsu vdd s2 gc vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=2 ps=2 $ start-up, lifts gc out of the zero-current state and is cut off once gc is near 1.3 v
-xrd x vss vss sky130_fd_pr__res_high_po w=1 l=122 $ 40 kohm, 0.4 v at 10 uA of i_bg
+xrd x vss vss sky130_fd_pr__res_high_po w=1 l=134.3 $ 44 kohm, 0.408 v of v_ds at 27 c
 xmg0 xbg1 vbgp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81 $ four i_bg units
 xmg1 xbg2 vbgp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81 $ the ptat block's unit
 xmg2 xbg3 vbgp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81
@@ -147,46 +147,46 @@ xmg6 x vptpc xbg3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps
 xmg7 x vptpc xbg4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41
 
 * subtracting mirror, degenerated units of 10 uA
-xmsr1 nusr1 nr nssr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41 $ reference side diode
+xmsr1 nusr1 nr nssr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=8 nf=4 ad=40 as=40 pd=82 ps=82 $ reference side diode
 xmcsr1 nr vsc nusr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161 $ cascode, every unit sees the same v_sd whatever its drain
 cw_nusr1 nusr1 vss 3f
-xrsr1 vdd nssr1 vss sky130_fd_pr__res_high_po w=1 l=29.6 $ 10 kohm, 0.12 v of degeneration at 12 uA, leaves the companions headroom at ss and 3.0 v
-xmsr2 nusr2 nr nssr2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41
+xrsr1 vdd nssr1 vss sky130_fd_pr__res_high_po w=4 l=236.8 $ 20 kohm, 0.24 v at 12 ua halves the units' share and still leaves the companions headroom at ss
+xmsr2 nusr2 nr nssr2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=8 nf=4 ad=40 as=40 pd=82 ps=82
 xmcsr2 nr vsc nusr2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
 cw_nusr2 nusr2 vss 3f
-xrsr2 vdd nssr2 vss sky130_fd_pr__res_high_po w=1 l=29.6
-xmsr3 nusr3 nr nssr3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41
+xrsr2 vdd nssr2 vss sky130_fd_pr__res_high_po w=4 l=236.8
+xmsr3 nusr3 nr nssr3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=8 nf=4 ad=40 as=40 pd=82 ps=82
 xmcsr3 nr vsc nusr3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
 cw_nusr3 nusr3 vss 3f
-xrsr3 vdd nssr3 vss sky130_fd_pr__res_high_po w=1 l=29.6
-xmsr4 nusr4 nr nssr4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41
+xrsr3 vdd nssr3 vss sky130_fd_pr__res_high_po w=4 l=236.8
+xmsr4 nusr4 nr nssr4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=8 nf=4 ad=40 as=40 pd=82 ps=82
 xmcsr4 nr vsc nusr4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
 cw_nusr4 nusr4 vss 3f
-xrsr4 vdd nssr4 vss sky130_fd_pr__res_high_po w=1 l=29.6
-xmsp1 nusp1 nr nssp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41 $ pin side
+xrsr4 vdd nssr4 vss sky130_fd_pr__res_high_po w=4 l=236.8
+xmsp1 nusp1 nr nssp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=8 nf=4 ad=40 as=40 pd=82 ps=82 $ pin side
 xmcsp1 n1 vsc nusp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
 cw_nusp1 nusp1 vss 3f
-xrsp1 vdd nssp1 vss sky130_fd_pr__res_high_po w=1 l=29.6 $ 10 kohm, 0.12 v of degeneration at 12 uA, leaves the companions headroom at ss and 3.0 v
-xmsp2 nusp2 nr nssp2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41
+xrsp1 vdd nssp1 vss sky130_fd_pr__res_high_po w=4 l=236.8
+xmsp2 nusp2 nr nssp2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=8 nf=4 ad=40 as=40 pd=82 ps=82
 xmcsp2 n1 vsc nusp2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
 cw_nusp2 nusp2 vss 3f
-xrsp2 vdd nssp2 vss sky130_fd_pr__res_high_po w=1 l=29.6
-xmsp3 nusp3 nr nssp3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41
+xrsp2 vdd nssp2 vss sky130_fd_pr__res_high_po w=4 l=236.8
+xmsp3 nusp3 nr nssp3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=8 nf=4 ad=40 as=40 pd=82 ps=82
 xmcsp3 n1 vsc nusp3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
 cw_nusp3 nusp3 vss 3f
-xrsp3 vdd nssp3 vss sky130_fd_pr__res_high_po w=1 l=29.6
-xmsp4 nusp4 nr nssp4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41
+xrsp3 vdd nssp3 vss sky130_fd_pr__res_high_po w=4 l=236.8
+xmsp4 nusp4 nr nssp4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=8 nf=4 ad=40 as=40 pd=82 ps=82
 xmcsp4 n1 vsc nusp4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
 cw_nusp4 nusp4 vss 3f
-xrsp4 vdd nssp4 vss sky130_fd_pr__res_high_po w=1 l=29.6
-xmsa1 nusa1 nr nssa1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41 $ copy into the companion replica
-xmcsa1 gc vsc nusa1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
+xrsp4 vdd nssp4 vss sky130_fd_pr__res_high_po w=4 l=236.8
+xmsa1 nusa1 nr nssa1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=10 as=10 pd=21 ps=21 $ quarter unit, copy into the companion replica
+xmcsa1 gc vsc nusa1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41
 cw_nusa1 nusa1 vss 3f
-xrsa1 vdd nssa1 vss sky130_fd_pr__res_high_po w=1 l=29.6 $ 10 kohm, 0.12 v of degeneration at 12 uA, leaves the companions headroom at ss and 3.0 v
-xmsb1 nusb1 nr nssb1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=41 ps=41 $ copy into the replica's sink
-xmcsb1 nsd vsc nusb1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
+xrsa1 vdd nssa1 vss sky130_fd_pr__res_high_po w=2 l=473.6 $ 80 kohm, the same drop at a quarter of the current
+xmsb1 nusb1 nr nssb1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=10 as=10 pd=21 ps=21 $ copy into the replica's sink
+xmcsb1 nsd vsc nusb1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41
 cw_nusb1 nusb1 vss 3f
-xrsb1 vdd nssb1 vss sky130_fd_pr__res_high_po w=1 l=29.6 $ 10 kohm, 0.12 v of degeneration at 12 uA, leaves the companions headroom at ss and 3.0 v
+xrsb1 vdd nssb1 vss sky130_fd_pr__res_high_po w=2 l=473.6
 
 * output mirror, gain (56 + code)/16
 xmo0 n1 n1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 nf=16 ad=16 as=16 pd=48 ps=48 $ 16 units carry i_diff
