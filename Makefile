@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all transfer test pytest signoff blocks clean
+.PHONY: all transfer test pytest signoff blocks crossings powerup yield clean
 
 all: transfer
 
@@ -23,6 +23,24 @@ CORNERS := tt ss ff ss_hot ff_cold
 blocks:
 	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
 	    signoff sim benches/blocks.toml $$bench --corner $$corner || exit 1; done; done
+
+# records under runs/, failures too: each file starts with its command and ends with its exit status
+CROSSINGS := ff_hot_low ss_cold_high ff_cold_nominal fs_cold fs_hot sf_cold sf_hot
+CROSSING_BENCHES := ptat_dc diff_headroom atest_dc shift_dc slope_terms
+record = mkdir -p runs/$(1) && { echo "$$ $(2)"; $(2) 2>&1; echo "exit status $$?"; } > runs/$(1)/$(3).txt
+
+crossings:
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    $(call record,crossings,signoff sim benches/blocks.toml $$bench --corner $$corner,$${bench}_$$corner); done; done
+	@for corner in fs_cold sf_cold; do \
+	    $(call record,crossings,signoff sim benches/blocks.toml yield_trimmed --corner $$corner,trimmed_$$corner); done
+
+powerup:
+	@for corner in $(CORNERS) ff_cold_nominal; do \
+	    $(call record,powerup,signoff sim benches/blocks.toml powerup --corner $$corner,$$corner); done
+
+yield:
+	@$(call record,yield,signoff sim benches/blocks.toml yield_trimmed --corner tt --samples 30,tt)
 
 clean:
 	rm -rf build
