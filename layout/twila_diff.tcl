@@ -3,7 +3,8 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/twila_diff.tcl
 # writes build/layout/twila_diff.gds
 
-# device table: name, kind, total w, l, nf, instances, d g s b (resistors: w l, ends and body)
+# device table: name, kind, total w, l, nf, instances, d g s b; a resistor's instances are
+# segments in series, and its nets are its two ends and its body
 set devices {
     mb0   p  40   4   4  4  ibias ibias vdd   vdd
     mb1   p  10   4   1  1  nbn   ibias vdd   vdd
@@ -14,19 +15,19 @@ set devices {
     mb6   n  20   2   1  1  vsc   nbn   vss   vss
     mr0   p  10   4   1  1  nref  ibias vdd   vdd
     mr1   p  40   4   1  1  dref  vbpc  nref  vdd
-    mf0   p  20   4   2  2  nf1   ibias vdd   vdd
+    mf0   p  80  16   4  2  nf1   ibias vdd   vdd
     mf1   p  80   4   2  1  s1    vbpc  nf1   vdd
-    mf2   p  40   2   4  4  vss   pin   s1    s1
-    mf3   p  20   4   2  2  nf2   ibias vdd   vdd
+    mf2   p 160   8   8  4  vss   pin   s1    s1
+    mf3   p  80  16   4  2  nf2   ibias vdd   vdd
     mf4   p  80   4   2  1  s2    vbpc  nf2   vdd
-    mf5   p  40   2   4  4  vss   dref  s2    s2
-    m1    n  14   8   7  7  d1    s1    vss   vss
-    m3    n  14   8   7  7  d3    s2    vss   vss
+    mf5   p 160   8   8  4  vss   dref  s2    s2
+    m1    n  28  16   7  7  d1    s1    vss   vss
+    m3    n  28  16   7  7  d3    s2    vss   vss
     m2    n 304   3   8  4  n1    gc    d1    vss
     m4    n 304   3   8  4  nr    gc    d3    vss
-    mc0   n  76   3   2  1  gc    gc    x     vss
-    mc1   n  20   2   1  1  nsd   nsd   vss   vss
-    mc2   n  20   2   1  1  x     nsd   vss   vss
+    mc0   n  19   3   1  1  gc    gc    x     vss
+    mc1   n  20   8   1  1  nsd   nsd   vss   vss
+    mc2   n  20   8   1  1  x     nsd   vss   vss
     msu   n   1  20   1  1  vdd   s2    gc    vss
     mg0   p  80  10   1  1  xbg1  vbgp  vdd   vdd
     mg1   p  80  10   1  1  xbg2  vbgp  vdd   vdd
@@ -36,16 +37,16 @@ set devices {
     mg5   p  40   4   1  1  x     vptpc xbg2  vdd
     mg6   p  40   4   1  1  x     vptpc xbg3  vdd
     mg7   p  40   4   1  1  x     vptpc xbg4  vdd
-    msr1  p  40   4   2  1  nusr1 nr    nssr1 vdd
-    msr2  p  40   4   2  1  nusr2 nr    nssr2 vdd
-    msr3  p  40   4   2  1  nusr3 nr    nssr3 vdd
-    msr4  p  40   4   2  1  nusr4 nr    nssr4 vdd
-    msp1  p  40   4   2  1  nusp1 nr    nssp1 vdd
-    msp2  p  40   4   2  1  nusp2 nr    nssp2 vdd
-    msp3  p  40   4   2  1  nusp3 nr    nssp3 vdd
-    msp4  p  40   4   2  1  nusp4 nr    nssp4 vdd
-    msa1  p  40   4   2  1  nusa1 nr    nssa1 vdd
-    msb1  p  40   4   2  1  nusb1 nr    nssb1 vdd
+    msr1  p  80   8   4  1  nusr1 nr    nssr1 vdd
+    msr2  p  80   8   4  1  nusr2 nr    nssr2 vdd
+    msr3  p  80   8   4  1  nusr3 nr    nssr3 vdd
+    msr4  p  80   8   4  1  nusr4 nr    nssr4 vdd
+    msp1  p  80   8   4  1  nusp1 nr    nssp1 vdd
+    msp2  p  80   8   4  1  nusp2 nr    nssp2 vdd
+    msp3  p  80   8   4  1  nusp3 nr    nssp3 vdd
+    msp4  p  80   8   4  1  nusp4 nr    nssp4 vdd
+    msa1  p  20   8   1  1  nusa1 nr    nssa1 vdd
+    msb1  p  20   8   1  1  nusb1 nr    nssb1 vdd
     mcsr1 p 160   4   4  1  nr    vsc   nusr1 vdd
     mcsr2 p 160   4   4  1  nr    vsc   nusr2 vdd
     mcsr3 p 160   4   4  1  nr    vsc   nusr3 vdd
@@ -54,8 +55,8 @@ set devices {
     mcsp2 p 160   4   4  1  n1    vsc   nusp2 vdd
     mcsp3 p 160   4   4  1  n1    vsc   nusp3 vdd
     mcsp4 p 160   4   4  1  n1    vsc   nusp4 vdd
-    mcsa1 p 160   4   4  1  gc    vsc   nusa1 vdd
-    mcsb1 p 160   4   4  1  nsd   vsc   nusb1 vdd
+    mcsa1 p  40   4   1  1  gc    vsc   nusa1 vdd
+    mcsb1 p  40   4   1  1  nsd   vsc   nusb1 vdd
     mo0   p  32   8  16  2  n1    n1    vdd   vdd
     mo1   p 112   8  56  7  no    n1    vdd   vdd
     mo2   p 224   4   4  1  out   vbpc  no    vdd
@@ -75,17 +76,17 @@ set devices {
     sd2   p   2 0.5   1  1  vss   g2    nt2   vdd
     so3   p   2 0.5   1  1  out   g3b   nt3   vdd
     sd3   p   2 0.5   1  1  vss   g3    nt3   vdd
-    rd    r   1 122   1  1  x     -     vss   vss
-    rsr1  r   1 29.6  1  1  vdd   -     nssr1 vss
-    rsr2  r   1 29.6  1  1  vdd   -     nssr2 vss
-    rsr3  r   1 29.6  1  1  vdd   -     nssr3 vss
-    rsr4  r   1 29.6  1  1  vdd   -     nssr4 vss
-    rsp1  r   1 29.6  1  1  vdd   -     nssp1 vss
-    rsp2  r   1 29.6  1  1  vdd   -     nssp2 vss
-    rsp3  r   1 29.6  1  1  vdd   -     nssp3 vss
-    rsp4  r   1 29.6  1  1  vdd   -     nssp4 vss
-    rsa1  r   1 29.6  1  1  vdd   -     nssa1 vss
-    rsb1  r   1 29.6  1  1  vdd   -     nssb1 vss
+    rd    r   1 134.3 1  1  x     -     vss   vss
+    rsr1  r   4 236.8 1  4  vdd   -     nssr1 vss
+    rsr2  r   4 236.8 1  4  vdd   -     nssr2 vss
+    rsr3  r   4 236.8 1  4  vdd   -     nssr3 vss
+    rsr4  r   4 236.8 1  4  vdd   -     nssr4 vss
+    rsp1  r   4 236.8 1  4  vdd   -     nssp1 vss
+    rsp2  r   4 236.8 1  4  vdd   -     nssp2 vss
+    rsp3  r   4 236.8 1  4  vdd   -     nssp3 vss
+    rsp4  r   4 236.8 1  4  vdd   -     nssp4 vss
+    rsa1  r   2 473.6 1  8  vdd   -     nssa1 vss
+    rsb1  r   2 473.6 1  8  vdd   -     nssb1 vss
 }
 
 set ports {vdd vss pin ibias out vbpc vptpc vbgp g0 g0b g1 g1b g2 g2b g3 g3b}
@@ -100,17 +101,22 @@ set floorplan {
         {n vss one {dummy m2 m4 m4 m2 m2 m4 m4 m2 dummy}}
     }
     {
-        {p vdd one {dummy mf0 mb0 mf3 mb0 mr0 mb1 mb0 mf3 mb0 mf0 dummy}}
-        {p vdd one {dummy msa1 msr1 msp1 msp2 msr2 msr3 msp3 msp4 msr4 msb1 dummy}}
+        {p vdd one {dummy msr1 msp1 msp2 msr2 msa1 msb1 msr3 msp3 msp4 msr4 dummy}}
+        {p vdd one {dummy mb0 mb0 mr0 mb1 mb0 mb0 dummy}}
         {p vdd one {mb4 mb5}}
         {p vdd one {mg0 mg1 mg2 mg3}}
         {p vdd one {mg4 mg5 mg6 mg7}}
     }
     {
         {p vdd each {dummy mf2 mf5 mf5 mf2 mf2 mf5 mf5 mf2 dummy}}
-        {p vdd one {dummy mcsa1 mcsr1 mcsp1 mcsp2 mcsr2 mcsr3 mcsp3 mcsp4 mcsr4 mcsb1 dummy}}
+        {p vdd one {dummy mcsr1 mcsp1 mcsp2 mcsr2 mcsa1 mcsb1 mcsr3 mcsp3 mcsp4 mcsr4 dummy}}
         {p vdd one {mr1 mf1 mf4 mo2}}
-        {r vss one {rsa1 rsr1 rsp1 rsp2 rsr2 rsr3 rsp3 rsp4 rsr4 rsb1}}
+    }
+    {
+        {r vss one {rsr1 rsp1 rsp2 rsr2 rsa1 rsb1 rsr3 rsp3 rsp4 rsr4}}
+        {p vdd one {dummy mf0 mf3 mf3 mf0 dummy}}
+        {n vss one {dummy mc1 mc2 dummy mc0 msu}}
+        {n vss one {dummy mb2 mb3 mb6 dummy}}
     }
     {
         {p vdd one {mo0 mo1 mo1 mo1 mo0}}
@@ -119,8 +125,6 @@ set floorplan {
     }
     {
         {p vdd one {mo1 mo1 mo1 mo1 mt0 mt1 mt2 mt3}}
-        {n vss one {dummy mc1 mc2 dummy mc0 msu}}
-        {n vss one {dummy mb2 mb3 mb6 dummy}}
     }
 }
 
@@ -203,8 +207,9 @@ proc unit_size {unit} {
             return [list $slot [expr {$wf / 2 + 1.1}] [expr {$wf / 2 + 1.1}]]
         }
         r {
+            if {$nf > 1} { return [list [expr {$nf * ($w + 2.0)}] [expr {$l / 2 + 2.8}] [expr {$l / 2 + 2.8}]] }
             if {$l > $::lying_length} { return [list [expr {$l + 6.2}] 2.8 2.8] }
-            return [list 3.0 [expr {$l / 2 + 2.8}] [expr {$l / 2 + 2.8}]]
+            return [list [expr {$w + 2.0}] [expr {$l / 2 + 2.8}] [expr {$l / 2 + 2.8}]]
         }
         array {
             return [list 64.66 64.66 0]
@@ -258,11 +263,31 @@ proc draw_mos {unit x1 cy nets} {
 }
 
 # resistor unit: the upper end is wired straight up, the lower end jogs left on m2;
-# a long one lies on its side so that it does not set the row's height
+# a long one lies on its side so that it does not set the row's height, and one of
+# several segments is a chain joined at alternate ends, with both terminals on top
 proc draw_res {unit x1 cy nets} {
     lassign $unit kind w l nf
     set top [lindex $nets 0]
     set bottom [lindex $nets 2]
+    if {$nf > 1} {
+        set pitch [expr {$w + 2.0}]
+        set yt [expr {$cy + $l / 2 + 1.0}]
+        set yb [expr {$cy - $l / 2 - 1.0}]
+        for {set i 0} {$i < $nf} {incr i} {
+            set cx [expr {$x1 + ($i + 0.5) * $pitch}]
+            place_cell [unit_cell r $w $l 1] $cx $cy
+            if {$i < $nf - 1} {
+                set ye [expr {$i % 2 == 0 ? $yb : $yt}]
+                rect m1 $cx [expr {$ye - 0.3}] [expr {$cx + $pitch}] [expr {$ye + 0.3}]
+            }
+        }
+        foreach net [list $top $bottom] xe [list [expr {$x1 + 0.5 * $pitch}] [expr {$x1 + ($nf - 0.5) * $pitch}]] {
+            stack12 $xe $yt
+            stack23 $xe $yt
+            stub $net $xe $yt
+        }
+        return
+    }
     if {$l > $::lying_length} {
         set cx [expr {$x1 + ($l + 6.2) / 2}]
         place_cell [unit_cell r $w $l 1] $cx $cy 90
@@ -274,7 +299,7 @@ proc draw_res {unit x1 cy nets} {
         }
         return
     }
-    set cx [expr {$x1 + 1.9}]
+    set cx [expr {$x1 + $w / 2 + 1.4}]
     place_cell [unit_cell r $w $l 1] $cx $cy
     set yt [expr {$cy + $l / 2 + 1.0}]
     set yb [expr {$cy - $l / 2 - 1.0}]
@@ -388,6 +413,11 @@ proc group_units {group} {
                 [list $body $body $body $body]]
         } elseif {$name eq "pnp"} {
             lappend units [list [list array 0 0 1] {}]
+        } elseif {[lindex $::dev($name) 0] eq "r"} {
+            lassign $::dev($name) dkind w l nf count d g s b
+            if {$count > 1 && $count % 2 != 0} { error "$name: a chain needs an even number of segments" }
+            set ::used($name) $count
+            lappend units [list [list r $w [expr {double($l) / $count}] $count] [list $d $g $s $b]]
         } else {
             lassign $::dev($name) dkind w l nf count d g s b
             if {$nf % $count != 0} { error "$name: nf $nf does not split into $count instances" }
