@@ -36,7 +36,7 @@ The offset bench over 30 mismatch samples at tt gave 32.9 mV with 20 kOhm of deg
 The load bench, with the output forced from 0.19 to 1.19 V, showed the foot of the lower chain 31 mV above its tap at 0.19 V and 9 mV above it at 0.54 V (tt). At 0.54 V the sink carried 14.2 uA against its reference's 14.7 uA, and the chain 4.88 uA, so the matched follower pair ran at 10.3 and 9.3 uA. The error in the sink enters both halves of the pair with opposite signs. A four times wider sink (attempt 2) gave 27 mV at tt and raised the overshoot at ss from 1.03 to 1.26 %, so it was not kept. The bench and its row stay in as a listed miss.
 
 ## Layout of twila_diff
-The difference block is drawn by layout/twila_diff.tcl with the kit's Magic generators and checked by signoff/twila_diff.toml. Devices sit in rows, each row with a channel of metal 4 tracks above it, and nets that span rows or reach a port run on metal 3 risers at the left edge. Every device size is in the table at the top of the script. The entries below were met while building it. The checks named are from `signoff run signoff/twila_diff.toml`, and the conformance figures are from the core bench on the extracted netlist.
+The difference block is drawn by layout/twila_diff.tcl with the kit's Magic generators and checked by signoff/twila_diff.toml. Devices sit in rows, each row with a channel of metal 4 tracks above it, and nets that span rows or reach a port run on metal 3 risers at the left edge. Every device size is in the table at the top of the script. An analog configuration has no build key, so `make test` builds the GDS (`make layout`) before it runs signoff, and the layout fault's build remakes it in its copy. The entries below were met while building it. The checks named are from `signoff run signoff/twila_diff.toml`, and the conformance figures are from the core bench on the extracted netlist.
 
 ### Estimated wire capacitors refused by LVS
 The first LVS run (all corners alike, since LVS has none) failed because the schematic still held the estimated wire capacitors (cw_nusr1 and 37 more), which are ideal elements. They were removed from circuit/twila_diff.spice once the block was drawn, and extraction now supplies the wiring capacitance.
@@ -51,7 +51,10 @@ Magic reported 59 LU.3 and 27 LU.2 errors in units with fingers wider than about
 Magic reported 1010 via.5a errors where via1 landed on the 0.23 um metal 1 of the source and drain columns and of the gate contact bars. Each via1 now has its own metal 1 pad 0.03 um beyond the cut's enclosure in one direction. The gate via sits 0.05 um above the bar's centre so that its pad stays clear of the column below it.
 
 ### Core bench sampled on the rail's edge
-The first core run at tt sampled each step 0.5 us into the next edge, so the sampled rail read 5.65 V for the 5 V step and the fit gave 0.45 %. Sampling 0.5 us before each edge gives the programmed rails and 0.055 % at tt.
+The first core run at tt sampled each step 0.5 us into the next edge, so the sampled rail read 5.65 V for the 5 V step and the fit gave 0.45 %. Sampling 0.5 us before each edge gives the programmed rails and 0.055 % at tt (sizes before the freeze).
+
+### Degeneration resistors too long for a row
+The frozen schematic gives the subtracting mirror's degeneration 20 kOhm (w=4, l=236.8) and the two copies 80 kOhm (w=2, l=473.6). Drawn straight they would set a row's height at 240 to 480 um. Each is drawn as a chain of straight generator segments of l=59.2 joined in series at alternate ends (four and eight segments), so every segment carries its own PCell l and LVS merges the chain. Each extra segment adds one head of about 345.8/(w + 0.16) Ohm, which raises the 20 kOhm units by about 1.3 % and the 80 kOhm copies by about 1.5 %. R_D (w=1, l=134.3) stays one straight device lying on its side, because its value sets V_DS.
 
 ### Core row counted as schematic
-The core row is judged on the extracted block, but its bench biases the block with the schematic twila_ptat and drives the gain bits through the schematic twila_shift. signoff therefore reports the row as met on the schematic and fails it until those blocks are drawn. The figures themselves are from the extracted twila_diff (0.055 % at tt, 0.27 % at ss, 0.21 % at ff, 0.21 % at ss_hot and 0.30 % at ff_cold).
+The core row is judged on the extracted block, but its bench biases the block with the schematic twila_ptat and drives the gain bits through the schematic twila_shift. signoff therefore reports the row as met on the schematic and fails it until those blocks are drawn. The figures themselves come from the extracted twila_diff of the frozen schematic: 0.14 % at tt, 0.27 % at ss, 0.30 % at ff, 0.30 % at ss_hot and 0.28 % at ff_cold.
