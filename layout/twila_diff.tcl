@@ -1,7 +1,4 @@
-# twila_diff layout, drawn with the kit's magic device generators.
-# run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/twila_diff.tcl
-# writes build/layout/twila_diff.gds
+# run from the project root by make layout, which writes build/layout/twila_diff.gds
 
 # device table: name, kind, total w, l, nf, instances, d g s b; a resistor's instances are
 # segments in series, and its nets are its two ends and its body
@@ -441,7 +438,6 @@ foreach {name kind w l nf count d g s b} $devices {
 
 load twila_diff
 set tracks {}
-set spine_x0 0.0
 set y_row 0.0
 set x_start 10.0
 
@@ -475,7 +471,7 @@ foreach row $floorplan {
             switch [lindex $unit 0] {
                 p - n { draw_mos $unit $x $cy $nets }
                 r { draw_res $unit $x $cy $nets }
-                array { draw_array $x [expr {$cy}] }
+                array { draw_array $x $cy }
             }
             if {$ring eq "each"} {
                 lassign [unit_size $unit] slot up down
@@ -487,7 +483,8 @@ foreach row $floorplan {
                 lappend bounds $x
             }
         }
-        if {$ring eq "one" && $kind ne "r" && 2 * ($above - 1.1) > 24} {
+        set finger [expr {2 * ($above - 1.1)}]
+        if {$ring eq "one" && $kind ne "r" && $finger > 24} {
             foreach xb [lrange $bounds 0 end-1] {
                 draw_stripe $kind $xb [expr {$cy - $below - 0.5}] [expr {$cy + $above + 0.5}]
             }
