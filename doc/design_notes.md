@@ -57,4 +57,4 @@ The first core run at tt sampled each step 0.5 us into the next edge, so the sam
 The frozen schematic gives the subtracting mirror's degeneration 20 kOhm (w=4, l=236.8) and the two copies 80 kOhm (w=2, l=473.6). Drawn straight they would set a row's height at 240 to 480 um. Each is drawn as a chain of straight generator segments of l=59.2 joined in series at alternate ends (four and eight segments), so every segment carries its own PCell l and LVS merges the chain. Each extra segment adds one head of about 345.8/(w + 0.16) Ohm, which raises the 20 kOhm units by about 1.3 % and the 80 kOhm copies by about 1.5 %. R_D (w=1, l=134.3) stays one straight device lying on its side, because its value sets V_DS.
 
 ### Core row counted as schematic
-The core row is judged on the extracted block, but its bench biases the block with the schematic twila_ptat and drives the gain bits through the schematic twila_shift. signoff therefore reports the row as met on the schematic and fails it until those blocks are drawn. The figures themselves come from the extracted twila_diff of the frozen schematic: 0.14 % at tt, 0.27 % at ss, 0.30 % at ff, 0.30 % at ss_hot and 0.28 % at ff_cold.
+The core row is judged on the extracted block, but its bench biases the block with the schematic twila_ptat and drives the gain bits through the schematic twila_shift. signoff therefore reports the row as met on the schematic and fails it until those blocks are drawn. The figures themselves come from the extracted twila_diff of the frozen schematic: 0.14 % at tt, 0.27 % at ss, 0.30 % at ff, 0.30 % at ss_hot and 0.28 % at ff_cold. On the schematic the same bench gives 0.12 % at tt, and the output's slope per decade agrees with the extracted one within 0.01 %.
