@@ -17,7 +17,7 @@ pytest:
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-BLOCK_BENCHES := $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/blocks.toml)
+BLOCK_BENCHES := $(shell awk '/^\[\[bench\]\]/ {bench = 1; next} bench && /^name = / {gsub(/"/, "", $$3); print $$3; bench = 0}' benches/blocks.toml)
 CORNERS := tt ss ff ss_hot ff_cold
 
 blocks:

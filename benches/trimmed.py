@@ -150,7 +150,24 @@ def forced_outputs(temp, vdd, codes):
     return [float(value) for value in values[:, 0]]
 
 
+def core_netlist():
+    """Which twila_diff the run was given: its extracted layout or its schematic."""
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    text = netlist.read_text()
+    start = text.lower().find(".subckt twila_diff ")
+    if start < 0:
+        raise SimulationError(f"{netlist} holds no twila_diff")
+    body = text[start:text.lower().find(".ends", start)]
+    # the schematic names its log diodes; Magic numbers every device
+    extracted = "xq1_1 " not in body.lower()
+    drawn = (ROOT / "layout" / "twila_diff.tcl").exists()
+    if drawn and not extracted:
+        raise SimulationError("twila_diff is drawn but the run was given its schematic, not its extracted layout")
+    return "extracted layout" if extracted else "schematic"
+
+
 def main():
+    source = core_netlist()
     temp = float(environment("SIGNOFF_TEMP"))
     vdd = float(environment("SIGNOFF_VDD"))
 
@@ -169,7 +186,7 @@ def main():
     at_reference = forced_outputs(TESTER_TEMP, vdd, codes) if temp != TESTER_TEMP else at_temp
     drift = max(abs(now - then) for now, then in zip(at_temp, at_reference)) * 1e3
 
-    print("note: twila_diff is simulated from its schematic; no extracted netlist exists yet")
+    print(f"note: twila_diff simulated from its {source}, as read in {environment('SIGNOFF_NETLIST')}")
     print(f"v_ptat_read_v = {v_ptat:.6g}")
     print(f"slope_code = {slope_code}")
     print(f"gain_code = {gain_code}")

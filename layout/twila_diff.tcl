@@ -73,7 +73,7 @@ set devices {
     sd2   p   2 0.5   1  1  vss   g2    nt2   vdd
     so3   p   2 0.5   1  1  out   g3b   nt3   vdd
     sd3   p   2 0.5   1  1  vss   g3    nt3   vdd
-    rd    r   1 134.3 1  1  x     -     vss   vss
+    rd    r   1 127   1  1  x     -     vss   vss
     rsr1  r   4 236.8 1  4  vdd   -     nssr1 vss
     rsr2  r   4 236.8 1  4  vdd   -     nssr2 vss
     rsr3  r   4 236.8 1  4  vdd   -     nssr3 vss
