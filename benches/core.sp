@@ -7,27 +7,22 @@ ibias ibias 0 20u
 rbias ibias 0 20meg
 vout out 0 0.69
 
-* gain bits through sky130hd buffers and the level shifters
+* gain bits at the level shifters' output levels, so the bench holds no other block than the bias
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
-vgain0 lg0 0 {vddl*bit(gain, 0)}
-vgain1 lg1 0 {vddl*bit(gain, 1)}
-vgain2 lg2 0 {vddl*bit(gain, 2)}
-vgain3 lg3 0 {vddl*bit(gain, 3)}
-xbg0 lg0 0 0 vddl vddl gain0 sky130_fd_sc_hd__buf_2
-xbg1 lg1 0 0 vddl vddl gain1 sky130_fd_sc_hd__buf_2
-xbg2 lg2 0 0 vddl vddl gain2 sky130_fd_sc_hd__buf_2
-xbg3 lg3 0 0 vddl vddl gain3 sky130_fd_sc_hd__buf_2
-xshg0 vdd 0 vddl gain0 g0 g0b twila_shift
-xshg1 vdd 0 vddl gain1 g1 g1b twila_shift
-xshg2 vdd 0 vddl gain2 g2 g2b twila_shift
-xshg3 vdd 0 vddl gain3 g3 g3b twila_shift
+bg0 g0 0 v = {bit(gain, 0)}*v(vdd)
+bg0b g0b 0 v = {(1 - bit(gain, 0))}*v(vdd)
+bg1 g1 0 v = {bit(gain, 1)}*v(vdd)
+bg1b g1b 0 v = {(1 - bit(gain, 1))}*v(vdd)
+bg2 g2 0 v = {bit(gain, 2)}*v(vdd)
+bg2b g2b 0 v = {(1 - bit(gain, 2))}*v(vdd)
+bg3 g3 0 v = {bit(gain, 3)}*v(vdd)
+bg3b g3b 0 v = {(1 - bit(gain, 3))}*v(vdd)
 
 xptat vdd 0 vptp vptpc vbgp twila_ptat
 xdiff vdd 0 pin ibias out vbpc vptpc vbgp g0 g0b g1 g1b g2 g2b g3 g3b twila_diff
 
 * power up from zero, then a staircase of 5 V times 10^(k/10) with 1 us edges and 30 us a step
 vdd vdd 0 pwl(0 0 20u {vdd})
-vddl vddl 0 pwl(0 0 20u {vddl})
 vrail rail 0 pwl(0 5 69u 5 70u 6.295 99u 6.295 100u 7.924 129u 7.924 130u 9.976 159u 9.976 160u 12.56 189u 12.56 190u 15.81 219u 15.81 220u 19.91 249u 19.91 250u 25.06 279u 25.06 280u 31.55 309u 31.55 310u 39.72 339u 39.72 340u 50 369u 50 370u 62.95 399u 62.95 400u 79.24 429u 79.24 430u 99.76 459u 99.76 460u 125.6 489u 125.6 490u 158.1 519u 158.1 520u 199.1 549u 199.1 550u 250.6 579u 250.6 580u 315.5 609u 315.5 610u 397.2 639u 397.2 640u 500)
 
 .control
