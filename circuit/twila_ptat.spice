@@ -30,11 +30,20 @@ xrptat rb eb vss sky130_fd_pr__res_high_po w=1 l=67.5 $ 22.2 kohm, 2.5 ua in a b
 
 * vbe/r1 branch
 * mn3 runs at mn1's density, so the loop through mpb holds y at ea and q3 carries i_ptat.
+* q3 is eight units behind its own copy of r_ptat, a second 1:8 cell, because a bare unit at ea turned each mv of mismatch at y into 3.5 % of i_bg.
 xmp3 p3 vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=20 as=20 pd=41 ps=41 $ half unit, sets the ptat share of i_bg to half of i_ptat
 xmp3c vbgp vptpc p3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=21 ps=21 $ half cascode
 xmn3c vbgp vnc n3 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21 $ half of mn1c
 xmn3 n3 gn y vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=10 ad=20 as=20 pd=41 ps=41 $ half of mn1
-xq3 vss vss y sky130_fd_pr__pnp_05v5_W3p40L3p40
+xre3 y e3 vss sky130_fd_pr__res_high_po w=1 l=67.5 $ 22.2 kohm, same as r_ptat
+xq3a vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3b vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3c vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3d vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3e vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3f vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3g vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3h vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xmpb pb vbgp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=90.4 l=10 ad=45.2 as=45.2 pd=91.4 ps=91.4 $ 1.13 units, so a unit carries 2.5 ua of i_bg
 xmpbc y vptpc pb vdd sky130_fd_pr__pfet_g5v0d10v5 w=45.2 l=4 ad=22.6 as=22.6 pd=46.2 ps=46.2 $ same density as the unit cascode
 xr1a y r1a vss sky130_fd_pr__res_high_po w=1 l=145 $ 436 kohm in ten segments of the load resistor width, set for the flattest 0.40 v figure
@@ -89,6 +98,7 @@ cw_eb eb vss 11f
 cw_p3 p3 vss 4f
 cw_n3 n3 vss 4f
 cw_y y vss 6f
+cw_e3 e3 vss 11f
 cw_pb pb vss 4f
 cw_r1a r1a vss 4f
 cw_r1b r1b vss 4f

@@ -70,7 +70,14 @@ Recorded attempts (startup bench with a 1 us ramp unless named):
 - Weaker sink, two detector units and 0.5 pF on sg: I_PTAT within 1 % after 11.6 us at tt, 125 C, 3.6 V and 14.1 us at ss_hot, 3.0 V (ptat_startup).
 - Injectors four times wider: 7.7 us at tt, 125 C, 3.6 V and 11.3 us at ss_hot, 125 C, 3.0 V.
 - Short vptp injector (l = 4 um), 1 pF on sg and a stronger vnc injector: 6.1 to 8.3 us at every corner at 125 C, 9.5 to 12.3 us at -40 C. The 20 us ramp stays under 5 us everywhere and the 1 ms ramp is settled at the end of its ramp. An injector on vbgp was tried and dropped, because it drove the replica's R_D node to 2.7 V at -40 C without shortening the start-up.
-The cold misses come from the companion replica of twila_diff rather than the bias core. At ss, -40 C and 3.0 V (ptat_powerup, 1 us ramp) I_PTAT is within 1 % of its final value 8 us after the ramp, while gc creeps from 0.64 V to 0.82 V and snaps to 1.5 V only at 10.5 us, and the output follows it. A scratch copy with the companion start-up device xmsu four times wider gave 11.3 us against 12.1 us there. The startup row stays unmet at -40 C with a 1 us ramp.
+The cold misses come from the companion replica of twila_diff rather than the bias core. At ss, -40 C and 3.0 V (ptat_powerup, 1 us ramp) I_PTAT is within 1 % of its final value 8 us after the ramp, while gc creeps from 0.64 V to 0.82 V and snaps to 1.5 V only at 10.5 us, and the output follows it. A scratch copy with the companion start-up device xmsu four times wider gave 11.3 us against 12.1 us there. The startup row stays unmet at -40 C with a 1 us ramp. With the resized difference block (larger subtracting mirror and followers) and its extracted layout, the same bench gave 11.5 us at ff, 125 C, 3.6 V and 17.0 to 21.0 us at ss_hot, 125 C and at -40 C (tt, ss), all from the 1 us ramp, and 9.8 us from the 20 us ramp at ss. I_PTAT still settles within 1 % about 5 us after the ramp (ptat_powerup at tt, 125 C, 3.6 V), while gc needs 13 us to rise.
 
 ### Tap-chain steps overshoot in the loops bench
 The loops bench injects 2 % of each node's branch current through 10 MOhm with 10 ns edges. The PTAT core (gn, vptp, vbgp) and the companion gate gc stay under 0.05 % at all five corners. The chain feet pa and pb overshoot by 23 to 38 % at ff and ss_hot and by 91 to 120 % at ss and ff_cold. Sampling pb at ss shows no ringing: the node jumps by its own impedance within 100 ns and then decays monotonically over about 1 us to the final step, as the loop through the load gate and mid takes over. The peak-over-final figure therefore reads the loop gain at the chain foot rather than a lack of damping. The row stays unmet, and the load block is left to its owner.
+
+### PTAT share of the offset
+The offset_table bench at tt (schematic, with the resized difference block) computed 22.2 mV, and twila_ptat gave three of its largest groups: the V_BE/R_1 branch 15.3 mV (xmp3 12.1, xmn3 8.4, xmpb 4.1), the PMOS mirror 9.6 mV (xmp1 8.3, xmp2 4.8) and the core pair 5.0 mV. The branch dominated because Q3 sat at y, which mn3 holds at ea, so each millivolt of mismatch at y moved Q3's current by a factor exp(1/V_T), about 3.5 % of I_BG.
+Recorded attempts (offset_table at tt):
+- Core ratio 1:24 with R_PTAT of 33.9 kOhm, to divide the pair and mirror errors by ln 24 instead of ln 8: 22.5 mV, mirror 9.9 mV, pair 5.3 mV. Not kept, because the y path, not the ratio, carried the error.
+- Q3 as eight units behind its own copy of R_PTAT, a second 1:8 cell that still carries I_PTAT: 18.7 mV, branch 7.9 mV, mirror 11.2 mV, pair 4.2 mV. Kept. I_BG moves by +0.3 % at ss and -0.1 % at ff (ptat_dc), so the resistors of the temperature null may need a small retune.
+The mirror and pair together stay at 12.0 mV against the 8 mV aim. Most of it is now the diode xmp2 (11.0 mV), whose threshold error shifts every I_PTAT copy against the core current by gm/I times (1 + 1/ln 8). That term falls only with a lower gm/I in the shared PMOS unit or a diode of more units, and neither was tried here. The pair's own threshold mismatch is 0.41 mV sigma from the kit's figure for two 800 um2 devices.
