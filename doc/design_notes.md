@@ -76,7 +76,7 @@ The cold misses come from the companion replica of twila_diff rather than the bi
 The loops bench injects 2 % of each node's branch current through 10 MOhm with 10 ns edges. The PTAT core (gn, vptp, vbgp) and the companion gate gc stay under 0.05 % at all five corners. The chain feet pa and pb overshoot by 23 to 38 % at ff and ss_hot and by 91 to 120 % at ss and ff_cold. Sampling pb at ss shows no ringing: the node jumps by its own impedance within 100 ns and then decays monotonically over about 1 us to the final step, as the loop through the load gate and mid takes over. The peak-over-final figure therefore reads the loop gain at the chain foot rather than a lack of damping. The row stays unmet, and the load block is left to its owner.
 
 ### PTAT share of the offset
-The offset_table bench at tt (schematic, with the resized difference block) computed 22.2 mV, and twila_ptat gave three of its largest groups: the V_BE/R_1 branch 15.3 mV (xmp3 12.1, xmn3 8.4, xmpb 4.1), the PMOS mirror 9.6 mV (xmp1 8.3, xmp2 4.8) and the core pair 5.0 mV. The branch dominated because Q3 sat at y, which mn3 holds at ea, so each millivolt of mismatch at y moved Q3's current by a factor exp(1/V_T), about 3.5 % of I_BG.
+The offset_table bench at tt (schematic, with the resized difference block) computed 22.2 mV, and twila_ptat gave three of its largest groups: the V_BE/R_1 branch 15.3 mV (xmp3 12.1, xmn3 8.4, xmpb 4.1), the PMOS mirror 9.6 mV (xmp1 8.3, xmp2 4.8) and the core pair 5.0 mV. The branch dominated because Q3 sat at y, which mn3 holds at ea, so each millivolt of mismatch at y changed Q3's current by about 4 %, which is 3.5 % of I_BG.
 Recorded attempts (offset_table at tt):
 - Core ratio 1:24 with R_PTAT of 33.9 kOhm, to divide the pair and mirror errors by ln 24 instead of ln 8: 22.5 mV, mirror 9.9 mV, pair 5.3 mV. Not kept, because the y path, not the ratio, carried the error.
 - Q3 as eight units behind its own copy of R_PTAT, a second 1:8 cell that still carries I_PTAT: 18.7 mV, branch 7.9 mV, mirror 11.2 mV, pair 4.2 mV. Kept. I_BG moves by +0.3 % at ss and -0.1 % at ff (ptat_dc), so the resistors of the temperature null may need a small retune.
