@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""Print the rows of a signoff run as a markdown table, one column a corner."""
+import csv
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+CORNERS = ["tt", "ss", "ff", "ss_hot", "ff_cold"]
+
+
+def read(folder):
+    path = Path(folder) / "spec" / "values.csv"
+    if not path.exists():
+        sys.exit(f"results_table: {path} not found; run signoff first")
+    values = defaultdict(lambda: defaultdict(list))
+    units, netlists = {}, defaultdict(set)
+    with path.open() as handle:
+        for record in csv.DictReader(handle):
+            corner, _, where = record["where"].partition(" ")
+            values[record["row"]][corner].append((where, float(record["value"])))
+            units[record["row"]] = record["unit"]
+            netlists[record["row"]].add(record["netlist"])
+    return values, units, netlists
+
+
+def cell(entries):
+    if not entries:
+        return ""
+    if len(entries) == 1:
+        return f"{entries[0][1]:.4g}"
+    # several supply and temperature points: the two ends of the range
+    numbers = [value for _, value in entries]
+    return f"{min(numbers):.4g} to {max(numbers):.4g}"
+
+
+def main():
+    lines = ["| Row | Unit | " + " | ".join(CORNERS) + " | Netlist |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for folder in sys.argv[1:]:
+        values, units, netlists = read(folder)
+        for row, corners in values.items():
+            cells = [cell(corners.get(corner, [])) for corner in CORNERS]
+            netlist = ", ".join(sorted(netlists[row]))
+            lines.append(f"| {row} | {units[row]} | " + " | ".join(cells) + f" | {netlist} |")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()

@@ -58,3 +58,25 @@ The frozen schematic gives the subtracting mirror's degeneration 20 kOhm (w=4, l
 
 ### Core row counted as schematic
 The core row is judged on the extracted block, but its bench biases the block with the schematic twila_ptat and drives the gain bits through the schematic twila_shift. signoff therefore reports the row as met on the schematic and fails it until those blocks are drawn. The figures themselves come from the extracted twila_diff of the frozen schematic: 0.14 % at tt, 0.27 % at ss, 0.30 % at ff, 0.30 % at ss_hot and 0.28 % at ff_cold. On the schematic the same bench gives 0.12 % at tt, and the output's slope per decade agrees with the extracted one within 0.01 %.
+
+## Offset, attempt 3: resized against a contribution table
+The offset_table bench of benches/blocks.toml (benches/offset_table.py) powers the circuit up by a ramp, checks that the operating point it then solves is the same state, and moves each MOS threshold by 1 mV and each resistor body by 1 %, one device at a time, at equal pin and reference currents. Each output change times the kit's mismatch sigma for that device's size is its contribution, and the groups add as root sum of squares. On the first cut it computed 38.2 mV against the 43.6 mV measured over 30 samples (offset bench, tt, schematic). The largest groups were the companion replica's sink pair (19.1 mV), the followers (16.2), the subtracting mirror units (14.9), the PTAT block's V_BE/R_1 branch (14.1), the converters (9.8), the degeneration (9.4), the PTAT mirror (8.9) and the follower sources (8.7).
+
+The groups were resized as follows.
+
+| Group | First cut | Now | Reason |
+|---|---|---|---|
+| followers | w=40 l=2 | w=160 l=8 | same W/L, 16 times the area |
+| follower sources | w=20 l=4 | w=80 l=16 | only the pair's match matters, the common error cancels |
+| converters | unit w=2 l=8 | unit w=4 l=16 | same W/L, four times the area |
+| companion replica | a quarter of I_2, sink pair w=20 l=2 | a sixteenth of I_2, sink pair w=20 l=8 | a quarter of the current through a pair of four times the area |
+| subtracting mirror units | w=40 l=4, 10 kOhm | w=80 l=8, 20 kOhm | four times the area and twice the degeneration |
+| degeneration | w=1 | w=4 | sixteen times the area |
+
+The table then computed 21.6 mV, of which 7.9 mV is voltage-referred (followers, converters, subtracting mirror and its degeneration), and the offset bench measured 25.6 mV over 30 samples at tt. The diff_headroom bench kept every current source and cascode of the block saturated at ss, -40 C and 3.0 V, with 82 mV at the least (the output mirror unit at 50 uA). The PTAT block's V_BE/R_1 branch (15.3 mV) and mirror (9.6 mV) now dominate. Both move I_BG, so they act on V_DS and hence on the slope, which the gain trim removes. They do not drift as 1/T after trim, unlike the voltage-referred groups.
+
+## Load halves at four times the area overshoot by 4 %
+The converters and the load halves were first both moved to a unit of w=4, l=16 for the converters' offset. The settling bench at ss then overshot by 4.0 %, against 1.04 % with the load at its old unit, because the load gates carry four times the capacitance behind the slope multiplexer. The load keeps its unit of w=2, l=8, and only the converters moved (same W/L). Their K/K9 at 27 C rose 2.5 % at tt, and the untrimmed slope at 27 C now spreads from -2.2 to +2.6 % over the five corners (slope_terms bench) against -1.1 to +1.4 % before, well inside the gain trim's range. The slope's change from -40 to 125 C differs between corners by 0.3 % as before.
+
+## A bare operating point at -40 C finds I_PTAT 5 % high
+The first version of the slope_terms bench solved an operating point at each temperature. At tt and -40 C it returned V_PTAT 4.9 % above its proportional value (0.467 V against 0.445 V), with V_DS 8 % high, while the same temperature reached after a supply ramp gave 0.445 V. The bench now powers up by a ramp at every temperature, as the offset, load and headroom benches do.
