@@ -92,7 +92,7 @@ Recorded attempts (startup bench with a 1 us ramp unless named):
 - Weaker sink, two detector units and 0.5 pF on sg: I_PTAT within 1 % after 11.6 us at tt, 125 C, 3.6 V and 14.1 us at ss_hot, 3.0 V (ptat_startup).
 - Injectors four times wider: 7.7 us at tt, 125 C, 3.6 V and 11.3 us at ss_hot, 125 C, 3.0 V.
 - Short vptp injector (l = 4 um), 1 pF on sg and a stronger vnc injector: 6.1 to 8.3 us at every corner at 125 C, 9.5 to 12.3 us at -40 C. The 20 us ramp stays under 5 us everywhere and the 1 ms ramp is settled at the end of its ramp. An injector on vbgp was tried and dropped, because it drove the replica's R_D node to 2.7 V at -40 C without shortening the start-up.
-The cold misses come from the companion replica of twila_diff rather than the bias core. At ss, -40 C and 3.0 V (ptat_powerup, 1 us ramp) I_PTAT is within 1 % of its final value 8 us after the ramp, while gc creeps from 0.64 V to 0.82 V and snaps to 1.5 V only at 10.5 us, and the output follows it. A scratch copy with the companion start-up device xmsu four times wider gave 11.3 us against 12.1 us there. The startup row stays unmet at -40 C with a 1 us ramp. With the resized difference block (larger subtracting mirror and followers) and its extracted layout, the same bench gave 11.5 us at ff, 125 C, 3.6 V and 17.0 to 21.0 us at ss_hot, 125 C and at -40 C (tt, ss), all from the 1 us ramp, and 9.8 us from the 20 us ramp at ss. I_PTAT still settles within 1 % about 5 us after the ramp (ptat_powerup at tt, 125 C, 3.6 V), while gc needs 13 us to rise. The companion start-up device xmsu (w = 1 um, l = 20 um) charges the companions' gates, about 5 pF, with well under a microampere. In a scratch copy with xmsu at w = 4 um and l = 4 um the schematic start-up fell from 14.6 to 5.9 us at tt, 125 C, 3.6 V and from 19.3 to 12.2 us at ss, -40 C, 3.0 V, which leaves the bias core's own tail as the limit at cold. There I_PTAT overshoots to 1.37 of its final value 3 us after the ramp and settles from above over about 10 us. Going back to a weaker vnc injector (l = 20 um) in the same copy gave 11.5 us at ss, -40 C and 8.9 us at ss_hot, 125 C, against 12.2 and 7.6 us, so it was not kept.
+The cold misses come from the companion replica of twila_diff rather than the bias core. At ss, -40 C and 3.0 V (ptat_powerup, 1 us ramp) I_PTAT is within 1 % of its final value 8 us after the ramp, while gc creeps from 0.64 V to 0.82 V and snaps to 1.5 V only at 10.5 us, and the output follows it. A scratch copy with the companion start-up device xmsu four times wider gave 11.3 us against 12.1 us there. The startup row stays unmet at -40 C with a 1 us ramp. With the resized difference block (larger subtracting mirror and followers) and its extracted layout, the startup row's 20 combinations and ff_cold at 3.3 V gave 11.3 us (ff_cold, 125 C, 3.6 V) to 21.6 us (ss_hot, -40 C, 3.0 V), all from the 1 us ramp, and up to 10.4 us from the 20 us ramp (ss_hot, -40 C, 3.0 V), with I_PTAT at 0.976 to 0.979 of design in every ramp. I_PTAT still settles within 1 % about 5 us after the ramp (ptat_powerup at tt, 125 C, 3.6 V), while gc needs 13 us to rise. The companion start-up device xmsu (w = 1 um, l = 20 um) charges the companions' gates, about 5 pF, with well under a microampere. In a scratch copy with xmsu at w = 4 um and l = 4 um the schematic start-up fell from 14.6 to 5.9 us at tt, 125 C, 3.6 V and from 19.3 to 12.2 us at ss, -40 C, 3.0 V, which leaves the bias core's own tail as the limit at cold. There I_PTAT overshoots to 1.37 of its final value 3 us after the ramp and settles from above over about 10 us. Going back to a weaker vnc injector (l = 20 um) in the same copy gave 11.5 us at ss, -40 C and 8.9 us at ss_hot, 125 C, against 12.2 and 7.6 us, so it was not kept.
 
 ### Tap-chain steps overshoot in the loops bench
 The loops bench injects 2 % of each node's branch current through 10 MOhm with 10 ns edges. The PTAT core (gn, vptp, vbgp) and the companion gate gc stay under 0.05 % at all five corners. The chain feet pa and pb overshoot by 23 to 38 % at ff and ss_hot and by 91 to 120 % at ss and ff_cold. Sampling pb at ss shows no ringing: the node jumps by its own impedance within 100 ns and then decays monotonically over about 1 us to the final step, as the loop through the load gate and mid takes over. The peak-over-final figure therefore reads the loop gain at the chain foot rather than a lack of damping. The row stays unmet, and the load block is left to its owner.
