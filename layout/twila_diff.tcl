@@ -25,7 +25,7 @@ set devices {
     mc0   n  19   3   1  1  gc    gc    x     vss
     mc1   n  20   8   1  1  nsd   nsd   vss   vss
     mc2   n  20   8   1  1  x     nsd   vss   vss
-    msu   n   1  20   1  1  vdd   s2    gc    vss
+    msu   n   4   4   1  1  vdd   s2    gc    vss
     mg0   p  80  10   1  1  xbg1  vbgp  vdd   vdd
     mg1   p  80  10   1  1  xbg2  vbgp  vdd   vdd
     mg2   p  80  10   1  1  xbg3  vbgp  vdd   vdd

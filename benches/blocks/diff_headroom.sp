@@ -74,6 +74,8 @@ foreach current 0.5u 50u
   echo "margin_xmr1_$label = $&margin"
   let worst = min(worst, margin)
 end
+let leak = abs(@m.xdut.xdiff.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id])*1e9
+echo "startup_leak_na = $&leak"
 echo "headroom_margin_v = $&worst"
 .endc
 .end
