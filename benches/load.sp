@@ -5,24 +5,38 @@ TWILA load with the output forced, triode margin and tap follower error
 rpin rail pin 10meg
 vrail rail 0 50
 
-vdd vdd 0 {vdd}
-vddl vddl 0 {vddl}
-vforce out 0 1.19
+* power up with the output held low, ramp it slowly across the range, then hold it at the top
+vdd vdd 0 pwl(0 0 20u {vdd})
+vddl vddl 0 pwl(0 0 20u {vddl})
+vforce out 0 pwl(0 0.19 60u 0.19 160u 1.19 200u 1.19)
+btemp celsius 0 v=temper
 
-.save v(xdut.xload.mid) v(xdut.xload.ta) v(xdut.xload.pa) v(xdut.xload.tb) v(xdut.xload.pb) v(out)
+.save v(out) v(celsius) v(xdut.xload.mid) v(xdut.xload.ta) v(xdut.xload.pa) v(xdut.xload.tb) v(xdut.xload.pb)
+.save v(xdut.xload.sa8) v(xdut.xload.ba)
 .save @m.xdut.xload.xm9a.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xdut.xload.xm9b.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 
 .control
 set num_threads=1
-op
-let margin_a = @m.xdut.xload.xm9a.msky130_fd_pr__nfet_g5v0d10v5[vdsat] - v(xdut.xload.mid)
-let margin_b = @m.xdut.xload.xm9b.msky130_fd_pr__nfet_g5v0d10v5[vdsat] - (v(out) - v(xdut.xload.mid))
-let triode_margin_mv = 1000*min(margin_a, margin_b)
-echo "triode_margin_mv = $&triode_margin_mv"
-dc vforce 0.19 1.19 0.05
-let error_a = abs(v(xdut.xload.pa) - v(xdut.xload.ta))
-let error_b = abs(v(xdut.xload.pb) - v(xdut.xload.tb))
-let tap_error_mv = 1000*max(vecmax(error_a), vecmax(error_b))
-echo "tap_error_mv = $&tap_error_mv"
+tran 0.2u 200u
+let last = length(time) - 1
+
+* the string must carry its design i_ptat, or the figures belong to another operating point
+let v_ptat = v(xdut.xload.sa8) - v(xdut.xload.ba)
+let v_ptat_design = 0.5727 * (v(celsius) + 273.15) / 300.15
+let state_ratio = v_ptat[last] / v_ptat_design[last]
+if state_ratio < 0.75 or state_ratio > 1.25
+  echo "the load's string is at $&state_ratio of its design v_ptat; no figures"
+else
+  let margin_a = @m.xdut.xload.xm9a.msky130_fd_pr__nfet_g5v0d10v5[vdsat] - v(xdut.xload.mid)
+  let margin_b = @m.xdut.xload.xm9b.msky130_fd_pr__nfet_g5v0d10v5[vdsat] - (v(out) - v(xdut.xload.mid))
+  let triode_margin_mv = 1000 * min(margin_a[last], margin_b[last])
+  echo "triode_margin_mv = $&triode_margin_mv"
+
+  let window = time ge 50u
+  let error_a = abs(v(xdut.xload.pa) - v(xdut.xload.ta)) * window
+  let error_b = abs(v(xdut.xload.pb) - v(xdut.xload.tb)) * window
+  let tap_error_mv = 1000 * max(vecmax(error_a), vecmax(error_b))
+  echo "tap_error_mv = $&tap_error_mv"
+end
 .endc
 .end

@@ -11,8 +11,20 @@ CAP = "sky130_fd_pr__cap_mim_m3_1"
 TAP = 0.70
 DIVIDER_OHMS = 10e6
 OHMS_PER_UM = 928.6
+DIVIDER_WIDTH = 0.35
+
+# divider capacitors: ten equal mim cells, seven across the upper arm and three across the lower
 C_UPPER = 4.0e-12
-C_STRAY = 0.143e-12
+CELLS_UPPER = 7
+CELLS_LOWER = 3
+
+# res_high_po strays as the kit models them: 0.106 ff/um2 over the drawn area, half at each end
+POLY_FF_PER_UM2 = 0.106
+HEAD_UM = 2.08
+
+
+def poly_width(width):
+    return width - 0.001 - 0.0672 * max(0.69 - width, 0)
 
 
 def mos(name, drain, gate, source, body, model, width, length, fingers=1, note=""):
@@ -23,35 +35,60 @@ def mos(name, drain, gate, source, body, model, width, length, fingers=1, note="
     return line + (f" $ {note}" if note else "")
 
 
+def divider(n, drain, source):
+    upper, lower = DIVIDER_OHMS * (1 - TAP), DIVIDER_OHMS * TAP
+    upper_length = round(upper / OHMS_PER_UM)
+    lower_length = round(lower / OHMS_PER_UM)
+    lines = [f"\n* divider across half {n}, tap at a_b/2"]
+    # the upper arm sits over a well tied to the drain and the lower arm over one tied to the foot,
+    # so each arm's strays act across its own arm
+    lines.append(f"xr3{n} {drain} t{n} {drain} {RES} w={DIVIDER_WIDTH} l={upper_length} $ {upper / 1e6:.2f} mohm")
+    lines.append(f"xr4{n} t{n} {source} {source} {RES} w={DIVIDER_WIDTH} l={lower_length} $ {lower / 1e6:.2f} mohm, "
+                 "0.2 % of the half's conductance")
+
+    # poly plate over a well tied to the drain: brings the upper arm's poly to 7/3 of the lower's,
+    # so the ratio holds when poly and mim move apart over the cap corners
+    width = poly_width(DIVIDER_WIDTH)
+    upper_area = width * (upper_length + HEAD_UM) / 2
+    lower_area = width * (lower_length + HEAD_UM) / 2
+    plate_area = lower_area * CELLS_UPPER / CELLS_LOWER - upper_area
+    plate_length = plate_area / poly_width(1.0) - HEAD_UM
+    lines.append(f"xcp{n} t{n} t{n} {drain} {RES} w=1 l={plate_length:.0f} "
+                 f"$ {plate_area * POLY_FF_PER_UM2 / 1e3:.3f} pf of poly, no current")
+
+    side = (C_UPPER / CELLS_UPPER / 2e-15) ** 0.5
+    for cell in range(CELLS_UPPER):
+        lines.append(f"xc3{n}{cell} {drain} t{n} {CAP} w={side:.1f} l={side:.1f}"
+                     + (f" $ {C_UPPER / CELLS_UPPER * 1e12:.3f} pf cell" if cell == 0 else ""))
+    for cell in range(CELLS_LOWER):
+        lines.append(f"xc4{n}{cell} t{n} {source} {CAP} w={side:.1f} l={side:.1f}")
+    return lines
+
+
 def half(name, drain, source, body):
     """One triode half between drain and source, gated at its own tap plus V_GS plus V_PTAT."""
     n = name
     lines = [f"* half {n}, from {drain} to {source}"]
     lines.append(mos(f"xm9{n}", drain, f"g{n}", source, body, NFET, 8, 8, 4,
                      "four converter units, each half sees half of v_out"))
-
-    lines.append(f"\n* divider across half {n}, tap at a_b/2")
-    upper, lower = DIVIDER_OHMS * (1 - TAP), DIVIDER_OHMS * TAP
-    # over an n-well tied to the half's foot, so the strays sit across the lower arm like c4
-    lines.append(f"xr3{n} {drain} t{n} {source} {RES} w=0.35 l={upper / OHMS_PER_UM:.0f} $ {upper / 1e6:.2f} mohm")
-    lines.append(f"xr4{n} t{n} {source} {source} {RES} w=0.35 l={lower / OHMS_PER_UM:.0f} $ {lower / 1e6:.2f} mohm, "
-                 "0.2 % of the half's conductance")
-    side = ((C_UPPER * (1 - TAP) / TAP - C_STRAY) / 2e-15) ** 0.5
-    upper_side = (C_UPPER / 2e-15) ** 0.5
-    lines.append(f"xc3{n} {drain} t{n} {CAP} w={upper_side:.1f} l={upper_side:.1f} "
-                 f"$ {C_UPPER * 1e12:g} pf, capacitive ratio equal to the resistive one")
-    lines.append(f"xc4{n} t{n} {source} {CAP} w={side:.2f} l={side:.2f} $ less the resistors' own capacitance")
+    lines += divider(n, drain, source)
 
     lines.append(f"\n* tap follower and matched drop, half {n}")
     lines.append(mos(f"xmf0{n}", f"nf{n}", "ibias", "vdd", "vdd", PFET, 40, 4, 4,
                      "four bias units, 20 ua, so the foot follows a step within a few mv"))
     lines.append(mos(f"xmf1{n}", f"f{n}", "vbpc", f"nf{n}", "vdd", PFET, 160, 4, 2))
-    lines.append(mos(f"xmf2{n}", "vss", f"t{n}", f"f{n}", f"f{n}", PFET, 40, 2, 4,
+    lines.append(mos(f"xmf2{n}", f"q{n}", f"t{n}", f"f{n}", f"f{n}", PFET, 40, 2, 4,
                      "pmos follower, an nmos one would need its source below vss"))
     lines.append(mos(f"xmf3{n}", f"p{n}", f"p{n}", f"f{n}", f"f{n}", PFET, 40, 2, 4,
                      "same device at the same 10 ua, so p sits at the tap"))
-    lines.append(mos(f"xmk{n}", f"p{n}", "nk", "vss", "vss", NFET, 200, 2, 4,
-                     "i_f plus i_ptat, weak inversion keeps it saturated down to 0.1 v"))
+
+    # the foot sits as low as 50 mv, where no mirror output stays saturated. the follower's drain
+    # current is held at 10 ua instead, by driving the foot's sink from the follower's drain
+    lines.append(f"\n* foot sink, servoed, half {n}")
+    lines.append(mos(f"xmq{n}", f"q{n}", "nk", "vss", "vss", NFET, 40, 8, 4, "10 ua, half of the follower bias"))
+    lines.append(mos(f"xms{n}", f"p{n}", f"q{n}", "vss", "vss", NFET, 200, 2, 4,
+                     "any current at the foot, triode when the foot is low"))
+    lines.append(f"xcq{n} q{n} vss {CAP} w=30 l=30 $ 1.8 pf, dominant pole of the servo")
 
     lines.append(f"\n* replica near threshold in an isolated p-well, half {n}")
     lines.append(mos(f"xmr{n}", f"b{n}", f"b{n}", f"p{n}", f"p{n}", NFET, 160, 8, 4,
@@ -68,24 +105,26 @@ def half(name, drain, source, body):
         lines.append(f"xrx{n}{index} s{n}{index - 1} s{n}{index} b{n} {RES} w=2 l=5"
                      + (" $ 1 kohm, 1 % of v_ptat a code" if index == 1 else ""))
 
+    # the switches' n-well is the string top, so their v_sb stays near zero at every code
     lines.append(f"\n* slope code multiplexer, half {n}")
     level_inputs = [f"s{n}{index}" for index in range(16)]
     for level in range(4):
         outputs = []
         for pair in range(len(level_inputs) // 2):
             out = f"g{n}" if level == 3 else f"m{n}{level}_{pair}"
-            lines.append(mos(f"xs{n}{level}_{pair}l", out, f"s{level}", level_inputs[2 * pair], "vdd",
+            lines.append(mos(f"xs{n}{level}_{pair}l", out, f"s{level}", level_inputs[2 * pair], f"s{n}15",
                              PFET, 1, 0.5))
-            lines.append(mos(f"xs{n}{level}_{pair}h", out, f"s{level}b", level_inputs[2 * pair + 1], "vdd",
+            lines.append(mos(f"xs{n}{level}_{pair}h", out, f"s{level}b", level_inputs[2 * pair + 1], f"s{n}15",
                              PFET, 1, 0.5))
             outputs.append(out)
         level_inputs = outputs
 
     lines.append(f"\n* estimated wire capacitance, half {n}")
-    nets = [f"g{n}", f"t{n}", f"f{n}", f"p{n}", f"nf{n}", f"b{n}", f"np{n}"]
+    nets = [f"g{n}", f"t{n}", f"f{n}", f"p{n}", f"nf{n}", f"b{n}", f"np{n}", f"q{n}"]
     nets += [f"s{n}{index}" for index in range(16)]
     nets += [f"m{n}{level}_{pair}" for level, count in ((0, 8), (1, 4), (2, 2)) for pair in range(count)]
     lines += [f"cw_{net} {net} vss 5f" for net in nets]
+    lines.append(f"cw_well{n} p{n} vss 0.2p $ replica's p-well to its deep n-well")
     return lines
 
 
@@ -95,19 +134,17 @@ def main():
     lines += half("a", "mid", "vss", "vss")
     lines.append("")
     lines += half("b", "out", "mid", "mid")
-    lines += ["", "* sink reference, i_f plus i_ptat",
+    lines += ["", "* sink reference, 10 ua of ibias",
               mos("xmk0", "nk0", "ibias", "vdd", "vdd", PFET, 20, 4, 2, "two bias units, 10 ua"),
               mos("xmk1", "nk", "vbpc", "nk0", "vdd", PFET, 80, 4, 2),
-              mos("xmk2", "nk2", "vptp", "vdd", "vdd", PFET, 160, 10, 2, "two i_ptat units"),
-              mos("xmk3", "nk", "vptpc", "nk2", "vdd", PFET, 80, 4, 2),
-              mos("xmk4", "nk", "nk", "vss", "vss", NFET, 200, 2, 4),
+              mos("xmk4", "nk", "nk", "vss", "vss", NFET, 40, 8, 4),
               "", "* low-voltage cascode bias for the chain sources",
               mos("xmq0", "vlc", "vlc", "vdd", "vdd", PFET, 4, 10, 1,
                   "a twentieth of a unit at a unit's current, leaves the units about 0.2 v"),
-              mos("xmq1", "vlc", "nk", "vss", "vss", NFET, 33, 2, 1, "a sixth of the sink, 2.5 ua"),
+              mos("xmq1", "vlc", "nk", "vss", "vss", NFET, 10, 8, 1, "a quarter of the reference, 2.5 ua"),
               "", "* estimated wire capacitance",
               "cw_out out vss 10f", "cw_mid mid vss 10f", "cw_nk nk vss 8f", "cw_nk0 nk0 vss 4f",
-              "cw_nk2 nk2 vss 4f", "cw_vlc vlc vss 6f",
+              "cw_vlc vlc vss 6f",
               ".ends twila_load"]
     Path(__file__).with_suffix(".spice").write_text("\n".join(lines) + "\n")
 
