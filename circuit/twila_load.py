@@ -87,8 +87,8 @@ def half(name, drain, source, body):
     # the foot sits as low as 50 mv, where no mirror output stays saturated. the follower's drain
     # current is held at 10 ua instead, by driving the foot's sink from the follower's drain
     lines.append(f"\n* foot sink, servoed, half {n}")
-    lines.append(mos(f"xmq{n}", f"q{n}", "nk", "vss", "vss", NFET, 40, 8, 4, "10 ua, half of the follower bias"))
-    lines.append(mos(f"xms{n}", f"p{n}", f"q{n}", "vss", "vss", NFET, 200, 2, 4,
+    lines.append(mos(f"xmf4{n}", f"q{n}", "nk", "vss", "vss", NFET, 40, 8, 4, "10 ua, half of the follower bias"))
+    lines.append(mos(f"xmk{n}", f"p{n}", f"q{n}", "vss", "vss", NFET, 200, 2, 4,
                      "any current at the foot, triode when the foot is low"))
     lines.append(f"xcq{n} q{n} vss {CAP} w=50 l=50 $ 5 pf, dominant pole of the servo")
 
@@ -100,12 +100,12 @@ def half(name, drain, source, body):
     # so its inversion level stays put over temperature and the transistor corners
     lines.append(f"\n* replica current, half {n}")
     # a tenth of the string current stays in the replica, so the loop through the gate cannot rest at zero
-    lines.append(mos(f"xmb{n}", f"b{n}", "nkp", "vss", "vss", NFET, 36, 8, 9,
+    lines.append(mos(f"xmrb{n}", f"b{n}", "nkp", "vss", "vss", NFET, 36, 8, 9,
                      "takes 4.5 ua of the string's 5 ua back out at the foot"))
-    lines.append(mos(f"xmk{n}", f"nd{n}", f"g{n}", f"p{n}", f"p{n}", NFET, KTRACK_WIDTH, 8, 1,
+    lines.append(mos(f"xmrg{n}", f"nd{n}", f"g{n}", f"p{n}", f"p{n}", NFET, KTRACK_WIDTH, 8, 1,
                      "one load finger, saturated at the load's gate drive"))
-    lines.append(mos(f"xmd{n}", f"nd{n}", f"nd{n}", "vdd", "vdd", PFET, 10, 8, 1))
-    lines.append(mos(f"xmo{n}", f"b{n}", f"nd{n}", "vdd", "vdd", PFET, 13, 8, 1,
+    lines.append(mos(f"xmrd{n}", f"nd{n}", f"nd{n}", "vdd", "vdd", PFET, 10, 8, 1))
+    lines.append(mos(f"xmro{n}", f"b{n}", f"nd{n}", "vdd", "vdd", PFET, 13, 8, 1,
                      "1.3 times, puts the replica where the string current had it at 27 c"))
 
     lines.append(f"\n* floating v_ptat, half {n}")

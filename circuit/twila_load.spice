@@ -26,18 +26,18 @@ xmf2a qa ta fa fa sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=20 as=20 pd=41 p
 xmf3a pa pa fa fa sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=20 as=20 pd=41 ps=41 $ same device at the same 10 ua, so p sits at the tap
 
 * foot sink, servoed, half a
-xmqa qa nk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=20 as=20 pd=41 ps=41 $ 10 ua, half of the follower bias
-xmsa pa qa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=4 ad=100 as=100 pd=201 ps=201 $ any current at the foot, triode when the foot is low
+xmf4a qa nk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=20 as=20 pd=41 ps=41 $ 10 ua, half of the follower bias
+xmka pa qa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=4 ad=100 as=100 pd=201 ps=201 $ any current at the foot, triode when the foot is low
 xcqa qa vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf, dominant pole of the servo
 
 * replica near threshold in an isolated p-well, half a
 xmra ba ba pa pa sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 nf=4 ad=80 as=80 pd=161 ps=161 $ same l as the load, body at source; its overdrive sets the slope's first-order drift
 
 * replica current, half a
-xmba ba nkp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=8 nf=9 ad=18 as=18 pd=37 ps=37 $ takes 4.5 ua of the string's 5 ua back out at the foot
-xmka nda ga pa pa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=3 ps=3 $ one load finger, saturated at the load's gate drive
-xmda nda nda vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=5 as=5 pd=11 ps=11
-xmoa ba nda vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=13 l=8 ad=6.5 as=6.5 pd=14 ps=14 $ 1.3 times, puts the replica where the string current had it at 27 c
+xmrba ba nkp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=8 nf=9 ad=18 as=18 pd=37 ps=37 $ takes 4.5 ua of the string's 5 ua back out at the foot
+xmrga nda ga pa pa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=3 ps=3 $ one load finger, saturated at the load's gate drive
+xmrda nda nda vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=5 as=5 pd=11 ps=11
+xmroa ba nda vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=13 l=8 ad=6.5 as=6.5 pd=14 ps=14 $ 1.3 times, puts the replica where the string current had it at 27 c
 
 * floating v_ptat, half a
 xmp0a npa vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=10 nf=2 ad=80 as=80 pd=161 ps=161 $ two i_ptat units, 5 ua, so the string's strays cost half as much on a step
@@ -158,18 +158,18 @@ xmf2b qb tb fb fb sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=20 as=20 pd=41 p
 xmf3b pb pb fb fb sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=20 as=20 pd=41 ps=41 $ same device at the same 10 ua, so p sits at the tap
 
 * foot sink, servoed, half b
-xmqb qb nk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=20 as=20 pd=41 ps=41 $ 10 ua, half of the follower bias
-xmsb pb qb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=4 ad=100 as=100 pd=201 ps=201 $ any current at the foot, triode when the foot is low
+xmf4b qb nk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=20 as=20 pd=41 ps=41 $ 10 ua, half of the follower bias
+xmkb pb qb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=4 ad=100 as=100 pd=201 ps=201 $ any current at the foot, triode when the foot is low
 xcqb qb vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf, dominant pole of the servo
 
 * replica near threshold in an isolated p-well, half b
 xmrb bb bb pb pb sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 nf=4 ad=80 as=80 pd=161 ps=161 $ same l as the load, body at source; its overdrive sets the slope's first-order drift
 
 * replica current, half b
-xmbb bb nkp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=8 nf=9 ad=18 as=18 pd=37 ps=37 $ takes 4.5 ua of the string's 5 ua back out at the foot
-xmkb ndb gb pb pb sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=3 ps=3 $ one load finger, saturated at the load's gate drive
-xmdb ndb ndb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=5 as=5 pd=11 ps=11
-xmob bb ndb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=13 l=8 ad=6.5 as=6.5 pd=14 ps=14 $ 1.3 times, puts the replica where the string current had it at 27 c
+xmrbb bb nkp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=8 nf=9 ad=18 as=18 pd=37 ps=37 $ takes 4.5 ua of the string's 5 ua back out at the foot
+xmrgb ndb gb pb pb sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=3 ps=3 $ one load finger, saturated at the load's gate drive
+xmrdb ndb ndb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=5 as=5 pd=11 ps=11
+xmrob bb ndb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=13 l=8 ad=6.5 as=6.5 pd=14 ps=14 $ 1.3 times, puts the replica where the string current had it at 27 c
 
 * floating v_ptat, half b
 xmp0b npb vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=10 nf=2 ad=80 as=80 pd=161 ps=161 $ two i_ptat units, 5 ua, so the string's strays cost half as much on a step

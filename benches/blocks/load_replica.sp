@@ -35,6 +35,9 @@ end
 let proportional = overdrive[1] * kelvin / kelvin[1]
 let term_pct = 100 * (overdrive - proportional) / drive
 
+* the whole gate drive against a drive proportional to absolute temperature
+let drive_pct = 100 * (drive * kelvin[1] / (drive[1] * kelvin) - 1)
+
 if vecmin(state) < 0.75 or vecmax(state) > 1.25
   echo "the string is off its design v_ptat by more than 25 % at one temperature; no figures"
 else
@@ -50,6 +53,10 @@ else
   echo "drive_room_mv = $&drive_room_mv"
   echo "replica_term_cold_pct = $&replica_term_cold_pct"
   echo "replica_term_hot_pct = $&replica_term_hot_pct"
+  let drive_term_cold_pct = drive_pct[0]
+  let drive_term_hot_pct = drive_pct[2]
+  echo "drive_term_cold_pct = $&drive_term_cold_pct"
+  echo "drive_term_hot_pct = $&drive_term_hot_pct"
 end
 .endc
 .end

@@ -34,3 +34,87 @@ The offset bench over 30 mismatch samples at tt gave 32.9 mV with 20 kOhm of deg
 
 ## Tap follower error at the low end of the output
 The load bench, with the output forced from 0.19 to 1.19 V, showed the foot of the lower chain 31 mV above its tap at 0.19 V and 9 mV above it at 0.54 V (tt). At 0.54 V the sink carried 14.2 uA against its reference's 14.7 uA, and the chain 4.88 uA, so the matched follower pair ran at 10.3 and 9.3 uA. The error in the sink enters both halves of the pair with opposite signs. A four times wider sink (attempt 2) gave 27 mV at tt and raised the overshoot at ss from 1.03 to 1.26 %, so it was not kept. The bench and its row stay in as a listed miss.
+
+## Load
+
+The entries below cover twila_load as typed out by circuit/twila_load.py. Figures are from schematic simulations run through `signoff sim`.
+
+### Foot sink out of saturation at the low end
+The foot of each tap chain sits at its tap, 50 to 70 mV above vss for the lower half at the bottom of the output range. The first cut mirrored the chain's 15 uA into a sink there, and no mirror output stays saturated at that voltage, so the sink lost up to 11 % of its current at 0.19 V out (tt) and the loss split the matched follower pair. A wider sink (attempt 2 of the first cut) only moved the error from 31 to 27 mV at tt.
+
+The sink is now servoed. The follower's drain goes to a node held by a 10 uA sink, and that node drives the foot sink's gate, so the loop sets the follower's current to exactly half of the 20 uA bias and the foot sink takes whatever the foot needs, in triode if it must. A 5 pF MIM capacitor on the servo node is the dominant pole. With 1.8 pF a first version of the load_servo bench showed 11.6 % of overshoot on a 0.5 uA step at 1.19 V out and ff, against 4.0 % with 5 pF in the same run. The residual tap error of about 4 mV comes from the follower running at 0.4 V of V_SD against the matched diode's 1.2 V.
+
+| Corner | tap_error_mv | triode_margin_mv | servo_overshoot_pct |
+|---|---|---|---|
+| tt | 4.5 | 154 | 5.0 |
+| ss | 5.5 | 44 | 4.6 |
+| ff | 4.3 | 306 | 5.4 |
+| ss_hot | 4.7 | 296 | 5.4 |
+| ff_cold | no figure | no figure | 6.6 |
+
+The first two columns are from the load bench and the last from the load_servo block bench. The first cut gave 24 to 42 mV of tap error on the same corners.
+
+### Load bench landing in a second state
+The load bench took its figures from a bare operating point and a DC sweep. With the servoed sink in place, the sweep reported 41.6 mV of tap error at ff while a transient ramp over the same range gave 4.0 mV, so the sweep had left the operating state. The bench now ramps the supply from zero with the output held at 0.19 V, ramps the output to 1.19 V over 100 us, and takes both figures from that transient. It prints nothing unless the string carries its design V_PTAT within 25 %. At ff_cold it prints nothing: after the ramp the string sits at 1.65 times its design V_PTAT, which is the PTAT block's own second state (the design review, item R3-3), so the load rows at ff_cold wait for that fix.
+
+### Overshoot from the divider's capacitive ratio
+The settling bench overshot by 1.03 % at ss, 0.90 % at ff_cold, 0.55 % at tt, 0.46 % at ss_hot and 0.30 % at ff, as a slow tail with no ringing. Probing the taps during the step showed each tap at 0.6952 to 0.6981 of its half just after the edge, against 0.6999 at rest, relaxing with about 12 us. The lower arm carried more than its share of capacitance for two reasons. The resistors' own poly capacitance was 0.186 pF on the tap as the kit models it, not the 0.143 pF allowed for, and on the cap corners the poly moves by 19 % while the MIM moves by 11.5 % and its edge term differs between a 44.7 um and a 28 um square.
+
+Both arms are now built of the same kinds in the same ratio. Ten equal MIM cells are split seven across the upper arm and three across the lower. The upper resistor sits over a well tied to the drain and the lower over a well tied to the foot, and a poly plate over a well tied to the drain brings the upper arm's poly to 7/3 of the lower arm's.
+
+| Corner | overshoot_pct, first cut | overshoot_pct, now |
+|---|---|---|
+| tt | 0.55 | 0.14 |
+| ss | 1.03 | 0.14 |
+| ff | 0.30 | 0.08 |
+| ss_hot | 0.46 | 0.22 |
+| ff_cold | 0.90 | 0.11 |
+
+All from the settling bench. Settling at ss is 1.9 us.
+
+### Replica overdrive over temperature and corners
+The load_replica block bench holds the output at 0.69 V and reads, at -40, 27 and 125 C, the replica's V_GS less the load's own V_th. The part of it that is not proportional to absolute temperature, taken against its 27 C value and divided by the load's gate drive, is the replica's own term in the slope's drift. With the replica on the string's 5 uA that term was -1.30 to -1.54 % at -40 C and +1.21 to +1.43 % at 125 C over nine corners, and the replica's 27 C overdrive ran from 6.6 mV (fs_high) to 26.8 mV (sf_low) because it followed both K and I_PTAT.
+
+Attempt 1 ran the replica deep in weak inversion: unit fingers of the load, 640 um wide, at 1 uA with 4 uA of the string bypassed. Its overdrive fell to -147 mV at tt and 27 C, its term grew to -1.7 and +2.3 %, and the gate drive fell by 160 mV, which left the load in saturation at ss (triode margin -53 mV, load bench). It was not kept. Weak inversion alone leaves a term of about 0.14 n V_T at 125 C, because the specific current rises as mu T^2 while I_PTAT rises as T.
+
+The replica now runs from a current of the load's own law. One load finger, saturated with its gate on the load's gate and its source on the chain's foot, conducts K V^2 with V the load's gate drive, which scales as mu T^2 like the specific current, so the replica's inversion level stays put over temperature and both kinds of corner. A PMOS mirror of 1.3 feeds that current into the replica and an NMOS mirror of I_PTAT takes 4.5 uA of the string's 5 uA back out at the replica's drain. Attempt 2 took all 5 uA out, and half b latched with no current in the replica (settling bench, tt, output at 2.24 V), since the loop through the gate has a state at zero. The tenth of the string current left in the replica removes that state.
+
+| Corner | V_ov at 27 C, string current (mV) | term at -40 / 125 C (%) | V_ov at 27 C, load's law (mV) | term at -40 / 125 C (%) |
+|---|---|---|---|---|
+| tt | 15.7 | -1.42 / +1.32 | 25.0 | -0.19 / +0.07 |
+| ss | 8.2 | -1.45 / +1.36 | 20.9 | -0.26 / +0.14 |
+| ff | 25.2 | -1.38 / +1.29 | 29.2 | -0.13 / +0.01 |
+| ss_hot | 25.5 | -1.47 / +1.37 | 22.7 | -0.30 / +0.18 |
+| ff_cold | no figure | no figure | no figure | no figure |
+| sf_low | 26.8 | -1.32 / +1.22 | 28.9 | -0.06 / -0.05 |
+| sf_high | 9.5 | -1.30 / +1.21 | 27.3 | -0.02 / -0.09 |
+| fs_low | 23.9 | -1.54 / +1.43 | 23.0 | -0.37 / +0.24 |
+| fs_high | 6.6 | -1.52 / +1.43 | 21.3 | -0.33 / +0.20 |
+
+The bench sweeps its own temperatures, so each row's own temperature is not used. At ff_cold the bench prints nothing for the same reason as the load bench. The mixed corners are [[corner]] entries of benches/blocks.toml.
+
+Drift after trim (trimmed bench) with the five corners at both ends, against the circuit before these changes:
+
+| Corner | drift_mv at -40 / 125 C, first cut | after the sink and divider changes | with the replica on the load's law |
+|---|---|---|---|
+| tt | 12.2 / 31.0 | 9.2 / 28.3 | 2.8 / 14.3 |
+| ss | 17.1 / 31.5 | 12.4 / 26.6 | 1.0 / 11.7 |
+| ff | 8.8 / 31.4 | 6.4 / 28.8 | 5.9 / 14.7 |
+| ss_hot | 10.7 / 27.1 | 6.1 / 22.7 | 6.0 / 9.0 |
+| ff_cold | 295 / 34.2 | 300 / 31.3 | 252 / 16.9 |
+
+The -40 C figure at ff_cold is the PTAT block's second state, not the load. The 125 C figure at ff_cold still misses the 15 mV limit by 1.9 mV. These runs used the temperature null of the first cut.
+
+The mixed process corners, run as the trimmed bench from benches/blocks.toml, show where the spread now lies:
+
+| Corner | drift_mv at -40 / 125 C, first cut | with the replica on the load's law |
+|---|---|---|
+| sf_low | 10.9 / 23.0 | 5.5 / 5.5 |
+| sf_high | 17.2 / 27.1 | 3.7 / 9.7 |
+| fs_low | 10.7 / 48.8 | 5.8 / 33.0 |
+| fs_high | 14.1 / 50.5 | 4.3 / 34.1 |
+
+The load is not the cause of the fs figures. The load_replica bench also prints the whole gate drive of the load against a drive proportional to absolute temperature, and it stays within 0.34 % at -40 and 125 C on tt, sf_high and fs_high (+0.01 % at fs_high and 125 C). The remaining spread between sf and fs must come from the difference block.
+
+### Slope switches near threshold at the lowest output
+The PMOS switches of the slope-code tree had their n-well on vdd, so at 0.15 V out, ss and -40 C their source sat about 1.6 V below the well and the body effect raised |V_T| to the string's own level. The load_mux block bench steps every code with the output held at 0.15 V and found the worst selected switch 1.7 mV above threshold and a path time constant of 238 ns into the load's gate, more than the whole gate-lag budget. The switches' well is now the string top, the highest node they see, which gives 317 mV of overdrive and 23.7 ns (load_mux, ss). The bench also checks that the gate sits on the selected tap (0.08 mV worst).
