@@ -18,8 +18,6 @@ C_UPPER = 4.0e-12
 CELLS_UPPER = 7
 CELLS_LOWER = 3
 
-KTRACK_WIDTH = 2
-
 # res_high_po strays as the kit models them: 0.106 ff/um2 over the drawn area, half at each end
 POLY_FF_PER_UM2 = 0.106
 HEAD_UM = 2.08
@@ -101,8 +99,8 @@ def half(name, drain, source, body):
     lines.append(f"\n* replica current, half {n}")
     # a tenth of the string current stays in the replica, so the loop through the gate cannot rest at zero
     lines.append(mos(f"xmrb{n}", f"b{n}", "nkp", "vss", "vss", NFET, 36, 8, 9,
-                     "takes 4.5 ua of the string's 5 ua back out at the foot"))
-    lines.append(mos(f"xmrg{n}", f"nd{n}", f"g{n}", f"p{n}", f"p{n}", NFET, KTRACK_WIDTH, 8, 1,
+                     "takes 4.5 ua of the string's 5 ua back out at the string's foot"))
+    lines.append(mos(f"xmrg{n}", f"nd{n}", f"g{n}", f"p{n}", f"p{n}", NFET, 2, 8, 1,
                      "one load finger, saturated at the load's gate drive"))
     lines.append(mos(f"xmrd{n}", f"nd{n}", f"nd{n}", "vdd", "vdd", PFET, 10, 8, 1))
     lines.append(mos(f"xmro{n}", f"b{n}", f"nd{n}", "vdd", "vdd", PFET, 13, 8, 1,

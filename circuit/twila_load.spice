@@ -34,7 +34,7 @@ xcqa qa vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf, dominant pole of the se
 xmra ba ba pa pa sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 nf=4 ad=80 as=80 pd=161 ps=161 $ same l as the load, body at source; its overdrive sets the slope's first-order drift
 
 * replica current, half a
-xmrba ba nkp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=8 nf=9 ad=18 as=18 pd=37 ps=37 $ takes 4.5 ua of the string's 5 ua back out at the foot
+xmrba ba nkp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=8 nf=9 ad=18 as=18 pd=37 ps=37 $ takes 4.5 ua of the string's 5 ua back out at the string's foot
 xmrga nda ga pa pa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=3 ps=3 $ one load finger, saturated at the load's gate drive
 xmrda nda nda vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=5 as=5 pd=11 ps=11
 xmroa ba nda vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=13 l=8 ad=6.5 as=6.5 pd=14 ps=14 $ 1.3 times, puts the replica where the string current had it at 27 c
@@ -166,7 +166,7 @@ xcqb qb vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf, dominant pole of the se
 xmrb bb bb pb pb sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 nf=4 ad=80 as=80 pd=161 ps=161 $ same l as the load, body at source; its overdrive sets the slope's first-order drift
 
 * replica current, half b
-xmrbb bb nkp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=8 nf=9 ad=18 as=18 pd=37 ps=37 $ takes 4.5 ua of the string's 5 ua back out at the foot
+xmrbb bb nkp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=8 nf=9 ad=18 as=18 pd=37 ps=37 $ takes 4.5 ua of the string's 5 ua back out at the string's foot
 xmrgb ndb gb pb pb sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=3 ps=3 $ one load finger, saturated at the load's gate drive
 xmrdb ndb ndb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=5 as=5 pd=11 ps=11
 xmrob bb ndb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=13 l=8 ad=6.5 as=6.5 pd=14 ps=14 $ 1.3 times, puts the replica where the string current had it at 27 c
