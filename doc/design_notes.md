@@ -91,7 +91,7 @@ The replica now runs from a current of the load's own law. One load finger, satu
 | fs_low | 23.9 | -1.54 / +1.43 | 23.0 | -0.37 / +0.24 |
 | fs_high | 6.6 | -1.52 / +1.43 | 21.3 | -0.33 / +0.20 |
 
-The bench sweeps its own temperatures, so each row's own temperature is not used. At ff_cold the bench prints nothing for the same reason as the load bench. The mixed corners are [[corner]] entries of benches/blocks.toml.
+The bench sweeps its own temperatures, so each row's own temperature is not used. The load's gate drive at tt and 27 C rose from 591 to 601 mV, and the slope at the default codes fell from 0.503 to 0.492 V/decade (function bench, tt). A 1.1 mirror in place of 1.3 would bring the drive back. At ff_cold the bench prints nothing for the same reason as the load bench. The mixed corners are [[corner]] entries of benches/blocks.toml.
 
 Drift after trim (trimmed bench) with the five corners at both ends, against the circuit before these changes:
 
