@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all transfer test pytest signoff blocks clean
+.PHONY: all transfer test pytest signoff blocks crossings powerup yield layout layout-plot clean
 
 all: transfer
 
@@ -9,7 +9,7 @@ transfer:
 	signoff sim signoff/twila.toml function --corner tt
 	@$(PYTHON) tools/transfer.py build/signoff/twila.sim.function/spec/function/tt/function.txt
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -17,12 +17,46 @@ pytest:
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-BLOCK_BENCHES := $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/blocks.toml)
+BLOCK_BENCHES := $(shell awk '/^\[\[bench\]\]/ {bench = 1; next} bench && /^name = / {gsub(/"/, "", $$3); print $$3; bench = 0}' benches/blocks.toml)
 CORNERS := tt ss ff ss_hot ff_cold
 
 blocks:
 	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
 	    signoff sim benches/blocks.toml $$bench --corner $$corner || exit 1; done; done
+
+# records under runs/, failures too: each file starts with its command and ends with its exit status
+CROSSINGS := ff_hot_low ss_cold_high ff_cold_nominal fs_cold fs_hot sf_cold sf_hot
+CROSSING_BENCHES := ptat_dc diff_headroom atest_dc shift_dc slope_terms
+record = mkdir -p runs/$(1) && { echo "$$ $(2)"; $(2) 2>&1; echo "exit status $$?"; } > runs/$(1)/$(3).txt
+
+crossings:
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    $(call record,crossings,signoff sim benches/blocks.toml $$bench --corner $$corner,$${bench}_$$corner); done; done
+	@for corner in fs_cold sf_cold; do \
+	    $(call record,crossings,signoff sim benches/blocks.toml yield_trimmed --corner $$corner,trimmed_$$corner); done
+
+powerup:
+	@for corner in $(CORNERS) ff_cold_nominal; do \
+	    $(call record,powerup,signoff sim benches/blocks.toml powerup --corner $$corner,$$corner); done
+
+yield:
+	@$(call record,yield,signoff sim benches/blocks.toml yield_trimmed --corner tt --samples 30,tt)
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/twila_diff.gds
+
+build/layout/twila_diff.gds: layout/twila_diff.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/twila_diff.tcl < /dev/null > build/layout/twila_diff.log 2>&1
+	@# magic exits 0 after a script error, and the script writes the GDS last
+	@if grep -q "Error parsing" build/layout/twila_diff.log || ! test -s $@; then \
+	    tail -20 build/layout/twila_diff.log; rm -f $@; exit 1; fi
+
+layout-plot: layout
+	$${PYTHON_EXE:-python3} layout/plot.py
 
 clean:
 	rm -rf build

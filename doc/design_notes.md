@@ -35,6 +35,52 @@ The offset bench over 30 mismatch samples at tt gave 32.9 mV with 20 kOhm of deg
 ## Tap follower error at the low end of the output
 The load bench, with the output forced from 0.19 to 1.19 V, showed the foot of the lower chain 31 mV above its tap at 0.19 V and 9 mV above it at 0.54 V (tt). At 0.54 V the sink carried 14.2 uA against its reference's 14.7 uA, and the chain 4.88 uA, so the matched follower pair ran at 10.3 and 9.3 uA. The error in the sink enters both halves of the pair with opposite signs. A four times wider sink (attempt 2) gave 27 mV at tt and raised the overshoot at ss from 1.03 to 1.26 %, so it was not kept. The bench and its row stay in as a listed miss.
 
+## Layout of twila_diff
+The difference block is drawn by layout/twila_diff.tcl with the kit's Magic generators and checked by signoff/twila_diff.toml. Devices sit in rows, each row with a channel of metal 4 tracks above it, and nets that span rows or reach a port run on metal 3 risers at the left edge. Every device size is in the table at the top of the script. An analog configuration has no build key, so `make test` builds the GDS (`make layout`) before it runs signoff, and the layout fault's build remakes it in its copy. The entries below were met while building it. The checks named are from `signoff run signoff/twila_diff.toml`, and the conformance figures are from the core bench on the extracted netlist.
+
+### Estimated wire capacitors refused by LVS
+The first LVS run (all corners alike, since LVS has none) failed because the schematic still held the estimated wire capacitors (cw_nusr1 and 37 more), which are ideal elements. They were removed from circuit/twila_diff.spice once the block was drawn, and extraction now supplies the wiring capacitance.
+
+### Thick-oxide marker spacing at the guard rings
+KLayout reported 33 hvi.2a errors (spacing under 0.7 um) along the bottom of the NMOS rings. Magic widens the marker of a narrow tap ring to 0.84 um, which left 0.695 um to the marker of the units inside, just above the 0.69 um gap that Magic closes by itself. Every ring was moved 0.3 um further from its units.
+
+### Latch-up distance in tall devices
+Magic reported 59 LU.3 and 27 LU.2 errors in units with fingers wider than about 25 um (mg0 to mg7, the cascodes, the companions and the replica), whose centres were more than 15 um from the ring. A tap stripe joined to the ring now runs between the units of every group whose fingers exceed 24 um.
+
+### Via enclosure on narrow metal 1
+Magic reported 1010 via.5a errors where via1 landed on the 0.23 um metal 1 of the source and drain columns and of the gate contact bars. Each via1 now has its own metal 1 pad 0.03 um beyond the cut's enclosure in one direction. The gate via sits 0.05 um above the bar's centre so that its pad stays clear of the column below it.
+
+### Core bench sampled on the rail's edge
+The first core run at tt sampled each step 0.5 us into the next edge, so the sampled rail read 5.65 V for the 5 V step and the fit gave 0.45 %. Sampling 0.5 us before each edge gives the programmed rails and 0.055 % at tt (sizes before the freeze).
+
+### Degeneration resistors too long for a row
+The frozen schematic gives the subtracting mirror's degeneration 20 kOhm (w=4, l=236.8) and the two copies 80 kOhm (w=2, l=473.6). Drawn straight they would set a row's height at 240 to 480 um. Each is drawn as a chain of straight generator segments of l=59.2 joined in series at alternate ends (four and eight segments), so every segment carries its own PCell l and LVS merges the chain. Each extra segment adds one head of about 345.8/(w + 0.16) Ohm, which raises the 20 kOhm units by about 1.3 % and the 80 kOhm copies by about 1.5 %. R_D (w=1, l=134.3) stays one straight device lying on its side, because its value sets V_DS.
+
+### Core row counted as schematic
+The core row is judged on the extracted block, but its bench biases the block with the schematic twila_ptat and drives the gain bits through the schematic twila_shift. signoff therefore reports the row as met on the schematic and fails it until those blocks are drawn. The figures themselves come from the extracted twila_diff of the frozen schematic: 0.14 % at tt, 0.27 % at ss, 0.30 % at ff, 0.30 % at ss_hot and 0.28 % at ff_cold. On the schematic the same bench gives 0.12 % at tt, and the output's slope per decade agrees with the extracted one within 0.01 %.
+
+## Offset, attempt 3: resized against a contribution table
+The offset_table bench of benches/blocks.toml (benches/offset_table.py) powers the circuit up by a ramp, checks that the operating point it then solves is the same state, and moves each MOS threshold by 1 mV and each resistor body by 1 %, one device at a time, at equal pin and reference currents. Each output change times the kit's mismatch sigma for that device's size is its contribution, and the groups add as root sum of squares. On the first cut it computed 38.2 mV against the 43.6 mV measured over 30 samples (offset bench, tt, schematic). The largest groups were the companion replica's sink pair (19.1 mV), the followers (16.2), the subtracting mirror units (14.9), the PTAT block's V_BE/R_1 branch (14.1), the converters (9.8), the degeneration (9.4), the PTAT mirror (8.9) and the follower sources (8.7).
+
+The groups were resized as follows.
+
+| Group | First cut | Now | Reason |
+|---|---|---|---|
+| followers | w=40 l=2 | w=160 l=8 | same W/L, 16 times the area |
+| follower sources | w=20 l=4 | w=80 l=16 | only the pair's match matters, the common error cancels |
+| converters | unit w=2 l=8 | unit w=4 l=16 | same W/L, four times the area |
+| companion replica | a quarter of I_2, sink pair w=20 l=2 | a sixteenth of I_2, sink pair w=20 l=8 | a quarter of the current through a pair of four times the area |
+| subtracting mirror units | w=40 l=4, 10 kOhm | w=80 l=8, 20 kOhm | four times the area and twice the degeneration |
+| degeneration | w=1 | w=4 | sixteen times the area |
+
+The table then computed 21.6 mV, of which 7.9 mV is voltage-referred (followers, converters, subtracting mirror and its degeneration), and the offset bench measured 25.6 mV over 30 samples at tt. The diff_headroom bench kept every current source and cascode of the block saturated at ss, -40 C and 3.0 V, with 82 mV at the least (the output mirror unit at 50 uA). The PTAT block's V_BE/R_1 branch (15.3 mV) and mirror (9.6 mV) now dominate. Both move I_BG, so they act on V_DS and hence on the slope, which the gain trim removes. They do not drift as 1/T after trim, unlike the voltage-referred groups.
+
+## Load halves at four times the area overshoot by 4 %
+The converters and the load halves were first both moved to a unit of w=4, l=16 for the converters' offset. The settling bench at ss then overshot by 4.0 %, against 1.04 % with the load at its old unit, because the load gates carry four times the capacitance behind the slope multiplexer. The load keeps its unit of w=2, l=8, and only the converters moved (same W/L). Their K/K9 at 27 C rose 2.5 % at tt, and the untrimmed slope at 27 C now spreads from -2.2 to +2.6 % over the five corners (slope_terms bench) against -1.1 to +1.4 % before, well inside the gain trim's range. The slope's change from -40 to 125 C differs between corners by 0.3 % as before.
+
+## A bare operating point at -40 C finds I_PTAT 5 % high
+The first version of the slope_terms bench solved an operating point at each temperature. At tt and -40 C it returned V_PTAT 4.9 % above its proportional value (0.467 V against 0.445 V), with V_DS 8 % high, while the same temperature reached after a supply ramp gave 0.445 V. The bench now powers up by a ramp at every temperature, as the offset, load and headroom benches do.
+
 ## Load
 
 The entries below cover twila_load as typed out by circuit/twila_load.py. Figures are from schematic simulations run through `signoff sim`.
