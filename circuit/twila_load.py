@@ -94,18 +94,6 @@ def half(name, drain, source, body):
     lines.append(mos(f"xmr{n}", f"b{n}", f"b{n}", f"p{n}", f"p{n}", NFET, 160, 8, 4,
                      "same l as the load, body at source; its overdrive sets the slope's first-order drift"))
 
-    # the replica runs from a current of the load's own law, k v^2 with v the load's gate drive,
-    # so its inversion level stays put over temperature and the transistor corners
-    lines.append(f"\n* replica current, half {n}")
-    # a tenth of the string current stays in the replica, so the loop through the gate cannot rest at zero
-    lines.append(mos(f"xmrb{n}", f"b{n}", "nkp", "vss", "vss", NFET, 36, 8, 9,
-                     "takes 4.5 ua of the string's 5 ua back out at the string's foot"))
-    lines.append(mos(f"xmrg{n}", f"nd{n}", f"g{n}", f"p{n}", f"p{n}", NFET, 2, 8, 1,
-                     "one load finger, saturated at the load's gate drive"))
-    lines.append(mos(f"xmrd{n}", f"nd{n}", f"nd{n}", "vdd", "vdd", PFET, 10, 8, 1))
-    lines.append(mos(f"xmro{n}", f"b{n}", f"nd{n}", "vdd", "vdd", PFET, 13, 8, 1,
-                     "1.3 times, puts the replica where the string current had it at 27 c"))
-
     lines.append(f"\n* floating v_ptat, half {n}")
     lines.append(mos(f"xmp0{n}", f"np{n}", "vptp", "vdd", "vdd", PFET, 160, 10, 2,
                      "two i_ptat units, 5 ua, so the string's strays cost half as much on a step"))
@@ -132,7 +120,7 @@ def half(name, drain, source, body):
         level_inputs = outputs
 
     lines.append(f"\n* estimated wire capacitance, half {n}")
-    nets = [f"g{n}", f"t{n}", f"f{n}", f"p{n}", f"nf{n}", f"b{n}", f"np{n}", f"q{n}", f"nd{n}"]
+    nets = [f"g{n}", f"t{n}", f"f{n}", f"p{n}", f"nf{n}", f"b{n}", f"np{n}", f"q{n}"]
     nets += [f"s{n}{index}" for index in range(16)]
     nets += [f"m{n}{level}_{pair}" for level, count in ((0, 8), (1, 4), (2, 2)) for pair in range(count)]
     lines += [f"cw_{net} {net} vss 5f" for net in nets]
@@ -146,20 +134,17 @@ def main():
     lines += half("a", "mid", "vss", "vss")
     lines.append("")
     lines += half("b", "out", "mid", "mid")
-    lines += ["", "* sink references, 10 ua of ibias and 5 ua of i_ptat",
+    lines += ["", "* sink reference, 10 ua of ibias",
               mos("xmk0", "nk0", "ibias", "vdd", "vdd", PFET, 20, 4, 2, "two bias units, 10 ua"),
               mos("xmk1", "nk", "vbpc", "nk0", "vdd", PFET, 80, 4, 2),
               mos("xmk4", "nk", "nk", "vss", "vss", NFET, 40, 8, 4),
-              mos("xmk2", "nk2", "vptp", "vdd", "vdd", PFET, 160, 10, 2, "two i_ptat units"),
-              mos("xmk3", "nkp", "vptpc", "nk2", "vdd", PFET, 80, 4, 2),
-              mos("xmk5", "nkp", "nkp", "vss", "vss", NFET, 40, 8, 10),
               "", "* low-voltage cascode bias for the chain sources",
               mos("xmq0", "vlc", "vlc", "vdd", "vdd", PFET, 4, 10, 1,
                   "a twentieth of a unit at a unit's current, leaves the units about 0.2 v"),
               mos("xmq1", "vlc", "nk", "vss", "vss", NFET, 10, 8, 1, "a quarter of the reference, 2.5 ua"),
               "", "* estimated wire capacitance",
               "cw_out out vss 10f", "cw_mid mid vss 10f", "cw_nk nk vss 8f", "cw_nk0 nk0 vss 4f",
-              "cw_nk2 nk2 vss 4f", "cw_nkp nkp vss 6f", "cw_vlc vlc vss 6f",
+              "cw_vlc vlc vss 6f",
               ".ends twila_load"]
     Path(__file__).with_suffix(".spice").write_text("\n".join(lines) + "\n")
 

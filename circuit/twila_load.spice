@@ -33,12 +33,6 @@ xcqa qa vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf, dominant pole of the se
 * replica near threshold in an isolated p-well, half a
 xmra ba ba pa pa sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 nf=4 ad=80 as=80 pd=161 ps=161 $ same l as the load, body at source; its overdrive sets the slope's first-order drift
 
-* replica current, half a
-xmrba ba nkp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=8 nf=9 ad=18 as=18 pd=37 ps=37 $ takes 4.5 ua of the string's 5 ua back out at the string's foot
-xmrga nda ga pa pa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=3 ps=3 $ one load finger, saturated at the load's gate drive
-xmrda nda nda vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=5 as=5 pd=11 ps=11
-xmroa ba nda vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=13 l=8 ad=6.5 as=6.5 pd=14 ps=14 $ 1.3 times, puts the replica where the string current had it at 27 c
-
 * floating v_ptat, half a
 xmp0a npa vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=10 nf=2 ad=80 as=80 pd=161 ps=161 $ two i_ptat units, 5 ua, so the string's strays cost half as much on a step
 xmp1a sa15 vlc npa vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41 $ small cascode, so that the string top carries little capacitance
@@ -100,7 +94,6 @@ cw_nfa nfa vss 5f
 cw_ba ba vss 5f
 cw_npa npa vss 5f
 cw_qa qa vss 5f
-cw_nda nda vss 5f
 cw_sa0 sa0 vss 5f
 cw_sa1 sa1 vss 5f
 cw_sa2 sa2 vss 5f
@@ -165,12 +158,6 @@ xcqb qb vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf, dominant pole of the se
 * replica near threshold in an isolated p-well, half b
 xmrb bb bb pb pb sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 nf=4 ad=80 as=80 pd=161 ps=161 $ same l as the load, body at source; its overdrive sets the slope's first-order drift
 
-* replica current, half b
-xmrbb bb nkp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=8 nf=9 ad=18 as=18 pd=37 ps=37 $ takes 4.5 ua of the string's 5 ua back out at the string's foot
-xmrgb ndb gb pb pb sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=3 ps=3 $ one load finger, saturated at the load's gate drive
-xmrdb ndb ndb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=5 as=5 pd=11 ps=11
-xmrob bb ndb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=13 l=8 ad=6.5 as=6.5 pd=14 ps=14 $ 1.3 times, puts the replica where the string current had it at 27 c
-
 * floating v_ptat, half b
 xmp0b npb vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=10 nf=2 ad=80 as=80 pd=161 ps=161 $ two i_ptat units, 5 ua, so the string's strays cost half as much on a step
 xmp1b sb15 vlc npb vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41 $ small cascode, so that the string top carries little capacitance
@@ -232,7 +219,6 @@ cw_nfb nfb vss 5f
 cw_bb bb vss 5f
 cw_npb npb vss 5f
 cw_qb qb vss 5f
-cw_ndb ndb vss 5f
 cw_sb0 sb0 vss 5f
 cw_sb1 sb1 vss 5f
 cw_sb2 sb2 vss 5f
@@ -265,13 +251,10 @@ cw_mb2_0 mb2_0 vss 5f
 cw_mb2_1 mb2_1 vss 5f
 cw_wellb pb vss 0.2p $ replica's p-well to its deep n-well
 
-* sink references, 10 ua of ibias and 5 ua of i_ptat
+* sink reference, 10 ua of ibias
 xmk0 nk0 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=10 as=10 pd=21 ps=21 $ two bias units, 10 ua
 xmk1 nk vbpc nk0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=40 as=40 pd=81 ps=81
 xmk4 nk nk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=20 as=20 pd=41 ps=41
-xmk2 nk2 vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=10 nf=2 ad=80 as=80 pd=161 ps=161 $ two i_ptat units
-xmk3 nkp vptpc nk2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=40 as=40 pd=81 ps=81
-xmk5 nkp nkp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=10 ad=20 as=20 pd=41 ps=41
 
 * low-voltage cascode bias for the chain sources
 xmq0 vlc vlc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=10 ad=2 as=2 pd=5 ps=5 $ a twentieth of a unit at a unit's current, leaves the units about 0.2 v
@@ -282,7 +265,5 @@ cw_out out vss 10f
 cw_mid mid vss 10f
 cw_nk nk vss 8f
 cw_nk0 nk0 vss 4f
-cw_nk2 nk2 vss 4f
-cw_nkp nkp vss 6f
 cw_vlc vlc vss 6f
 .ends twila_load

@@ -92,11 +92,11 @@ The sink is now servoed. The follower's drain goes to a node held by a 10 uA sin
 
 | Corner | tap_error_mv | triode_margin_mv | servo_overshoot_pct |
 |---|---|---|---|
-| tt | 4.5 | 154 | 5.0 |
-| ss | 5.5 | 44 | 4.6 |
-| ff | 4.3 | 306 | 5.4 |
-| ss_hot | 4.7 | 296 | 5.4 |
-| ff_cold | no figure | no figure | 6.6 |
+| tt | 4.3 | 149 | 3.3 |
+| ss | 5.3 | 36 | 2.8 |
+| ff | 4.0 | 311 | 3.9 |
+| ss_hot | 4.5 | 310 | 4.7 |
+| ff_cold | no figure | no figure | 2.5 |
 
 The first two columns are from the load bench and the last from the load_servo block bench. The first cut gave 24 to 42 mV of tap error on the same corners.
 
@@ -108,24 +108,25 @@ The settling bench overshot by 1.03 % at ss, 0.90 % at ff_cold, 0.55 % at tt, 0.
 
 Both arms are now built of the same kinds in the same ratio. Ten equal MIM cells are split seven across the upper arm and three across the lower. The upper resistor sits over a well tied to the drain and the lower over a well tied to the foot, and a poly plate over a well tied to the drain brings the upper arm's poly to 7/3 of the lower arm's.
 
-| Corner | overshoot_pct, first cut | overshoot_pct, now |
-|---|---|---|
-| tt | 0.55 | 0.14 |
-| ss | 1.03 | 0.14 |
-| ff | 0.30 | 0.08 |
-| ss_hot | 0.46 | 0.22 |
-| ff_cold | 0.90 | 0.11 |
+| Corner | overshoot_pct, first cut | with the matched divider | with the resized difference block |
+|---|---|---|---|
+| tt | 0.55 | 0.15 | 0.13 |
+| ss | 1.03 | 0.21 | 0.28 |
+| ff | 0.30 | 0.14 | 0.18 |
+| ss_hot | 0.46 | 0.19 | 0.28 |
+| ff_cold | 0.90 | 0.17 | 0.65 |
 
-All from the settling bench. Settling at ss is 1.9 us.
+All from the settling bench. The last column has the difference block's resized followers, converters and mirrors from the offset work and the interim temperature null. Settling at ss is 2.0 us. The ff_cold figure may come from the PTAT block's second state described above.
 
 ### Replica overdrive over temperature and corners
-The load_replica block bench holds the output at 0.69 V and reads, at -40, 27 and 125 C, the replica's V_GS less the load's own V_th. The part of it that is not proportional to absolute temperature, taken against its 27 C value and divided by the load's gate drive, is the replica's own term in the slope's drift. With the replica on the string's 5 uA that term was -1.30 to -1.54 % at -40 C and +1.21 to +1.43 % at 125 C over nine corners, and the replica's 27 C overdrive ran from 6.6 mV (fs_high) to 26.8 mV (sf_low) because it followed both K and I_PTAT.
+The load_replica block bench holds the output at 0.69 V and reads, at -40, 27 and 125 C, the replica's V_GS less the load's own V_th. The part of it that is not proportional to absolute temperature, taken against its 27 C value and divided by the load's gate drive, is the replica's own term in the slope's drift. The bench also prints the load's whole gate drive against a drive proportional to absolute temperature. The replica runs on the string's 5 uA, as in the first cut. Its 27 C overdrive follows both K and I_PTAT, from 6.6 mV (fs_high) to 26.8 mV (sf_low), but only the part that is not proportional to absolute temperature survives the trim, and that part is the same at every corner within 0.24 % of the gate drive. The first-order temperature null therefore removes it, and the corner spread of the drift comes from elsewhere.
 
-Attempt 1 ran the replica deep in weak inversion: unit fingers of the load, 640 um wide, at 1 uA with 4 uA of the string bypassed. Its overdrive fell to -147 mV at tt and 27 C, its term grew to -1.7 and +2.3 %, and the gate drive fell by 160 mV, which left the load in saturation at ss (triode margin -53 mV, load bench). It was not kept. Weak inversion alone leaves a term of about 0.14 n V_T at 125 C, because the specific current rises as mu T^2 while I_PTAT rises as T.
+Three replicas were tried to make the term itself small.
+- Attempt 1 ran the replica deep in weak inversion: unit fingers of the load, 640 um wide, at 1 uA with 4 uA of the string bypassed. Its overdrive fell to -147 mV at tt and 27 C, its term grew to -1.7 and +2.3 %, and the gate drive fell by 160 mV, which left the load in saturation at ss (triode margin -53 mV, load bench). Weak inversion alone leaves a term of about 0.14 n V_T at 125 C, because the specific current rises as mu T^2 while I_PTAT rises as T.
+- Attempt 2 fed the replica from a current of the load's own law: one load finger, saturated with its gate on the load's gate and its source on the chain's foot, conducts K V^2 with V the load's gate drive, which scales as mu T^2 like the specific current. A PMOS mirror of 1.3 fed it into the replica, and an NMOS mirror of I_PTAT took the whole string current back out at the replica's drain. Half b latched with no current in the replica (settling bench, tt, output at 2.24 V), since the loop through the gate has a state at zero.
+- Attempt 3 left a tenth of the string current in the replica, which removed that state. The term fell to -0.02 to -0.37 % at -40 C and -0.09 to +0.24 % at 125 C, but its spread over the nine corners rose from 0.24 to 0.35 %. With the interim temperature null (R_1 l=145, R_D l=127), which was set with the term in place, the slope then rose by 2.9 to 3.2 % from -40 to 125 C and the drift came to 11.2 to 20.2 mV on the four corners that reach their operating state, against 0.8 to 13.8 mV with the replica on the string current. It was not kept.
 
-The replica now runs from a current of the load's own law. One load finger, saturated with its gate on the load's gate and its source on the chain's foot, conducts K V^2 with V the load's gate drive, which scales as mu T^2 like the specific current, so the replica's inversion level stays put over temperature and both kinds of corner. A PMOS mirror of 1.3 feeds that current into the replica and an NMOS mirror of I_PTAT takes 4.5 uA of the string's 5 uA back out at the replica's drain. Attempt 2 took all 5 uA out, and half b latched with no current in the replica (settling bench, tt, output at 2.24 V), since the loop through the gate has a state at zero. The tenth of the string current left in the replica removes that state.
-
-| Corner | V_ov at 27 C, string current (mV) | term at -40 / 125 C (%) | V_ov at 27 C, load's law (mV) | term at -40 / 125 C (%) |
+| Corner | V_ov at 27 C, string current (mV) | term at -40 / 125 C (%) | V_ov at 27 C, attempt 3 (mV) | term at -40 / 125 C (%) |
 |---|---|---|---|---|
 | tt | 15.7 | -1.42 / +1.32 | 25.0 | -0.19 / +0.07 |
 | ss | 8.2 | -1.45 / +1.36 | 20.9 | -0.26 / +0.14 |
@@ -137,30 +138,21 @@ The replica now runs from a current of the load's own law. One load finger, satu
 | fs_low | 23.9 | -1.54 / +1.43 | 23.0 | -0.37 / +0.24 |
 | fs_high | 6.6 | -1.52 / +1.43 | 21.3 | -0.33 / +0.20 |
 
-The bench sweeps its own temperatures, so each row's own temperature is not used. The load's gate drive at tt and 27 C rose from 591 to 601 mV, and the slope at the default codes fell from 0.503 to 0.492 V/decade (function bench, tt). A 1.1 mirror in place of 1.3 would bring the drive back. At ff_cold the bench prints nothing for the same reason as the load bench. The mixed corners are [[corner]] entries of benches/blocks.toml.
+The bench sweeps its own temperatures, so each row's own temperature is not used. At ff_cold the bench prints nothing for the same reason as the load bench. The mixed corners are [[corner]] entries of benches/blocks.toml.
 
-Drift after trim (trimmed bench) with the five corners at both ends, against the circuit before these changes:
+Drift after trim (trimmed bench) at both ends of the range:
 
-| Corner | drift_mv at -40 / 125 C, first cut | after the sink and divider changes | with the replica on the load's law |
-|---|---|---|---|
-| tt | 12.2 / 31.0 | 9.2 / 28.3 | 2.8 / 14.3 |
-| ss | 17.1 / 31.5 | 12.4 / 26.6 | 1.0 / 11.7 |
-| ff | 8.8 / 31.4 | 6.4 / 28.8 | 5.9 / 14.7 |
-| ss_hot | 10.7 / 27.1 | 6.1 / 22.7 | 6.0 / 9.0 |
-| ff_cold | 295 / 34.2 | 300 / 31.3 | 252 / 16.9 |
+| Corner | first cut | sink and divider changes | attempt 3 | interim null, string-current replica | interim null, attempt 3 |
+|---|---|---|---|---|---|
+| tt | 12.2 / 31.0 | 9.2 / 28.3 | 2.8 / 14.3 | 5.6 / 1.5 | 17.6 / 14.2 |
+| ss | 17.1 / 31.5 | 12.4 / 26.6 | 1.0 / 11.7 | 13.8 / 0.8 | 11.2 / 16.6 |
+| ff | 8.8 / 31.4 | 6.4 / 28.8 | 5.9 / 14.7 | 7.1 / 2.6 | 20.2 / 13.9 |
+| ss_hot | 10.7 / 27.1 | 6.1 / 22.7 | 6.0 / 9.0 | 6.0 / 2.0 | 16.9 / 16.2 |
+| ff_cold | 295 / 34.2 | 300 / 31.3 | 252 / 16.9 | 451 / 1.8 | 409 / 14.3 |
 
-The -40 C figure at ff_cold is the PTAT block's second state, not the load. The 125 C figure at ff_cold still misses the 15 mV limit by 1.9 mV. These runs used the temperature null of the first cut.
+Figures are drift_mv at -40 / 125 C. The first three columns used the null of the first cut and the last two the interim null with the resized difference block. The -40 C figure at ff_cold is the PTAT block's second state, not the load.
 
-The mixed process corners, run as the trimmed bench from benches/blocks.toml, show where the spread now lies:
-
-| Corner | drift_mv at -40 / 125 C, first cut | with the replica on the load's law |
-|---|---|---|
-| sf_low | 10.9 / 23.0 | 5.5 / 5.5 |
-| sf_high | 17.2 / 27.1 | 3.7 / 9.7 |
-| fs_low | 10.7 / 48.8 | 5.8 / 33.0 |
-| fs_high | 14.1 / 50.5 | 4.3 / 34.1 |
-
-The load is not the cause of the fs figures. The load_replica bench also prints the whole gate drive of the load against a drive proportional to absolute temperature, and it stays within 0.34 % at -40 and 125 C on tt, sf_high and fs_high (+0.01 % at fs_high and 125 C). The remaining spread between sf and fs must come from the difference block.
+The mixed process corners, run as the trimmed bench from benches/blocks.toml with the null of the first cut, gave 10.9 / 23.0 mV (sf_low), 17.2 / 27.1 (sf_high), 10.7 / 48.8 (fs_low) and 14.1 / 50.5 (fs_high) on the first cut, and 5.5 / 5.5, 3.7 / 9.7, 5.8 / 33.0 and 4.3 / 34.1 with attempt 3. The load is not the cause of the fs figures: with attempt 3 its whole gate drive stayed within 0.34 % of proportional at -40 and 125 C on tt, sf_high and fs_high (+0.01 % at fs_high and 125 C), while the fs drift stayed above 30 mV.
 
 ### Slope switches near threshold at the lowest output
-The PMOS switches of the slope-code tree had their n-well on vdd, so at 0.15 V out, ss and -40 C their source sat about 1.6 V below the well and the body effect raised |V_T| to the string's own level. The load_mux block bench steps every code with the output held at 0.15 V and found the worst selected switch 1.7 mV above threshold and a path time constant of 238 ns into the load's gate, more than the whole gate-lag budget. The switches' well is now the string top, the highest node they see, which gives 317 mV of overdrive and 23.7 ns (load_mux, ss). The bench also checks that the gate sits on the selected tap (0.08 mV worst).
+The PMOS switches of the slope-code tree had their n-well on vdd, so at 0.15 V out, ss and -40 C their source sat about 1.6 V below the well and the body effect raised |V_T| to the string's own level. The load_mux block bench steps every code with the output held at 0.15 V and found the worst selected switch 1.7 mV above threshold and a path time constant of 238 ns into the load's gate, more than the whole gate-lag budget. The switches' well is now the string top, the highest node they see, which gives 309 mV of overdrive and 24.3 ns (load_mux, ss). The bench also checks that the gate sits on the selected tap (0.2 mV worst).
