@@ -103,3 +103,79 @@ Recorded attempts (offset_table at tt):
 - Core ratio 1:24 with R_PTAT of 33.9 kOhm, to divide the pair and mirror errors by ln 24 instead of ln 8: 22.5 mV, mirror 9.9 mV, pair 5.3 mV. Not kept, because the y path, not the ratio, carried the error.
 - Q3 as eight units behind its own copy of R_PTAT, a second 1:8 cell that still carries I_PTAT: 18.7 mV, branch 7.9 mV, mirror 11.2 mV, pair 4.2 mV. Kept. I_BG moves by +0.3 % at ss and -0.1 % at ff (ptat_dc), so the resistors of the temperature null may need a small retune.
 The mirror and pair together stay at 12.0 mV against the 8 mV aim. Most of it is now the diode xmp2 (11.0 mV), whose threshold error shifts every I_PTAT copy against the core current by gm/I times (1 + 1/ln 8). That term falls only with a lower gm/I in the shared PMOS unit or a diode of more units, and neither was tried here. The pair's own threshold mismatch is 0.41 mV sigma from the kit's figure for two 800 um2 devices.
+
+## Load
+
+The entries below cover twila_load as typed out by circuit/twila_load.py. Figures are from schematic simulations run through `signoff sim`.
+
+### Foot sink out of saturation at the low end
+The foot of each tap chain sits at its tap, 50 to 70 mV above vss for the lower half at the bottom of the output range. The first cut mirrored the chain's 15 uA into a sink there, and no mirror output stays saturated at that voltage, so the sink lost up to 11 % of its current at 0.19 V out (tt) and the loss split the matched follower pair. A wider sink (attempt 2 of the first cut) only moved the error from 31 to 27 mV at tt.
+
+The sink is now servoed. The follower's drain goes to a node held by a 10 uA sink, and that node drives the foot sink's gate, so the loop sets the follower's current to exactly half of the 20 uA bias and the foot sink takes whatever the foot needs, in triode if it must. A 5 pF MIM capacitor on the servo node is the dominant pole. With 1.8 pF a first version of the load_servo bench showed 11.6 % of overshoot on a 0.5 uA step at 1.19 V out and ff, against 4.0 % with 5 pF in the same run. The residual tap error of about 4 mV comes from the follower running at 0.4 V of V_SD against the matched diode's 1.2 V.
+
+| Corner | tap_error_mv | triode_margin_mv | servo_overshoot_pct |
+|---|---|---|---|
+| tt | 4.3 | 149 | 3.3 |
+| ss | 5.3 | 36 | 2.8 |
+| ff | 4.0 | 311 | 3.9 |
+| ss_hot | 4.5 | 310 | 4.7 |
+| ff_cold | no figure | no figure | 2.5 |
+
+The first two columns are from the load bench and the last from the load_servo block bench. The first cut gave 24 to 42 mV of tap error on the same corners.
+
+### Load bench landing in a second state
+The load bench took its figures from a bare operating point and a DC sweep. With the servoed sink in place, the sweep reported 41.6 mV of tap error at ff while a transient ramp over the same range gave 4.0 mV, so the sweep had left the operating state. The bench now ramps the supply from zero with the output held at 0.19 V, ramps the output to 1.19 V over 100 us, and takes both figures from that transient. It prints nothing unless the string carries its design V_PTAT within 25 %. At ff_cold it prints nothing: after the ramp the string sits at 1.65 times its design V_PTAT, which is the PTAT block's own second state (the design review, item R3-3), so the load rows at ff_cold wait for that fix.
+
+### Overshoot from the divider's capacitive ratio
+The settling bench overshot by 1.03 % at ss, 0.90 % at ff_cold, 0.55 % at tt, 0.46 % at ss_hot and 0.30 % at ff, as a slow tail with no ringing. Probing the taps during the step showed each tap at 0.6952 to 0.6981 of its half just after the edge, against 0.6999 at rest, relaxing with about 12 us. The lower arm carried more than its share of capacitance for two reasons. The resistors' own poly capacitance was 0.186 pF on the tap as the kit models it, not the 0.143 pF allowed for, and on the cap corners the poly moves by 19 % while the MIM moves by 11.5 % and its edge term differs between a 44.7 um and a 28 um square.
+
+Both arms are now built of the same kinds in the same ratio. Ten equal MIM cells are split seven across the upper arm and three across the lower. The upper resistor sits over a well tied to the drain and the lower over a well tied to the foot, and a poly plate over a well tied to the drain brings the upper arm's poly to 7/3 of the lower arm's.
+
+| Corner | overshoot_pct, first cut | with the matched divider | with the resized difference block |
+|---|---|---|---|
+| tt | 0.55 | 0.15 | 0.13 |
+| ss | 1.03 | 0.21 | 0.28 |
+| ff | 0.30 | 0.14 | 0.18 |
+| ss_hot | 0.46 | 0.19 | 0.28 |
+| ff_cold | 0.90 | 0.17 | 0.65 |
+
+All from the settling bench. The last column has the difference block's resized followers, converters and mirrors from the offset work and the interim temperature null. Settling at ss is 2.0 us. The ff_cold figure may come from the PTAT block's second state described above.
+
+### Replica overdrive over temperature and corners
+The load_replica block bench holds the output at 0.69 V and reads, at -40, 27 and 125 C, the replica's V_GS less the load's own V_th. The part of it that is not proportional to absolute temperature, taken against its 27 C value and divided by the load's gate drive, is the replica's own term in the slope's drift. The bench also prints the load's whole gate drive against a drive proportional to absolute temperature. The replica runs on the string's 5 uA, as in the first cut. Its 27 C overdrive follows both K and I_PTAT, from 6.6 mV (fs_high) to 26.8 mV (sf_low), but only the part that is not proportional to absolute temperature survives the trim, and that part is the same at every corner within 0.24 % of the gate drive. The first-order temperature null therefore removes it, and the corner spread of the drift comes from elsewhere.
+
+Three replicas were tried to make the term itself small.
+- Attempt 1 ran the replica deep in weak inversion: unit fingers of the load, 640 um wide, at 1 uA with 4 uA of the string bypassed. Its overdrive fell to -147 mV at tt and 27 C, its term grew to -1.7 and +2.3 %, and the gate drive fell by 160 mV, which left the load in saturation at ss (triode margin -53 mV, load bench). Weak inversion alone leaves a term of about 0.14 n V_T at 125 C, because the specific current rises as mu T^2 while I_PTAT rises as T.
+- Attempt 2 fed the replica from a current of the load's own law: one load finger, saturated with its gate on the load's gate and its source on the chain's foot, conducts K V^2 with V the load's gate drive, which scales as mu T^2 like the specific current. A PMOS mirror of 1.3 fed it into the replica, and an NMOS mirror of I_PTAT took the whole string current back out at the replica's drain. Half b latched with no current in the replica (settling bench, tt, output at 2.24 V), since the loop through the gate has a state at zero.
+- Attempt 3 left a tenth of the string current in the replica, which removed that state. The term fell to -0.02 to -0.37 % at -40 C and -0.09 to +0.24 % at 125 C, but its spread over the nine corners rose from 0.24 to 0.35 %. With the interim temperature null (R_1 l=145, R_D l=127), which was set with the term in place, the slope then rose by 2.9 to 3.2 % from -40 to 125 C and the drift came to 11.2 to 20.2 mV on the four corners that reach their operating state, against 0.8 to 13.8 mV with the replica on the string current. It was not kept.
+
+| Corner | V_ov at 27 C, string current (mV) | term at -40 / 125 C (%) | V_ov at 27 C, attempt 3 (mV) | term at -40 / 125 C (%) |
+|---|---|---|---|---|
+| tt | 15.7 | -1.42 / +1.32 | 25.0 | -0.19 / +0.07 |
+| ss | 8.2 | -1.45 / +1.36 | 20.9 | -0.26 / +0.14 |
+| ff | 25.2 | -1.38 / +1.29 | 29.2 | -0.13 / +0.01 |
+| ss_hot | 25.5 | -1.47 / +1.37 | 22.7 | -0.30 / +0.18 |
+| ff_cold | no figure | no figure | no figure | no figure |
+| sf_low | 26.8 | -1.32 / +1.22 | 28.9 | -0.06 / -0.05 |
+| sf_high | 9.5 | -1.30 / +1.21 | 27.3 | -0.02 / -0.09 |
+| fs_low | 23.9 | -1.54 / +1.43 | 23.0 | -0.37 / +0.24 |
+| fs_high | 6.6 | -1.52 / +1.43 | 21.3 | -0.33 / +0.20 |
+
+The bench sweeps its own temperatures, so each row's own temperature is not used. At ff_cold the bench prints nothing for the same reason as the load bench. The mixed corners are [[corner]] entries of benches/blocks.toml.
+
+Drift after trim (trimmed bench) at both ends of the range:
+
+| Corner | first cut | sink and divider changes | attempt 3 | interim null, string-current replica | interim null, attempt 3 |
+|---|---|---|---|---|---|
+| tt | 12.2 / 31.0 | 9.2 / 28.3 | 2.8 / 14.3 | 5.6 / 1.5 | 17.6 / 14.2 |
+| ss | 17.1 / 31.5 | 12.4 / 26.6 | 1.0 / 11.7 | 13.8 / 0.8 | 11.2 / 16.6 |
+| ff | 8.8 / 31.4 | 6.4 / 28.8 | 5.9 / 14.7 | 7.1 / 2.6 | 20.2 / 13.9 |
+| ss_hot | 10.7 / 27.1 | 6.1 / 22.7 | 6.0 / 9.0 | 6.0 / 2.0 | 16.9 / 16.2 |
+| ff_cold | 295 / 34.2 | 300 / 31.3 | 252 / 16.9 | 451 / 1.8 | 409 / 14.3 |
+
+Figures are drift_mv at -40 / 125 C. The first three columns used the null of the first cut and the last two the interim null with the resized difference block. The -40 C figure at ff_cold is the PTAT block's second state, not the load.
+
+The mixed process corners, run as the trimmed bench from benches/blocks.toml with the null of the first cut, gave 10.9 / 23.0 mV (sf_low), 17.2 / 27.1 (sf_high), 10.7 / 48.8 (fs_low) and 14.1 / 50.5 (fs_high) on the first cut, and 5.5 / 5.5, 3.7 / 9.7, 5.8 / 33.0 and 4.3 / 34.1 with attempt 3. The load is not the cause of the fs figures: with attempt 3 its whole gate drive stayed within 0.34 % of proportional at -40 and 125 C on tt, sf_high and fs_high (+0.01 % at fs_high and 125 C), while the fs drift stayed above 30 mV.
+
+### Slope switches near threshold at the lowest output
+The PMOS switches of the slope-code tree had their n-well on vdd, so at 0.15 V out, ss and -40 C their source sat about 1.6 V below the well and the body effect raised |V_T| to the string's own level. The load_mux block bench steps every code with the output held at 0.15 V and found the worst selected switch 1.7 mV above threshold and a path time constant of 238 ns into the load's gate, more than the whole gate-lag budget. The switches' well is now the string top, the highest node they see, which gives 309 mV of overdrive and 24.3 ns (load_mux, ss). The bench also checks that the gate sits on the selected tap (0.2 mV worst).
