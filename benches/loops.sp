@@ -1,4 +1,4 @@
-TWILA local loops, overshoot of a small current step into each loop's own node
+TWILA local loops, overshoot of each loop's output for a small current step into the loop
 .include ../circuit/twila.spice
 .include harness.spice
 .param gain=8 slope=8 sel_ptat=0 sel_idiff=0
@@ -27,7 +27,7 @@ rstep_pb step_pb xdut.xload.pb 10meg
 
 .control
 set num_threads=1
-save v(xdut.xptat.gn) v(xdut.vptp) v(xdut.vbgp) v(xdut.xdiff.gc) v(xdut.xload.pa) v(xdut.xload.pb)
+save v(xdut.xptat.gn) v(xdut.vptp) v(xdut.vbgp) v(xdut.xdiff.gc) v(xdut.xload.pa) v(xdut.xload.pb) v(xdut.xload.qa) v(xdut.xload.qb)
 
 * power-up alone, for the nodes' own voltages
 tran 20n 60u 0 50n
@@ -51,8 +51,9 @@ let node_ptat_gn = v(xdut.xptat.gn)
 let node_ptat_vptp = v(xdut.vptp)
 let node_ptat_vbgp = v(xdut.vbgp)
 let node_companion_gc = v(xdut.xdiff.gc)
-let node_chain_a = v(xdut.xload.pa)
-let node_chain_b = v(xdut.xload.pb)
+* a chain's servo holds its foot, so its own output is the sink's gate
+let node_chain_a = v(xdut.xload.qa)
+let node_chain_b = v(xdut.xload.qb)
 set worst = 0
 set missing = 0
 set start = 60

@@ -46,7 +46,7 @@ xq3g vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq3h vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xmpb pb vbgp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=90.4 l=10 ad=45.2 as=45.2 pd=91.4 ps=91.4 $ 1.13 units, so a unit carries 2.5 ua of i_bg
 xmpbc y vptpc pb vdd sky130_fd_pr__pfet_g5v0d10v5 w=45.2 l=4 ad=22.6 as=22.6 pd=46.2 ps=46.2 $ same density as the unit cascode
-xr1a y r1a vss sky130_fd_pr__res_high_po w=1 l=145 $ 436 kohm in ten segments of the load resistor width, set for the flattest 0.40 v figure
+xr1a y r1a vss sky130_fd_pr__res_high_po w=1 l=145 $ 475 kohm in ten segments of the load resistor width, set by the temperature null of the slope
 xr1b r1a r1b vss sky130_fd_pr__res_high_po w=1 l=145
 xr1c r1b r1c vss sky130_fd_pr__res_high_po w=1 l=145
 xr1d r1c r1d vss sky130_fd_pr__res_high_po w=1 l=145
