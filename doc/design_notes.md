@@ -179,3 +179,6 @@ The mixed process corners, run as the trimmed bench from benches/blocks.toml wit
 
 ### Slope switches near threshold at the lowest output
 The PMOS switches of the slope-code tree had their n-well on vdd, so at 0.15 V out, ss and -40 C their source sat about 1.6 V below the well and the body effect raised |V_T| to the string's own level. The load_mux block bench steps every code with the output held at 0.15 V and found the worst selected switch 1.7 mV above threshold and a path time constant of 238 ns into the load's gate, more than the whole gate-lag budget. The switches' well is now the string top, the highest node they see, which gives 309 mV of overdrive and 24.3 ns (load_mux, ss). The bench also checks that the gate sits on the selected tap (0.2 mV worst).
+
+## Start-up of 11 to 16 us after a 1 us ramp when cold
+With the bias core released at every corner (startup bench), the 1 us supply ramp still took 11 to 15.7 us to reach 10 mV of the output at -40 C (ss, ss_hot and ff_cold, schematic), against 6 to 8 us at 125 C. The bias core and the companion gate were settled by 8 us. The rest was a creep of the output by about 20 mV, from the lower tap of each load divider sitting 11 mV above 0.70 of its half's drop and relaxing through the 10 MOhm divider with about 12 us. When a tap follower's bias starts, its source jumps by V_SG, and its gate-source capacitance couples that step into the tap. A four times stronger companion start-up device (attempt 1) took ss_hot at -40 C from 21.6 to 10.0 us. A further doubling (attempt 2) gave 10.3 us, because the divider was then the limit. Halving the tap followers and their matched diodes (attempt 3) gave 9.7 us at ss, -40 C and 3.0 V, and a quarter of the first size (w=10, l=2) gave 8.5 us. At that size the tap error stays at 5.1 to 7.2 mV over the five corners (load bench) and the overshoot at ss at 0.16 % (settling bench).
