@@ -1,4 +1,5 @@
 .subckt twila_atest vdd vss out atest vptp vlc sp spb si sib s0 s0b s1 s1b s2 s2b s3 s3b
+* typed out by circuit/twila_atest.py; edit that script, not this file
 
 * i_ptat unit, as drawn in twila_ptat
 .param unit_w=80 unit_l=10
@@ -9,22 +10,22 @@ xmptatc t15 vlc np vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 p
 cw_np np vss 5f
 
 * replica r_x string
-xrbase t0 vss vss sky130_fd_pr__res_high_po w=1 l=335 $ 109 kohm base, same as twila_load
-xrstep1 t1 t0 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
-xrstep2 t2 t1 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
-xrstep3 t3 t2 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
-xrstep4 t4 t3 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
-xrstep5 t5 t4 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
-xrstep6 t6 t5 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
-xrstep7 t7 t6 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
-xrstep8 t8 t7 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
-xrstep9 t9 t8 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
-xrstep10 t10 t9 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
-xrstep11 t11 t10 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
-xrstep12 t12 t11 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
-xrstep13 t13 t12 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
-xrstep14 t14 t13 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
-xrstep15 t15 t14 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm step
+xrx0 vss t0 vss sky130_fd_pr__res_high_po w=1 l=335 $ 109 kohm, v_ptat at code 0
+xrx1 t0 t1 vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm, 1 % of v_ptat a code
+xrx2 t1 t2 vss sky130_fd_pr__res_high_po w=2 l=5
+xrx3 t2 t3 vss sky130_fd_pr__res_high_po w=2 l=5
+xrx4 t3 t4 vss sky130_fd_pr__res_high_po w=2 l=5
+xrx5 t4 t5 vss sky130_fd_pr__res_high_po w=2 l=5
+xrx6 t5 t6 vss sky130_fd_pr__res_high_po w=2 l=5
+xrx7 t6 t7 vss sky130_fd_pr__res_high_po w=2 l=5
+xrx8 t7 t8 vss sky130_fd_pr__res_high_po w=2 l=5
+xrx9 t8 t9 vss sky130_fd_pr__res_high_po w=2 l=5
+xrx10 t9 t10 vss sky130_fd_pr__res_high_po w=2 l=5
+xrx11 t10 t11 vss sky130_fd_pr__res_high_po w=2 l=5
+xrx12 t11 t12 vss sky130_fd_pr__res_high_po w=2 l=5
+xrx13 t12 t13 vss sky130_fd_pr__res_high_po w=2 l=5
+xrx14 t13 t14 vss sky130_fd_pr__res_high_po w=2 l=5
+xrx15 t14 t15 vss sky130_fd_pr__res_high_po w=2 l=5
 
 * slope code tree
 xmsel0_0 mux0_0 s0b t0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current

@@ -8,6 +8,11 @@ RES = "sky130_fd_pr__res_high_po"
 CAP = "sky130_fd_pr__cap_mim_m3_1"
 
 # tap ratio from the dc sweep of the load (about a_b/2 of the unit device)
+# r_x string, w and l of its base and of each of its 15 steps; twila/trim.py holds their
+# simulated values in kohm (PTAT_BASE, PTAT_STEP), which the trim needs as a ratio
+STRING_BASE = (1, 335)
+STRING_STEP = (2, 5)
+
 TAP = 0.70
 DIVIDER_OHMS = 10e6
 OHMS_PER_UM = 928.6
@@ -25,6 +30,17 @@ HEAD_UM = 2.08
 
 def poly_width(width):
     return width - 0.001 - 0.0672 * max(0.69 - width, 0)
+
+
+def string(prefix, foot, taps, body):
+    """The r_x string from its foot up through taps 0 to 15, as the load and the ATEST replica draw it."""
+    width, length = STRING_BASE
+    lines = [f"{prefix}0 {foot} {taps[0]} {body} {RES} w={width:g} l={length:g} $ 109 kohm, v_ptat at code 0"]
+    width, length = STRING_STEP
+    for index in range(1, len(taps)):
+        lines.append(f"{prefix}{index} {taps[index - 1]} {taps[index]} {body} {RES} w={width:g} l={length:g}"
+                     + (" $ 1 kohm, 1 % of v_ptat a code" if index == 1 else ""))
+    return lines
 
 
 def mos(name, drain, gate, source, body, model, width, length, fingers=1, note=""):
@@ -100,10 +116,7 @@ def half(name, drain, source, body):
     lines.append(mos(f"xmp1{n}", f"s{n}15", "vlc", f"np{n}", "vdd", PFET, 40, 4, 1,
                      "small cascode, so that the string top carries little capacitance"))
     # string over an n-well tied to its foot, so its strays are carried by the foot on a step
-    lines.append(f"xrx{n}0 b{n} s{n}0 b{n} {RES} w=1 l=335 $ 109 kohm, v_ptat at code 0")
-    for index in range(1, 16):
-        lines.append(f"xrx{n}{index} s{n}{index - 1} s{n}{index} b{n} {RES} w=2 l=5"
-                     + (" $ 1 kohm, 1 % of v_ptat a code" if index == 1 else ""))
+    lines += string(f"xrx{n}", f"b{n}", [f"s{n}{index}" for index in range(16)], f"b{n}")
 
     # the switches' n-well is the string top, so their v_sb stays near zero at every code
     lines.append(f"\n* slope code multiplexer, half {n}")

@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+"""Type out circuit/twila_atest.spice, with its replica r_x string from the load's generator."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from twila_load import string  # noqa: E402
+
+BEFORE = """.subckt twila_atest vdd vss out atest vptp vlc sp spb si sib s0 s0b s1 s1b s2 s2b s3 s3b
+* typed out by circuit/twila_atest.py; edit that script, not this file
+
+* i_ptat unit, as drawn in twila_ptat
+.param unit_w=80 unit_l=10
+
+* replica i_ptat, two units
+xmptat1 np vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={2*unit_w} l={unit_l} nf=2 ad={unit_w} as={unit_w} pd={2*unit_w+1} ps={2*unit_w+1} $ two i_ptat units, as in the load
+xmptatc t15 vlc np vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41 $ the load's cascode and gate, so the units see the same v_sd
+cw_np np vss 5f
+
+"""
+
+AFTER = """
+
+* slope code tree
+xmsel0_0 mux0_0 s0b t0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel0_1 mux0_0 s0 t1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel0_2 mux0_1 s0b t2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel0_3 mux0_1 s0 t3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel0_4 mux0_2 s0b t4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel0_5 mux0_2 s0 t5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel0_6 mux0_3 s0b t6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel0_7 mux0_3 s0 t7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel0_8 mux0_4 s0b t8 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel0_9 mux0_4 s0 t9 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel0_10 mux0_5 s0b t10 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel0_11 mux0_5 s0 t11 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel0_12 mux0_6 s0b t12 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel0_13 mux0_6 s0 t13 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel0_14 mux0_7 s0b t14 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel0_15 mux0_7 s0 t15 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel1_0 mux1_0 s1b mux0_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel1_1 mux1_0 s1 mux0_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel1_2 mux1_1 s1b mux0_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel1_3 mux1_1 s1 mux0_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel1_4 mux1_2 s1b mux0_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel1_5 mux1_2 s1 mux0_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel1_6 mux1_3 s1b mux0_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel1_7 mux1_3 s1 mux0_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel2_0 mux2_0 s2b mux1_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel2_1 mux2_0 s2 mux1_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel2_2 mux2_1 s2b mux1_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel2_3 mux2_1 s2 mux1_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel3_0 vsel s3b mux2_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+xmsel3_1 vsel s3 mux2_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
+
+* v_ptat gate
+xmptatn atest sp vsel vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ carries only the voltmeter current
+xmptatp atest spb vsel vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ carries only the voltmeter current
+
+* i_diff gate
+* drains face out, with fewer strips than the sources, to keep out light
+xmdiffn out si atest vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=10 as=15 pd=22 ps=33 $ ron under 300 ohm at 1.5 v with the pmos
+xmdiffp out sib atest vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=20 as=25 pd=44 ps=55 $ carries the top of the range
+
+* wire estimates
+cw_t0 t0 vss 5f
+cw_t1 t1 vss 5f
+cw_t2 t2 vss 5f
+cw_t3 t3 vss 5f
+cw_t4 t4 vss 5f
+cw_t5 t5 vss 5f
+cw_t6 t6 vss 5f
+cw_t7 t7 vss 5f
+cw_t8 t8 vss 5f
+cw_t9 t9 vss 5f
+cw_t10 t10 vss 5f
+cw_t11 t11 vss 5f
+cw_t12 t12 vss 5f
+cw_t13 t13 vss 5f
+cw_t14 t14 vss 5f
+cw_t15 t15 vss 6f
+cw_mux0_0 mux0_0 vss 5f
+cw_mux0_1 mux0_1 vss 5f
+cw_mux0_2 mux0_2 vss 5f
+cw_mux0_3 mux0_3 vss 5f
+cw_mux0_4 mux0_4 vss 5f
+cw_mux0_5 mux0_5 vss 5f
+cw_mux0_6 mux0_6 vss 5f
+cw_mux0_7 mux0_7 vss 5f
+cw_mux1_0 mux1_0 vss 5f
+cw_mux1_1 mux1_1 vss 5f
+cw_mux1_2 mux1_2 vss 5f
+cw_mux1_3 mux1_3 vss 5f
+cw_mux2_0 mux2_0 vss 5f
+cw_mux2_1 mux2_1 vss 5f
+cw_vsel vsel vss 6f
+
+.ends twila_atest
+"""
+
+
+def main():
+    lines = ["* replica r_x string"]
+    lines += string("xrx", "vss", [f"t{index}" for index in range(16)], "vss")
+    text = BEFORE + "\n".join(lines) + AFTER
+    Path(__file__).with_suffix(".spice").write_text(text)
+
+
+if __name__ == "__main__":
+    main()
