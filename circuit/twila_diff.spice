@@ -149,34 +149,34 @@ xmg7 x vptpc xbg4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps
 * subtracting mirror, degenerated units of 10 uA
 xmsr1 nusr1 nr nssr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=8 nf=4 ad=40 as=40 pd=82 ps=82 $ reference side diode
 xmcsr1 nr vsc nusr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161 $ cascode, every unit sees the same v_sd whatever its drain
-xrsr1 vdd nssr1 vss sky130_fd_pr__res_high_po w=4 l=236.8 $ 20 kohm, 0.24 v at 12 ua halves the units' share and still leaves the companions headroom at ss
+xrsr1 vdd nssr1 vss sky130_fd_pr__res_high_po w=4 l=118.4 $ 10 kohm, 0.12 v at 12 ua; 20 kohm left the companion m4 at the edge of triode at ss and 3.0 v
 xmsr2 nusr2 nr nssr2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=8 nf=4 ad=40 as=40 pd=82 ps=82
 xmcsr2 nr vsc nusr2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
-xrsr2 vdd nssr2 vss sky130_fd_pr__res_high_po w=4 l=236.8
+xrsr2 vdd nssr2 vss sky130_fd_pr__res_high_po w=4 l=118.4
 xmsr3 nusr3 nr nssr3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=8 nf=4 ad=40 as=40 pd=82 ps=82
 xmcsr3 nr vsc nusr3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
-xrsr3 vdd nssr3 vss sky130_fd_pr__res_high_po w=4 l=236.8
+xrsr3 vdd nssr3 vss sky130_fd_pr__res_high_po w=4 l=118.4
 xmsr4 nusr4 nr nssr4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=8 nf=4 ad=40 as=40 pd=82 ps=82
 xmcsr4 nr vsc nusr4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
-xrsr4 vdd nssr4 vss sky130_fd_pr__res_high_po w=4 l=236.8
+xrsr4 vdd nssr4 vss sky130_fd_pr__res_high_po w=4 l=118.4
 xmsp1 nusp1 nr nssp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=8 nf=4 ad=40 as=40 pd=82 ps=82 $ pin side
 xmcsp1 n1 vsc nusp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
-xrsp1 vdd nssp1 vss sky130_fd_pr__res_high_po w=4 l=236.8
+xrsp1 vdd nssp1 vss sky130_fd_pr__res_high_po w=4 l=118.4
 xmsp2 nusp2 nr nssp2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=8 nf=4 ad=40 as=40 pd=82 ps=82
 xmcsp2 n1 vsc nusp2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
-xrsp2 vdd nssp2 vss sky130_fd_pr__res_high_po w=4 l=236.8
+xrsp2 vdd nssp2 vss sky130_fd_pr__res_high_po w=4 l=118.4
 xmsp3 nusp3 nr nssp3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=8 nf=4 ad=40 as=40 pd=82 ps=82
 xmcsp3 n1 vsc nusp3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
-xrsp3 vdd nssp3 vss sky130_fd_pr__res_high_po w=4 l=236.8
+xrsp3 vdd nssp3 vss sky130_fd_pr__res_high_po w=4 l=118.4
 xmsp4 nusp4 nr nssp4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=8 nf=4 ad=40 as=40 pd=82 ps=82
 xmcsp4 n1 vsc nusp4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd=161 ps=161
-xrsp4 vdd nssp4 vss sky130_fd_pr__res_high_po w=4 l=236.8
+xrsp4 vdd nssp4 vss sky130_fd_pr__res_high_po w=4 l=118.4
 xmsa1 nusa1 nr nssa1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=10 as=10 pd=21 ps=21 $ quarter unit, copy into the companion replica
 xmcsa1 gc vsc nusa1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41
-xrsa1 vdd nssa1 vss sky130_fd_pr__res_high_po w=2 l=473.6 $ 80 kohm, the same drop at a quarter of the current
+xrsa1 vdd nssa1 vss sky130_fd_pr__res_high_po w=2 l=236.8 $ 40 kohm, the same drop at a quarter of the current
 xmsb1 nusb1 nr nssb1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=10 as=10 pd=21 ps=21 $ copy into the replica's sink
 xmcsb1 nsd vsc nusb1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41
-xrsb1 vdd nssb1 vss sky130_fd_pr__res_high_po w=2 l=473.6
+xrsb1 vdd nssb1 vss sky130_fd_pr__res_high_po w=2 l=236.8
 
 * output mirror, gain (56 + code)/16
 xmo0 n1 n1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 nf=16 ad=16 as=16 pd=48 ps=48 $ 16 units carry i_diff

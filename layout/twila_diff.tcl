@@ -74,16 +74,16 @@ set devices {
     so3   p   2 0.5   1  1  out   g3b   nt3   vdd
     sd3   p   2 0.5   1  1  vss   g3    nt3   vdd
     rd    r   1 127   1  1  x     -     vss   vss
-    rsr1  r   4 236.8 1  4  vdd   -     nssr1 vss
-    rsr2  r   4 236.8 1  4  vdd   -     nssr2 vss
-    rsr3  r   4 236.8 1  4  vdd   -     nssr3 vss
-    rsr4  r   4 236.8 1  4  vdd   -     nssr4 vss
-    rsp1  r   4 236.8 1  4  vdd   -     nssp1 vss
-    rsp2  r   4 236.8 1  4  vdd   -     nssp2 vss
-    rsp3  r   4 236.8 1  4  vdd   -     nssp3 vss
-    rsp4  r   4 236.8 1  4  vdd   -     nssp4 vss
-    rsa1  r   2 473.6 1  8  vdd   -     nssa1 vss
-    rsb1  r   2 473.6 1  8  vdd   -     nssb1 vss
+    rsr1  r   4 118.4 1  4  vdd   -     nssr1 vss
+    rsr2  r   4 118.4 1  4  vdd   -     nssr2 vss
+    rsr3  r   4 118.4 1  4  vdd   -     nssr3 vss
+    rsr4  r   4 118.4 1  4  vdd   -     nssr4 vss
+    rsp1  r   4 118.4 1  4  vdd   -     nssp1 vss
+    rsp2  r   4 118.4 1  4  vdd   -     nssp2 vss
+    rsp3  r   4 118.4 1  4  vdd   -     nssp3 vss
+    rsp4  r   4 118.4 1  4  vdd   -     nssp4 vss
+    rsa1  r   2 236.8 1  8  vdd   -     nssa1 vss
+    rsb1  r   2 236.8 1  8  vdd   -     nssb1 vss
 }
 
 set ports {vdd vss pin ibias out vbpc vptpc vbgp g0 g0b g1 g1b g2 g2b g3 g3b}

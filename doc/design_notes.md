@@ -54,7 +54,7 @@ Magic reported 1010 via.5a errors where via1 landed on the 0.23 um metal 1 of th
 The first core run at tt sampled each step 0.5 us into the next edge, so the sampled rail read 5.65 V for the 5 V step and the fit gave 0.45 %. Sampling 0.5 us before each edge gives the programmed rails and 0.055 % at tt (sizes before the freeze).
 
 ### Degeneration resistors too long for a row
-The frozen schematic gives the subtracting mirror's degeneration 20 kOhm (w=4, l=236.8) and the two copies 80 kOhm (w=2, l=473.6). Drawn straight they would set a row's height at 240 to 480 um. Each is drawn as a chain of straight generator segments of l=59.2 joined in series at alternate ends (four and eight segments), so every segment carries its own PCell l and LVS merges the chain. Each extra segment adds one head of about 345.8/(w + 0.16) Ohm, which raises the 20 kOhm units by about 1.3 % and the 80 kOhm copies by about 1.5 %. R_D (w=1, l=134.3) stays one straight device lying on its side, because its value sets V_DS.
+The schematic gives the subtracting mirror's degeneration 10 kOhm (w=4, l=118.4) and the two copies 40 kOhm (w=2, l=236.8). Drawn straight they would set a row's height at 120 to 240 um. Each is drawn as a chain of straight generator segments of l=29.6 joined in series at alternate ends (four and eight segments), so every segment carries its own PCell l and LVS merges the chain. Each extra segment adds one head of about 345.8/(w + 0.16) Ohm, about 1.3 to 1.5 % of the value. R_D (w=1, l=127) stays one straight device lying on its side, because its value sets V_DS.
 
 ### Core row counted as schematic
 The core row is judged on the extracted block, but its bench biases the block with the schematic twila_ptat and drives the gain bits through the schematic twila_shift. signoff therefore reports the row as met on the schematic and fails it until those blocks are drawn. The figures themselves come from the extracted twila_diff of the frozen schematic: 0.14 % at tt, 0.27 % at ss, 0.30 % at ff, 0.30 % at ss_hot and 0.28 % at ff_cold. On the schematic the same bench gives 0.12 % at tt, and the output's slope per decade agrees with the extracted one within 0.01 %.
@@ -70,7 +70,7 @@ The groups were resized as follows.
 | follower sources | w=20 l=4 | w=80 l=16 | only the pair's match matters, the common error cancels |
 | converters | unit w=2 l=8 | unit w=4 l=16 | same W/L, four times the area |
 | companion replica | a quarter of I_2, sink pair w=20 l=2 | a sixteenth of I_2, sink pair w=20 l=8 | a quarter of the current through a pair of four times the area |
-| subtracting mirror units | w=40 l=4, 10 kOhm | w=80 l=8, 20 kOhm | four times the area and twice the degeneration |
+| subtracting mirror units | w=40 l=4 | w=80 l=8 | four times the area, same W/L and degeneration |
 | degeneration | w=1 | w=4 | sixteen times the area |
 
 The table then computed 21.6 mV, of which 7.9 mV is voltage-referred (followers, converters, subtracting mirror and its degeneration), and the offset bench measured 25.6 mV over 30 samples at tt. The diff_headroom bench kept every current source and cascode of the block saturated at ss, -40 C and 3.0 V, with 82 mV at the least (the output mirror unit at 50 uA). The PTAT block's V_BE/R_1 branch (15.3 mV) and mirror (9.6 mV) now dominate. Both move I_BG, so they act on V_DS and hence on the slope, which the gain trim removes. They do not drift as 1/T after trim, unlike the voltage-referred groups.
@@ -182,3 +182,6 @@ The PMOS switches of the slope-code tree had their n-well on vdd, so at 0.15 V o
 
 ## Start-up of 11 to 16 us after a 1 us ramp when cold
 With the bias core released at every corner (startup bench), the 1 us supply ramp still took 11 to 15.7 us to reach 10 mV of the output at -40 C (ss, ss_hot and ff_cold, schematic), against 6 to 8 us at 125 C. The bias core and the companion gate were settled by 8 us. The rest was a creep of the output by about 20 mV, from the lower tap of each load divider sitting 11 mV above 0.70 of its half's drop and relaxing through the 10 MOhm divider with about 12 us. When a tap follower's bias starts, its source jumps by V_SG, and its gate-source capacitance couples that step into the tap. A four times stronger companion start-up device (attempt 1) took ss_hot at -40 C from 21.6 to 10.0 us. A further doubling (attempt 2) gave 10.3 us, because the divider was then the limit. Halving the tap followers and their matched diodes (attempt 3) gave 9.7 us at ss, -40 C and 3.0 V, and a quarter of the first size (w=10, l=2) gave 8.5 us. At that size the tap error stays at 5.1 to 7.2 mV over the five corners (load bench) and the overshoot at ss at 0.16 % (settling bench).
+
+## Supply step of 7.4 mV at ss with 20 kOhm of degeneration
+The first resize of the subtracting mirror also doubled its degeneration to 20 kOhm, which halved the units' share of the offset. The supply bench at ss (-40 C, 3.0 to 3.6 V) then shifted the output by 7.4 mV against the row's 5 mV, and by 3.7 mV at ff_cold (whole-circuit run, schematic with the drawn core). Trying each resized group alone on the first cut's circuit showed the mirror as the cause (9.2 mV, against 0.1 to 0.35 mV for the other groups). The extra 0.12 V of drop puts the reference-side diode low enough that the companion M4 sits at the edge of triode at 3.0 V, as the first cut's notes found for the same change. The degeneration is back at 10 kOhm, now four times wider, which gives 0.74 mV at ss.
