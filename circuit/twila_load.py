@@ -93,9 +93,9 @@ def half(name, drain, source, body):
     lines.append(mos(f"xmf0{n}", f"nf{n}", "ibias", "vdd", "vdd", PFET, 40, 4, 4,
                      "four bias units, 20 ua, so the foot follows a step within a few mv"))
     lines.append(mos(f"xmf1{n}", f"f{n}", "vbpc", f"nf{n}", "vdd", PFET, 160, 4, 2))
-    lines.append(mos(f"xmf2{n}", f"q{n}", f"t{n}", f"f{n}", f"f{n}", PFET, 10, 1, 1,
+    lines.append(mos(f"xmf2{n}", f"q{n}", f"t{n}", f"f{n}", f"f{n}", PFET, 14, 1.4, 1,
                      "pmos follower, small because its gate charge at power-up sets the tap off for the divider's 12 us"))
-    lines.append(mos(f"xmf3{n}", f"p{n}", f"p{n}", f"f{n}", f"f{n}", PFET, 10, 1, 1,
+    lines.append(mos(f"xmf3{n}", f"p{n}", f"p{n}", f"f{n}", f"f{n}", PFET, 14, 1.4, 1,
                      "same device at the same 10 ua, so p sits at the tap"))
 
     # the foot sits as low as 50 mv, where no mirror output stays saturated. the follower's drain

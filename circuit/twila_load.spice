@@ -22,8 +22,8 @@ xc4a2 ta vss sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
 * tap follower and matched drop, half a
 xmf0a nfa ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=4 ad=20 as=20 pd=41 ps=41 $ four bias units, 20 ua, so the foot follows a step within a few mv
 xmf1a fa vbpc nfa vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=2 ad=80 as=80 pd=161 ps=161
-xmf2a qa ta fa fa sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=11 ps=11 $ pmos follower, small because its gate charge at power-up sets the tap off for the divider's 12 us
-xmf3a pa pa fa fa sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=11 ps=11 $ same device at the same 10 ua, so p sits at the tap
+xmf2a qa ta fa fa sky130_fd_pr__pfet_g5v0d10v5 w=14 l=1.4 ad=7 as=7 pd=15 ps=15 $ pmos follower, small because its gate charge at power-up sets the tap off for the divider's 12 us
+xmf3a pa pa fa fa sky130_fd_pr__pfet_g5v0d10v5 w=14 l=1.4 ad=7 as=7 pd=15 ps=15 $ same device at the same 10 ua, so p sits at the tap
 
 * foot sink, servoed, half a
 xmf4a qa nk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=20 as=20 pd=41 ps=41 $ 10 ua, half of the follower bias
@@ -147,8 +147,8 @@ xc4b2 tb mid sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
 * tap follower and matched drop, half b
 xmf0b nfb ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=4 ad=20 as=20 pd=41 ps=41 $ four bias units, 20 ua, so the foot follows a step within a few mv
 xmf1b fb vbpc nfb vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=2 ad=80 as=80 pd=161 ps=161
-xmf2b qb tb fb fb sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=11 ps=11 $ pmos follower, small because its gate charge at power-up sets the tap off for the divider's 12 us
-xmf3b pb pb fb fb sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=11 ps=11 $ same device at the same 10 ua, so p sits at the tap
+xmf2b qb tb fb fb sky130_fd_pr__pfet_g5v0d10v5 w=14 l=1.4 ad=7 as=7 pd=15 ps=15 $ pmos follower, small because its gate charge at power-up sets the tap off for the divider's 12 us
+xmf3b pb pb fb fb sky130_fd_pr__pfet_g5v0d10v5 w=14 l=1.4 ad=7 as=7 pd=15 ps=15 $ same device at the same 10 ua, so p sits at the tap
 
 * foot sink, servoed, half b
 xmf4b qb nk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=20 as=20 pd=41 ps=41 $ 10 ua, half of the follower bias

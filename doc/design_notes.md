@@ -181,7 +181,7 @@ The mixed process corners, run as the trimmed bench from benches/blocks.toml wit
 The PMOS switches of the slope-code tree had their n-well on vdd, so at 0.15 V out, ss and -40 C their source sat about 1.6 V below the well and the body effect raised |V_T| to the string's own level. The load_mux block bench steps every code with the output held at 0.15 V and found the worst selected switch 1.7 mV above threshold and a path time constant of 238 ns into the load's gate, more than the whole gate-lag budget. The switches' well is now the string top, the highest node they see, which gives 309 mV of overdrive and 24.3 ns (load_mux, ss). The bench also checks that the gate sits on the selected tap (0.2 mV worst).
 
 ## Start-up of 11 to 16 us after a 1 us ramp when cold
-With the bias core released at every corner (startup bench), the 1 us supply ramp still took 11 to 15.7 us to reach 10 mV of the output at -40 C (ss, ss_hot and ff_cold, schematic), against 6 to 8 us at 125 C. The bias core and the companion gate were settled by 8 us. The rest was a creep of the output by about 20 mV, from the lower tap of each load divider sitting 11 mV above 0.70 of its half's drop and relaxing through the 10 MOhm divider with about 12 us. When a tap follower's bias starts, its source jumps by V_SG, and its gate-source capacitance couples that step into the tap. A four times stronger companion start-up device (attempt 1) took ss_hot at -40 C from 21.6 to 10.0 us. A further doubling (attempt 2) gave 10.3 us, because the divider was then the limit. Halving the tap followers and their matched diodes (attempt 3) gave 9.7 us at ss, -40 C and 3.0 V, and a quarter of the first size (w=10, l=2) gave 8.5 us. At that size the tap error stays at 5.1 to 7.2 mV over the five corners (load bench) and the overshoot at ss at 0.16 % (settling bench).
+With the bias core released at every corner (startup bench), the 1 us supply ramp still took 11 to 15.7 us to reach 10 mV of the output at -40 C (ss, ss_hot and ff_cold, schematic), against 6 to 8 us at 125 C. The bias core and the companion gate were settled by 8 us. The rest was a creep of the output by about 20 mV, from the lower tap of each load divider sitting 11 mV above 0.70 of its half's drop and relaxing through the 10 MOhm divider with about 12 us. When a tap follower's bias starts, its source jumps by V_SG, and its gate-source capacitance couples that step into the tap. A four times stronger companion start-up device (attempt 1) took ss_hot at -40 C from 21.6 to 10.0 us. A further doubling (attempt 2) gave 10.3 us, because the divider was then the limit. Halving the tap followers and their matched diodes (attempt 3) gave 9.7 us at ss, -40 C and 3.0 V, and a quarter of the first size (w=10, l=2) gave 8.5 us, but the tap chains' loops then overshot by 10.7 % at ss_hot (loops bench). At w=10, l=1 the loops gave 3.5 to 5.5 % and start-up 8.0 us, but the tap error rose to 10.3 mV at ff (load bench), because the short follower and its diode see different V_SD. The followers are now w=14, l=1.4, a quarter of the first gate area at the first W/L: 8.4 us at ss, -40 C and 3.0 V (startup bench), 6.2 % at ss_hot (loops bench) and 6.3 to 6.5 mV of tap error at ff and ss_hot (load bench).
 
 ## Supply step of 7.4 mV at ss with 20 kOhm of degeneration
 The first resize of the subtracting mirror also doubled its degeneration to 20 kOhm, which halved the units' share of the offset. The supply bench at ss (-40 C, 3.0 to 3.6 V) then shifted the output by 7.4 mV against the row's 5 mV, and by 3.7 mV at ff_cold (whole-circuit run, schematic with the drawn core). Trying each resized group alone on the first cut's circuit showed the mirror as the cause (9.2 mV, against 0.1 to 0.35 mV for the other groups). The extra 0.12 V of drop puts the reference-side diode low enough that the companion M4 sits at the edge of triode at 3.0 V, as the first cut's notes found for the same change. The degeneration is back at 10 kOhm, now four times wider, which gives 0.74 mV at ss.
