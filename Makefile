@@ -40,7 +40,7 @@ powerup:
 	    $(call record,powerup,signoff sim benches/blocks.toml powerup --corner $$corner,$$corner); done
 
 yield:
-	@$(call record,yield,signoff sim benches/blocks.toml yield_trimmed --corner tt --samples 30,tt)
+	@$(call record,yield,signoff sim benches/blocks.toml yield_trimmed --corner tt,tt)
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

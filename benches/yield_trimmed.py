@@ -28,11 +28,14 @@ def main():
     print(f"gain_code = {gain_code}")
     print(f"conformance_pct = {conformance:.6g}")
     print(f"slope_v_per_dec = {slope:.6g}")
+    worst = 0.0
     for temp in TEMPERATURES:
         outputs = trimmed.forced_outputs(temp, vdd, codes)
         label = f"m{-temp:g}" if temp < 0 else f"{temp:g}"
         for current, now, then in zip(("0u5", "50u"), outputs, reference):
             print(f"drift_{current}_t{label}_mv = {(now - then) * 1e3:.6g}")
+            worst = max(worst, abs(now - then) * 1e3)
+    print(f"drift_mv = {worst:.6g}")
 
 
 if __name__ == "__main__":

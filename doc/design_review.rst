@@ -1,7 +1,7 @@
 TWILA design review
 ===================
 
-The plan was read against the specification before any circuit was drawn, and concrete cases were worked from the kit's model cards without simulation. A second reading of the revised plan added R2-1 to R2-5. Each finding below was then run on the first-cut schematic where a short simulation could show it, as the last column says. "Not run yet" means that no bench covers the case at this stage.
+The plan was read against the specification before any circuit was drawn, and concrete cases were worked from the kit's model cards without simulation. A second reading of the revised plan added R2-1 to R2-5, and two reviews of simulated results added R3-1 to R3-7 and R4-1 to R4-6. Each finding below was then run on the first-cut schematic where a short simulation could show it, as the last column says. "Not run yet" means that no bench covers the case at this stage.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was read against the specification before any circuit was drawn, and co
      - A plain cascode as companion lets V_DS of the converters move by tens of mV with signal and temperature.
      - fatal
      - V_DS of 0.4 V from R_D and the bandgap-weighted current; companion gate from a replica fed with a quarter of the reference-side current. No local gain stage yet.
-     - Diff-block DC check at -40, 27 and 125 C (V_DS1 falls 8 mV at 50 uA and 27 C, 16 mV at 125 C); trimmed.drift_mv, still unmet.
+     - trimmed.drift_mv at -40 and 125 C on every corner: 1.8 to 9.5 mV in the whole-circuit run (`signoff run signoff/twila.toml`, twila_diff extracted, other blocks schematic).
    * - DR-2
      - M9 saturates above 0.7 V at ss, 3.0 V and -40 C.
      - fatal
@@ -31,17 +31,17 @@ The plan was read against the specification before any circuit was drawn, and co
      - The gate lags the output through the divider and the floating source, so the step overshoots.
      - fatal
      - Capacitors across both arms of each divider in the resistive ratio, resistors over wells tied to the half's foot, and no capacitor across R_X (it slowed the string, see the design notes).
-     - settling.overshoot_pct at tt, ss and ff; unmet at ss (1.03 %).
+     - settling.overshoot_pct at the five corners: 0.10 to 0.33 % in the whole-circuit run (`signoff run signoff/twila.toml`, twila_diff extracted, other blocks schematic).
    * - DR-5
      - A fast divider loads the output with non-PTAT conductance; a slow one is moved by the chain's source and sink imbalance.
      - serious
      - 10 MOhm dividers, tap buffered by a PMOS follower and a matched PMOS diode (R2-1), so the imbalance flows in the follower.
-     - load_tap_follower row; the case with the chain's source and sink mismatched by 1 % is not run yet.
+     - load_tap_follower row at the five corners: 5.9 to 6.5 mV in the whole-circuit run (`signoff run signoff/twila.toml`, twila_diff extracted, other blocks schematic).
    * - DR-6
      - Standing converter current and companion mismatch push the offset sigma to 44 mV.
      - serious
-     - V_DS 0.4 V, companions of 912 um2, degenerated and cascoded subtracting mirror, output mirror of gain 4.
-     - offset.vout_v over 30 samples at tt; unmet.
+     - V_DS 0.4 V, companions of 912 um2, degenerated and cascoded subtracting mirror, output mirror of gain 4; pairs resized against the offset table (design notes, offset attempt 3).
+     - offset.vout_v over 30 samples at tt: 15.9 mV sigma in the whole-circuit run (`signoff run signoff/twila.toml`, twila_diff extracted, other blocks schematic).
    * - DR-7
      - A unity output mirror draws about 546 uA.
      - serious
@@ -55,8 +55,8 @@ The plan was read against the specification before any circuit was drawn, and co
    * - DR-9
      - Mobility terms of converters and load do not cancel over temperature.
      - serious
-     - Converters and load from one unit device (w=2, l=8). The follower bias that would track M9's overdrive is not built; the residual slope drift is set for now by the replica's width.
-     - trimmed.drift_mv at -40 and 125 C on every corner; unmet.
+     - Converters of four times the load unit's area at its W/L (w=4, l=16 against w=2, l=8), because a load of the larger unit overshot by 4 % at ss. The mobility term is folded into the temperature null with the replica's overdrive.
+     - trimmed.drift_mv at -40 and 125 C on every corner, 1.8 to 9.5 mV in the whole-circuit run (`signoff run signoff/twila.toml`, twila_diff extracted, other blocks schematic); slope_terms block bench.
    * - DR-10
      - G taken from one voltage absorbs the untrimmed offset.
      - serious
@@ -66,7 +66,7 @@ The plan was read against the specification before any circuit was drawn, and co
      - A broken circuit passes rows (flat output, dead start-up, signed drift).
      - serious
      - Conformance as a share of the fitted line's span, start-up referenced by .ic and printed only with I_PTAT within 25 %, drift and shift as magnitudes.
-     - tests/test_measure.py (flat output fails); startup bench (a companion-bias zero state was caught by it); planted faults not built yet.
+     - tests/test_measure.py (flat output fails); startup bench prints no time unless I_PTAT is within 25 % after every ramp; fault_startup_removed caught by the startup row.
    * - DR-12
      - Fitting against the rail voltage instead of the pin current reads the slope high.
      - minor
@@ -90,8 +90,8 @@ The plan was read against the specification before any circuit was drawn, and co
    * - R2-1
      - An NMOS follower for the tap would need its source below ground.
      - serious
-     - PMOS follower and matched PMOS diode. The foot still errs by up to 31 mV at tt at the low end of the output, because the sink under it leaves saturation near 0.07 V; this stays open.
-     - load_tap_follower row (load bench, output forced from 0.19 to 1.19 V); unmet and listed.
+     - PMOS follower and matched PMOS diode, with the foot sink servoed from the follower's drain so that it may enter triode at the low end without error.
+     - load_tap_follower row (load bench, output ramped from 0.19 to 1.19 V): 5.9 to 6.5 mV in the whole-circuit run (`signoff run signoff/twila.toml`, twila_diff extracted, other blocks schematic).
    * - R2-2
      - M9 saturates at -40 C below full-scale output, and a higher V_PTAT runs out of supply when hot.
      - serious
@@ -100,15 +100,80 @@ The plan was read against the specification before any circuit was drawn, and co
    * - R2-3
      - The local loops' stability is not shown by any row.
      - serious
-     - Not built yet: a row for each loop (companion replica, tap followers, PTAT core) is listed as pending; benches/blocks/ptat_loop.sp covers the PTAT core only.
-     - benches/blocks/ptat_loop.sp at tt, ss and ff.
+     - The loops bench steps a small current into the PTAT core (gn, vptp, vbgp), the companion bias (gc) and each tap chain's foot, and reads each loop's own output.
+     - loop_stability row: 4.4 to 6.2 % in the whole-circuit run (`signoff run signoff/twila.toml`, twila_diff extracted, other blocks schematic).
    * - R2-4
      - The binding conformance rows are measured on the schematic, not on the extracted core.
      - serious
-     - Not built yet: twila_diff is not drawn. The trimmed bench prints a note that its figures come from the schematic.
-     - Listed as pending.
+     - twila_diff is drawn by layout/twila_diff.tcl; the whole-circuit configuration gives it its layout key, and the trimmed bench names the netlist it read and fails when a drawn core arrives as a schematic.
+     - trimmed bench's note in the whole-circuit run (`signoff run signoff/twila.toml`, twila_diff extracted, other blocks schematic); core row of `signoff run signoff/twila_diff.toml`.
    * - R2-5
      - The system row passes with crossed trim nibbles or crossed test selects.
      - serious
      - Not built yet: the system bench will compare written codes with directly driven ones and check ATEST in both test modes.
      - Listed as pending.
+   * - R3-1
+     - Drift after trim 31 mV at 125 C and a slope that falls 3.5 % from -40 to 125 C.
+     - fatal
+     - One first-order null by the weighting of I_BG against R_D's coefficient (R_1 ten segments of l=145, R_D l=127), set for the worst corners; the term-by-term table is in the design notes.
+     - trimmed.drift_mv at the five corners, 1.8 to 9.5 mV in the whole-circuit run (`signoff run signoff/twila.toml`, twila_diff extracted, other blocks schematic); slope_terms bench at the five corners; `make crossings` (runs/crossings), 13.5 mV at fs and 125 C.
+   * - R3-2
+     - Offset sigma 43.6 mV over 30 samples.
+     - serious
+     - Groups resized against the offset_table bench's contributions; the bias core's V_BE/R_1 branch behind its own resistor; about 8 mV of the computed sigma is voltage-referred.
+     - offset row, 15.9 mV sigma over 30 samples at tt in the whole-circuit run (`signoff run signoff/twila.toml`, twila_diff extracted, other blocks schematic); offset_table bench at tt.
+   * - R3-3
+     - The PTAT start-up stays on after power-up at fast and cold corners.
+     - fatal
+     - Two detector units against two long sink stacks, 1 pF on the start-up gate and injectors fully off once released.
+     - startup row at both ends of supply and temperature on every corner, 1 us, 20 us and 1 ms ramps: 5.4 to 8.4 us in the whole-circuit run (`signoff run signoff/twila.toml`, twila_diff extracted, other blocks schematic); `make powerup` (runs/powerup).
+   * - R3-4
+     - The function bench samples each step in its edge.
+     - serious
+     - Each step is read 0.5 us before the next edge.
+     - function bench in the whole-circuit run (`signoff run signoff/twila.toml`, twila_diff extracted, other blocks schematic).
+   * - R3-5
+     - Block benches ran outside signoff.
+     - serious
+     - Every block bench is a [[bench]] of benches/blocks.toml run by `signoff sim`; tools/header.py and tools/block.sh are gone.
+     - `make blocks`.
+   * - R3-6
+     - Benches that rely on a bare operating point can land in a second state.
+     - serious
+     - The offset, load, slope_terms and headroom benches power up by a ramp; the offset bench refuses a moving output and the offset table checks that its operating point is the powered-up state. A bare operating point at tt and -40 C was seen to give I_PTAT 5 % high.
+     - offset and load benches in the whole-circuit run (`signoff run signoff/twila.toml`, twila_diff extracted, other blocks schematic).
+   * - R3-7
+     - The output peaks near 2 V during a 1 ms supply ramp and ATEST reaches 1.8 V during power-up.
+     - minor
+     - Not clamped. Both are recorded for the datasheet, which must state them for the ADC input.
+     - `make powerup` (runs/powerup): output peak 2.12 V and ATEST 2.14 V at tt.
+   * - R4-1
+     - The replica's overdrive depends on both transistor and passive corners.
+     - fatal
+     - The replica stays on the string's current, because its non-proportional term was measured equal at every corner within 0.24 % (load_replica bench); three replica changes were tried and not kept (design notes). The null is set for the worst corner.
+     - trimmed.drift_mv at the five corners in the whole-circuit run (`signoff run signoff/twila.toml`, twila_diff extracted, other blocks schematic); mixed process corners fs and sf at both temperature ends in `make crossings`: 13.5 mV at fs and 125 C, 10 mV at sf and -40 C (nominal).
+   * - R4-2
+     - A voltage-referred offset drifts as 1/T after trim.
+     - serious
+     - Voltage-referred groups resized to about 8 mV computed against the plan's 7 mV; the PTAT core pair's threshold mismatch is 0.41 mV sigma.
+     - `make yield` (runs/yield): 6 of 30 samples drift more than 15 mV after trim; listed as pending (yield_drift).
+   * - R4-3
+     - The offset budget grows by 1.29 at -40 C.
+     - minor
+     - Budgeted at 27 C as the row is judged; the cold figure comes from the yield record.
+     - offset row at tt; `make yield` at -40 C.
+   * - R4-4
+     - Slope-code switches near weak inversion at the lowest output.
+     - minor
+     - The switches' n-well is tied to the string top, so their V_SB stays near zero.
+     - load_mux block bench at ss, 0.15 V out, every code: 309 mV above threshold, 24 ns.
+   * - R4-5
+     - The startup row ramped in 20 us only.
+     - serious
+     - The startup bench ramps in 1 us, 20 us and 1 ms and prints the worst; supply orders and late bias are in the power-up record.
+     - startup row in the whole-circuit run (`signoff run signoff/twila.toml`, twila_diff extracted, other blocks schematic); `make powerup`.
+   * - R4-6
+     - Budget sums were off.
+     - minor
+     - Restated in the plan; supply current now includes the companion replica.
+     - idd row, 316 uA at tt in the whole-circuit run (`signoff run signoff/twila.toml`, twila_diff extracted, other blocks schematic); trim tests at codes 0 and 15.

@@ -17,6 +17,7 @@ def read(folder):
     with path.open() as handle:
         for record in csv.DictReader(handle):
             corner, _, where = record["where"].partition(" ")
+            corner = corner.rstrip(",")
             values[record["row"]][corner].append((where, float(record["value"])))
             units[record["row"]] = record["unit"]
             netlists[record["row"]].add(record["netlist"])
@@ -36,11 +37,13 @@ def cell(entries):
 def main():
     lines = ["| Row | Unit | " + " | ".join(CORNERS) + " | Netlist |",
              "|---|---|" + "---|" * len(CORNERS) + "---|"]
-    for folder in sys.argv[1:]:
+    # FOLDER or FOLDER=LABEL, the label naming the netlists when signoff's own word is too short
+    for argument in sys.argv[1:]:
+        folder, _, label = argument.partition("=")
         values, units, netlists = read(folder)
         for row, corners in values.items():
             cells = [cell(corners.get(corner, [])) for corner in CORNERS]
-            netlist = ", ".join(sorted(netlists[row]))
+            netlist = label or ", ".join(sorted(netlists[row]))
             lines.append(f"| {row} | {units[row]} | " + " | ".join(cells) + f" | {netlist} |")
     print("\n".join(lines))
 

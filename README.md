@@ -42,37 +42,49 @@ TWILA is a temperature-compensated logarithmic amplifier for a power-controller 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the run of `signoff run signoff/twila.toml` on this commit's tree. Rows marked unmet stand in signoff/pending with their reasons.
+The table below was printed by `python3 tools/results_table.py` from two runs on this commit's circuit: `signoff run signoff/twila.toml`, whose benches simulate twila_diff from its extracted layout and the other blocks from their schematics, and `signoff run signoff/twila_diff.toml` for the core row. A cell with a range holds the rows run at both ends of the supply and temperature ranges. The drift is in mV at -40 and 125 C against 27 C after trim, the offset is the sigma of 30 mismatch samples, and settling, supply current and the rows at default codes are judged at one corner only, as the specification sets them.
 
-| Row | Limit | tt | ss | ff | State |
-|---|---|---|---|---|---|
-| function_typical (conformance, default codes) | 3 % | 0.90 % | | | met |
-| slope_typical (default codes) | 0.485 to 0.515 V/dec | 0.503 | | | met |
-| conformance after trim | 3 % | 0.38 % | 1.13 % | 0.11 % | met on the schematic |
-| conformance from 20 V after trim (stretch) | 1 % | 0.20 % | 0.59 % | 0.08 % | met on the schematic |
-| slope after trim | 0.485 to 0.515 V/dec | 0.498 | 0.504 | 0.496 | met |
-| drift at 0.5 and 50 uA, -40 / 125 C | 15 mV | 12.2 / 31.0 | 17.1 / 31.5 | 8.8 / 31.4 | unmet |
-| offset sigma, 30 samples | 30 mV | 43.6 mV | | | unmet |
-| settling, 50 to 500 V | 10 us | 2.5 us | 2.3 us | 3.1 us | met |
-| overshoot (stability) | 1 % | 0.55 % | 1.03 % | 0.30 % | unmet at ss |
-| supply step 3.0 to 3.6 V at 500 V | 5 mV | 1.0 mV | 0.17 mV | 0.12 mV | met |
-| supply current | 500 uA | 337 uA | | | met |
-| start-up after a 20 us ramp | 10 us | 3.4 us | 6.7 us | 4.4 us | met |
-| load_triode, margin at 1.19 V (project row) | at least 0 | 145 mV | 28 mV | 308 mV | met |
-| load_tap_follower, chain foot against tap (project row) | 10 mV | 31 mV | 24 mV | 42 mV | unmet |
+| Row | Unit | tt | ss | ff | ss_hot | ff_cold | Netlist |
+|---|---|---|---|---|---|---|---|
+| function_typical | % | 0.3786 |  |  |  |  | twila_diff extracted, other blocks schematic |
+| slope_typical | V/dec | 0.4926 |  |  |  |  | twila_diff extracted, other blocks schematic |
+| conformance | % | 0.3916 | 1.161 | 0.1775 | 0.1387 | 1.201 | twila_diff extracted, other blocks schematic |
+| slope | V/dec | 0.5002 | 0.4997 | 0.4964 | 0.4969 | 0.4999 | twila_diff extracted, other blocks schematic |
+| drift | mV | 3.477 to 8.968 | 1.781 to 7.735 | 5.127 to 9.148 | 2.443 to 8.119 | 4 to 9.497 | twila_diff extracted, other blocks schematic |
+| offset | V | 0.01593 |  |  |  |  | twila_diff extracted, other blocks schematic |
+| settling | us |  | 1.978 |  |  |  | twila_diff extracted, other blocks schematic |
+| supply_step | mV | 0.821 | 0.735 | 0.281 | 0.428 | 0.08 | twila_diff extracted, other blocks schematic |
+| supply_current | uA | 316.3 |  |  |  |  | twila_diff extracted, other blocks schematic |
+| conformance_20v | % | 0.1988 | 0.609 | 0.08429 | 0.07941 | 0.6303 | twila_diff extracted, other blocks schematic |
+| stability | % | 0.0994 | 0.1627 | 0.114 | 0.3317 | 0.1212 | twila_diff extracted, other blocks schematic |
+| startup | us | 5.805 to 7.276 | 6.278 to 8.407 | 5.359 to 7.054 | 6.343 to 7.53 | 5.484 to 8.071 | twila_diff extracted, other blocks schematic |
+| loop_stability | % | 5.292 | 5.335 | 5.282 | 6.23 | 4.359 | twila_diff extracted, other blocks schematic |
+| load_triode | mV | 148.9 | 36.04 | 310.2 | 309.7 | 36.26 | twila_diff extracted, other blocks schematic |
+| load_tap_follower | mV | 6.152 | 6.142 | 6.284 | 6.515 | 5.92 | twila_diff extracted, other blocks schematic |
+| core_conformance | % | 0.09643 | 0.2662 | 0.2769 | 0.2652 | 0.2825 | twila_diff extracted, twila_ptat schematic |
 
-The system, model, logic and flow rows, the layout of twila_diff, the register, the model, the datasheet and the four planted faults are not built yet and stand in signoff/pending.
+Every transistor row of the specification is met at all five corners. `signoff run signoff/twila.toml` ends SIGNOFF OPEN, because the system, model, logic and flow rows are not built yet and stand in signoff/pending. `signoff run signoff/twila_diff.toml` ends SIGNOFF OPEN with DRC and LVS clean: the sign-off command credits the core row as extracted only when every block in its bench is drawn, and twila_ptat biases the drawn core from its schematic, so the row is listed in signoff/pending with its figures. Two findings stay listed there as well. Over 30 mismatch samples, 6 drift more than 15 mV after trim (`make yield`), and the subtracting mirror's cascodes leave saturation at tt and ff (diff_headroom bench).
+
+## Layout
+
+twila_diff is drawn by layout/twila_diff.tcl, one Magic script that places the kit's device generators from a size table and wires them explicitly. The 10 x 10 pnp array has Q1's four units at its centre, and the follower, converter and companion pairs and the subtracting mirror stand in common centroid with shorted dummies. `make layout` writes build/layout/twila_diff.gds, which is never committed, and `make layout-plot` redraws the picture below (0.285 mm2).
+
+![twila_diff as drawn](doc/twila_diff_layout.png)
 
 ## Tools
 
-The project needs ngspice 45, the SKY130 PDK (sky130A) under `PDK_ROOT`, Python 3 with NumPy and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL that something else failed.
+The project needs ngspice 45, Magic, Netgen and KLayout, the SKY130 PDK (sky130A) under `PDK_ROOT`, Python 3 with NumPy and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL that something else failed.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make` | simulates the whole circuit at tt and prints its transfer |
-| `make test` | runs the tests in tests/ and `signoff run` on each configuration in signoff/ |
+| `make test` | runs the tests in tests/, draws twila_diff and runs `signoff run` on each configuration in signoff/ |
+| `make layout` | writes build/layout/twila_diff.gds from layout/twila_diff.tcl |
+| `make crossings` | each block's short bench at the crossings beyond the five corners, and the trimmed drift at the mixed process corners, recorded in runs/crossings |
+| `make powerup` | supply orders, late bias, a live pin before the supply and 1 us and 1 ms ramps, recorded in runs/powerup |
+| `make yield` | 30 mismatch samples trimmed by twila/trim.py and read at -40 and 125 C, recorded in runs/yield |
 | `make blocks` | runs each block bench of benches/blocks.toml through `signoff sim` at the five corners (not part of CI) |
 | `python3 -m twila.trim READINGS.json` | the production trim from tester readings |
 

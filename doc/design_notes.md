@@ -185,3 +185,34 @@ With the bias core released at every corner (startup bench), the 1 us supply ram
 
 ## Supply step of 7.4 mV at ss with 20 kOhm of degeneration
 The first resize of the subtracting mirror also doubled its degeneration to 20 kOhm, which halved the units' share of the offset. The supply bench at ss (-40 C, 3.0 to 3.6 V) then shifted the output by 7.4 mV against the row's 5 mV, and by 3.7 mV at ff_cold (whole-circuit run, schematic with the drawn core). Trying each resized group alone on the first cut's circuit showed the mirror as the cause (9.2 mV, against 0.1 to 0.35 mV for the other groups). The extra 0.12 V of drop puts the reference-side diode low enough that the companion M4 sits at the edge of triode at 3.0 V, as the first cut's notes found for the same change. The degeneration is back at 10 kOhm, now four times wider, which gives 0.74 mV at ss.
+
+## Temperature null of the slope
+The slope is S = 2 g (K/K9) V_DS/(V_PTAT + V_ovr) V_T ln 10, and its one first-order null is the weighting of I_BG = I_PTAT/2 + V_BE/R_1 against R_D's own coefficient. The slope_terms bench of benches/blocks.toml powers the whole circuit up at each temperature, forces 0.5 and 50 uA into the pin and prints each term. tools/slope_terms_table.py turns its log into the table below (tt, default codes, schematic, R_1 of ten segments of l=145 and R_D of l=127). Each entry is the term's change from 27 C, signed as it moves the slope, so the rows add up to the slope's own change. The K/K9 row is what remains of the slope once the other terms are divided out.
+
+| Term | -40 C | 0 C | 27 C | 85 C | 125 C |
+|---|---|---|---|---|---|
+| V_DS = R_D I_BG | -0.82 % | -0.31 % | +0.00 % | +0.54 % | +0.82 % |
+| V_T / V_PTAT | -0.14 % | -0.03 % | +0.00 % | +0.01 % | -0.05 % |
+| V_PTAT / (V_PTAT + V_ovr) | +1.30 % | +0.47 % | +0.00 % | -0.80 % | -1.21 % |
+| K/K9 and the rest | -0.94 % | +0.08 % | +0.00 % | +0.18 % | +0.57 % |
+| slope | -0.61 % | +0.20 % | +0.00 % | -0.07 % | +0.11 % |
+
+The same bench at ss, ff, ss_hot and ff_cold gives every term within 0.35 % of these figures, so one resistor ratio serves every corner. What a linear null cannot remove is the bend of the K/K9 term below 0 C, which leaves the slope 0.6 to 1.3 % low at -40 C. The null was therefore set for the worst corners rather than for tt. At -40 C the worst drift is the output at 0.5 uA at ss (13 mV, yield_trimmed bench at ss, schematic), which the slope's tilt does not move. At 125 C it is 50 uA at the mixed corner fs (13.5 mV). Raising R_1 would help fs at 125 C and cost the same at -40 C on tt and ff, so R_1 stays at the balance point.
+
+Recorded attempts, each with R_D retuned for V_DS near 0.40 V at 27 C:
+
+| R_1 segment l | R_D l | Circuit | Result |
+|---|---|---|---|
+| 133 | 122 | first cut | drift 12.2 and 31.0 mV at tt (trimmed bench) |
+| 160 | 134.3 | first cut's twila_diff | slope within 0.75 % from -40 to 125 C at tt (slope_terms) |
+| 160 | 134.3 | resized twila_diff | slope +4.4 % from -40 to 125 C at tt, drift 14.1 and 15.4 mV at 50 uA (yield_trimmed, tt) |
+| 140 | 124.7 | resized twila_diff | slope -0.35 %, drift 1.2 and 9.8 mV at 50 uA |
+| 145 | 127 | merged bias core and load | drift 1.8 to 9.5 mV at the five corners (whole-circuit run), 13.5 mV at fs and 125 C |
+
+The last row is the one kept. The resized companion replica alone moved the slope's change over temperature by about +2.3 %, and the bias core's new V_BE/R_1 branch by about +3 %, which is why the null was set again after each merge.
+
+## Trimmed yield over 30 mismatch samples
+`make yield` runs the yield_trimmed bench of benches/blocks.toml on 30 mismatch samples at tt. Each sample is trimmed at 27 C by twila/trim.py, as the tester would do it, and then read at -40 and 125 C. The record is in runs/yield/tt.txt (schematic). Conformance after trim stayed between 0.32 and 0.48 %. The worst drift of a sample ran from 5.1 to 19.4 mV, and 6 of the 30 samples drifted more than 15 mV, mostly at 50 uA and -40 C (sigma 5.5 mV there, against 4.3 mV at 0.5 uA). This is the drift that the design review, item R4-2, predicts. A voltage-referred offset reaches the output as S V_os/(V_T ln 10), which a trim at 27 C removes only at 27 C. The offset table gives about 8 mV of voltage-referred sigma, against the 7 mV that the plan allows. The specification's drift row is judged at the five corners without mismatch and is met, but the yield record shows that about one die in five would miss it. This stays listed in signoff/pending under the key yield_drift.
+
+## Subtracting mirror cascodes out of saturation at tt and ff
+The diff_headroom bench (benches/blocks.toml) prints the saturation margin of every current source and cascode of twila_diff after a ramp, at 0.5 and 50 uA. At ss every margin is positive, with 82 mV at the least. At tt the pin-side cascode of the subtracting mirror sits 0.26 V inside triode at 0.5 uA, and at ff both the reference-side and pin-side cascodes sit 0.59 to 0.74 V inside it. Their gate bias comes from one weak PMOS diode (w=1, l=8 at 5 uA), whose V_SG moves by about 0.5 V between ss and tt, far more than the mirror units' own V_SG. The units still see the same V_SD on both sides (within 3 mV at tt), so no row moves, but the mirror loses its cascode's output resistance at the fast corners. A bias stack that copies a unit, its degeneration and a fixed 0.4 V drop would track the units at every corner. It is not built yet, and the case stays listed in signoff/pending under the key diff_cascode_bias.
