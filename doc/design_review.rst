@@ -120,7 +120,7 @@ The plan was read against the specification before any circuit was drawn, and co
    * - R3-2
      - Offset sigma 43.6 mV over 30 samples.
      - serious
-     - Groups resized against the offset_table bench's contributions; the bias core's V_BE/R_1 branch behind its own resistor; about 8 mV of the computed sigma is voltage-referred.
+     - Groups resized against the offset_table bench's contributions; the bias core's V_BE/R_1 branch behind its own resistor; 9.9 mV of the computed 19.4 mV sigma is voltage-referred.
      - offset row, 15.9 mV sigma over 30 samples at tt in the whole-circuit run (`signoff run signoff/twila.toml`, twila_diff extracted, other blocks schematic); offset_table bench at tt.
    * - R3-3
      - The PTAT start-up stays on after power-up at fast and cold corners.
@@ -155,7 +155,7 @@ The plan was read against the specification before any circuit was drawn, and co
    * - R4-2
      - A voltage-referred offset drifts as 1/T after trim.
      - serious
-     - Voltage-referred groups resized to about 8 mV computed against the plan's 7 mV; the PTAT core pair's threshold mismatch is 0.41 mV sigma.
+     - Voltage-referred groups resized to 9.9 mV computed against the plan's 7 mV, because 20 kOhm of mirror degeneration failed the supply step at ss; the PTAT core pair's threshold mismatch is 0.41 mV sigma.
      - `make yield` (runs/yield): 6 of 30 samples drift more than 15 mV after trim; listed as pending (yield_drift).
    * - R4-3
      - The offset budget grows by 1.29 at -40 C.

@@ -73,7 +73,31 @@ The groups were resized as follows.
 | subtracting mirror units | w=40 l=4 | w=80 l=8 | four times the area, same W/L and degeneration |
 | degeneration | w=1 | w=4 | sixteen times the area |
 
-The table then computed 21.6 mV, of which 7.9 mV is voltage-referred (followers, converters, subtracting mirror and its degeneration), and the offset bench measured 25.6 mV over 30 samples at tt. The diff_headroom bench kept every current source and cascode of the block saturated at ss, -40 C and 3.0 V, with 82 mV at the least (the output mirror unit at 50 uA). The PTAT block's V_BE/R_1 branch (15.3 mV) and mirror (9.6 mV) now dominate. Both move I_BG, so they act on V_DS and hence on the slope, which the gain trim removes. They do not drift as 1/T after trim, unlike the voltage-referred groups.
+The table then computed 21.6 mV, of which 7.9 mV was voltage-referred (followers, converters, subtracting mirror and its degeneration), and the offset bench measured 25.6 mV over 30 samples at tt. The later return of the degeneration to 10 kOhm (see the supply step below), the bias core's new V_BE/R_1 branch and the smaller tap followers give the final table below (offset_table bench at tt, schematic): 19.4 mV computed, 9.9 mV of it voltage-referred, against 15.9 mV measured over 30 samples (offset row, whole-circuit run with the drawn core).
+
+| Group | Output sigma (mV) |
+|---|---|
+| PTAT mirror | 11.05 |
+| PTAT V_BE/R_1 branch and start-up | 7.81 |
+| subtracting mirror units | 7.27 |
+| converters | 4.91 |
+| PTAT core pair | 4.14 |
+| followers | 4.00 |
+| output mirror | 3.90 |
+| tap chains | 3.47 |
+| companion replica | 3.07 |
+| companions | 3.05 |
+| bias and reference mirror | 2.87 |
+| R_D and I_BG units | 2.57 |
+| load sink and cascode bias | 2.50 |
+| subtracting mirror degeneration | 2.38 |
+| follower sources | 2.14 |
+| floating strings | 2.08 |
+| load halves | 0.89 |
+| load replicas | 0.19 |
+| subtracting mirror cascodes | 0.01 |
+
+The diff_headroom bench kept every current source and cascode of the block saturated at ss, -40 C and 3.0 V, with 82 mV at the least (the output mirror unit at 50 uA). The PTAT block's mirror and V_BE/R_1 branch now lead the table. Both move I_BG, so they act on V_DS and hence on the slope, which the gain trim removes, and they do not drift as 1/T after trim as the voltage-referred groups do.
 
 ## Load halves at four times the area overshoot by 4 %
 The converters and the load halves were first both moved to a unit of w=4, l=16 for the converters' offset. The settling bench at ss then overshot by 4.0 %, against 1.04 % with the load at its old unit, because the load gates carry four times the capacitance behind the slope multiplexer. The load keeps its unit of w=2, l=8, and only the converters moved (same W/L). Their K/K9 at 27 C rose 2.5 % at tt, and the untrimmed slope at 27 C now spreads from -2.2 to +2.6 % over the five corners (slope_terms bench) against -1.1 to +1.4 % before, well inside the gain trim's range. The slope's change from -40 to 125 C differs between corners by 0.3 % as before.
@@ -212,7 +236,7 @@ Recorded attempts, each with R_D retuned for V_DS near 0.40 V at 27 C:
 The last row is the one kept. The resized companion replica alone moved the slope's change over temperature by about +2.3 %, and the bias core's new V_BE/R_1 branch by about +3 %, which is why the null was set again after each merge.
 
 ## Trimmed yield over 30 mismatch samples
-`make yield` runs the yield_trimmed bench of benches/blocks.toml on 30 mismatch samples at tt. Each sample is trimmed at 27 C by twila/trim.py, as the tester would do it, and then read at -40 and 125 C. The record is in runs/yield/tt.txt (schematic). Conformance after trim stayed between 0.32 and 0.48 %. The worst drift of a sample ran from 5.1 to 19.4 mV, and 6 of the 30 samples drifted more than 15 mV, mostly at 50 uA and -40 C (sigma 5.5 mV there, against 4.3 mV at 0.5 uA). This is the drift that the design review, item R4-2, predicts. A voltage-referred offset reaches the output as S V_os/(V_T ln 10), which a trim at 27 C removes only at 27 C. The offset table gives about 8 mV of voltage-referred sigma, against the 7 mV that the plan allows. The specification's drift row is judged at the five corners without mismatch and is met, but the yield record shows that about one die in five would miss it. This stays listed in signoff/pending under the key yield_drift.
+`make yield` runs the yield_trimmed bench of benches/blocks.toml on 30 mismatch samples at tt. Each sample is trimmed at 27 C by twila/trim.py, as the tester would do it, and then read at -40 and 125 C. The record is in runs/yield/tt.txt (schematic). Conformance after trim stayed between 0.32 and 0.48 %. The worst drift of a sample ran from 5.1 to 19.4 mV, and 6 of the 30 samples drifted more than 15 mV, mostly at 50 uA and -40 C (sigma 5.5 mV there, against 4.3 mV at 0.5 uA). This is the drift that the design review, item R4-2, predicts. A voltage-referred offset reaches the output as S V_os/(V_T ln 10), which a trim at 27 C removes only at 27 C. The offset table gives 9.9 mV of voltage-referred sigma, against the 7 mV that the plan allows. The specification's drift row is judged at the five corners without mismatch and is met, but the yield record shows that about one die in five would miss it. This stays listed in signoff/pending under the key yield_drift.
 
 ## Subtracting mirror cascodes out of saturation at tt and ff
 The diff_headroom bench (benches/blocks.toml) prints the saturation margin of every current source and cascode of twila_diff after a ramp, at 0.5 and 50 uA. At ss every margin is positive, with 82 mV at the least. At tt the pin-side cascode of the subtracting mirror sits 0.26 V inside triode at 0.5 uA, and at ff both the reference-side and pin-side cascodes sit 0.59 to 0.74 V inside it. Their gate bias comes from one weak PMOS diode (w=1, l=8 at 5 uA), whose V_SG moves by about 0.5 V between ss and tt, far more than the mirror units' own V_SG. The units still see the same V_SD on both sides (within 3 mV at tt), so no row moves, but the mirror loses its cascode's output resistance at the fast corners. A bias stack that copies a unit, its degeneration and a fixed 0.4 V drop would track the units at every corner. It is not built yet, and the case stays listed in signoff/pending under the key diff_cascode_bias.
