@@ -8,13 +8,15 @@ size, and the groups add as root sum of squares. Run by signoff as a command
 bench, so the models, corner and cells are the ones the offset row uses.
 """
 import math
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from trimmed import SimulationError, environment  # noqa: E402
 
 # kit mismatch: threshold sigma over the root of w l (um), body sigma over the root of w l
 SIGMA_VTH = {"nfet": 8.2e-3, "pfet": 12e-3}
@@ -47,17 +49,6 @@ GROUPS = [
     ("twila_load", r"xrx|xmp\d", "floating strings", False),
     ("twila_load", r".", "load sink and cascode bias", False),
 ]
-
-
-class SimulationError(RuntimeError):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SimulationError(f"{name} is not set; this bench runs under signoff")
-    return value
 
 
 def devices(cell):

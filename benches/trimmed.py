@@ -150,6 +150,15 @@ def forced_outputs(temp, vdd, codes):
     return [float(value) for value in values[:, 0]]
 
 
+def tester_trim():
+    """The tester's sequence at 27 C: V_PTAT at the default codes, the slope code, then the gain code."""
+    v_ptat = read_v_ptat(trim.DEFAULT_CODE)
+    slope_code = trim.slope_code(v_ptat, trim.DEFAULT_CODE, V_PTAT_TARGET)
+    readings = read_i_diff(slope_code, trim.DEFAULT_CODE)
+    gain_code = trim.gain_code(readings, trim.DEFAULT_CODE, curvature=CURVATURE, r_on=R_ON)
+    return v_ptat, (slope_code, gain_code)
+
+
 def core_netlist():
     """Which twila_diff the run was given: its extracted layout or its schematic."""
     netlist = Path(environment("SIGNOFF_NETLIST"))
@@ -171,11 +180,8 @@ def main():
     temp = float(environment("SIGNOFF_TEMP"))
     vdd = float(environment("SIGNOFF_VDD"))
 
-    v_ptat = read_v_ptat(trim.DEFAULT_CODE)
-    slope_code = trim.slope_code(v_ptat, trim.DEFAULT_CODE, V_PTAT_TARGET)
-    readings = read_i_diff(slope_code, trim.DEFAULT_CODE)
-    gain_code = trim.gain_code(readings, trim.DEFAULT_CODE, curvature=CURVATURE, r_on=R_ON)
-    codes = (slope_code, gain_code)
+    v_ptat, codes = tester_trim()
+    slope_code, gain_code = codes
 
     data = transfer(temp, vdd, codes)
     slope, _, conformance = measure.conformance(data[:, 0], data[:, 1])

@@ -14,11 +14,8 @@ TEMPERATURES = (-40.0, 125.0)
 def main():
     vdd = float(environment("SIGNOFF_VDD"))
 
-    v_ptat = trimmed.read_v_ptat(trim.DEFAULT_CODE)
-    slope_code = trim.slope_code(v_ptat, trim.DEFAULT_CODE, trimmed.V_PTAT_TARGET)
-    readings = trimmed.read_i_diff(slope_code, trim.DEFAULT_CODE)
-    gain_code = trim.gain_code(readings, trim.DEFAULT_CODE, curvature=trimmed.CURVATURE, r_on=trimmed.R_ON)
-    codes = (slope_code, gain_code)
+    _, codes = trimmed.tester_trim()
+    slope_code, gain_code = codes
 
     data = trimmed.transfer(trimmed.TESTER_TEMP, vdd, codes)
     slope, _, conformance = measure.conformance(data[:, 0], data[:, 1])
