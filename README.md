@@ -67,7 +67,7 @@ Every transistor row of the specification is met at all five corners. `signoff r
 
 ## Layout
 
-twila_diff is drawn by layout/twila_diff.tcl, one Magic script that places the kit's device generators from a size table and wires them explicitly. The 10 x 10 pnp array has Q1's four units at its centre, and the follower, converter and companion pairs and the subtracting mirror stand in common centroid with shorted dummies. `make layout` writes build/layout/twila_diff.gds, which is never committed, and `make layout-plot` redraws the picture below (0.285 mm2).
+twila_diff is drawn by layout/twila_diff.tcl, one Magic script that places the kit's device generators from a size table and wires them explicitly. The 10 x 10 pnp array has Q1's four units at its centre, and the follower, converter and companion pairs and the subtracting mirror stand in common centroid with shorted dummies. `make layout` writes build/layout/twila_diff.gds, which is never committed, and `make layout-plot` redraws the picture below. The drawn block is 0.285 mm2 (twila_diff.area_um2 of `signoff run signoff/twila_diff.toml`, extracted layout).
 
 ![twila_diff as drawn](doc/twila_diff_layout.png)
 
