@@ -75,8 +75,8 @@ The plan was read against the specification before any circuit was drawn, and co
    * - DR-13
      - A clocked system run takes the whole CI budget.
      - serious
-     - Clock only around register writes.
-     - Not run yet: the system bench comes with the register.
+     - Clock only around register writes, 11 steps of 20 us in the staircase.
+     - CPU time of the system bench at ss, 20.2 s for the register run and 10.4 s for the directly driven run (runs/system/ss_cpu.txt, twila_diff extracted, other blocks schematic).
    * - DR-14
      - A replica with its body at ground, and NMOS trim switches, fail over the range.
      - serious
@@ -110,8 +110,8 @@ The plan was read against the specification before any circuit was drawn, and co
    * - R2-5
      - The system row passes with crossed trim nibbles or crossed test selects.
      - serious
-     - Not built yet: the system bench will compare written codes with directly driven ones and check ATEST in both test modes.
-     - Listed as pending.
+     - The system bench writes TRIM = 0x5B, whose nibbles differ, and compares OUT with a run driven straight from sources. ATEST is compared with that run's V_PTAT in V_PTAT mode and with OUT in I_DIFF mode, and a 10 nA probe must move it freely in normal mode.
+     - system row at the five corners (`signoff sim signoff/twila.toml system`, twila_diff extracted, other blocks schematic); fault sel_idiff_decode; tests/test_system.py.
    * - R3-1
      - Drift after trim 31 mV at 125 C and a slope that falls 3.5 % from -40 to 125 C.
      - fatal

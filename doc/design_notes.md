@@ -240,3 +240,29 @@ The last row is the one kept. The resized companion replica alone moved the slop
 
 ## Subtracting mirror cascodes out of saturation at tt and ff
 The diff_headroom bench (benches/blocks.toml) prints the saturation margin of every current source and cascode of twila_diff after a ramp, at 0.5 and 50 uA. At ss every margin is positive, with 82 mV at the least. At tt the pin-side cascode of the subtracting mirror sits 0.26 V inside triode at 0.5 uA, and at ff both the reference-side and pin-side cascodes sit 0.59 to 0.74 V inside it. Their gate bias comes from one weak PMOS diode (w=1, l=8 at 5 uA), whose V_SG moves by about 0.5 V between ss and tt, far more than the mirror units' own V_SG. The units still see the same V_SD on both sides (within 3 mV at tt), so no row moves, but the mirror loses its cascode's output resistance at the fast corners. A bias stack that copies a unit, its degeneration and a fixed 0.4 V drop would track the units at every corner. It is not built yet, and the case stays listed in signoff/pending under the key diff_cascode_bias.
+
+## Whole circuit with the register in the run
+The system bench (benches/system.py) runs every analog block as transistors with twila_ctrl acting through d_cosim. The bench compiles rtl/twila_ctrl.sv and the wrapper benches/twila_ctrl_cosim.sv with Icarus into its run folder, because d_cosim takes one input and one output vector. The bus lines are PWL sources at vddl levels with 1 ns edges, read through an adc_bridge. The register's outputs leave through a dac_bridge at vddl levels, with 1 ns edges, into the sky130hd buffers of the harness. The 50 MHz clock runs for five cycles around each write and stays low otherwise.
+
+The supplies ramp in 20 us, rst_n is released at 22 us, and the register is written at 25, 30, 45 and 60 us with TRIM = 0x5B (slope 5, gain 11), then TEST = 01, 10 and 00. Nothing is read back, since the register bench checks the read-back. The rail stays at 5 V through the writes and then steps through 11 levels from 5 to 500 V, 20 us each, from 70 us. A second run replaces the register with the harness's own code sources, stepped at the instants where the register steps its outputs. The bench prints conformance_pct over the 11 steps only when all four comparisons below hold, and exits with an error otherwise.
+
+| Figure | Comparison | Bound |
+|---|---|---|
+| vout_match_mv | OUT of both runs at the end of each mode and of each step | at most 3 mV |
+| atest_ptat_error_mv | ATEST in V_PTAT mode against ATEST of the direct run | at most 3 mV |
+| atest_idiff_error_mv | ATEST against OUT in I_DIFF mode | at most 3 mV |
+| atest_open_v | rise of ATEST under a 10 nA probe for 5 us in normal mode | at least 0.1 V |
+
+The open pin charges only its own capacitance of about 60 fF, so it rises by 0.7 to 0.8 V. A gate stuck closed would hold ATEST within a few mV of OUT or of the replica, and the planted fault sel_idiff_decode, which leaves the I_DIFF gate closed in normal mode, gives 0.3 mV at tt. The figures below come from `signoff sim signoff/twila.toml system --corner CORNER`, with twila_diff simulated from its extracted layout and the other blocks from their schematics. The slope is that of the fixed codes 5 and 11, not of a trim. The CPU time is that of the two ngspice runs, as the bench counts it.
+
+| Corner | conformance_pct | Slope (V/dec) | vout_match_mv | atest_ptat_error_mv | atest_idiff_error_mv | atest_open_v | CPU time (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.455 | 0.527 | 0.047 | 0.357 | 1.1e-5 | 0.785 | 21.0 + 10.4 |
+| ss | 1.316 | 0.532 | 0.001 | 0.236 | 9.3e-6 | 0.763 | 20.2 + 10.4 |
+| ff | 0.180 | 0.516 | 0.033 | 0.209 | 2.3e-5 | 0.802 | 21.1 + 9.7 |
+| ss_hot | 0.112 | 0.525 | 0.031 | 0.050 | 3.1e-5 | 0.740 | 18.6 + 10.4 |
+| ff_cold | 1.315 | 0.525 | 0.039 | 0.057 | 7.2e-6 | 0.829 | 24.9 + 9.2 |
+
+`make system-cpu` records the ss run with its CPU time in runs/system/ss_cpu.txt. The V_PTAT difference of 0.05 to 0.36 mV between the two runs stays constant through the mode, while OUT agrees within 0.05 mV. It is within ngspice's default relative tolerance (1e-3) of 0.56 V, and its cause was not traced further.
+
+When TEST = 00 opens the I_DIFF gate, its channel charge pulls ATEST to between -0.11 and -0.19 V, because the bench loads the pin with 1 GOhm alone. A tester or ADC input capacitance on the pin would reduce the dip. Each register run log also holds one d_cosim warning of an output scheduled with negative delay at 5 ns, before the supplies ramp. The code lines carry the reset value 0x88 from then until the first write.
