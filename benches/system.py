@@ -196,7 +196,10 @@ def build_register():
     program = Path(environment("SIGNOFF_DIR")) / "twila_ctrl_cosim.vvp"
     command = ["iverilog", "-g2012", "-s", "twila_ctrl_cosim", "-o", str(program),
                str(ROOT / "benches" / "twila_ctrl_cosim.sv"), str(ROOT / "rtl" / "twila_ctrl.sv")]
-    result = subprocess.run(command, capture_output=True, text=True)
+    try:
+        result = subprocess.run(command, capture_output=True, text=True)
+    except OSError as error:
+        raise SimulationError(f"iverilog cannot run: {error}") from error
     if result.returncode != 0 or not program.exists():
         raise SimulationError(f"iverilog failed: {(result.stdout + result.stderr).strip()[:400]}")
     return program
