@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all transfer test pytest signoff blocks crossings powerup yield layout layout-plot clean
+.PHONY: all transfer test pytest signoff blocks crossings powerup yield layout layout-plot logic flow clean
 
 all: transfer
 
@@ -41,6 +41,12 @@ powerup:
 
 yield:
 	@$(call record,yield,signoff sim benches/blocks.toml yield_trimmed --corner tt,tt)
+
+logic:
+	$(PYTHON) benches/logic/run.py
+
+flow:
+	$(PYTHON) flow/run.py
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

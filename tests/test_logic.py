@@ -1,0 +1,47 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "logic" / "run.py"
+
+
+def run_bench(rtl, work):
+    result = subprocess.run([sys.executable, str(BENCH), "--rtl", str(rtl)], cwd=ROOT,
+                            env={**os.environ, "SIGNOFF_DIR": str(work)},
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and value.isdigit():
+            figures[name] = int(value)
+    return result, figures
+
+
+def test_register_passes(tmp_path):
+    result, figures = run_bench("rtl/twila_ctrl.sv", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == {"failures": 0, "unknown_outputs": 0}
+
+
+def test_unreset_select_is_unknown(tmp_path):
+    result, figures = run_bench("tests/cases/ctrl_select_unreset.sv", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["unknown_outputs"] >= 1
+    assert figures["failures"] >= 1
+
+
+def test_dropped_gap_fails(tmp_path):
+    result, figures = run_bench("tests/cases/ctrl_gap_dropped.sv", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["failures"] >= 1
+
+
+@pytest.mark.parametrize("rtl", ["rtl/no_such_file.sv", "tests/cases"])
+def test_missing_rtl_stops_the_bench(tmp_path, rtl):
+    result, figures = run_bench(rtl, tmp_path)
+    assert result.returncode != 0
+    assert figures == {}

@@ -85,6 +85,8 @@ The project needs ngspice 45, Magic, Netgen and KLayout, the SKY130 PDK (sky130A
 | `make crossings` | each block's short bench at the crossings beyond the five corners, and the trimmed drift at the mixed process corners, recorded in runs/crossings |
 | `make powerup` | supply orders, late bias, a live pin before the supply and 1 us and 1 ms ramps, recorded in runs/powerup |
 | `make yield` | 30 mismatch samples trimmed by twila/trim.py and read at -40 and 125 C, recorded in runs/yield |
+| `make logic` | runs the register testbench (benches/logic/twila_ctrl_tb.sv) in Icarus and prints failures and unknown outputs |
+| `make flow` | takes the register through the stock OpenROAD flow for sky130hd into build/flow and prints slack and violations |
 | `make blocks` | runs each block bench of benches/blocks.toml through `signoff sim` at the five corners (not part of CI) |
 | `python3 -m twila.trim READINGS.json` | the production trim from tester readings |
 
