@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all transfer test pytest signoff blocks crossings powerup yield system-cpu layout layout-plot clean
+.PHONY: all transfer test pytest signoff blocks crossings powerup yield system-cpu layout layout-plot logic flow clean
 
 all: transfer
 
@@ -44,6 +44,12 @@ yield:
 
 system-cpu:
 	@$(call record,system,signoff sim signoff/twila.toml system --corner ss --out build/system.ss && grep -h '^note: cpu time' build/system.ss/spec/system/ss/command.log,ss_cpu)
+
+logic:
+	$(PYTHON) benches/logic/run.py
+
+flow:
+	$(PYTHON) flow/run.py
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
