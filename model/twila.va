@@ -1,0 +1,106 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+module twila(vdd, vss, pin, out);
+    inout vdd, vss, pin, out;
+    electrical vdd, vss, pin, out;
+    electrical pole;
+
+    // transfer at the default codes and TNOM
+    parameter real S = 0.5 from (0:inf);            // slope, V/decade
+    parameter real V_0 = 0.69;                      // output at I_0, V
+    parameter real I_0 = 5e-6 from (0:inf);         // reference pin current, A
+    parameter real C = 0.0;                         // curvature, V/decade^2
+    parameter real I_MIN = 1e-9 from (0:inf);       // floor on the log argument, A
+
+    // output stage
+    parameter real R_OUT = 40e3 from (0:inf);       // output resistance at V_0 and the default codes, ohm
+    parameter real A_2 = 0.0;                       // load conductance terms, 1/V and 1/V^2
+    parameter real A_3 = 0.0;
+    parameter real V_LOAD_MAX = 1.5 from (0:inf);  // end of the span the load terms were fitted on, V
+    parameter real TAU = 0.05e-6 from [0:inf);      // internal pole ahead of R_OUT, s
+
+    // trim codes and the code laws
+    parameter integer GAIN_CODE = 8 from [0:15];
+    parameter integer SLOPE_CODE = 8 from [0:15];
+    parameter real GAIN_BASE = 56;
+    parameter real R_X_BASE = 109.20e3 from (0:inf); // string base, ohm
+    parameter real R_X_STEP = 1.012e3 from [0:inf);  // string step, ohm a code
+    parameter real V_PTAT = 0.5727 from (0:inf);     // string voltage at slope code 8 and TNOM, V
+    parameter real V_OVR = 0.015;                    // replica overdrive at TNOM, V
+
+    // temperature
+    parameter real TNOM = 27;                        // fit temperature, C
+    parameter real TC1_S = 0.0;                      // residual slope terms, 1/K and 1/K^2
+    parameter real TC2_S = 0.0;
+    parameter real TC1_V0 = 0.0;                     // residual intercept terms, 1/K and 1/K^2
+    parameter real TC2_V0 = 0.0;
+
+    // pin, one emitter-base junction to vss
+    parameter real IS = 1e-16 from (0:inf);          // saturation current at TNOM, A
+    parameter real N = 1.0 from (0:inf);
+    parameter real EG = 1.11 from (0:inf);
+    parameter real XTI = 3.0;
+    parameter real C_PIN = 0.0 from [0:inf);         // pin capacitance, F
+
+    // supply
+    parameter real IDD = 316e-6 from [0:inf);
+
+    real t_kelvin, t_nom, ratio, dt, vt, vt_nom;
+    real v_ptat_nom, i_s, i_pin;
+    real gain_law, slope_law, drive_nom, drive_t, ptat_law, s_t, v0_t, c_t, x;
+    real v_default, u_default, u_code, a_2, a_3, g_linear, g_code, v_out, v_held, rise;
+
+    analog begin
+        t_kelvin = $temperature;
+        t_nom = TNOM + `P_CELSIUS0;
+        ratio = t_kelvin / t_nom;
+        dt = t_kelvin - t_nom;
+        vt = $vt;
+        vt_nom = `P_K * t_nom / `P_Q;
+
+        // pin junction
+        i_s = IS * pow(ratio, XTI / N) * limexp(EG / (N * vt_nom) - EG / (N * vt));
+        i_pin = i_s * (limexp(V(pin, vss) / (N * vt)) - 1.0);
+        I(pin, vss) <+ i_pin;
+        I(pin, vss) <+ C_PIN * ddt(V(pin, vss));
+
+        // code laws: the mirror gain scales I_DIFF, the string sets the load's drive
+        v_ptat_nom = V_PTAT * (R_X_BASE + SLOPE_CODE * R_X_STEP) / (R_X_BASE + 8 * R_X_STEP);
+        gain_law = (GAIN_BASE + GAIN_CODE) / (GAIN_BASE + 8);
+        slope_law = (V_PTAT + V_OVR) / (v_ptat_nom + V_OVR);
+
+        // S follows V_T / (V_PTAT + V_ovr), both PTAT, so only the residual terms move it
+        drive_nom = V_PTAT + V_OVR;
+        drive_t = drive_nom * ratio;
+        ptat_law = (vt / vt_nom) * (drive_nom / drive_t);
+        s_t = S * ptat_law * (1.0 + TC1_S * dt + TC2_S * dt * dt);
+        v0_t = V_0 * ptat_law * (1.0 + TC1_V0 * dt + TC2_V0 * dt * dt);
+        c_t = C * ptat_law;
+
+        // transfer at the default codes, log() is base 10
+        x = log(max(i_pin, I_MIN) / I_0);
+        v_default = v0_t + s_t * x + c_t * x * x;
+
+        // the codes scale I_DIFF and the load's linear part, never its rise with voltage
+        u_default = v_default * (1.0 + A_2 * v_default + A_3 * v_default * v_default);
+        u_code = u_default * gain_law * slope_law;
+        a_2 = A_2 * slope_law;
+        a_3 = A_3 * slope_law;
+        g_linear = 1.0 / (R_OUT * (1.0 + 2.0 * A_2 * V_0 + 3.0 * A_3 * V_0 * V_0));
+        g_code = g_linear / slope_law;
+
+        // internal pole, then the load
+        I(pole, vss) <+ V(pole, vss) - u_code;
+        I(pole, vss) <+ ddt(TAU * V(pole, vss));
+        // the load terms are continued as a straight line outside their span, because the
+        // cubic has far roots of its own that a transient can jump to
+        v_out = V(out, vss);
+        v_held = min(max(v_out, 0.0), V_LOAD_MAX);
+        rise = a_2 * v_held * v_held + a_3 * v_held * v_held * v_held
+               + (2.0 * a_2 * v_held + 3.0 * a_3 * v_held * v_held) * (v_out - v_held);
+        I(out, vss) <+ g_code * (v_out + rise - V(pole, vss));
+
+        I(vdd, vss) <+ IDD;
+    end
+endmodule
