@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all transfer test pytest signoff blocks crossings powerup yield layout layout-plot clean
+.PHONY: all transfer test pytest signoff blocks crossings powerup yield model-fits model-records layout layout-plot clean
 
 all: transfer
 
@@ -41,6 +41,22 @@ powerup:
 
 yield:
 	@$(call record,yield,signoff sim benches/blocks.toml yield_trimmed --corner tt,tt)
+
+# model records: the model bench at every corner and at both ends of the range at tt, then the
+# long records on the compiled model with those fits
+MODEL_FIT = build/model.fit_$(1)/spec/model/$(2)/twila_model.json
+MODEL_TT_FITS := $(call MODEL_FIT,tt_m40,tt_temp_-40.0) $(call MODEL_FIT,tt,tt) $(call MODEL_FIT,tt_125,tt_temp_125.0)
+
+model-fits:
+	@for corner in $(CORNERS); do \
+	    $(call record,model,signoff sim signoff/twila.toml model --corner $$corner --out build/model.fit_$$corner,fit_$$corner); done
+	@$(call record,model,signoff sim signoff/twila.toml model --corner tt --at temp=-40 --out build/model.fit_tt_m40,fit_tt_m40)
+	@$(call record,model,signoff sim signoff/twila.toml model --corner tt --at temp=125 --out build/model.fit_tt_125,fit_tt_125)
+
+model-records:
+	@$(call record,model,$(PYTHON) tools/model_records.py staircase $(foreach corner,$(CORNERS),$(call MODEL_FIT,$(corner),$(corner))),staircase)
+	@$(call record,model,$(PYTHON) tools/model_records.py temperature $(MODEL_TT_FITS),temperature)
+	@$(call record,model,$(PYTHON) tools/model_records.py yield --parts 1000 $(MODEL_TT_FITS),yield)
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

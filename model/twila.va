@@ -18,7 +18,9 @@ module twila(vdd, vss, pin, out);
     parameter real A_2 = 0.0;                       // load conductance terms, 1/V and 1/V^2
     parameter real A_3 = 0.0;
     parameter real V_LOAD_MAX = 1.5 from (0:inf);  // end of the span the load terms were fitted on, V
-    parameter real TAU = 0.05e-6 from [0:inf);      // internal pole ahead of R_OUT, s
+    // TAU was set against the settling bench on transistors at tt (2.08 us up, 2.77 us down,
+    // the model gives 2.27 and 2.62 us), because the load's chains add lag that R_OUT does not
+    parameter real TAU = 0.2e-6 from [0:inf);       // internal pole ahead of R_OUT, s
 
     // trim codes and the code laws
     parameter integer GAIN_CODE = 8 from [0:15];
@@ -35,6 +37,8 @@ module twila(vdd, vss, pin, out);
     parameter real TC2_S = 0.0;
     parameter real TC1_V0 = 0.0;                     // residual intercept terms, 1/K and 1/K^2
     parameter real TC2_V0 = 0.0;
+    parameter real TC1_C = 0.0;                      // curvature terms, V/decade^2 a K and a K^2
+    parameter real TC2_C = 0.0;
 
     // pin, one emitter-base junction to vss
     parameter real IS = 1e-16 from (0:inf);          // saturation current at TNOM, A
@@ -47,7 +51,7 @@ module twila(vdd, vss, pin, out);
     parameter real IDD = 316e-6 from [0:inf);
 
     real t_kelvin, t_nom, ratio, dt, vt, vt_nom;
-    real v_ptat_nom, i_s, i_pin;
+    real v_ptat_code, i_s, i_pin;
     real gain_law, slope_law, drive_nom, drive_t, ptat_law, s_t, v0_t, c_t, x;
     real v_default, u_default, u_code, a_2, a_3, g_linear, g_code, v_out, v_held, rise;
 
@@ -66,9 +70,9 @@ module twila(vdd, vss, pin, out);
         I(pin, vss) <+ C_PIN * ddt(V(pin, vss));
 
         // code laws: the mirror gain scales I_DIFF, the string sets the load's drive
-        v_ptat_nom = V_PTAT * (R_X_BASE + SLOPE_CODE * R_X_STEP) / (R_X_BASE + 8 * R_X_STEP);
+        v_ptat_code = V_PTAT * (R_X_BASE + SLOPE_CODE * R_X_STEP) / (R_X_BASE + 8 * R_X_STEP);
         gain_law = (GAIN_BASE + GAIN_CODE) / (GAIN_BASE + 8);
-        slope_law = (V_PTAT + V_OVR) / (v_ptat_nom + V_OVR);
+        slope_law = (V_PTAT + V_OVR) / (v_ptat_code + V_OVR);
 
         // S follows V_T / (V_PTAT + V_ovr), both PTAT, so only the residual terms move it
         drive_nom = V_PTAT + V_OVR;
@@ -76,7 +80,7 @@ module twila(vdd, vss, pin, out);
         ptat_law = (vt / vt_nom) * (drive_nom / drive_t);
         s_t = S * ptat_law * (1.0 + TC1_S * dt + TC2_S * dt * dt);
         v0_t = V_0 * ptat_law * (1.0 + TC1_V0 * dt + TC2_V0 * dt * dt);
-        c_t = C * ptat_law;
+        c_t = (C + TC1_C * dt + TC2_C * dt * dt) * ptat_law;
 
         // transfer at the default codes, log() is base 10
         x = log(max(i_pin, I_MIN) / I_0);

@@ -77,6 +77,7 @@ def test_temperature_terms():
     assert terms["TC1_S"] == pytest.approx(1e-4, rel=1e-6)
     assert terms["TC2_S"] == pytest.approx(2e-7, rel=1e-6)
     assert abs(terms["TC1_V0"]) < 1e-12
+    assert abs(terms["TC1_C"]) < 1e-12
 
 
 def test_temperature_terms_need_three_fits():

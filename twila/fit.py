@@ -155,7 +155,7 @@ def fit(data, temperature):
 
 
 def temperature_terms(fits):
-    """First and second order residual terms of S and V_0 about the fit nearest 27 C.
+    """First and second order residual terms of S, V_0 and C about the fit nearest 27 C.
 
     S and V_0 follow V_T / (V_PTAT + V_ovr) in the model, which is flat, so
     whatever they move over temperature is residual.
@@ -173,6 +173,12 @@ def temperature_terms(fits):
         tc2, tc1, _ = np.polyfit(offsets, ratios, 2)
         terms[f"TC1_{name}"] = float(tc1)
         terms[f"TC2_{name}"] = float(tc2)
+
+    # the curvature can cross zero, so its terms are in V/decade^2 a kelvin and not relative
+    changes = np.array([entry.C - reference.C for entry in fits])
+    tc2, tc1, _ = np.polyfit(offsets, changes, 2)
+    terms["TC1_C"] = float(tc1)
+    terms["TC2_C"] = float(tc2)
     return reference, terms
 
 

@@ -63,7 +63,7 @@ The table below was printed by `python3 tools/results_table.py` from two runs on
 | load_tap_follower | mV | 6.152 | 6.142 | 6.284 | 6.515 | 5.92 | twila_diff extracted, other blocks schematic |
 | core_conformance | % | 0.09643 | 0.2662 | 0.2769 | 0.2652 | 0.2825 | twila_diff extracted, twila_ptat schematic |
 
-Every transistor row of the specification is met at all five corners. `signoff run signoff/twila.toml` ends SIGNOFF OPEN, because the system, model, logic and flow rows are not built yet and stand in signoff/pending. `signoff run signoff/twila_diff.toml` ends SIGNOFF OPEN with DRC and LVS clean: the sign-off command credits the core row as extracted only when every block in its bench is drawn, and twila_ptat biases the drawn core from its schematic, so the row is listed in signoff/pending with its figures. Two findings stay listed there as well. Over 30 mismatch samples, 6 drift more than 15 mV after trim (`make yield`), and the subtracting mirror's cascodes leave saturation at tt and ff (diff_headroom bench).
+Every transistor row of the specification is met at all five corners. `signoff run signoff/twila.toml` ends SIGNOFF OPEN, because the system, logic and flow rows are not built yet and stand in signoff/pending. The model row was run with `signoff sim` at the five corners (runs/model, worst 3.9 mV at ff) but not yet in a whole run, so it has no column in the table. `signoff run signoff/twila_diff.toml` ends SIGNOFF OPEN with DRC and LVS clean: the sign-off command credits the core row as extracted only when every block in its bench is drawn, and twila_ptat biases the drawn core from its schematic, so the row is listed in signoff/pending with its figures. Two findings stay listed there as well. Over 30 mismatch samples, 6 drift more than 15 mV after trim (`make yield`), and the subtracting mirror's cascodes leave saturation at tt and ff (diff_headroom bench).
 
 ## Layout
 
@@ -85,9 +85,11 @@ The project needs ngspice 45, Magic, Netgen and KLayout, the SKY130 PDK (sky130A
 | `make crossings` | each block's short bench at the crossings beyond the five corners, and the trimmed drift at the mixed process corners, recorded in runs/crossings |
 | `make powerup` | supply orders, late bias, a live pin before the supply and 1 us and 1 ms ramps, recorded in runs/powerup |
 | `make yield` | 30 mismatch samples trimmed by twila/trim.py and read at -40 and 125 C, recorded in runs/yield |
+| `make model-fits` | the model bench at the five corners and at -40 and 125 C at tt, recorded in runs/model |
+| `make model-records` | the 201-step staircase, the output from -40 to 125 C and a 1,000-part trim yield on the compiled model with those fits, recorded in runs/model |
 | `make blocks` | runs each block bench of benches/blocks.toml through `signoff sim` at the five corners (not part of CI) |
 | `python3 -m twila.trim READINGS.json` | the production trim from tester readings |
 
 The production trim (twila/trim.py) reads V_PTAT at the default slope code and writes the slope code that brings it nearest its design value, then reads the current out of ATEST in I_DIFF mode at (0.5 uA, 1.00 V), (50 uA, 1.00 V) and (50 uA, 0.40 V), takes A from the two pin currents and G from the two voltages, and writes the gain code nearest 0.50 V/decade. The trimmed bench (benches/trimmed.py) runs exactly this sequence on the circuit at 27 C and 3.3 V before it measures at the run's corner.
 
-Design notes are in doc/design_notes.md and the review table in doc/design_review.rst.
+Design notes are in doc/design_notes.md, the review table in doc/design_review.rst, and the Verilog-A model (model/twila.va), its fit and its bench in doc/model.md.

@@ -1,0 +1,124 @@
+# TWILA behavioural model
+
+model/twila.va is a Verilog-A model of the whole macro for OpenVAF. It holds the transfer at the default codes as a quadratic in decades of pin current, moves it with the trim codes through the same laws as the circuit, and drives the output through the load's own output resistance behind one internal pole. It is continuous-time only and uses none of cross, timer, transition, idtmod or absdelay.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | draws IDD |
+| vss | ground | reference of every branch |
+| pin | input | one emitter-base junction to vss, so a source through 10 MOhm from a rail sets the pin current as on silicon |
+| out | output | the load's conductance behind the internal pole |
+
+The trim codes are instance parameters (GAIN_CODE, SLOPE_CODE) and not pins. There is no ATEST path, no ibias pin and no vddl, so the test modes and the host bias are not modelled.
+
+## Equations
+
+At the default codes (gain 8, slope 8) and the fit temperature TNOM the output is
+
+    V_OUT = V_0 + S x + C x^2,   x = log10(I_PIN / I_0)
+
+where I_PIN is the current through the pin junction, I_PIN = IS (exp(V_pin / (N V_T)) - 1), with the usual EG and XTI law for IS over temperature.
+
+The slope of the circuit is S = 2 g (K/K9) V_DS / (V_PTAT + V_ovr) V_T ln 10. V_PTAT and the replica overdrive V_ovr are taken as proportional to absolute temperature, so V_T / (V_PTAT + V_ovr) is flat and only the residual terms move S, V_0 and C. The curvature can cross zero, so its terms are absolute:
+
+    S(T)   = S   (1 + TC1_S dT + TC2_S dT^2)
+    V_0(T) = V_0 (1 + TC1_V0 dT + TC2_V0 dT^2),   dT = T - TNOM
+    C(T)   = C + TC1_C dT + TC2_C dT^2
+
+The load does not conduct exactly G V_OUT. It conducts G (V + A_2 V^2 + A_3 V^3) plus an offset that the transfer absorbs. The model therefore carries the transfer back to the load's linear image u = V_OUT (1 + A_2 V_OUT + A_3 V_OUT^2), which is I_DIFF / G, and applies the code laws there:
+
+    u(codes) = u (56 + GAIN_CODE) / 64 (V_PTAT + V_OVR) / (V_PTAT(SLOPE_CODE) + V_OVR)
+    V_PTAT(code) = V_PTAT (R_X_BASE + code R_X_STEP) / (R_X_BASE + 8 R_X_STEP)
+
+The linear part of the load follows the slope code and its rise with voltage does not, so A_2 and A_3 are scaled by the same string ratio while the load's linear conductance is divided by it. The output node solves G (V + A_2 V^2 + A_3 V^3) = G u(codes). Scaling V_OUT itself by the code ratios left 5 mV at tt and 10.4 mV at ss for gain 3 and slope 13, because the load's rise with voltage was then scaled as well. The load terms are continued as a straight line above V_LOAD_MAX, the top of the span they were fitted on, because the cubic has far roots of its own.
+
+u(codes) reaches the output through a first-order pole of TAU, and the output resistance at V_0 and the default codes is R_OUT.
+
+## Parameters
+
+| Parameter | Unit | Default | Source |
+|---|---|---|---|
+| S | V/decade | 0.5 | fit |
+| V_0 | V | 0.69 | fit, output at I_0 |
+| I_0 | A | 5e-6 | fixed at the middle of the range in decades |
+| C | V/decade² | 0 | fit |
+| R_OUT | ohm | 40e3 | fit, 1 / (dI_load / dV) at V_0 |
+| A_2, A_3 | 1/V, 1/V² | 0 | fit, load conductance terms |
+| V_LOAD_MAX | V | 1.5 | fit, top of the load sweep |
+| TAU | s | 0.2e-6 | set against the settling bench |
+| GAIN_CODE, SLOPE_CODE | | 8 | instance |
+| GAIN_BASE | | 56 | design |
+| R_X_BASE, R_X_STEP | ohm | 109.20e3, 1.012e3 | design, as simulated (twila/trim.py) |
+| V_PTAT | V | 0.5727 | fit, load string at slope code 8 |
+| V_OVR | V | 0.015 | fit, load replica overdrive |
+| TNOM | C | 27 | temperature of the fit |
+| TC1_S, TC2_S, TC1_V0, TC2_V0 | 1/K, 1/K² | 0 | fits at three temperatures |
+| TC1_C, TC2_C | V/decade² a K and a K² | 0 | fits at three temperatures |
+| IS, N | A, none | 1e-16, 1.0 | fit of the pin voltage |
+| EG, XTI | eV, none | 1.11, 3 | not fitted |
+| C_PIN | F | 0 | not fitted |
+| IDD | A | 316e-6 | supply_current row at tt |
+
+## Fit
+
+twila/fit.py fits the parameters to one block run at the corner in use, at the default codes. benches/model.py writes that run as one deck of twila_ptat, twila_diff and twila_load with their own bias and level shifters, and with the outputs of twila_diff and twila_load apart:
+
+- a current forced into the pin in 11 steps from 0.5 to 50 uA, with twila_diff's output held near where the whole circuit would put it, gives I_DIFF and the pin voltage,
+- twila_load's output forced from 0.10 to 1.30 V in 11 steps gives the load current,
+- the load's string voltage (gate less replica drain, both halves) gives V_PTAT, and the replica drain less its source and the threshold of the first load device gives V_ovr.
+
+I_DIFF is fitted as a quadratic in decades and the load current as a cubic in volts. The output is solved where the two currents are equal on 201 points of the pin range, and V_0, S and C are fitted to that solution (fit_residual_mv is the worst departure). The temperature terms come from fits at -40, 27 and 125 C at tt with `twila.fit.temperature_terms`.
+
+## The model bench
+
+The model bench (benches/model.py, bench `model` of signoff/twila.toml) runs the block deck at the run's corner, fits, compiles model/twila.va with openvaf into the run folder and runs the model over an 11-step staircase from 5 to 500 V through 10 MOhm into 10 pF. Beside it the whole circuit runs the same staircase on transistors, with twila_diff from its extracted layout, at the default codes and at gain 3 and slope 13. The second code pair is predicted from the code laws, never fitted, so a slip in the string between codes 8 and 13 or in the gain units shows in the error. error_mv is the worst magnitude of the difference of the outputs over both sweeps. The bench exits non-zero when a simulation, the fit or the compilation fails.
+
+The table below holds the runs of `make model-fits` (runs/model/fit_CORNER.txt), twila_diff from its extracted layout and the other blocks from their schematics. Each run took 35 to 50 s.
+
+| Corner | error_mv | gain 8, slope 8 (mV) | gain 3, slope 13 (mV) | S (V/dec) | V_0 (V) | C (mV/dec²) | R_OUT (kOhm) | V_PTAT (V) | V_ovr (mV) | N |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.94 | 0.71 | 1.94 | 0.4925 | 0.7071 | -5.75 | 30.7 | 0.5727 | 15.7 | 1.0157 |
+| ss | 1.82 | 1.82 | 1.54 | 0.4991 | 0.7294 | -16.63 | 27.1 | 0.4460 | -0.2 | 1.0148 |
+| ff | 3.86 | 0.36 | 3.86 | 0.4813 | 0.6839 | -2.56 | 36.0 | 0.7596 | 43.8 | 1.0182 |
+| ss_hot | 3.35 | 0.86 | 3.35 | 0.4892 | 0.6957 | -0.92 | 37.8 | 0.7600 | 44.9 | 1.0185 |
+| ff_cold | 1.76 | 1.76 | 1.68 | 0.4921 | 0.7156 | -16.58 | 25.7 | 0.4457 | 0.1 | 1.0145 |
+| tt at -40 C | 1.73 | 1.73 | 1.47 | 0.4901 | 0.7118 | -15.52 | 26.1 | 0.4455 | 5.8 | 1.0144 |
+| tt at 125 C | 3.97 | 0.38 | 3.97 | 0.4927 | 0.7013 | -2.78 | 37.5 | 0.7601 | 31.4 | 1.0185 |
+
+The planted fault tests/faults/string_step_length.patch types the eleventh step resistor of half a's string ten times long. The default code does not pass it and slope code 13 does, so the fit is unchanged. On a patched copy, with the same `signoff sim` runs, error_mv rose to 25.4 mV at tt, 26.0 mV at ss, 21.9 mV at ff, 23.2 mV at ss_hot and 25.2 mV at ff_cold.
+
+## Records
+
+`make model-fits` runs the model bench at the five corners and at -40 and 125 C at tt, and `make model-records` runs the long records on the compiled model with those fits (runs/model). Every figure below comes from the model, not from transistors.
+
+### Staircase
+
+The 201-step staircase from 5 to 500 V at the default codes, each corner on its own fit (runs/model/staircase.txt):
+
+| Corner | conformance_pct | conformance_20v_pct | slope_v_per_dec |
+|---|---|---|---|
+| tt | 0.421 | 0.196 | 0.4928 |
+| ss | 1.227 | 0.569 | 0.4999 |
+| ff | 0.186 | 0.088 | 0.4814 |
+| ss_hot | 0.066 | 0.031 | 0.4892 |
+| ff_cold | 1.240 | 0.576 | 0.4930 |
+
+### Temperature
+
+The output at forced 0.5 and 50 uA from -40 to 125 C in 5 C steps at the default codes uses the tt fit at 27 C with the temperature terms of the three tt fits (runs/model/temperature.txt). The worst change from 27 C is 7.55 mV (50 uA, -40 C) and the 125 C ends are -2.96 and -2.72 mV. Between -40, 27 and 125 C the output is the quadratic through the three fits, and at those three temperatures the model bench put the model within 1.73, 1.94 and 3.97 mV of the transistors.
+
+### Trim yield
+
+1,000 parts are drawn with seed 1 from the tt fit and its temperature terms. Each part's offset (V_0) has a sigma of 15.9 mV, from the offset row (30 samples, twila_diff extracted). Its V_PTAT and its slope have sigmas of 1.16 % and 1.53 %, from the slope and gain code spreads of the yield_trimmed record (1.38 and 1.02 codes over 30 samples, schematic) less the rounding of a code. The string that ATEST reads and the load's own string are taken to track. The model has no ATEST path, so the tester's V_PTAT reading is the part's own V_PTAT, while the three I_DIFF readings are currents of the compiled model with its output forced. twila/trim.py then sets the codes and the parts are judged at 27 C over 21 steps and at -40 and 125 C (runs/model/yield.txt):
+
+| Figure | Range over 1,000 parts | Within its row |
+|---|---|---|
+| slope code | 4 to 13 | |
+| gain code | 6 to 12 | |
+| conformance_pct | 0.363 to 0.445 | 1,000 |
+| slope_v_per_dec | 0.4951 to 0.5035 | 1,000 |
+| drift_mv | 7.01 to 8.37 | 1,000 |
+
+Note that the model draws no mismatch in its temperature terms. Every part therefore drifts alike, and the drift misses of the transistor record (6 of 30 samples above 15 mV in runs/yield/tt.txt) cannot appear here. The model's yield holds for the trim of slope and gain only.
