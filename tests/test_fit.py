@@ -1,4 +1,3 @@
-import math
 import subprocess
 import sys
 from pathlib import Path

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Write the synthetic block files for tests/test_fit.py and tests/test_model_bench.py."""
-import math
 import os
 
 import numpy as np
