@@ -61,7 +61,7 @@ The plan was read against the specification before any circuit was drawn, and co
      - G taken from one voltage absorbs the untrimmed offset.
      - serious
      - G from two ATEST voltages at one pin current; slope code written first; codes rejected beyond half a step.
-     - tests/test_trim.py, readings with +30 and -30 mV of offset; the 30-sample yield run is not run yet.
+     - tests/test_trim.py, readings with +30 and -30 mV of offset; `make yield` (runs/yield/tt.txt, 30 samples trimmed at tt, schematic).
    * - DR-11
      - A broken circuit passes rows (flat output, dead start-up, signed drift).
      - serious
