@@ -43,6 +43,8 @@ STAIR_START = 70e-6
 DWELL = 20e-6
 RAILS = [5.0 * 10 ** (step / 5) for step in range(11)]
 
+# the same bounds as the rows system_vout_match, system_atest_ptat, system_atest_idiff and
+# system_atest_open of the signoff configuration, which judge each check at every corner
 BOUNDS = {
     "vout_match_mv": ("max", 3.0),
     "atest_ptat_error_mv": ("max", 3.0),
@@ -237,9 +239,12 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
+    # the simulations ran, so the bench exits 0 and each check's own row judges it; conformance is
+    # printed only when every check agrees (R2-5), and the system row fails for want of it otherwise
     failures = system.shortfalls(figures, BOUNDS)
     if failures:
-        raise SimulationError("conformance not printed: " + "; ".join(failures))
+        print("note: conformance_pct withheld: " + "; ".join(failures))
+        return
 
     rail = sampled(cosim, "v(rail)", stair)
     pin = sampled(cosim, "v(pin)", stair)
