@@ -21,6 +21,18 @@ def run_bench(rtl, work):
     return result, figures
 
 
+def patched_copy(patch, work):
+    """A copy of the register with a deliberate test bug from tests/cases applied to it."""
+    copy = work / "rtl" / "twila_ctrl.sv"
+    copy.parent.mkdir()
+    copy.write_text((ROOT / "rtl" / "twila_ctrl.sv").read_text())
+    applied = subprocess.run(["patch", "-p1", "-d", str(work), "-i", str(ROOT / "tests" / "cases" / patch)],
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stderr
+    assert copy.read_text() != (ROOT / "rtl" / "twila_ctrl.sv").read_text()
+    return copy
+
+
 def test_register_passes(tmp_path):
     result, figures = run_bench("rtl/twila_ctrl.sv", tmp_path)
     assert result.returncode == 0, result.stderr
@@ -28,14 +40,14 @@ def test_register_passes(tmp_path):
 
 
 def test_unreset_select_is_unknown(tmp_path):
-    result, figures = run_bench("tests/cases/ctrl_select_unreset.sv", tmp_path)
+    result, figures = run_bench(patched_copy("ctrl_select_unreset.patch", tmp_path), tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["unknown_outputs"] >= 1
     assert figures["failures"] >= 1
 
 
 def test_dropped_gap_fails(tmp_path):
-    result, figures = run_bench("tests/cases/ctrl_gap_dropped.sv", tmp_path)
+    result, figures = run_bench(patched_copy("ctrl_gap_dropped.patch", tmp_path), tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["failures"] >= 1
 
