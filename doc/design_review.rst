@@ -76,7 +76,7 @@ The plan was read against the specification before any circuit was drawn, and co
      - A clocked system run takes the whole CI budget.
      - serious
      - Clock only around register writes, 11 steps of 20 us in the staircase.
-     - CPU time of the system bench at ss, 20.2 s for the register run and 10.4 s for the directly driven run (runs/system/ss_cpu.txt, twila_diff extracted, other blocks schematic).
+     - CPU time of the system bench at ss, 20.2 s for the register run and 10.4 s for the directly driven run when run alone (runs/system/ss_cpu.txt, twila_diff extracted, other blocks schematic), and 19 to 26 s and 11 to 12 s at the five corners in the whole-circuit run.
    * - DR-14
      - A replica with its body at ground, and NMOS trim switches, fail over the range.
      - serious
@@ -111,7 +111,7 @@ The plan was read against the specification before any circuit was drawn, and co
      - The system row passes with crossed trim nibbles or crossed test selects.
      - serious
      - The system bench writes TRIM = 0x5B, whose nibbles differ, and compares OUT with a run driven straight from sources. ATEST is compared with that run's V_PTAT in V_PTAT mode and with OUT in I_DIFF mode, and a 10 nA probe must move it freely in normal mode.
-     - system row at the five corners (`signoff sim signoff/twila.toml system`, twila_diff extracted, other blocks schematic); fault sel_idiff_decode; tests/test_system.py.
+     - system, system_vout_match, system_atest_ptat, system_atest_idiff and system_atest_open rows at the five corners in the whole-circuit run (`signoff run signoff/twila.toml`, twila_diff extracted, other blocks schematic). The fault sel_idiff_decode is caught by system_atest_open, where ATEST rises only 0.30 to 0.38 mV under the probe, and ctrl_trim_crossed by logic_bench; tests/test_system.py.
    * - R3-1
      - Drift after trim 31 mV at 125 C and a slope that falls 3.5 % from -40 to 125 C.
      - fatal
@@ -145,7 +145,7 @@ The plan was read against the specification before any circuit was drawn, and co
    * - R3-7
      - The output peaks near 2 V during a 1 ms supply ramp and ATEST reaches 1.8 V during power-up.
      - minor
-     - Not clamped. Both are recorded for the datasheet, which must state them for the ADC input.
+     - Not clamped. The datasheet states both peaks and the settling time for the ADC input (Power-up).
      - `make powerup` (runs/powerup): output peak 2.12 V and ATEST 2.14 V at tt.
    * - R4-1
      - The replica's overdrive depends on both transistor and passive corners.

@@ -268,7 +268,12 @@ The open pin charges only its own capacitance of about 60 fF, so it rises by 0.7
 When TEST = 00 opens the I_DIFF gate, its channel charge pulls ATEST to between -0.11 and -0.19 V, because the bench loads the pin with 1 GOhm alone. A tester or ADC input capacitance on the pin would reduce the dip. Each register run log also holds one d_cosim warning of an output scheduled with negative delay at 5 ns, before the supplies ramp. The code lines carry the reset value 0x88 from then until the first write.
 
 ## Model missed 10.4 mV at ss away from the default codes
-The first model scaled V_OUT itself by the gain and slope code ratios. Against the transistors at gain 3 and slope 13 it missed by 5 mV at tt and 10.4 mV at ss (model bench, twila_diff extracted, other blocks schematic), because the load's conductance rises with voltage and that rise does not follow the slope code. The code laws now act on I_DIFF and on the load's linear part only, which gave 1.8 mV at ss. The details are in doc/model.md.
+The first model scaled V_OUT itself by the gain and slope code ratios. Against the transistors at gain 3 and slope 13 it missed by 5 mV at tt and 10.4 mV at ss (model bench, twila_diff extracted, other blocks schematic), because the load's conductance rises with voltage and that rise does not follow the slope code. The code laws now act on I_DIFF and on the load's linear part only, which gave 1.8 mV at ss. The details are in the model reference manual (TWILA behavioural model, Equations).
 
 ## System fault not counted as caught
 Under tests/faults/sel_idiff_decode.patch the system bench found ATEST held by the I_DIFF gate in normal mode (atest_open_v 0.3 mV at tt) and withheld conformance_pct, as it must. In the whole run of signoff/twila.toml, signoff counted the five runs with no value as an error, not as the system row going from pass to fail, so the fault was reported as not caught. The entry was taken out of signoff/twila.toml and is listed in signoff/pending. The fix is to give the ATEST checks rows of their own and aim the fault at one of them.
+
+The ATEST checks and the OUT match are now rows of their own (system_vout_match, system_atest_ptat, system_atest_idiff and system_atest_open), and the bench exits 0 once both simulations ran, printing every check and withholding conformance_pct when one disagrees. In the whole run of 2026-12-24 the fault failed system_atest_open at all five corners (0.30 to 0.38 mV against at least 0.1 V), so it is caught.
+
+## Microvolt figures read as a missing unit prefix
+The first whole run with the new rows failed system_vout_match, because signoff takes a figure far below its limit as one printed without its prefix (0.047 mV against 3 mV at tt). The figure is right: both runs simulate the same circuit with the same codes and differ by tens of microvolts. The system bench now lists vout_match_mv and atest_idiff_error_mv, whose ATEST and OUT are one node in I_DIFF mode, as printed as they are.
