@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all transfer test pytest signoff blocks crossings powerup yield system-cpu layout layout-plot logic flow clean model-fits model-records
+.PHONY: all transfer test pytest signoff blocks crossings powerup yield system-cpu layout layout-plot logic flow clean model-fits model-records datasheet-plots
 
 all: transfer
 
@@ -82,6 +82,10 @@ build/layout/twila_diff.gds: layout/twila_diff.tcl
 
 layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/plot.py
+
+# needs matplotlib and a whole run of signoff/twila.toml in build/signoff/twila
+datasheet-plots:
+	python3 tools/datasheet_plots.py build/signoff/twila runs/model/temperature.txt
 
 clean:
 	rm -rf build

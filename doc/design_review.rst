@@ -76,7 +76,7 @@ The plan was read against the specification before any circuit was drawn, and co
      - A clocked system run takes the whole CI budget.
      - serious
      - Clock only around register writes, 11 steps of 20 us in the staircase.
-     - CPU time of the system bench at ss, 20.2 s for the register run and 10.4 s for the directly driven run when run alone (runs/system/ss_cpu.txt, twila_diff extracted, other blocks schematic), and 19 to 26 s and 11 to 12 s at the five corners in the whole-circuit run.
+     - CPU time of the system bench at ss, 20.2 s for the register run and 10.4 s for the directly driven run when run alone (runs/system/ss_cpu.txt, twila_diff extracted, other blocks schematic), and 16 to 21 s and 8 to 9 s at the five corners in the whole-circuit run of 2026-12-24 on commit 5b3f643.
    * - DR-14
      - A replica with its body at ground, and NMOS trim switches, fail over the range.
      - serious

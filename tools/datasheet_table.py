@@ -15,12 +15,23 @@ sys.path.insert(0, str(ROOT / "tools"))
 from results_table import CORNERS, cell, read  # noqa: E402
 
 
+# what the rows of a bench without corners were run on, in place of the run's netlist
+NO_CORNERS = {
+    "logic": "twila_ctrl RTL in Icarus, no corners",
+    "flow": "twila_ctrl through the stock sky130hd flow, its own slow and fast corners",
+}
+
+
 def limits(paths):
     specs = {}
     for path in paths.split(","):
         data = tomllib.loads(Path(path).read_text())
         specs.update({spec["name"]: spec for spec in data.get("spec", [])})
     return specs
+
+
+def bench_of(spec):
+    return spec.get("figure", "").partition(".")[0]
 
 
 def limit_text(spec):
@@ -60,8 +71,11 @@ def main(argv):
             worst = margin(spec, numbers)
             stretch = " (stretch)" if spec.get("stretch") else ""
             cells = [cell(corners.get(corner, [])) for corner in CORNERS]
+            where = NO_CORNERS.get(bench_of(spec), netlist)
+            if bench_of(spec) == "model":
+                where = f"model against {netlist}"
             print(f"| {row}{stretch} | {limit_text(spec)} | {units[row]} | " + " | ".join(cells)
-                  + f" | {'' if worst is None else f'{worst:.3g}'} | {netlist} |")
+                  + f" | {'' if worst is None else f'{worst:.3g}'} | {where} |")
 
 
 if __name__ == "__main__":

@@ -16,6 +16,7 @@ TWILA is a temperature-compensated logarithmic amplifier for a power-controller 
                                    + replica V_GS + floating V_PTAT (slope code)
    twila_atest: replica V_PTAT or out ──► atest
    twila_shift x10: gain[3:0], slope[3:0], sel_ptat, sel_idiff from vddl to vdd
+   twila_ctrl (1.8 V logic): TRIM and TEST registers ──► the ten level shifters
 ```
 
 | Block | File | Contents |
@@ -26,6 +27,8 @@ TWILA is a temperature-compensated logarithmic amplifier for a power-controller 
 | twila_atest | circuit/twila_atest.spice | replica V_PTAT string and the test-mode switches to ATEST |
 | twila_shift | circuit/twila_shift.spice | 1.8 V to 3.3 V level shifter whose output is 0 while vddl is absent |
 | twila | circuit/twila.spice | top level, joins the blocks |
+| twila_ctrl | rtl/twila_ctrl.sv | TRIM and TEST registers with break-before-make test selects |
+| model | model/twila.va | Verilog-A model of the macro for OpenVAF, fitted by twila/fit.py |
 
 ## Ports
 
@@ -37,33 +40,45 @@ TWILA is a temperature-compensated logarithmic amplifier for a power-controller 
 | ibias | bias | vdd less one V_SG | 20 uA drawn out by the host |
 | out | output | 0 to 1.5 V | log output into 10 pF |
 | atest | analog | 0 to 1.5 V | V_PTAT, or out itself in I_DIFF mode; open otherwise |
-| gain[3:0], slope[3:0] | input | vddl | trim codes, default 8 and 8 |
-| sel_ptat, sel_idiff | input | vddl | test selects, never both high |
+| gain[3:0], slope[3:0] | input | vddl | trim codes from twila_ctrl, reset 8 and 8 |
+| sel_ptat, sel_idiff | input | vddl | test selects from twila_ctrl, never both high |
+| clk, rst_n, cfg_we, cfg_addr, cfg_wdata[7:0], cfg_rdata[7:0] | bus | vddl | twila_ctrl's register bus, 50 MHz |
 
 ## Results
 
-The table below was printed by `python3 tools/results_table.py` from two runs on this commit's circuit: `signoff run signoff/twila.toml`, whose benches simulate twila_diff from its extracted layout and the other blocks from their schematics, and `signoff run signoff/twila_diff.toml` for the core row. A cell with a range holds the rows run at both ends of the supply and temperature ranges. The drift is in mV at -40 and 125 C against 27 C after trim, the offset is the sigma of 30 mismatch samples, and settling, supply current and the rows at default codes are judged at one corner only, as the specification sets them.
+The table below was printed by `python3 tools/datasheet_table.py` from two runs of 2026-12-24 on commit 5b3f643: `signoff run signoff/twila.toml`, whose benches simulate twila_diff from its extracted layout and the other blocks from their schematics, and `signoff run signoff/twila_diff.toml` for the core row. A cell with a range holds the figures at both ends of the supply and temperature ranges. The drift is in mV at -40 and 125 C against 27 C after trim, the offset is the sigma of 30 mismatch samples, and settling, supply current and the rows at default codes are judged at one corner only, as the specification sets them. The model row compares the Verilog-A model with the transistors. The logic rows are the register bench in Icarus and the flow rows the stock sky130hd flow, neither of which has the run's corners, so signoff files their figures under tt. The margin is the worst distance from the limit, in the row's unit.
 
-| Row | Unit | tt | ss | ff | ss_hot | ff_cold | Netlist |
-|---|---|---|---|---|---|---|---|
-| function_typical | % | 0.3786 |  |  |  |  | twila_diff extracted, other blocks schematic |
-| slope_typical | V/dec | 0.4926 |  |  |  |  | twila_diff extracted, other blocks schematic |
-| conformance | % | 0.3916 | 1.161 | 0.1775 | 0.1387 | 1.201 | twila_diff extracted, other blocks schematic |
-| slope | V/dec | 0.5002 | 0.4997 | 0.4964 | 0.4969 | 0.4999 | twila_diff extracted, other blocks schematic |
-| drift | mV | 3.477 to 8.968 | 1.781 to 7.735 | 5.127 to 9.148 | 2.443 to 8.119 | 4 to 9.497 | twila_diff extracted, other blocks schematic |
-| offset | V | 0.01593 |  |  |  |  | twila_diff extracted, other blocks schematic |
-| settling | us |  | 1.978 |  |  |  | twila_diff extracted, other blocks schematic |
-| supply_step | mV | 0.821 | 0.735 | 0.281 | 0.428 | 0.08 | twila_diff extracted, other blocks schematic |
-| supply_current | uA | 316.3 |  |  |  |  | twila_diff extracted, other blocks schematic |
-| conformance_20v | % | 0.1988 | 0.609 | 0.08429 | 0.07941 | 0.6303 | twila_diff extracted, other blocks schematic |
-| stability | % | 0.0994 | 0.1627 | 0.114 | 0.3317 | 0.1212 | twila_diff extracted, other blocks schematic |
-| startup | us | 5.805 to 7.276 | 6.278 to 8.407 | 5.359 to 7.054 | 6.343 to 7.53 | 5.484 to 8.071 | twila_diff extracted, other blocks schematic |
-| loop_stability | % | 5.292 | 5.335 | 5.282 | 6.23 | 4.359 | twila_diff extracted, other blocks schematic |
-| load_triode | mV | 148.9 | 36.04 | 310.2 | 309.7 | 36.26 | twila_diff extracted, other blocks schematic |
-| load_tap_follower | mV | 6.152 | 6.142 | 6.284 | 6.515 | 5.92 | twila_diff extracted, other blocks schematic |
-| core_conformance | % | 0.09643 | 0.2662 | 0.2769 | 0.2652 | 0.2825 | twila_diff extracted, twila_ptat schematic |
+| Row | Limit | Unit | tt | ss | ff | ss_hot | ff_cold | Margin | Netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| function_typical | at most 3 | % | 0.3786 |  |  |  |  | 2.62 | twila_diff extracted, other blocks schematic |
+| slope_typical | 0.485 to 0.515 | V/dec | 0.4926 |  |  |  |  | 0.00765 | twila_diff extracted, other blocks schematic |
+| system | at most 3 | % | 0.4547 | 1.316 | 0.1803 | 0.112 | 1.315 | 1.68 | twila_diff extracted, other blocks schematic |
+| conformance | at most 3 | % | 0.3916 | 1.161 | 0.1775 | 0.1387 | 1.201 | 1.8 | twila_diff extracted, other blocks schematic |
+| slope | 0.485 to 0.515 | V/dec | 0.5002 | 0.4997 | 0.4964 | 0.4969 | 0.4999 | 0.0114 | twila_diff extracted, other blocks schematic |
+| drift | at most 15 | mV | 3.477 to 8.968 | 1.781 to 7.735 | 5.127 to 9.148 | 2.443 to 8.119 | 4 to 9.497 | 5.5 | twila_diff extracted, other blocks schematic |
+| offset | at most 0.03 | V | 0.01593 |  |  |  |  | 0.0141 | twila_diff extracted, other blocks schematic |
+| settling | at most 10 | us |  | 1.978 |  |  |  | 8.02 | twila_diff extracted, other blocks schematic |
+| supply_step | at most 5 | mV | 0.821 | 0.735 | 0.281 | 0.428 | 0.08 | 4.18 | twila_diff extracted, other blocks schematic |
+| supply_current | at most 500 | uA | 316.3 |  |  |  |  | 184 | twila_diff extracted, other blocks schematic |
+| conformance_20v (stretch) | at most 1 | % | 0.1988 | 0.609 | 0.08429 | 0.07941 | 0.6303 | 0.37 | twila_diff extracted, other blocks schematic |
+| stability | at most 1 | % | 0.0994 | 0.1627 | 0.114 | 0.3317 | 0.1212 | 0.668 | twila_diff extracted, other blocks schematic |
+| startup | at most 10 | us | 5.805 to 7.276 | 6.278 to 8.407 | 5.359 to 7.054 | 6.343 to 7.53 | 5.484 to 8.071 | 1.59 | twila_diff extracted, other blocks schematic |
+| loop_stability | at most 10 | % | 5.292 | 5.335 | 5.282 | 6.23 | 4.359 | 3.77 | twila_diff extracted, other blocks schematic |
+| model | at most 10 | mV | 1.941 | 1.822 | 3.859 | 3.354 | 1.763 | 6.14 | model against twila_diff extracted, other blocks schematic |
+| logic_bench | at most 0 |  | 0 |  |  |  |  | 0 | twila_ctrl RTL in Icarus, no corners |
+| logic_reset | at most 0 |  | 0 |  |  |  |  | 0 | twila_ctrl RTL in Icarus, no corners |
+| flow_setup | at least 0 | ns | 4.121 |  |  |  |  | 4.12 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
+| flow_hold | at least 0 | ns | 0.21 |  |  |  |  | 0.21 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
+| flow_route | at most 0 |  | 0 |  |  |  |  | 0 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
+| load_triode | at least 0 | mV | 148.9 | 36.04 | 310.2 | 309.7 | 36.26 | 36 | twila_diff extracted, other blocks schematic |
+| load_tap_follower | at most 10 | mV | 6.152 | 6.142 | 6.284 | 6.515 | 5.92 | 3.48 | twila_diff extracted, other blocks schematic |
+| system_vout_match | at most 3 | mV | 0.0473 | 0.0009681 | 0.03324 | 0.03061 | 0.03915 | 2.95 | twila_diff extracted, other blocks schematic |
+| system_atest_ptat | at most 3 | mV | 0.3569 | 0.2361 | 0.2092 | 0.05009 | 0.05659 | 2.64 | twila_diff extracted, other blocks schematic |
+| system_atest_idiff | at most 3 | mV | 1.051e-05 | 9.284e-06 | 2.336e-05 | 3.111e-05 | 7.21e-06 | 3 | twila_diff extracted, other blocks schematic |
+| system_atest_open | at least 0.1 | V | 0.7854 | 0.7627 | 0.8021 | 0.74 | 0.8289 | 0.64 | twila_diff extracted, other blocks schematic |
+| core_conformance | at most 3 | % | 0.09643 | 0.2662 | 0.2769 | 0.2652 | 0.2825 | 2.72 | twila_diff extracted, twila_ptat schematic |
 
-Every transistor row of the specification is met at all five corners. The system, model, logic and flow benches are built. Each was run alone with `signoff sim` (system and model at the five corners: system 0.11 to 1.32 %, model 1.8 to 3.9 mV; logic 0 failures and 0 unknown outputs; flow 4.12 ns setup and 0.21 ns hold slack, no violation). A whole `signoff run signoff/twila.toml` with all of them in has not been completed yet. The model row was run with `signoff sim` at the five corners (runs/model, worst 3.9 mV at ff) but not yet in a whole run, so it has no column in the table. `signoff run signoff/twila_diff.toml` ends SIGNOFF OPEN with DRC and LVS clean: the sign-off command credits the core row as extracted only when every block in its bench is drawn, and twila_ptat biases the drawn core from its schematic, so the row is listed in signoff/pending with its figures. Two findings stay listed there as well. Over 30 mismatch samples, 6 drift more than 15 mV after trim (`make yield`), and the subtracting mirror's cascodes leave saturation at tt and ff (diff_headroom bench).
+`signoff run signoff/twila.toml` passed every one of its 25 rows and caught its four planted faults (startup_removed by startup, sel_idiff_decode by system_atest_open, ctrl_trim_crossed by logic_bench and string_step_length by model). `signoff run signoff/twila_diff.toml` ends SIGNOFF OPEN with DRC and LVS clean and its layout fault caught by LVS: the sign-off command credits the core row as extracted only when every block in its bench is drawn, and twila_ptat biases the drawn core from its schematic, so the row is listed in signoff/pending with its figures. Three findings stay listed there as well. Over 30 mismatch samples, 6 drift more than 15 mV after trim (`make yield`), the subtracting mirror's cascodes leave saturation at tt and ff (diff_headroom bench), and the model draws no mismatch in its temperature terms.
 
 ## Layout
 
@@ -73,7 +88,7 @@ twila_diff is drawn by layout/twila_diff.tcl, one Magic script that places the k
 
 ## Tools
 
-The project needs ngspice 45, Magic, Netgen and KLayout, the SKY130 PDK (sky130A) under `PDK_ROOT`, Python 3 with NumPy and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL that something else failed.
+The project needs ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, OpenVAF, the SKY130 PDK (sky130A) under `PDK_ROOT`, Python 3 with NumPy and pytest, and the sign-off command `signoff`. `make datasheet-plots` also needs matplotlib, which CI does not install. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL that something else failed.
 
 ## Use
 
@@ -91,8 +106,9 @@ The project needs ngspice 45, Magic, Netgen and KLayout, the SKY130 PDK (sky130A
 | `make model-fits` | the model bench at the five corners and at -40 and 125 C at tt, recorded in runs/model |
 | `make model-records` | the 201-step staircase, the output from -40 to 125 C and a 1,000-part trim yield on the compiled model with those fits, recorded in runs/model |
 | `make blocks` | runs each block bench of benches/blocks.toml through `signoff sim` at the five corners (not part of CI) |
+| `make datasheet-plots` | redraws the datasheet's curves in doc/plots from a whole run in build/signoff/twila and the model's temperature record |
 | `python3 -m twila.trim READINGS.json` | the production trim from tester readings |
 
 The production trim (twila/trim.py) reads V_PTAT at the default slope code and writes the slope code that brings it nearest its design value, then reads the current out of ATEST in I_DIFF mode at (0.5 uA, 1.00 V), (50 uA, 1.00 V) and (50 uA, 0.40 V), takes A from the two pin currents and G from the two voltages, and writes the gain code nearest 0.50 V/decade. The trimmed bench (benches/trimmed.py) runs exactly this sequence on the circuit at 27 C and 3.3 V before it measures at the run's corner.
 
-Design notes are in doc/design_notes.md, the review table in doc/design_review.rst, and the Verilog-A model (model/twila.va), its fit and its bench in doc/model.md.
+The datasheet is doc/datasheet.md. Design notes are in doc/design_notes.md, the review table in doc/design_review.rst, and the Verilog-A model (model/twila.va), its fit and its bench in doc/model.md.

@@ -273,7 +273,7 @@ The first model scaled V_OUT itself by the gain and slope code ratios. Against t
 ## System fault not counted as caught
 Under tests/faults/sel_idiff_decode.patch the system bench found ATEST held by the I_DIFF gate in normal mode (atest_open_v 0.3 mV at tt) and withheld conformance_pct, as it must. In the whole run of signoff/twila.toml, signoff counted the five runs with no value as an error, not as the system row going from pass to fail, so the fault was reported as not caught. The entry was taken out of signoff/twila.toml and is listed in signoff/pending. The fix is to give the ATEST checks rows of their own and aim the fault at one of them.
 
-The ATEST checks and the OUT match are now rows of their own (system_vout_match, system_atest_ptat, system_atest_idiff and system_atest_open), and the bench exits 0 once both simulations ran, printing every check and withholding conformance_pct when one disagrees. In the whole run of 2026-12-24 the fault failed system_atest_open at all five corners (0.30 to 0.38 mV against at least 0.1 V), so it is caught.
+The ATEST checks and the OUT match are now rows of their own (system_vout_match, system_atest_ptat, system_atest_idiff and system_atest_open), and the bench exits 0 once both simulations ran, printing every check and withholding conformance_pct when one disagrees. In the whole runs of 2026-12-24 the fault failed system_atest_open at all five corners (0.30 to 0.38 mV against at least 0.1 V), so it is caught.
 
 ## Microvolt figures read as a missing unit prefix
 The first whole run with the new rows failed system_vout_match, because signoff takes a figure far below its limit as one printed without its prefix (0.047 mV against 3 mV at tt). The figure is right: both runs simulate the same circuit with the same codes and differ by tens of microvolts. The system bench now lists vout_match_mv and atest_idiff_error_mv, whose ATEST and OUT are one node in I_DIFF mode, as printed as they are.

@@ -1,0 +1,172 @@
+# TWILA datasheet
+
+TWILA is a temperature-compensated logarithmic amplifier for a power-controller die on SKY130. A 5 to 500 V rail drives the sense pin through an external 10 MOhm resistor, so the pin carries about 0.5 to 50 uA. The output moves 0.50 V for each decade of pin current, from about 0.19 V at 0.5 uA to 1.19 V at 50 uA, and drives the controller's ADC input (10 pF) directly. It runs from 3.0 to 3.6 V over a junction range of -40 to 125 C. Slope and gain are trimmed once at 27 C through the single ATEST pin, and the untrimmed intercept is stored by the controller. The circuit contains no op-amp.
+
+## Operation
+
+The pin current flows into a diode-connected pnp (Q1, 4 units), and 5 uA mirrored from the host's 20 uA bias flows into a second one (Q2, 96 units) in the same 10 x 10 array. Each diode voltage drives a PMOS source follower, whose source drives the gate of an NMOS converter held in triode at V_DS = 0.4 V by a companion device. The difference of the two converter currents is proportional to V_T ln(24 I_PIN / I_REF), because the follower shift, the threshold and the bulk term cancel between the two sides. A cascoded PMOS mirror subtracts the currents, and an output mirror of gain (56 + gain)/16 of 4 delivers the difference to OUT.
+
+The load is two triode NMOS halves in series. The gate of each half sits at 0.70 of its own drop plus the V_GS of a replica in weak inversion plus a floating V_PTAT, which is a PTAT current in a trimmed res_high_po string (R_X). The conductance of the load is therefore proportional to V_PTAT, which cancels V_T in the slope. The remaining first-order drift terms (V_DS, the replica's overdrive and the mobility ratio of converter and load) are nulled by the weighting of the bias current I_BG between I_PTAT and V_BE/R_1 against R_D's own temperature coefficient.
+
+```
+ pin ──► Q1 (4) ─► pmos follower ─► M1 triode ─┐ companions, V_DS = 0.4 V
+ ibias ► I_REF 5 uA ─► Q2 (96) ─► follower ─► M3 triode ─┘        │
+                                                    subtracting mirror, cascoded
+                                                             │
+                                       output mirror x(56+gain)/16 ──► out ──► 10 pF
+                                                                        │
+   twila_ptat: I_PTAT, I_BG ─────► twila_load: two series triode halves,
+                                   each gated at 0.70 of its own drop
+                                   + replica V_GS + floating V_PTAT (slope code)
+   twila_atest: replica V_PTAT or out ──► atest
+   twila_shift x10: gain[3:0], slope[3:0], sel_ptat, sel_idiff from vddl to vdd
+   twila_ctrl (1.8 V logic): TRIM and TEST registers ──► the ten level shifters
+```
+
+## Pins
+
+| Pin | Direction | Level | Use |
+|---|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V | analog supply and ground |
+| vddl | supply | 1.6 to 1.95 V | logic supply of the register and the level-shifter inputs |
+| pin | input | one V_EB, 0.45 to 0.9 V | sense current through the external 10 MOhm |
+| ibias | bias | vdd less one V_SG | 20 uA drawn out by the host, temperature-independent |
+| out | output | 0 to 1.5 V in operation | log output into 10 pF |
+| atest | analog | 0 to 1.5 V in operation | V_PTAT in V_PTAT mode, out itself in I_DIFF mode, open in normal mode |
+| gain[3:0], slope[3:0] | input | vddl | trim codes, from twila_ctrl |
+| sel_ptat, sel_idiff | input | vddl | test selects, from twila_ctrl, never both high |
+| clk, rst_n, cfg_we, cfg_addr, cfg_wdata[7:0], cfg_rdata[7:0] | bus | vddl | twila_ctrl's register bus, 50 MHz |
+
+## Register map
+
+twila_ctrl (rtl/twila_ctrl.sv) holds two registers. rst_n clears both asynchronously. cfg_rdata returns the register that cfg_addr selects without a clock.
+
+| cfg_addr | Name | Bits | Reset | Use |
+|---|---|---|---|---|
+| 0 | TRIM | [7:4] slope, [3:0] gain | 0x88 | slope code (R_X, V_PTAT) and gain code (output mirror) |
+| 1 | TEST | [1:0] mode, [7:2] read as 0 | 0x00 | 00 normal, 01 V_PTAT, 10 I_DIFF, 11 normal |
+
+A write that changes the mode drops both selects at that clock edge. Both stay low for two whole clock cycles, and the new select rises at the second edge after the write, so the two ATEST gates are never on together. A further mode change inside the gap restarts it. The outputs are flip-flops and reach the analog blocks through the ten level shifters, each of which holds its output at 0 while vddl is absent.
+
+## Electrical characteristics
+
+The conditions are those of the Pins table with the pin driven through 10 MOhm and OUT loaded with 10 pF. Every figure comes from a simulation. The whole-circuit rows ran in the whole run of signoff/twila.toml of 2026-12-24 on commit 5b3f643 (`signoff run`, SIGNOFF PASS for every row and for its four planted faults), with twila_diff from its extracted layout and the other blocks from their schematics. core_conformance ran in `signoff run signoff/twila_diff.toml` of the same day, with the extracted twila_diff biased by the schematic twila_ptat. The five corners are tt (27 C, 3.3 V), ss (-40 C, 3.0 V, passives high), ff (125 C, 3.6 V, passives low), ss_hot (125 C, 3.0 V, passives low) and ff_cold (-40 C, 3.6 V, passives high). A cell with a range holds the figures at both ends of the supply and temperature ranges at that corner. The drift is the change from 27 C at -40 and 125 C after trim, and the offset is the sigma of 30 mismatch samples at tt before trim. Rows judged at one corner only are left empty at the others, as the specification sets them. The register rows have no corners, and signoff files their figure under tt. The margin is the worst distance from the limit, in the row's unit.
+
+The table was printed by tools/datasheet_table.py from those two run folders.
+
+| Row | Limit | Unit | tt | ss | ff | ss_hot | ff_cold | Margin | Netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| function_typical | at most 3 | % | 0.3786 |  |  |  |  | 2.62 | twila_diff extracted, other blocks schematic |
+| slope_typical | 0.485 to 0.515 | V/dec | 0.4926 |  |  |  |  | 0.00765 | twila_diff extracted, other blocks schematic |
+| system | at most 3 | % | 0.4547 | 1.316 | 0.1803 | 0.112 | 1.315 | 1.68 | twila_diff extracted, other blocks schematic |
+| conformance | at most 3 | % | 0.3916 | 1.161 | 0.1775 | 0.1387 | 1.201 | 1.8 | twila_diff extracted, other blocks schematic |
+| slope | 0.485 to 0.515 | V/dec | 0.5002 | 0.4997 | 0.4964 | 0.4969 | 0.4999 | 0.0114 | twila_diff extracted, other blocks schematic |
+| drift | at most 15 | mV | 3.477 to 8.968 | 1.781 to 7.735 | 5.127 to 9.148 | 2.443 to 8.119 | 4 to 9.497 | 5.5 | twila_diff extracted, other blocks schematic |
+| offset | at most 0.03 | V | 0.01593 |  |  |  |  | 0.0141 | twila_diff extracted, other blocks schematic |
+| settling | at most 10 | us |  | 1.978 |  |  |  | 8.02 | twila_diff extracted, other blocks schematic |
+| supply_step | at most 5 | mV | 0.821 | 0.735 | 0.281 | 0.428 | 0.08 | 4.18 | twila_diff extracted, other blocks schematic |
+| supply_current | at most 500 | uA | 316.3 |  |  |  |  | 184 | twila_diff extracted, other blocks schematic |
+| conformance_20v (stretch) | at most 1 | % | 0.1988 | 0.609 | 0.08429 | 0.07941 | 0.6303 | 0.37 | twila_diff extracted, other blocks schematic |
+| stability | at most 1 | % | 0.0994 | 0.1627 | 0.114 | 0.3317 | 0.1212 | 0.668 | twila_diff extracted, other blocks schematic |
+| startup | at most 10 | us | 5.805 to 7.276 | 6.278 to 8.407 | 5.359 to 7.054 | 6.343 to 7.53 | 5.484 to 8.071 | 1.59 | twila_diff extracted, other blocks schematic |
+| loop_stability | at most 10 | % | 5.292 | 5.335 | 5.282 | 6.23 | 4.359 | 3.77 | twila_diff extracted, other blocks schematic |
+| model | at most 10 | mV | 1.941 | 1.822 | 3.859 | 3.354 | 1.763 | 6.14 | model against twila_diff extracted, other blocks schematic |
+| logic_bench | at most 0 |  | 0 |  |  |  |  | 0 | twila_ctrl RTL in Icarus, no corners |
+| logic_reset | at most 0 |  | 0 |  |  |  |  | 0 | twila_ctrl RTL in Icarus, no corners |
+| flow_setup | at least 0 | ns | 4.121 |  |  |  |  | 4.12 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
+| flow_hold | at least 0 | ns | 0.21 |  |  |  |  | 0.21 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
+| flow_route | at most 0 |  | 0 |  |  |  |  | 0 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
+| load_triode | at least 0 | mV | 148.9 | 36.04 | 310.2 | 309.7 | 36.26 | 36 | twila_diff extracted, other blocks schematic |
+| load_tap_follower | at most 10 | mV | 6.152 | 6.142 | 6.284 | 6.515 | 5.92 | 3.48 | twila_diff extracted, other blocks schematic |
+| system_vout_match | at most 3 | mV | 0.0473 | 0.0009681 | 0.03324 | 0.03061 | 0.03915 | 2.95 | twila_diff extracted, other blocks schematic |
+| system_atest_ptat | at most 3 | mV | 0.3569 | 0.2361 | 0.2092 | 0.05009 | 0.05659 | 2.64 | twila_diff extracted, other blocks schematic |
+| system_atest_idiff | at most 3 | mV | 1.051e-05 | 9.284e-06 | 2.336e-05 | 3.111e-05 | 7.21e-06 | 3 | twila_diff extracted, other blocks schematic |
+| system_atest_open | at least 0.1 | V | 0.7854 | 0.7627 | 0.8021 | 0.74 | 0.8289 | 0.64 | twila_diff extracted, other blocks schematic |
+| core_conformance | at most 3 | % | 0.09643 | 0.2662 | 0.2769 | 0.2652 | 0.2825 | 2.72 | twila_diff extracted, twila_ptat schematic |
+
+conformance_20v is the specification's stretch row, which gates nothing. load_triode, load_tap_follower and the system_ rows are checks of this design kept as rows. The model row compares the Verilog-A model with the transistors over the 5 to 500 V sweep, at the default codes and at gain 3 and slope 13.
+
+## Trim
+
+The tester works at 27 C and 3.3 V with IBIAS at 20 uA, through ATEST alone.
+
+1. With TEST = 01, ATEST shows the replica I_PTAT R_X at the default slope code 8. The slope code that brings V_PTAT nearest its design value (0.5727 V) is written to TRIM before anything else is read.
+2. With TEST = 10, ATEST is joined to OUT. The tester holds ATEST and forces the pin at (0.5 uA, 1.00 V), (50 uA, 1.00 V) and (50 uA, 0.40 V), and reads the current out of ATEST. The two pin currents give the converter gain A, the two voltages give the load conductance G free of the offset, and S = A ln 10 / G.
+3. The gain code that brings the least-squares slope over 5 to 500 V nearest 0.50 V/decade is written to TRIM, and TEST returns to 00.
+
+`python3 -m twila.trim READINGS.json` computes both codes from the tester's readings and rejects readings out of range, out of order or garbled, and a code that lands on 0 or 15 with more than half a step of error. The readings below are those of the trimmed bench in the whole run of signoff/twila.toml of 2026-12-24 on commit 5b3f643 (twila_diff extracted, other blocks schematic). Each corner is trimmed at 27 C and 3.3 V at its own process and passives.
+
+The table was printed by tools/trim_readings.py from that run folder.
+
+| Corner | V_PTAT at code 8 (V) | I_ATEST at 0.5 uA, 1.00 V (uA) | at 50 uA, 1.00 V (uA) | at 50 uA, 0.40 V (uA) | Slope code | Gain code |
+|---|---|---|---|---|---|---|
+| tt | 0.5727 | -25.642 | 6.408 | 25.885 | 8 | 9 |
+| ss | 0.5733 | -24.553 | 6.979 | 25.756 | 8 | 8 |
+| ff | 0.5721 | -26.849 | 5.716 | 26.013 | 8 | 10 |
+| ss_hot | 0.5728 | -25.377 | 6.068 | 25.323 | 8 | 9 |
+| ff_cold | 0.5726 | -25.990 | 6.667 | 26.426 | 8 | 9 |
+
+## Curves
+
+The curves were generated by tools/datasheet_plots.py (`make datasheet-plots`) from the whole run of signoff/twila.toml of 2026-12-24 on commit 5b3f643, and each names that run in its caption. The drift plot adds the model's temperature record as lines (runs/model/temperature.txt, model with the tt fits).
+
+![transfer at -40, 27 and 125 C](plots/transfer.png)
+
+![conformance error against pin current at each corner](plots/conformance.png)
+
+![output drift against temperature at 0.5 and 50 uA](plots/drift.png)
+
+![step response](plots/step.png)
+
+## Model
+
+model/twila.va is a Verilog-A model of the macro for OpenVAF, described in full in the model reference manual (TWILA behavioural model). At the default codes and its fit temperature it holds
+
+    V_OUT = V_0 + S x + C x^2,   x = log10(I_PIN / I_0),   I_0 = 5 uA
+
+with I_PIN the current of a pin junction of emission coefficient N. S and V_0 follow the PTAT law of the circuit, with residual first- and second-order temperature terms from fits at -40, 27 and 125 C at tt. The trim codes act on the load's linear image of the output through the gain ratio (56 + gain)/64 and the string ratio of V_PTAT, and the output is driven through R_OUT behind one internal pole.
+
+The model bench fits the parameters from block benches of twila_diff, twila_ptat and twila_load run at the same corner in the same run, compiles the model and runs it over the 5 to 500 V staircase beside the transistors, at the default codes and at gain 3 and slope 13, which the fit never sees. The table below was printed by tools/model_parameters.py from the whole run of signoff/twila.toml of 2026-12-24 on commit 5b3f643. Each corner is fitted at its own temperature, so V_PTAT is 0.446 V at the cold corners and 0.760 V at the hot ones.
+
+| Parameter | Unit | tt | ss | ff | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| S | V/decade | 0.4925 | 0.4991 | 0.4813 | 0.4892 | 0.4921 |
+| V_0 (I_0 = 5 uA) | V | 0.7071 | 0.7294 | 0.6839 | 0.6957 | 0.7156 |
+| C | mV/decade^2 | -5.75 | -16.63 | -2.56 | -0.92 | -16.58 |
+| R_OUT | kOhm | 30.7 | 27.1 | 36.0 | 37.8 | 25.7 |
+| V_PTAT | V | 0.5727 | 0.4460 | 0.7596 | 0.7600 | 0.4457 |
+| V_OVR | mV | 15.7 | -0.2 | 43.8 | 44.9 | 0.1 |
+| N (pin junction) |  | 1.0157 | 1.0148 | 1.0182 | 1.0185 | 1.0145 |
+| fit residual | mV | 0.48 | 1.21 | 0.22 | 0.42 | 1.14 |
+| model against transistors (row model) | mV | 1.94 | 1.82 | 3.86 | 3.35 | 1.76 |
+
+The longer records run on the compiled model with the fits of `make model-fits` (runs/model) and are model figures, not transistor figures. Over the 201-step staircase the conformance is 0.07 to 1.24 % at the five corners. From -40 to 125 C in 5 C steps at tt the output stays within 7.55 mV of its 27 C value. A 1,000-part trim yield drawn from the offset, V_PTAT and slope spreads passes every part (slope code 4 to 13, gain code 6 to 12, drift 7.0 to 8.4 mV), but the model draws no mismatch in its temperature terms, so it does not judge the drift spread of the transistor samples (Open items).
+
+## Layout
+
+twila_diff is drawn by layout/twila_diff.tcl with the kit's Magic device generators. The 10 x 10 pnp array has Q1's four units at its centre, and the follower, converter and companion pairs and the subtracting mirror stand in common centroid with shorted dummies. In `signoff run signoff/twila_diff.toml` of 2026-12-24 its DRC and LVS are clean, its extracted netlist is the one every whole-circuit bench simulates, and the block is 0.285 mm2 (twila_diff.area_um2, 285,490 um2). The other analog blocks (twila_ptat, twila_load, twila_atest and the ten twila_shift) are not drawn. They are simulated from their schematics, with junction areas and estimated wire capacitance, and their area is not known yet.
+
+The register went through the stock OpenROAD flow for sky130hd in the flow bench of the same whole run (flow/run.py). It holds 124 cells, 14 of them flip-flops, with 1,185 um2 of cells on a 60 x 60 um die (50 % utilisation). With a 5 % derate the worst setup slack at the slow corner is 4.12 ns and the worst hold slack at the fast corner is 0.21 ns for the 20 ns clock, and routing, antenna and KLayout DRC report no violation. The flow's own `make lvs` fails as installed, so the register has had no LVS.
+
+The picture below was generated by layout/plot.py (`make layout-plot`) from the GDS that `make layout` writes.
+
+![twila_diff as drawn](twila_diff_layout.png)
+
+## Power-up
+
+The output and ATEST are not clamped during power-up. The power-up record (`make powerup`, runs/powerup, every block from its schematic, with 500 V on the rail) brings up vdd, vddl, IBIAS and the pin in five orders and ramps both supplies in 1 us and in 1 ms. The output peaks at 2.12 V at tt and at up to 2.71 V at ss, and ATEST peaks at 2.14 V at tt and at up to 2.35 V at ff_cold, before both settle. In every order the output is within 10 mV of its final value at most 26 us after the last of the supplies, the bias and the pin starts to rise, and it settles to within 0.004 mV of the value it reaches when everything starts together. The ADC input must tolerate these levels while the supplies come up, and the controller should ignore the output until then.
+
+## Open items
+
+The first four items are listed in signoff/pending, which CI prints. The last two are outside what this release draws and checks.
+
+| Item | Status |
+|---|---|
+| core_conformance credited as extracted | The sign-off command credits the core row as extracted only when every block of its bench is drawn, and the core bench biases the extracted twila_diff from the schematic twila_ptat. The row is therefore open as a fault of the tool. Its figure on the extracted twila_diff is 0.096 to 0.283 % at the five corners against 3 %. |
+| drift over mismatch | In the 30-sample trimmed record at tt (`make yield`, runs/yield, schematic), 6 samples drift more than 15 mV from their 27 C value, the worst by 19.4 mV at 50 uA and -40 C. The specification's drift row, judged at each process corner without mismatch, is met. The voltage-referred part of the offset (9.9 mV sigma computed against a plan of 7 mV) drifts as 1/T after a trim at 27 C. |
+| subtracting mirror cascodes | The cascodes of the subtracting mirror sit 0.26 to 0.74 V inside triode at tt and ff (diff_headroom bench, schematic), because their gate bias is one weak diode that does not track the units. No row fails. |
+| model drift spread | The model draws no mismatch in its temperature terms, so its 1,000-part yield does not judge the drift spread above. |
+| undrawn blocks | twila_ptat, twila_load, twila_atest and twila_shift have no layout, so their area and their extracted figures are not known. |
+| register LVS | The stock flow's `make lvs` fails as installed, so the routed register has no LVS. |
+
+The mixed process corners (fs and sf at both temperature ends) were run once outside CI in `make crossings` (runs/crossings, schematic), where the trimmed drift reached 13.5 mV at fs and 125 C. Noise was not simulated.
