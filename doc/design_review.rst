@@ -1,7 +1,7 @@
 TWILA design review
 ===================
 
-The plan was read against the specification before any circuit was drawn, and concrete cases were worked from the kit's model cards without simulation. A second reading of the revised plan added R2-1 to R2-5, and two reviews of simulated results added R3-1 to R3-7 and R4-1 to R4-6. Each finding below was then run on the first-cut schematic where a short simulation could show it, as the last column says. "Not run yet" means that no bench covers the case at this stage.
+The plan was read against the specification before any circuit was drawn, and concrete cases were worked from the kit's model cards without simulation. A second reading of the revised plan added R2-1 to R2-5, and two reviews of simulated results added R3-1 to R3-7 and R4-1 to R4-6. Each finding below was first run on the first-cut schematic where a short simulation could show it, and the last column names the bench, row or record that now covers it, and the run behind each figure it gives.
 
 .. list-table::
    :header-rows: 1
