@@ -19,11 +19,12 @@ import numpy  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
 
 from twila import measure  # noqa: E402
 import trimmed  # noqa: E402
+from results_table import CORNERS  # noqa: E402
 
-CORNERS = ["tt", "ss", "ff", "ss_hot", "ff_cold"]
 CORNER_TEMPS = {"tt": 27, "ss": -40, "ff": 125, "ss_hot": 125, "ff_cold": -40}
 OUT = ROOT / "doc" / "plots"
 SIZE = (6.0, 3.6)

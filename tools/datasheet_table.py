@@ -71,9 +71,8 @@ def main(argv):
             worst = margin(spec, numbers)
             stretch = " (stretch)" if spec.get("stretch") else ""
             cells = [cell(corners.get(corner, [])) for corner in CORNERS]
-            where = NO_CORNERS.get(bench_of(spec), netlist)
-            if bench_of(spec) == "model":
-                where = f"model against {netlist}"
+            bench = bench_of(spec)
+            where = f"model against {netlist}" if bench == "model" else NO_CORNERS.get(bench, netlist)
             print(f"| {row}{stretch} | {limit_text(spec)} | {units[row]} | " + " | ".join(cells)
                   + f" | {'' if worst is None else f'{worst:.3g}'} | {where} |")
 

@@ -6,11 +6,12 @@
 The figures are those that benches/model.py prints after its fit; a corner whose log lacks one of
 them stops the script.
 """
-import re
 import sys
 from pathlib import Path
 
-CORNERS = ["tt", "ss", "ff", "ss_hot", "ff_cold"]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from results_table import CORNERS, command_figures  # noqa: E402
 
 # printed name, datasheet name, unit, format
 PARAMETERS = [
@@ -26,25 +27,11 @@ PARAMETERS = [
 ]
 
 
-def figures(log_path):
-    if not log_path.exists():
-        sys.exit(f"model_parameters: {log_path} not found; run signoff first")
-    found = {}
-    for line in log_path.read_text().splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                sys.exit(f"model_parameters: {log_path}: unparsed value in {line!r}")
-    return found
-
-
 def main(argv):
     if len(argv) != 2:
         sys.exit("usage: model_parameters.py SIGNOFF_RUN_FOLDER")
     run = Path(argv[1])
-    columns = {corner: figures(run / "spec" / "model" / corner / "command.log") for corner in CORNERS}
+    columns = {corner: command_figures(run / "spec" / "model" / corner / "command.log") for corner in CORNERS}
     print("| Parameter | Unit | " + " | ".join(CORNERS) + " |")
     print("|---|---|" + "---|" * len(CORNERS))
     for key, name, unit, form in PARAMETERS:

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Print the rows of a signoff run as a markdown table, one column a corner."""
 import csv
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -22,6 +23,21 @@ def read(folder):
             units[record["row"]] = record["unit"]
             netlists[record["row"]].add(record["netlist"])
     return values, units, netlists
+
+
+def command_figures(log_path):
+    """Every "name = number" line that a command bench printed to its log."""
+    if not Path(log_path).exists():
+        sys.exit(f"{log_path} not found; run signoff first")
+    found = {}
+    for line in Path(log_path).read_text().splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                sys.exit(f"{log_path}: unparsed value in {line!r}")
+    return found
 
 
 def cell(entries):

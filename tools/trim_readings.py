@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Print the tester's readings and codes from the trimmed bench of a signoff run, one row a corner."""
-import re
 import sys
 from pathlib import Path
 
@@ -8,14 +7,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
-from datasheet_plots import CORNERS, staircase  # noqa: E402
+from datasheet_plots import staircase  # noqa: E402
+from results_table import CORNERS, command_figures  # noqa: E402
 
 
 def figure(log, name):
-    match = re.search(rf"^{name} = (\S+)$", log, re.MULTILINE)
-    if not match:
+    if name not in log:
         sys.exit(f"trim_readings: {name} missing from the trimmed bench's log")
-    return float(match.group(1))
+    return log[name]
 
 
 def main(argv):
@@ -27,10 +26,7 @@ def main(argv):
     print("|---|---|---|---|---|---|---|")
     for corner in CORNERS:
         folder = run / "spec" / "trimmed" / corner
-        log_path = folder / "command.log"
-        if not log_path.exists():
-            sys.exit(f"trim_readings: {log_path} not found; run signoff first")
-        log = log_path.read_text()
+        log = command_figures(folder / "command.log")
         readings = staircase(folder / "idiff.txt")[:, 0] * 1e6
         cells = [f"{figure(log, 'v_ptat_read_v'):.4f}"] + [f"{value:.3f}" for value in readings]
         cells += [f"{figure(log, 'slope_code'):.0f}", f"{figure(log, 'gain_code'):.0f}"]
