@@ -91,8 +91,9 @@ def main():
         if re.search(r"^\[ERROR|^Error", text, re.MULTILINE):
             raise FlowError(f"errors in {WORK / f'timing_{check}.log'}")
         figures[name] = number(r"^slack = (\S+)$", text, f"{name} from timing_{check}.log")
-        antenna = number(r"Found (\d+) net violations", text, "antenna net violations")
-        antenna += number(r"Found (\d+) pin violations", text, "antenna pin violations")
+        if check == "max":
+            antenna = number(r"Found (\d+) net violations", text, "antenna net violations")
+            antenna += number(r"Found (\d+) pin violations", text, "antenna pin violations")
 
     # routing and layout violations
     route = json.loads((logs / "5_2_route.json").read_text())

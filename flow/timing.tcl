@@ -11,4 +11,7 @@ set check $::env(TIMING_CHECK)
 report_checks -path_delay $check -group_path_count 3 -format full_clock_expanded -digits 3
 puts "slack = [format %.4f [worst_slack -$check]]"
 
-check_antennas
+# antennas do not depend on the corner, so the setup session checks them alone
+if {$check eq "max"} {
+    check_antennas
+}
