@@ -108,8 +108,10 @@ xmb1 nbn ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=11 ps=
 xmb2 nbn nbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21 $ low overdrive nmos bias diode
 xmb3 vbpc nbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21 $ 5 ua into the cascode bias diode
 xmb4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=3 ps=3 $ a fifth of the unit leaves the unit about 0.4 v of v_sd
-xmb5 vsc vsc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=2 ps=2 $ weaker still, the subtracting mirror's units keep 0.4 v at ss and -40 c
-xmb6 vsc nbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21 $ 5 ua into the mirror cascode bias diode
+xrb5 vdd nsc1 vss sky130_fd_pr__res_high_po w=2 l=118.4 $ 20 kohm, the units' drop at half their current
+xmb5 nsc2 nsc2 nsc1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 nf=2 ad=20 as=20 pd=41 ps=41 $ half a subtracting mirror unit
+xrb6 nsc2 vsc vss sky130_fd_pr__res_high_po w=1 l=374.4 $ fixed drop, about 0.6 v at 5 ua; balances the units at ss against the pin-side cascodes at ff
+xmb6 vsc nbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21 $ 5 ua through the mirror cascode bias stack
 
 * reference current, a quarter of ibias
 xmr0 nref ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=11 ps=11 $ one bias unit, i_ref = ibias/4

@@ -8,7 +8,7 @@ set devices {
     mb2   n  20   2   1  1  nbn   nbn   vss   vss
     mb3   n  20   2   1  1  vbpc  nbn   vss   vss
     mb4   p   2   4   1  1  vbpc  vbpc  vdd   vdd
-    mb5   p   1   8   1  1  vsc   vsc   vdd   vdd
+    mb5   p  40   8   2  1  nsc2  nsc2  nsc1  vdd
     mb6   n  20   2   1  1  vsc   nbn   vss   vss
     mr0   p  10   4   1  1  nref  ibias vdd   vdd
     mr1   p  40   4   1  1  dref  vbpc  nref  vdd
@@ -84,6 +84,8 @@ set devices {
     rsp4  r   4 118.4 1  4  vdd   -     nssp4 vss
     rsa1  r   2 236.8 1  8  vdd   -     nssa1 vss
     rsb1  r   2 236.8 1  8  vdd   -     nssb1 vss
+    rb5   r   2 118.4 1  4  vdd   -     nsc1  vss
+    rb6   r   1 374.4 1 12  nsc2  -     vsc   vss
 }
 
 set ports {vdd vss pin ibias out vbpc vptpc vbgp g0 g0b g1 g1b g2 g2b g3 g3b}
@@ -111,6 +113,7 @@ set floorplan {
     }
     {
         {r vss one {rsr1 rsp1 rsp2 rsr2 rsa1 rsb1 rsr3 rsp3 rsp4 rsr4}}
+        {r vss one {rb5 rb6}}
         {p vdd one {dummy mf0 mf3 mf3 mf0 dummy}}
         {n vss one {dummy mc1 mc2 dummy mc0 msu}}
         {n vss one {dummy mb2 mb3 mb6 dummy}}
