@@ -26,7 +26,7 @@ blocks:
 
 # records under runs/, failures too: each file starts with its command and ends with its exit status
 CROSSINGS := ff_hot_low ss_cold_high ff_cold_nominal fs_cold fs_hot sf_cold sf_hot
-CROSSING_BENCHES := ptat_dc diff_headroom atest_dc shift_dc slope_terms
+CROSSING_BENCHES := ptat_dc saturation atest_dc shift_dc slope_terms
 record = mkdir -p runs/$(1) && { echo "$$ $(2)"; $(2) 2>&1; echo "exit status $$?"; } > runs/$(1)/$(3).txt
 
 crossings:

@@ -33,13 +33,13 @@ DEVICES = [
 ]
 
 
-def located():
-    """Each listed schematic device with the name of one of its fingers in the run's netlist."""
+def located(names=DEVICES):
+    """Each named schematic device with the name of one of its fingers in the run's netlist."""
     schematic = saturation.mos_devices((ROOT / "circuit" / "twila_diff.spice").read_text(), "twila_diff")
     by_name = {device[0]: device for device in schematic}
     netlist = saturation.mos_devices(Path(environment("SIGNOFF_NETLIST")).read_text(), "twila_diff")
     found = []
-    for name in DEVICES:
+    for name in names:
         if name not in by_name:
             raise saturation.SaturationError(f"{name} is not in circuit/twila_diff.spice")
         wanted = by_name[name]
@@ -47,7 +47,7 @@ def located():
     return found
 
 
-def deck(devices):
+def deck(devices, startup):
     lines = []
     for label, current in CURRENTS.items():
         lines += [f"alterparam pin_current = {current:g}", "reset", "tran 0.5u 60u"]
@@ -55,6 +55,8 @@ def deck(devices):
             for parameter in ("vds", "vdsat"):
                 lines.append(f"let p = {saturation.probe(BLOCK, finger, model, parameter)}")
                 lines.append(f'echo "{parameter}_{label}_{index} = $&p"')
+        lines.append(f"let p = {saturation.probe(BLOCK, startup[1], startup[2], 'id')}")
+        lines.append(f'echo "leak_{label} = $&p"')
     control = "\n".join(lines)
     return f"""TWILA saturation of the difference block's current sources and cascodes
 {model_header()}
@@ -80,12 +82,14 @@ set num_threads=1
 
 def main():
     devices = located()
+    startup = located(["xmsu"])[0]
     path = Path(environment("SIGNOFF_DIR")) / "saturation.sp"
-    path.write_text(deck(devices))
+    path.write_text(deck(devices, startup))
     run(path)
 
     expected = [f"{parameter}_{label}_{index}" for label in CURRENTS
                 for index in range(len(devices)) for parameter in ("vds", "vdsat")]
+    expected += [f"leak_{label}" for label in CURRENTS]
     values = saturation.read_probes(path.with_suffix(".log").read_text(), expected)
     worst = None
     for label in CURRENTS:
@@ -94,6 +98,8 @@ def main():
             print(f"{name}_{label}_mv = {margin:.4g}")
             worst = margin if worst is None else min(worst, margin)
     print(f"margin_mv = {worst:.4g}")
+    leak = max(abs(values[f"leak_{label}"]) for label in CURRENTS) * 1e9
+    print(f"startup_leak_na = {leak:.4g}")
 
 
 if __name__ == "__main__":
