@@ -32,7 +32,7 @@ foreach rail 5 500
   let vsample = v(sample)
   let track = v(track)
   let iprobe = v(probe)
-  wrdata adc_sample_$rail.txt vout vsample track iprobe
+  wrdata adc_sample_{$rail}.txt vout vsample track iprobe
 end
 .endc
 .end

@@ -239,7 +239,21 @@ The last row is the one kept. The resized companion replica alone moved the slop
 `make yield` runs the yield_trimmed bench of benches/blocks.toml on 30 mismatch samples at tt. Each sample is trimmed at 27 C by twila/trim.py, as the tester would do it, and then read at -40 and 125 C. The record is in runs/yield/tt.txt (schematic). Conformance after trim stayed between 0.32 and 0.48 %. The worst drift of a sample ran from 5.1 to 19.4 mV, and 6 of the 30 samples drifted more than 15 mV, mostly at 50 uA and -40 C (sigma 5.5 mV there, against 4.3 mV at 0.5 uA). This is the drift that the design review, item R4-2, predicts. A voltage-referred offset reaches the output as S V_os/(V_T ln 10), which a trim at 27 C removes only at 27 C. The offset table gives 9.9 mV of voltage-referred sigma, against the 7 mV that the plan allows. The specification's drift row is judged at the five corners without mismatch and is met, but the yield record shows that about one die in five would miss it. This stays listed in signoff/pending under the key yield_drift.
 
 ## Subtracting mirror cascodes out of saturation at tt and ff
-The diff_headroom bench (benches/blocks.toml) prints the saturation margin of every current source and cascode of twila_diff after a ramp, at 0.5 and 50 uA. At ss every margin is positive, with 82 mV at the least. At tt the pin-side cascode of the subtracting mirror sits 0.26 V inside triode at 0.5 uA, and at ff both the reference-side and pin-side cascodes sit 0.59 to 0.74 V inside it. Their gate bias comes from one weak PMOS diode (w=1, l=8 at 5 uA), whose V_SG moves by about 0.5 V between ss and tt, far more than the mirror units' own V_SG. The units still see the same V_SD on both sides (within 3 mV at tt), so no row moves, but the mirror loses its cascode's output resistance at the fast corners. A bias stack that copies a unit, its degeneration and a fixed 0.4 V drop would track the units at every corner. It is not built yet, and the case stays listed in signoff/pending under the key diff_cascode_bias.
+The diff_headroom block bench printed the saturation margin (|V_DS| less the model's |V_DSAT|) of every current source and cascode of twila_diff after a ramp, at 0.5 and 50 uA. At ss every margin was positive, with 82 mV at the least. At tt the pin-side cascode of the subtracting mirror sat 0.26 V inside triode at 0.5 uA, and at ff both the reference-side and pin-side cascodes sat 0.59 to 0.74 V inside it. Their gate came from one weak PMOS diode (w=1, l=8 at 5 uA), whose V_SG moves by about 0.5 V between ss and tt, far more than the mirror units' own V_SG. The units still saw the same V_SD on both sides (within 3 mV at tt), so no row moved, but the mirror lost its cascodes' output resistance at the hot corners.
+
+The cascode gate vsc now comes from a stack that copies a unit. A 20 kOhm res_high_po (xrb5), a PMOS diode of half a unit (xmb5, w=40, l=8, nf=2) and a fixed drop of about 0.6 V in a second res_high_po (xrb6, w=1, l=374.4) carry the 5 uA of xmb6. At half the current, half a unit runs at the unit's density, and twice the degeneration gives the units' own drop, so the stack follows the units' V_SG and degeneration over process and temperature. The unit's V_SD is then its own V_SG plus the fixed drop less the cascode's V_SG. The pin-side cascodes see what the output mirror's diode leaves above n1, which is least at 125 C, while the units need the most room at ss and -40 C, so the drop was set to balance those two ends. The stack draws no more current than the diode it replaces.
+
+The saturation bench (benches/saturation.py) replaces diff_headroom and is a row of signoff/twila.toml: the least margin of every current source and cascode must be 50 mV at every corner. It finds each device in the run's netlist by its nets, so it runs on the extracted twila_diff. Figures from `signoff sim signoff/twila.toml saturation --corner C` on the extracted twila_diff with the other blocks from their schematics:
+
+| Corner | Least margin | Device | Least of the mirror units | Least of the mirror cascodes |
+|---|---|---|---|---|
+| tt | 129.8 mV | xmo1 at 50 uA | 306 mV | 289 mV |
+| ss | 81.8 mV | xmo1 at 50 uA | 124 mV | 425 mV |
+| ff | 84.9 mV | xmcsp1 at 0.5 uA | 468 mV | 84.9 mV |
+| ss_hot | 188.3 mV | xmcsp1 at 0.5 uA | 430 mV | 188 mV |
+| ff_cold | 75.5 mV | xmo1 at 50 uA | 171 mV | 314 mV |
+
+The planted fault cascode_single_diode returns the gate to the single diode in the schematic and the layout. It puts the pin-side cascode 256 mV inside triode at tt, 738 mV at ff and 625 mV at ss_hot, and the saturation row catches it.
 
 ## Whole circuit with the register in the run
 The system bench (benches/system.py) runs every analog block as transistors with twila_ctrl acting through d_cosim. The bench compiles rtl/twila_ctrl.sv and the wrapper benches/twila_ctrl_cosim.sv with Icarus into its run folder, because d_cosim takes one input and one output vector. The bus lines are PWL sources at vddl levels with 1 ns edges, read through an adc_bridge. The register's outputs leave through a dac_bridge at vddl levels, with 1 ns edges, into the sky130hd buffers of the harness. The 50 MHz clock runs for five cycles around each write and stays low otherwise.
