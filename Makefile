@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all transfer test pytest signoff blocks crossings powerup yield system-cpu layout layout-plot logic flow clean model-fits model-records datasheet-plots
+.PHONY: all transfer test pytest signoff blocks crossings powerup yield psrr-tran system-cpu layout layout-plot logic flow clean model-fits model-records datasheet-plots
 
 all: transfer
 
@@ -41,6 +41,9 @@ powerup:
 
 yield:
 	@$(call record,yield,signoff sim benches/blocks.toml yield_trimmed --corner tt,tt)
+
+psrr-tran:
+	@$(call record,psrr,signoff sim benches/blocks.toml psrr_tran --corner tt --out build/psrr_tran.tt,tt)
 
 system-cpu:
 	@$(call record,system,signoff sim signoff/twila.toml system --corner ss --out build/system.ss && grep -h '^note: cpu time' build/system.ss/spec/system/ss/command.log,ss_cpu)

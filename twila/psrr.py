@@ -119,3 +119,27 @@ def check_state(ratio, tolerance=STATE_TOLERANCE):
     if not math.isfinite(ratio) or abs(ratio - 1) > tolerance:
         raise MeasureError(f"I_PTAT at {ratio:.3g} of design, outside {1 - tolerance:g} to {1 + tolerance:g}")
     return ratio
+
+
+def sine_amplitude(time, values, frequency, cycles=4):
+    """Amplitude of the component at frequency over the last whole cycles, fitted with an offset and a slope."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or len(time) < 2:
+        raise MeasureError("time and values must be two columns of the same length")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(values)):
+        raise MeasureError("values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise")
+    period = 1 / frequency
+    start = time[-1] - cycles * period
+    if start < time[0] - 1e-12 * period:
+        raise MeasureError(f"record of {time[-1] - time[0]:g} s holds fewer than {cycles} cycles of {frequency:g} Hz")
+    inside = time >= start
+    if np.count_nonzero(inside) < 8 * cycles:
+        raise MeasureError(f"{np.count_nonzero(inside)} points over {cycles} cycles, too few for a fit")
+    phase = 2 * math.pi * frequency * time[inside]
+    offset = time[inside] - start
+    basis = np.column_stack([np.ones_like(phase), offset, np.sin(phase), np.cos(phase)])
+    solution, *_ = np.linalg.lstsq(basis, values[inside], rcond=None)
+    return float(math.hypot(solution[2], solution[3]))
