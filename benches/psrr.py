@@ -40,6 +40,10 @@ SUSPECTS = {
     "load_taps": [("xdut.xload.ta", "xdut.xload.mid"), ("xdut.xload.tb", "out")],
 }
 
+# signal nodes, watched but never held
+WATCH = [("xdut.xload.sb15", "xdut.xload.bb"), ("xdut.xload.sa15", "xdut.xload.ba"),
+         ("xdut.xdiff.d3", "0"), ("xdut.xdiff.x", "0")]
+
 # paths that cancel in part, so each one is judged with the others held as well
 PTAT_LINES = [("xdut.vptp", "vdd"), ("xdut.vptpc", "vdd"), ("xdut.vbgp", "vdd")]
 COMBINED = {
@@ -192,7 +196,7 @@ def main():
         voltages = power_up(work, label, rail)
         for group, quiet in groups.items():
             name = f"ac_{label}_{group}"
-            watch = [pair for pairs in SUSPECTS.values() for pair in pairs] if args.paths and group == "all" else ()
+            watch = [pair for pairs in SUSPECTS.values() for pair in pairs] + WATCH if args.paths and group == "all" else ()
             string, level, (frequency, transfer) = ac_run(work, name, rail, voltages, quiet, watch)
             # the ac run must sit in the state that the ramp reached
             ratio = psrr.check_state(string / design)

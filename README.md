@@ -100,6 +100,7 @@ The project needs ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, Yosys, Ope
 | `make crossings` | each block's short bench at the crossings beyond the five corners, and the trimmed drift at the mixed process corners, recorded in runs/crossings |
 | `make powerup` | supply orders, late bias, a live pin before the supply and 1 us and 1 ms ramps, recorded in runs/powerup |
 | `make yield` | 30 mismatch samples trimmed by twila/trim.py and read at -40 and 125 C, recorded in runs/yield |
+| `make psrr-tran` | a 50 mV sine on vdd at 100 kHz and 1 MHz against the AC supply rejection at tt, recorded in runs/psrr |
 | `make system-cpu` | the system bench at ss with its CPU time, recorded in runs/system |
 | `make logic` | runs the register testbench (benches/logic/twila_ctrl_tb.sv) in Icarus and prints failures and unknown outputs |
 | `make flow` | takes the register through the stock OpenROAD flow for sky130hd into build/flow and prints slack and violations |

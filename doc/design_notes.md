@@ -277,3 +277,43 @@ The ATEST checks and the OUT match are now rows of their own (system_vout_match,
 
 ## Microvolt figures read as a missing unit prefix
 The first whole run with the new rows failed system_vout_match, because signoff takes a figure far below its limit as one printed without its prefix (0.047 mV against 3 mV at tt). The figure is right: both runs simulate the same circuit with the same codes and differ by tens of microvolts. The system bench now lists vout_match_mv and atest_idiff_error_mv, whose ATEST and OUT are one node in I_DIFF mode, as printed as they are.
+
+## Supply ripple reaching the output
+The psrr bench (benches/psrr.py, rows psrr_100k and psrr_1m) powers the circuit up by a 20 us ramp and takes every node's voltage at 60 us as the starting guess of an operating point. The bench fails unless the floating string's drop there is within 25 % of design (I_PTAT 0.976 of design at tt) and OUT agrees with the ramp's end within 3 mV. It then drives vdd with a unit AC source from 1 kHz to 10 MHz, with the pin at 0.5 and 50 uA (5 and 500 V through 10 MOhm), 10 pF on OUT and the host's 20 uA sink on ibias. The figures below are the least rejection from 1 kHz to 100 kHz and the rejection at 1 MHz, in dB (`signoff sim signoff/twila.toml psrr --corner C`, twila_diff extracted, other blocks schematic).
+
+| Corner | to 100 kHz, 0.5 uA | to 100 kHz, 50 uA | 1 MHz, 0.5 uA | 1 MHz, 50 uA |
+|---|---|---|---|---|
+| tt | 32.2 | 21.4 | 19.8 | 18.3 |
+| ss | 27.0 | 16.8 | 13.8 | 14.0 |
+| ff | 35.6 | 26.8 | 23.8 | 20.9 |
+| ss_hot | 27.6 | 20.0 | 22.8 | 21.3 |
+| ff_cold | 29.2 | 17.3 | 14.4 | 15.6 |
+
+Both rows are missed at every corner and stand in signoff/pending. The ripple at OUT rises by about 20 dB a decade from 1 kHz, so every path is capacitive, and it is largest at 50 uA, because the paths change the gain and OUT sits highest there. `make psrr-tran` drives a 50 mV sine on vdd at 100 kHz and at 1 MHz after the ramp and fits OUT's amplitude over the last four cycles. It agrees with the AC figure within 0.013 dB at both pin currents (runs/psrr/tt.txt, tt, twila_diff schematic).
+
+### Coupling path
+The psrr_paths bench of benches/blocks.toml (twila_diff schematic) prints the ripple of each bias node against the rail that its gates are referred to, and the rejection that remains when nodes are held to that rail by 1 F, which leaves the operating point alone. Three paths carry vdd to OUT.
+- The PTAT mirror's gate lines. The core's branch current moves with vdd through capacitance, and the diode that sets vptp passes the change on. vptp moves against vdd by -61 dB at 10 kHz and -44 dB at 100 kHz, and vptpc, 175 kOhm further down the same branch, by -46 and -28 dB. Every I_PTAT copy follows. The load's floating strings carry the largest share, and their drop moves by -43 dB at 10 kHz and -25 dB at 100 kHz, that is 9 % of V_PTAT per volt of ripple at 100 kHz. The string sets the load's gate drive, so the ripple reaches OUT as a change of the load's conductance. vbgp follows vdd far better (-61 dB at 100 kHz), because the V_BE/R_1 loop holds it.
+- The companion gate gc of twila_diff. gc is referred to vss and is driven through the replica diode and R_D, while the companions' gate-drain capacitance ties it to n1 and nr, which follow vdd. gc moves by -34 dB at 100 kHz, and the converters' V_DS and I_DIFF follow it. The drawn block adds 118 fF of wiring from n1 to gc and 47 fF from ibias (extraction of the psrr run), which is why the extracted block gives 18.3 dB at 1 MHz and tt against 25.7 dB with its schematic.
+- The subtracting mirror's cascode gate vsc at tt. Its weak diode moves by 4.3 % of the ripple against vdd from DC on, and the cascodes that it drives sit in triode at tt (the subtracting mirror cascode entry above). At ss, where the cascodes are saturated, it carries nothing.
+
+The first two paths move OUT in opposite directions and cancel in part, so each one held alone gains little or even loses. Held together they show the share of each (psrr_paths, 100 kHz / 1 MHz in dB, worst of both pin currents).
+
+| Held to its rail | tt | ss |
+|---|---|---|
+| nothing | 23.2 / 25.7 | 18.2 / 16.4 |
+| vptp, vptpc, vbgp | 31.4 / 19.5 | 33.2 / 16.3 |
+| gc | 20.2 / 19.3 | 16.5 / 14.2 |
+| vptp, vptpc, vbgp and gc | 38.2 / 32.1 | 39.4 / 27.1 |
+| the same and vsc | 49.9 / 31.8 | 39.4 / 27.4 |
+
+Each attempt below was run on a copy of the circuit with the psrr bench at tt.
+
+| Attempt | Change | to 100 kHz | 1 MHz | Cost |
+|---|---|---|---|---|
+| none | twila_diff extracted | 21.4 | 18.3 | |
+| 1 | 5 pF of MIM from vptp and from vptpc to vdd in twila_ptat | 22.5 | 19.8 | 5,000 um² of MIM and more charge for the start-up injectors to slew; 0.5 uA to 100 kHz fell from 32.2 to 29.5 dB |
+| 2 | the string sources' gates (xmp0a and xmp0b of twila_load, xmptat1 of twila_atest) fed from vptp through 3 MOhm of poly over a well at vdd, so that their own gate capacitance filters them against vdd | 23.1 | 14.7 | OUT was still 118 mV above its settled level 40 us after the ramp at 0.5 uA, so the bench failed with its 60 us ramp (figures with a 300 us ramp); 1 MHz fell by 3.7 dB, because the string path no longer cancelled the companion path |
+| 3 | 1 and 2 together with 5 pF of MIM from gc to vss in twila_diff; twila_diff schematic (23.2 / 25.7 without the change), 300 us ramp | 26.1 | 30.9 | the start-up of 2, and 5 pF more on gc, whose charging already sets the cold start-up; 12,500 um² of MIM |
+
+None was kept. A filter cannot reach 40 dB at 100 kHz within the 10 us start-up, and caps to vdd on the PTAT lines act only above about 100 kHz behind the core's own diode. The mend has to remove the ripple where it enters. The PTAT core needs gate lines that follow vdd with no capacitive current through its diode branch, the companion gate needs to be shielded from n1 and ibias in the drawn block and driven from a lower impedance, and the cascode bias stack of the subtracting mirror must follow vdd.
