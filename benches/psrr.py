@@ -149,7 +149,7 @@ def ripple_run(work, label, rail, frequency, design):
         "set num_threads=1",
         "save v(out) v(vdd) v(xdut.xload.sb15) v(xdut.xload.bb)",
         f"tran {period / 200:g} {stop:g} {RAMP_END - 1e-6:g} {period / 50:g}",
-        f"linearize v(out) v(vdd) v(xdut.xload.sb15) v(xdut.xload.bb)",
+        "linearize v(out) v(vdd) v(xdut.xload.sb15) v(xdut.xload.bb)",
         "let string = v(xdut.xload.sb15) - v(xdut.xload.bb)",
         "set wr_singlescale",
         "set wr_vecnames",
