@@ -299,13 +299,15 @@ The psrr_paths bench of benches/blocks.toml (twila_diff schematic) prints the ri
 
 The first two paths move OUT in opposite directions and cancel in part, so each one held alone gains little or even loses. Held together they show the share of each (psrr_paths, 100 kHz / 1 MHz in dB, worst of both pin currents).
 
-| Held to its rail | tt | ss |
-|---|---|---|
-| nothing | 23.2 / 25.7 | 18.2 / 16.4 |
-| vptp, vptpc, vbgp | 31.4 / 19.5 | 33.2 / 16.3 |
-| gc | 20.2 / 19.3 | 16.5 / 14.2 |
-| vptp, vptpc, vbgp and gc | 38.2 / 32.1 | 39.4 / 27.1 |
-| the same and vsc | 49.9 / 31.8 | 39.4 / 27.4 |
+| Held to its rail | tt | ss | ff_cold |
+|---|---|---|---|
+| nothing | 23.2 / 25.7 | 18.2 / 16.4 | 18.7 / 17.6 |
+| vptp, vptpc, vbgp | 31.4 / 19.5 | 33.2 / 16.3 | 33.5 / 16.8 |
+| gc | 20.2 / 19.3 | 16.5 / 14.2 | 17.0 / 13.7 |
+| vptp, vptpc, vbgp and gc | 38.2 / 32.1 | 39.4 / 27.1 | 44.8 / 27.9 |
+| the same and vsc | 49.9 / 31.8 | 39.4 / 27.4 | 45.2 / 28.1 |
+
+With every one of these held, 1 MHz still misses 30 dB at ss and ff_cold by 2 to 3 dB, so a smaller path remains there that these runs do not name.
 
 Each attempt below was run on a copy of the circuit with the psrr bench at tt.
 
