@@ -39,8 +39,12 @@ powerup:
 	@for corner in $(CORNERS) ff_cold_nominal; do \
 	    $(call record,powerup,signoff sim benches/blocks.toml powerup --corner $$corner,$$corner); done
 
+# each record ends with the summary of its values.csv: mean, sigma and abs(mean) + 3 sigma a reading
+yield_run = signoff sim benches/blocks.toml yield_trimmed --corner $(1) -j 4 --out build/yield.$(1) && $(PYTHON) tools/yield_summary.py build/yield.$(1)/spec/values.csv
+
 yield:
-	@$(call record,yield,signoff sim benches/blocks.toml yield_trimmed --corner tt,tt)
+	@$(call record,yield,$(call yield_run,tt),tt)
+	@$(call record,yield,$(call yield_run,fs_low_3v0),fs)
 
 system-cpu:
 	@$(call record,system,signoff sim signoff/twila.toml system --corner ss --out build/system.ss && grep -h '^note: cpu time' build/system.ss/spec/system/ss/command.log,ss_cpu)
