@@ -82,7 +82,7 @@ The table below was printed by `python3 tools/datasheet_table.py` from two runs 
 
 ## Layout
 
-twila_diff is drawn by layout/twila_diff.tcl, one Magic script that places the kit's device generators from a size table and wires them explicitly. The 10 x 10 pnp array has Q1's four units at its centre, and the follower, converter and companion pairs and the subtracting mirror stand in common centroid with shorted dummies. `make layout` writes build/layout/twila_diff.gds, which is never committed, and `make layout-plot` redraws the picture below. The drawn block is 0.285 mm2 (twila_diff.area_um2 of `signoff run signoff/twila_diff.toml`, extracted layout).
+twila_diff is drawn by layout/twila_diff.tcl, one Magic script that places the kit's device generators from a size table and wires them explicitly. The 10 x 10 pnp array has Q1's four units at its centre, and the follower, converter and companion pairs and the subtracting mirror stand in common centroid with shorted dummies. `make layout` writes build/layout/twila_diff.gds, which is never committed, and `make layout-plot` redraws the picture below. The drawn block is 0.297 mm2 (twila_diff.area_um2 of `signoff run signoff/twila_diff.toml` of 2026-12-24, extracted layout), up from 0.285 mm2 with the cascode bias stack. Its devices take about 12.5 % of that: 0.037 mm2 of gate and resistor area (W times L summed over circuit/twila_diff.spice) and of the 67 x 67 um pnp array. Each row of devices has its own wiring channel, so most of the block is empty. The blocks still to be drawn will get denser floorplans, and twila_diff will be redrawn after them.
 
 ![twila_diff as drawn](doc/twila_diff_layout.png)
 
