@@ -1,9 +1,9 @@
 .subckt twila_ptat vdd vss vptp vptpc vbgp
 
 * pmos mirror
-xmp1 p1 vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=20 nf=2 ad=80 as=80 pd=161 ps=161 $ a unit's w/l at four times its area, because this pair's offset tilts the slope's temperature null
+xmp1 p1 vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=112 l=14 nf=2 ad=56 as=56 pd=113 ps=113 $ a unit's w/l at twice its area, because this pair's offset tilts the slope's temperature null; at four times the area start-up came within 0.3 us of its row
 xmp1c vnc vptpc p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41 $ unit cascode, l=4 because shorter pfets show heavy impact ionization at ff
-xmp2 p2 vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=20 nf=2 ad=80 as=80 pd=161 ps=161 $ matches mp1; copies elsewhere stay at the unit of w=80, l=10
+xmp2 p2 vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=112 l=14 nf=2 ad=56 as=56 pd=113 ps=113 $ matches mp1; copies elsewhere stay at the unit of w=80, l=10
 xmp2c vptp vptpc p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41 $ unit cascode
 
 * cascode bias drops
@@ -12,9 +12,9 @@ xrp vptp vptpc vss sky130_fd_pr__res_high_po w=0.5 l=268 $ 175 kohm, puts a casc
 
 * nmos pair in place of an op-amp, drains held equal by cascodes
 xmn1c gn vnc n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=41 ps=41 $ wide and short for low vgs, leaves 0.18 v or more across mn1
-xmn1 n1 gn ea vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=20 nf=2 ad=80 as=80 pd=161 ps=161 $ 3200 um2, pair offset about 0.5 % of dvbe
+xmn1 n1 gn ea vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81 $ 800 um2, pair offset about 1 % of dvbe; at four times the area its gate slowed start-up past 10 us
 xmn2c vptpc vnc n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=41 ps=41 $ matches mn1c
-xmn2 n2 gn rb vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=20 nf=2 ad=80 as=80 pd=161 ps=161 $ matches mn1
+xmn2 n2 gn rb vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81 $ matches mn1
 
 * delta vbe, 1:8
 xq1 vss vss ea sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -34,7 +34,7 @@ xrptat rb eb vss sky130_fd_pr__res_high_po w=1 l=67.5 $ 22.2 kohm, 2.5 ua in a b
 xmp3 p3 vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=20 as=20 pd=41 ps=41 $ half unit, sets the ptat share of i_bg to half of i_ptat
 xmp3c vbgp vptpc p3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=21 ps=21 $ half cascode
 xmn3c vbgp vnc n3 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21 $ half of mn1c
-xmn3 n3 gn y vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=20 ad=40 as=40 pd=81 ps=81 $ half of mn1
+xmn3 n3 gn y vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=10 ad=20 as=20 pd=41 ps=41 $ half of mn1
 xre3 y e3 vss sky130_fd_pr__res_high_po w=1 l=67.5 $ 22.2 kohm, same as r_ptat
 xq3a vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq3b vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -61,7 +61,7 @@ xr1j r1i vss vss sky130_fd_pr__res_high_po w=1 l=145
 * su is high until the detector beats both sink stacks, and then drops the second one, so the release has hysteresis.
 * every injector must be off once released, because a current still pushed into vnc holds the core above design.
 xmsi vnc sg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=5 ps=5 $ into the cascode bias, wakes the right branch at ss and -40 c
-xmsv vss sg vptp vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=5 ps=5 $ slews the heavy vptp gate load within about a microsecond
+xmsv vss sg vptp vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=9 ps=9 $ slews the heavy vptp gate load, with the mirror at twice a unit, within about a microsecond
 xmsc vss sg vptpc vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=2 ps=2 $ same for the cascode gates, so rp cannot hold the mirror in triode
 xmdet sg vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81 $ two units, so the release level stays below the core current at ff, -40 c and 3.6 v
 xmdet2 sg vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81
