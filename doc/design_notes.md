@@ -238,6 +238,50 @@ The last row is the one kept. The resized companion replica alone moved the slop
 ## Trimmed yield over 30 mismatch samples
 `make yield` runs the yield_trimmed bench of benches/blocks.toml on 30 mismatch samples at tt. Each sample is trimmed at 27 C by twila/trim.py, as the tester would do it, and then read at -40 and 125 C. The record is in runs/yield/tt.txt (schematic). Conformance after trim stayed between 0.32 and 0.48 %. The worst drift of a sample ran from 5.1 to 19.4 mV, and 6 of the 30 samples drifted more than 15 mV, mostly at 50 uA and -40 C (sigma 5.5 mV there, against 4.3 mV at 0.5 uA). This is the drift that the design review, item R4-2, predicts. A voltage-referred offset reaches the output as S V_os/(V_T ln 10), which a trim at 27 C removes only at 27 C. The offset table gives 9.9 mV of voltage-referred sigma, against the 7 mV that the plan allows. The specification's drift row is judged at the five corners without mismatch and is met, but the yield record shows that about one die in five would miss it. This stays listed in signoff/pending under the key yield_drift.
 
+## Drift contribution table
+The drift_table bench of benches/blocks.toml (benches/drift_table.py, run by `signoff sim benches/blocks.toml drift_table --corner tt`) moves each MOS, resistor and pnp array of twila_diff, twila_ptat, twila_load and twila_atest by a small step, at every operating point that the tester's trim and the four drift readings use. The trim is applied to each result as a linear correction from one-code steps of the slope and gain codes, and the change of the trimmed drift, scaled to the device's own mismatch sigma, is its contribution. Groups add as root sum of squares. The table below is from that bench at tt on commit a3f13fb (schematic of every block), before the moves below. Figures are in mV at the four readings.
+
+| Group | 0.5 uA, -40 C | 50 uA, -40 C | 0.5 uA, 125 C | 50 uA, 125 C |
+|---|---|---|---|---|
+| PTAT mirror (twila_ptat) | 0.73 | 3.18 | 0.60 | 3.36 |
+| replica share (companion replica and its sink) | 0.55 | 2.81 | 0.41 | 2.40 |
+| companions | 2.03 | 1.62 | 1.69 | 1.55 |
+| subtracting mirror degeneration | 1.97 | 1.59 | 1.46 | 1.34 |
+| PTAT core pair (twila_ptat) | 0.38 | 1.77 | 0.28 | 1.65 |
+| tap chains (twila_load) | 0.35 | 1.39 | 0.29 | 1.51 |
+| converters | 1.49 | 1.01 | 1.27 | 1.07 |
+| I_BG weighting | 0.21 | 1.12 | 0.24 | 1.43 |
+| followers | 1.20 | 0.80 | 1.03 | 0.87 |
+| load sink and cascode bias (twila_load) | 0.26 | 1.06 | 0.21 | 1.11 |
+| subtracting mirror | 0.24 | 0.25 | 1.04 | 0.76 |
+| bias and reference mirror | 0.50 | 0.75 | 0.40 | 0.45 |
+| floating strings (twila_load) | 0.16 | 0.62 | 0.14 | 0.74 |
+| follower sources | 0.66 | 0.44 | 0.51 | 0.43 |
+| every other group | under 0.35 | under 0.35 | under 0.35 | under 0.35 |
+| voltage-referred groups, root sum of squares | 2.76 | 2.06 | 2.42 | 2.07 |
+| groups that tilt the temperature null, root sum of squares | 2.47 | 5.42 | 2.03 | 5.38 |
+| all groups, root sum of squares | 3.70 | 5.80 | 3.16 | 5.76 |
+| sigma of the 30 samples (`make yield`, tt, same commit) | 4.30 | 5.53 | 3.04 | 5.34 |
+| systematic drift of the nominal die | +6.34 | -7.74 | -3.47 | +0.51 |
+
+The table's root sum of squares lands within 0.25 to 1.3 mV of the 30-sample sigma at every reading, so the devices it lists are the ones that spread the drift. At 50 uA the groups that tilt the null (PTAT mirror, replica share, PTAT core pair, I_BG weighting, load chains) outweigh the voltage-referred ones by more than two to one, as the design review's item R6-3 says. The systematic column is the slope's bend below 0 C: the nominal die's slope is 1.42 % low at -40 C and 0.40 % high at 125 C after trim, which tips the -40 C readings apart by 14 mV with the pivot near 5 uA.
+
+### Moves against the table
+Each move was judged with the yield_trimmed bench on 30 samples at tt and at fs_low_3v0 (`signoff sim benches/blocks.toml yield_trimmed --corner C -j 4`, schematic, the command that `make yield` records). The figure is the worst of the four readings of |mean| + 3 sigma.
+
+| Attempt | Move | Cost | tt worst | fs worst | Kept |
+|---|---|---|---|---|---|
+| none | commit a3f13fb | | 26.1 mV (50 uA, -40 C) | 29.4 mV (50 uA, 125 C) | |
+| 1 | PTAT mirror (xmp1, xmp2) and core pair (xmn1, xmn2, and xmn3 with them) at four times the area, same W/L | start-up 13.1 us at ff_cold and 125 C, 9 of 20 startup readings past 10 us (whole run of signoff/twila.toml, twila_diff extracted), against 8.4 us at most before | 23.1 mV (50 uA, -40 C) | 21.9 mV (50 uA, -40 C) | no |
+| 2 | 1, and the converters on the load's unit (w=2, l=8, seven units) | converters' offset sigma doubles | 34.3 mV (50 uA, -40 C) | 31.6 mV (50 uA, -40 C) | no |
+| 3 | 1, and the converters at l=20 (w=5 a unit, the longest length the kit's model takes) | 1.6 times the converters' gate on the followers | 24.3 mV (50 uA, -40 C) | 23.2 mV (50 uA, -40 C) | no |
+| 1a | PTAT mirror alone at four times the area, core pair at its unit, start-up slew device xmsv doubled | start-up 9.74 us at ss and 9.20 us at ff_cold (startup bench, schematic) | 23.3 mV (50 uA, -40 C) | 22.2 mV (50 uA, -40 C) | no |
+| 1b | PTAT mirror alone at twice the area (w=112, l=14, nf=2), core pair at its unit, xmsv doubled (w=8, l=4) | start-up 8.51 us at ss and 7.96 us at ff_cold (startup bench, schematic); 1,540 um2 more gate in twila_ptat, which is not drawn yet | 24.1 mV (50 uA, -40 C) | 22.8 mV (50 uA, -40 C) | yes |
+
+Attempt 1 took the sigma at 50 uA and -40 C from 5.5 to 4.7 mV at tt, as the table predicts for a halved PTAT mirror and core pair, and moved the fs readings at 125 C from a mean of -13.5 to -7.8 mV, because the mirror at l=20 copies into the l=10 units of twila_diff with a slightly different ratio over temperature. Its cost was the start-up: the core pair's gate at four times the area is slewed by the core's own few microamps, and the whole run missed the startup row. Attempts 1a and 1b show that the mirror carries nearly all of the gain: the mirror alone at four times the area gives back 0.2 mV of attempt 1 and leaves start-up 0.26 us inside its row, and at twice the area it gives back another 0.8 mV with start-up where it was. 1b is kept. Attempt 2 was to remove the bend by giving the converters and the load halves one unit. It made the bend worse: the 50 uA reading at -40 C fell from a mean of -8.9 to -19.8 mV at tt. The bend therefore follows the converters' own geometry and not a mismatch of units. Attempt 3 went the other way, to the longest converter that the kit's continuous model accepts (l up to 20.2 um; l=24 and l=32 stopped ngspice with "could not find a valid modelname"), and moved the 50 uA readings by only -1 mV at -40 C and +3 mV at 125 C.
+
+What is left after 1b is mostly the systematic bend: at tt the -40 C means are +5.5 mV at 0.5 uA and -9.6 mV at 50 uA, and the mismatch sigma alone (4.8 mV at 50 uA) would give 14.4 mV. The bend needs a curvature term in the slope's temperature null, which is a change of the plan's slope equation and is not made here. The yield row stays listed in signoff/pending under the key yield_drift with the figures of the `make yield` record of 1b.
+
 ## Subtracting mirror cascodes out of saturation at tt and ff
 The diff_headroom block bench printed the saturation margin (|V_DS| less the model's |V_DSAT|) of every current source and cascode of twila_diff after a ramp, at 0.5 and 50 uA. At ss every margin was positive, with 82 mV at the least. At tt the pin-side cascode of the subtracting mirror sat 0.26 V inside triode at 0.5 uA, and at ff both the reference-side and pin-side cascodes sat 0.59 to 0.74 V inside it. Their gate came from one weak PMOS diode (w=1, l=8 at 5 uA), whose V_SG moves by about 0.5 V between ss and tt, far more than the mirror units' own V_SG. The units still saw the same V_SD on both sides (within 3 mV at tt), so no row moved, but the mirror lost its cascodes' output resistance at the hot corners.
 
