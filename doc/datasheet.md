@@ -86,6 +86,20 @@ The table was printed by tools/datasheet_table.py from those two run folders.
 
 conformance_20v is the specification's stretch row, which gates nothing. load_triode, load_tap_follower and the system_ rows are checks of this design kept as rows. The model row compares the Verilog-A model with the transistors over the 5 to 500 V sweep, at the default codes and at gain 3 and slope 13.
 
+## Output drive
+
+OUT is the load's own node and has no buffer. The adc_sample bench (benches/adc_sample.sp, row adc_sample) loads it as a controller's SAR ADC does: the 10 pF stays on, and a 5 pF sampling capacitor is reset to 0 V before each sample and joined to OUT for a window, at 100 kS/s. The figures below are from the whole run of signoff/twila.toml of 2026-12-24 on commit 0275bf3 (twila_diff extracted, other blocks schematic), at 5 and 500 V on the rail. The output resistance is taken from the probe current drawn from OUT. The error is the sampled value against the settled output at the end of a window of the given length, and the last column is the window after which the sample stays within 1 mV.
+
+| Corner | Output resistance, 5 / 500 V | Error after 0.5 us | Error after 1 us | Error after 2 us | Window for 1 mV |
+|---|---|---|---|---|---|
+| tt | 31.0 / 30.0 kOhm | 19.8 / 130.4 mV | 6.8 / 40.5 mV | 0.72 / 3.7 mV | 1.86 / 2.52 us |
+| ss | 28.0 / 25.3 kOhm | 18.4 / 108.4 mV | 5.5 / 24.1 mV | 0.43 / 0.95 mV | 1.68 / 1.99 us |
+| ff | 35.5 / 35.9 kOhm | 22.9 / 151.7 mV | 9.1 / 59.7 mV | 1.35 / 9.1 mV | 2.16 / 3.15 us |
+| ss_hot | 37.5 / 38.5 kOhm | 24.5 / 165.9 mV | 10.3 / 68.9 mV | 1.70 / 10.9 mV | 2.29 / 3.12 us |
+| ff_cold | 26.5 / 24.0 kOhm | 16.5 / 97.7 mV | 4.5 / 19.5 mV | 0.30 / 0.58 mV | 1.56 / 1.87 us |
+
+A window of 3.2 us holds every corner within 1 mV (the row allows 5 us). A 1 us window costs up to 10 mV at 5 V and 69 mV at 500 V, that is up to 0.14 decade of pin current at the top of the range, and a 2 us window up to 11 mV at 500 V. For another sampling capacitor C_S the window is about R_OUT (C_S + 10 pF) ln(V_OUT C_S / ((C_S + 10 pF) x 1 mV)): charge sharing first pulls OUT down by V_OUT C_S / (C_S + 10 pF), and OUT then recovers through its output resistance. This gives 2.7 us at tt and 500 V against the 2.52 us simulated. A controller that cannot wait should pre-charge its capacitor near the last reading instead of to 0 V.
+
 ## Trim
 
 The tester works at 27 C and 3.3 V with IBIAS at 20 uA, through ATEST alone.

@@ -276,7 +276,7 @@ Each move was judged with the yield_trimmed bench on 30 samples at tt and at fs_
 | 2 | 1, and the converters on the load's unit (w=2, l=8, seven units) | converters' offset sigma doubles | 34.3 mV (50 uA, -40 C) | 31.6 mV (50 uA, -40 C) | no |
 | 3 | 1, and the converters at l=20 (w=5 a unit, the longest length the kit's model takes) | 1.6 times the converters' gate on the followers | 24.3 mV (50 uA, -40 C) | 23.2 mV (50 uA, -40 C) | no |
 | 1a | PTAT mirror alone at four times the area, core pair at its unit, start-up slew device xmsv doubled | start-up 9.74 us at ss and 9.20 us at ff_cold (startup bench, schematic) | 23.3 mV (50 uA, -40 C) | 22.2 mV (50 uA, -40 C) | no |
-| 1b | PTAT mirror alone at twice the area (w=112, l=14, nf=2), core pair at its unit, xmsv doubled (w=8, l=4) | start-up 8.51 us at ss and 7.96 us at ff_cold (startup bench, schematic); 1,540 um2 more gate in twila_ptat, which is not drawn yet | 24.1 mV (50 uA, -40 C) | 22.8 mV (50 uA, -40 C) | yes |
+| 1b | PTAT mirror alone at twice the area (w=112, l=14, nf=2), core pair at its unit, xmsv doubled (w=8, l=4) | start-up 8.51 us at ss and 7.96 us at ff_cold (startup bench, schematic); 1,540 um2 more gate in twila_ptat, which is not drawn yet; supply rejection to 100 kHz 1.4 to 2.3 dB lower at four corners (whole run, Supply ripple reaching the output) | 24.1 mV (50 uA, -40 C) | 22.8 mV (50 uA, -40 C) | yes |
 
 Attempt 1 took the sigma at 50 uA and -40 C from 5.5 to 4.7 mV at tt, as the table predicts for a halved PTAT mirror and core pair, and moved the fs readings at 125 C from a mean of -13.5 to -7.8 mV, because the mirror at l=20 copies into the l=10 units of twila_diff with a slightly different ratio over temperature. Its cost was the start-up: the core pair's gate at four times the area is slewed by the core's own few microamps, and the whole run missed the startup row. Attempts 1a and 1b show that the mirror carries nearly all of the gain: the mirror alone at four times the area gives back 0.2 mV of attempt 1 and leaves start-up 0.26 us inside its row, and at twice the area it gives back another 0.8 mV with start-up where it was. 1b is kept. Attempt 2 was to remove the bend by giving the converters and the load halves one unit. It made the bend worse: the 50 uA reading at -40 C fell from a mean of -8.9 to -19.8 mV at tt. The bend therefore follows the converters' own geometry and not a mismatch of units. Attempt 3 went the other way, to the longest converter that the kit's continuous model accepts (l up to 20.2 um; l=24 and l=32 stopped ngspice with "could not find a valid modelname"), and moved the 50 uA readings by only -1 mV at -40 C and +3 mV at 125 C.
 
@@ -296,6 +296,8 @@ The saturation bench (benches/saturation.py) replaces diff_headroom and is a row
 | ff | 84.9 mV | xmcsp1 at 0.5 uA | 468 mV | 84.9 mV |
 | ss_hot | 188.3 mV | xmcsp1 at 0.5 uA | 430 mV | 188 mV |
 | ff_cold | 75.5 mV | xmo1 at 50 uA | 171 mV | 314 mV |
+
+The whole run of signoff/twila.toml of 2026-12-24 on commit 0275bf3 (PTAT mirror at twice a unit's area, twila_diff extracted) gives the row 130.5, 81.9, 84.3, 188.0 and 76.3 mV at tt, ss, ff, ss_hot and ff_cold.
 
 The planted fault cascode_single_diode returns the gate to the single diode in the schematic and the layout. It puts the pin-side cascode 256 mV inside triode at tt, 738 mV at ff and 625 mV at ss_hot, and the saturation row catches it.
 
@@ -341,11 +343,13 @@ The psrr bench (benches/psrr.py, rows psrr_100k and psrr_1m) powers the circuit 
 
 | Corner | to 100 kHz, 0.5 uA | to 100 kHz, 50 uA | 1 MHz, 0.5 uA | 1 MHz, 50 uA |
 |---|---|---|---|---|
-| tt | 32.2 | 21.4 | 19.8 | 18.3 |
-| ss | 27.0 | 16.8 | 13.8 | 14.0 |
-| ff | 35.6 | 26.8 | 23.8 | 20.9 |
-| ss_hot | 27.6 | 20.0 | 22.8 | 21.3 |
-| ff_cold | 29.2 | 17.3 | 14.4 | 15.6 |
+| tt | 32.1 | 19.5 | 17.7 | 18.2 |
+| ss | 25.9 | 15.4 | 13.4 | 13.0 |
+| ff | 36.2 | 24.5 | 21.0 | 21.6 |
+| ss_hot | 35.7 | 20.9 | 20.8 | 25.0 |
+| ff_cold | 28.0 | 15.8 | 14.0 | 14.4 |
+
+These are from the whole run of signoff/twila.toml of 2026-12-24 on commit 0275bf3, with the PTAT mirror at twice a unit's area. Before that move (commit a3f13fb, `signoff sim` at each corner) the worst figures were 21.4 / 18.3 dB at tt, 16.8 / 13.8 at ss, 26.8 / 20.9 at ff, 20.0 / 21.3 at ss_hot and 17.3 / 14.4 at ff_cold: with the larger mirror the rejection to 100 kHz fell by 1.4 to 2.3 dB at tt, ss, ff and ff_cold and rose by 0.9 dB at ss_hot, and at 1 MHz it moved by -0.8 to +0.1 dB. The mirror's gate line is the first of the paths below; psrr_paths was not run again to split the change between the paths.
 
 Both rows are missed at every corner and stand in signoff/pending. The ripple at OUT rises by about 20 dB a decade from 1 kHz, so every path is capacitive, and it is largest at 50 uA, because the paths change the gain and OUT sits highest there. `make psrr-tran` drives a 50 mV sine on vdd at 100 kHz and at 1 MHz after the ramp and fits OUT's amplitude over the last four cycles. It agrees with the AC figure within 0.013 dB at both pin currents (runs/psrr/tt.txt, tt, twila_diff schematic).
 
