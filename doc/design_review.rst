@@ -1,7 +1,7 @@
 TWILA design review
 ===================
 
-The plan was read against the specification before any circuit was drawn, and concrete cases were worked from the kit's model cards without simulation. A second reading of the revised plan added R2-1 to R2-5, and two reviews of simulated results added R3-1 to R3-7 and R4-1 to R4-6. Each finding below was first run on the first-cut schematic where a short simulation could show it, and the last column names the bench, row or record that now covers it, and the run behind each figure it gives.
+The plan was read against the specification before any circuit was drawn, and concrete cases were worked from the kit's model cards without simulation. A second reading of the revised plan added R2-1 to R2-5, and reviews of simulated results added R3-1 to R3-7, R4-1 to R4-6, R5-1 to R5-6 and R6-3. Each finding below was first run on the first-cut schematic where a short simulation could show it, and the last column names the bench, row or record that now covers it, and the run behind each figure it gives.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,38 @@ The plan was read against the specification before any circuit was drawn, and co
      - minor
      - Restated in the plan; supply current now includes the companion replica.
      - idd row, 316 uA at tt in the whole-circuit run (`signoff run signoff/twila.toml`, twila_diff extracted, other blocks schematic); trim tests at codes 0 and 15.
+   * - R5-1
+     - The core row's pending reason began with 'tool:', but the sign-off command reports as documented that the core bench holds twila_ptat, which has no layout.
+     - serious
+     - The reason is restated as a design reason without 'tool:': twila_ptat, which biases the drawn core in the core bench, is not drawn yet. The row is met once twila_ptat has a layout, which a later issue draws.
+     - core_conformance in `signoff run signoff/twila_diff.toml` (twila_diff extracted, twila_ptat schematic), listed in signoff/pending with its figures at the five corners.
+   * - R5-2
+     - Over 30 mismatch samples at tt, 6 drifted more than 15 mV after trim, worst 19.4 mV at 50 uA and -40 C.
+     - serious
+     - A drift contribution table (drift_table bench) ranks each group; the PTAT mirror, the largest group, is at twice a unit's area with the start-up slew device doubled. Three moves and two follow-ups are recorded with their costs in the design notes (Drift contribution table). The target of mean plus three sigma within 15 mV is not reached: the systematic bend of the slope below 0 C remains.
+     - `signoff sim benches/blocks.toml drift_table --corner tt` (schematic); `make yield` at tt and fs_low_3v0 (runs/yield, schematic), listed as pending (yield_drift) with its figures.
+   * - R5-3
+     - The subtracting mirror's cascodes sat 0.26 to 0.74 V inside triode at tt and ff, with their gate from one weak diode.
+     - serious
+     - The cascode gate comes from a stack that copies half a unit at half the current, twice the degeneration and a fixed drop in res_high_po, so it tracks the units over process and temperature.
+     - saturation row of signoff/twila.toml (benches/saturation.py, every current source and cascode at 0.5 and 50 uA, twila_diff extracted): 130.5, 81.9, 84.3, 188.0 and 76.3 mV at tt, ss, ff, ss_hot and ff_cold against 50 mV; the planted fault cascode_single_diode is caught by that row.
+   * - R5-4
+     - Supply ripple reaches the output at about -25 dB at 100 kHz and -18 dB at 1 MHz.
+     - serious
+     - The psrr bench names three coupling paths (PTAT mirror gate lines, the companion gate, the cascode bias at tt). The cascode stack of R5-3 removed the third; three attempts on the first two are recorded and none was kept.
+     - psrr_100k and psrr_1m rows in the whole run of signoff/twila.toml (twila_diff extracted): 15.4 to 24.5 dB and 13.0 to 21.0 dB, listed as pending; `make psrr-tran` (runs/psrr, tt) agrees with the AC figure within 0.013 dB.
+   * - R5-5
+     - OUT is a 30 kOhm node, and a sampling capacitor reset between conversions reads low after a short window.
+     - minor
+     - The datasheet gives the output resistance, the window for 1 mV with 5 pF reset to 0 V at 100 kS/s, and the error of shorter windows (Output drive).
+     - adc_sample row of signoff/twila.toml (twila_diff extracted): 2.52, 1.99, 3.15, 3.12 and 1.87 us at tt, ss, ff, ss_hot and ff_cold against 5 us.
+   * - R5-6
+     - twila_diff leaves most of its area empty.
+     - minor
+     - Not redrawn in this issue. With the cascode stack the block is 0.297 mm2, of which about 12.5 % is device area; the blocks still to be drawn get denser floorplans, and twila_diff is redrawn after them.
+     - twila_diff.area_um2 in `signoff run signoff/twila_diff.toml` (extracted layout), against W times L summed over circuit/twila_diff.spice and the pnp array.
+   * - R6-3
+     - A drift budget of 5 mV systematic plus three sigma of 3 mV cannot close: the slope's bend below 0 C and the groups that tilt the temperature null dominate.
+     - serious
+     - Each group is budgeted by what it adds to the drift at -40 and 125 C (drift contribution table); at 50 uA the groups that tilt the null are more than twice the voltage-referred ones, as predicted. The bend needs a curvature term in the slope's temperature null, which is not made yet.
+     - drift_table bench at tt (schematic); `make yield` at tt and fs_low_3v0 (runs/yield, schematic).
