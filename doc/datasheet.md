@@ -158,7 +158,7 @@ The longer records run on the compiled model with the fits of `make model-fits` 
 
 ## Layout
 
-twila_diff is drawn by layout/twila_diff.tcl with the kit's Magic device generators. The 10 x 10 pnp array has Q1's four units at its centre, and the follower, converter and companion pairs and the subtracting mirror stand in common centroid with shorted dummies. In `signoff run signoff/twila_diff.toml` of 2026-12-24 its DRC and LVS are clean, its extracted netlist is the one every whole-circuit bench simulates, and the block is 0.285 mm2 (twila_diff.area_um2, 285,490 um2). The other analog blocks (twila_ptat, twila_load, twila_atest and the ten twila_shift) are not drawn. They are simulated from their schematics, with junction areas and estimated wire capacitance, and their area is not known yet.
+twila_diff is drawn by layout/twila_diff.tcl with the kit's Magic device generators. The 10 x 10 pnp array has Q1's four units at its centre, and the follower, converter and companion pairs and the subtracting mirror stand in common centroid with shorted dummies. In `signoff run signoff/twila_diff.toml` of 2026-12-25 on commit 275ded4 its DRC and LVS are clean, its extracted netlist is the one every whole-circuit bench simulates, and the block is 0.297 mm2 (twila_diff.area_um2, 296,660 um2), of which about 12.5 % is device area (W times L summed over circuit/twila_diff.spice, and the 67 x 67 um pnp array). The cascode bias stack added 0.012 mm2. Each row of devices has its own wiring channel, so most of the block is empty; the blocks still to be drawn will get denser floorplans. The other analog blocks (twila_ptat, twila_load, twila_atest and the ten twila_shift) are not drawn. They are simulated from their schematics, with junction areas and estimated wire capacitance, and their area is not known yet.
 
 The register went through the stock OpenROAD flow for sky130hd in the flow bench of the same whole run (flow/run.py). It holds 124 cells, 14 of them flip-flops, with 1,185 um2 of cells on a 60 x 60 um die (50 % utilisation). With a 5 % derate the worst setup slack at the slow corner is 4.12 ns and the worst hold slack at the fast corner is 0.21 ns for the 20 ns clock, and routing, antenna and KLayout DRC report no violation. The flow's own `make lvs` fails as installed, so the register has had no LVS.
 
@@ -172,13 +172,14 @@ The output and ATEST are not clamped during power-up. The power-up record (`make
 
 ## Open items
 
-The first four items are listed in signoff/pending, which CI prints. The last two are outside what this release draws and checks.
+The first five items are listed in signoff/pending, which CI prints. The last two are outside what this release draws and checks.
 
 | Item | Status |
 |---|---|
-| core_conformance credited as extracted | The sign-off command credits the core row as extracted only when every block of its bench is drawn, and the core bench biases the extracted twila_diff from the schematic twila_ptat. The row is therefore open as a fault of the tool. Its figure on the extracted twila_diff is 0.096 to 0.283 % at the five corners against 3 %. |
-| drift over mismatch | In the 30-sample trimmed record at tt (`make yield`, runs/yield, schematic), 6 samples drift more than 15 mV from their 27 C value, the worst by 19.4 mV at 50 uA and -40 C. The specification's drift row, judged at each process corner without mismatch, is met. The voltage-referred part of the offset (9.9 mV sigma computed against a plan of 7 mV) drifts as 1/T after a trim at 27 C. |
-| subtracting mirror cascodes | The cascodes of the subtracting mirror sit 0.26 to 0.74 V inside triode at tt and ff (diff_headroom bench, schematic), because their gate bias is one weak diode that does not track the units. No row fails. |
+| core_conformance credited as extracted | twila_ptat, which biases the drawn core in the core bench, is not drawn yet, so the row is judged with one schematic block in its bench and stays open until twila_ptat has a layout. Its figure with the extracted twila_diff is given in the table above. |
+| drift over mismatch | In the 30-sample trimmed records (`make yield`, runs/yield, schematic) mean plus three sigma reaches 24 mV at tt and 23 mV at fs_low_3v0, at 50 uA and -40 C, against a target of 15 mV; the specification's drift row, judged at each corner without mismatch, is met. What remains is mostly the slope's systematic bend below 0 C (design notes, Drift contribution table). |
+| supply rejection to 100 kHz | 15.4 to 24.5 dB against the project's 40 dB at the five corners (psrr row). Ripple on vdd reaches OUT through the PTAT mirror's gate lines and the companion gate. |
+| supply rejection at 1 MHz | 13.0 to 21.0 dB against the project's 30 dB at the five corners (psrr row). |
 | model drift spread | The model draws no mismatch in its temperature terms, so its 1,000-part yield does not judge the drift spread above. |
 | undrawn blocks | twila_ptat, twila_load, twila_atest and twila_shift have no layout, so their area and their extracted figures are not known. |
 | register LVS | The stock flow's `make lvs` fails as installed, so the routed register has no LVS. |

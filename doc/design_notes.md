@@ -236,7 +236,20 @@ Recorded attempts, each with R_D retuned for V_DS near 0.40 V at 27 C:
 The last row is the one kept. The resized companion replica alone moved the slope's change over temperature by about +2.3 %, and the bias core's new V_BE/R_1 branch by about +3 %, which is why the null was set again after each merge.
 
 ## Trimmed yield over 30 mismatch samples
-`make yield` runs the yield_trimmed bench of benches/blocks.toml on 30 mismatch samples at tt. Each sample is trimmed at 27 C by twila/trim.py, as the tester would do it, and then read at -40 and 125 C. The record is in runs/yield/tt.txt (schematic). Conformance after trim stayed between 0.32 and 0.48 %. The worst drift of a sample ran from 5.1 to 19.4 mV, and 6 of the 30 samples drifted more than 15 mV, mostly at 50 uA and -40 C (sigma 5.5 mV there, against 4.3 mV at 0.5 uA). This is the drift that the design review, item R4-2, predicts. A voltage-referred offset reaches the output as S V_os/(V_T ln 10), which a trim at 27 C removes only at 27 C. The offset table gives 9.9 mV of voltage-referred sigma, against the 7 mV that the plan allows. The specification's drift row is judged at the five corners without mismatch and is met, but the yield record shows that about one die in five would miss it. This stays listed in signoff/pending under the key yield_drift.
+`make yield` runs the yield_trimmed bench of benches/blocks.toml on 30 mismatch samples at tt and on 30 at fs_low_3v0, the mixed corner with low passives at 3.0 V where the corner drift was worst. Each sample is trimmed at 27 C by twila/trim.py, as the tester would do it, and then read at -40 and 125 C. The records are runs/yield/tt.txt and runs/yield/fs.txt (schematic); each prints the mean and sigma of every reading and every sample beyond 15 mV.
+
+The first record (tt only, before the moves below) had 6 of 30 samples beyond 15 mV, worst 19.4 mV at 50 uA and -40 C, with a sigma of 5.5 mV there. The design review, item R4-2, predicted it: a voltage-referred offset reaches the output as S V_os/(V_T ln 10), which a trim at 27 C removes only at 27 C. The drift contribution table below showed that at 50 uA the larger share comes from the groups that tilt the temperature null (item R6-3).
+
+The records of 2026-12-25 on commit 275ded4, after the kept move (PTAT mirror at twice a unit's area), in mV:
+
+| Reading | tt mean | tt sigma | tt abs(mean) + 3 sigma | fs mean | fs sigma | fs abs(mean) + 3 sigma |
+|---|---|---|---|---|---|---|
+| 0.5 uA, -40 C | +5.51 | 3.52 | 16.07 | +4.71 | 3.09 | 13.98 |
+| 50 uA, -40 C | -9.65 | 4.81 | 24.06 | -8.97 | 4.60 | 22.77 |
+| 0.5 uA, 125 C | -2.85 | 2.71 | 10.98 | -5.45 | 2.56 | 13.11 |
+| 50 uA, 125 C | +1.76 | 4.82 | 16.21 | -7.38 | 4.80 | 21.79 |
+
+Conformance after trim stayed between 0.44 and 0.61 % at tt and 0.40 and 0.58 % at fs. 5 samples at tt and 4 at fs drift more than 15 mV, all at 50 uA and -40 C, the worst by 19.3 mV. The specification's drift row is judged at the five corners without mismatch and is met. The target of mean plus three sigma within 15 mV is missed at three readings at tt and two at fs; this stays listed in signoff/pending under the key yield_drift.
 
 ## Drift contribution table
 The drift_table bench of benches/blocks.toml (benches/drift_table.py, run by `signoff sim benches/blocks.toml drift_table --corner tt`) moves each MOS, resistor and pnp array of twila_diff, twila_ptat, twila_load and twila_atest by a small step, at every operating point that the tester's trim and the four drift readings use. The trim is applied to each result as a linear correction from one-code steps of the slope and gain codes, and the change of the trimmed drift, scaled to the device's own mismatch sigma, is its contribution. Groups add as root sum of squares. The table below is from that bench at tt on commit a3f13fb (schematic of every block), before the moves below. Figures are in mV at the four readings.
