@@ -46,37 +46,41 @@ TWILA is a temperature-compensated logarithmic amplifier for a power-controller 
 
 ## Results
 
-The table below was printed by `python3 tools/datasheet_table.py` from two runs of 2026-12-24 on commit 5b3f643: `signoff run signoff/twila.toml`, whose benches simulate twila_diff from its extracted layout and the other blocks from their schematics, and `signoff run signoff/twila_diff.toml` for the core row. A cell with a range holds the figures at both ends of the supply and temperature ranges. The drift is in mV at -40 and 125 C against 27 C after trim, the offset is the sigma of 30 mismatch samples, and settling, supply current and the rows at default codes are judged at one corner only, as the specification sets them. The model row compares the Verilog-A model with the transistors. The logic rows are the register bench in Icarus and the flow rows the stock sky130hd flow, neither of which has the run's corners, so signoff files their figures under tt. The margin is the worst distance from the limit, in the row's unit.
+The table below was printed by `python3 tools/datasheet_table.py` from two runs of 2026-12-25 on commit 275ded4: `signoff run signoff/twila.toml`, whose benches simulate twila_diff from its extracted layout and the other blocks from their schematics, and `signoff run signoff/twila_diff.toml` for the core row. A cell with a range holds the figures at both ends of the supply and temperature ranges. The drift is in mV at -40 and 125 C against 27 C after trim, the offset is the sigma of 30 mismatch samples, and settling, supply current and the rows at default codes are judged at one corner only, as the specification sets them. The model row compares the Verilog-A model with the transistors. saturation, adc_sample, psrr_100k and psrr_1m are the project's own rows in signoff/twila.toml; the psrr rows are missed and listed in signoff/pending. The logic rows are the register bench in Icarus and the flow rows the stock sky130hd flow, neither of which has the run's corners, so signoff files their figures under tt. The margin is the worst distance from the limit, in the row's unit.
 
 | Row | Limit | Unit | tt | ss | ff | ss_hot | ff_cold | Margin | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| function_typical | at most 3 | % | 0.3786 |  |  |  |  | 2.62 | twila_diff extracted, other blocks schematic |
-| slope_typical | 0.485 to 0.515 | V/dec | 0.4926 |  |  |  |  | 0.00765 | twila_diff extracted, other blocks schematic |
-| system | at most 3 | % | 0.4547 | 1.316 | 0.1803 | 0.112 | 1.315 | 1.68 | twila_diff extracted, other blocks schematic |
-| conformance | at most 3 | % | 0.3916 | 1.161 | 0.1775 | 0.1387 | 1.201 | 1.8 | twila_diff extracted, other blocks schematic |
-| slope | 0.485 to 0.515 | V/dec | 0.5002 | 0.4997 | 0.4964 | 0.4969 | 0.4999 | 0.0114 | twila_diff extracted, other blocks schematic |
-| drift | at most 15 | mV | 3.477 to 8.968 | 1.781 to 7.735 | 5.127 to 9.148 | 2.443 to 8.119 | 4 to 9.497 | 5.5 | twila_diff extracted, other blocks schematic |
-| offset | at most 0.03 | V | 0.01593 |  |  |  |  | 0.0141 | twila_diff extracted, other blocks schematic |
-| settling | at most 10 | us |  | 1.978 |  |  |  | 8.02 | twila_diff extracted, other blocks schematic |
-| supply_step | at most 5 | mV | 0.821 | 0.735 | 0.281 | 0.428 | 0.08 | 4.18 | twila_diff extracted, other blocks schematic |
-| supply_current | at most 500 | uA | 316.3 |  |  |  |  | 184 | twila_diff extracted, other blocks schematic |
-| conformance_20v (stretch) | at most 1 | % | 0.1988 | 0.609 | 0.08429 | 0.07941 | 0.6303 | 0.37 | twila_diff extracted, other blocks schematic |
-| stability | at most 1 | % | 0.0994 | 0.1627 | 0.114 | 0.3317 | 0.1212 | 0.668 | twila_diff extracted, other blocks schematic |
-| startup | at most 10 | us | 5.805 to 7.276 | 6.278 to 8.407 | 5.359 to 7.054 | 6.343 to 7.53 | 5.484 to 8.071 | 1.59 | twila_diff extracted, other blocks schematic |
-| loop_stability | at most 10 | % | 5.292 | 5.335 | 5.282 | 6.23 | 4.359 | 3.77 | twila_diff extracted, other blocks schematic |
-| model | at most 10 | mV | 1.941 | 1.822 | 3.859 | 3.354 | 1.763 | 6.14 | model against twila_diff extracted, other blocks schematic |
+| function_typical | at most 3 | % | 0.5203 |  |  |  |  | 2.48 | twila_diff extracted, other blocks schematic |
+| slope_typical | 0.485 to 0.515 | V/dec | 0.4937 |  |  |  |  | 0.00873 | twila_diff extracted, other blocks schematic |
+| system | at most 3 | % | 0.5627 | 1.31 | 0.293 | 0.2307 | 1.285 | 1.69 | twila_diff extracted, other blocks schematic |
+| conformance | at most 3 | % | 0.5323 | 1.125 | 0.301 | 0.2681 | 1.172 | 1.83 | twila_diff extracted, other blocks schematic |
+| slope | 0.485 to 0.515 | V/dec | 0.5013 | 0.4919 | 0.4969 | 0.5003 | 0.4967 | 0.00687 | twila_diff extracted, other blocks schematic |
+| drift | at most 15 | mV | 3.683 to 6.784 | 4.204 to 8.773 | 3.367 to 6.8 | 3.693 to 8.062 | 2.188 to 7.261 | 6.23 | twila_diff extracted, other blocks schematic |
+| offset | at most 0.03 | V | 0.01854 |  |  |  |  | 0.0115 | twila_diff extracted, other blocks schematic |
+| settling | at most 10 | us |  | 1.974 |  |  |  | 8.03 | twila_diff extracted, other blocks schematic |
+| supply_step | at most 5 | mV | 0.669 | 0.764 | 0.218 | 0.632 | 0.099 | 4.24 | twila_diff extracted, other blocks schematic |
+| supply_current | at most 500 | uA | 316 |  |  |  |  | 184 | twila_diff extracted, other blocks schematic |
+| conformance_20v (stretch) | at most 1 | % | 0.2485 | 0.589 | 0.1102 | 0.07236 | 0.6139 | 0.386 | twila_diff extracted, other blocks schematic |
+| stability | at most 1 | % | 0.1079 | 0.1618 | 0.07232 | 0.2269 | 0.1191 | 0.773 | twila_diff extracted, other blocks schematic |
+| startup | at most 10 | us | 6.065 to 8.153 | 6.544 to 8.507 | 5.6 to 7.822 | 6.567 to 8.661 | 5.75 to 7.962 | 1.34 | twila_diff extracted, other blocks schematic |
+| loop_stability | at most 10 | % | 5.287 | 5.335 | 5.282 | 6.235 | 4.342 | 3.76 | twila_diff extracted, other blocks schematic |
+| model | at most 10 | mV | 2.064 | 1.828 | 3.964 | 3.497 | 1.696 | 6.04 | model against twila_diff extracted, other blocks schematic |
 | logic_bench | at most 0 |  | 0 |  |  |  |  | 0 | twila_ctrl RTL in Icarus, no corners |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | 0 | twila_ctrl RTL in Icarus, no corners |
 | flow_setup | at least 0 | ns | 4.121 |  |  |  |  | 4.12 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
 | flow_hold | at least 0 | ns | 0.21 |  |  |  |  | 0.21 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
 | flow_route | at most 0 |  | 0 |  |  |  |  | 0 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
-| load_triode | at least 0 | mV | 148.9 | 36.04 | 310.2 | 309.7 | 36.26 | 36 | twila_diff extracted, other blocks schematic |
-| load_tap_follower | at most 10 | mV | 6.152 | 6.142 | 6.284 | 6.515 | 5.92 | 3.48 | twila_diff extracted, other blocks schematic |
-| system_vout_match | at most 3 | mV | 0.0473 | 0.0009681 | 0.03324 | 0.03061 | 0.03915 | 2.95 | twila_diff extracted, other blocks schematic |
-| system_atest_ptat | at most 3 | mV | 0.3569 | 0.2361 | 0.2092 | 0.05009 | 0.05659 | 2.64 | twila_diff extracted, other blocks schematic |
-| system_atest_idiff | at most 3 | mV | 1.051e-05 | 9.284e-06 | 2.336e-05 | 3.111e-05 | 7.21e-06 | 3 | twila_diff extracted, other blocks schematic |
-| system_atest_open | at least 0.1 | V | 0.7854 | 0.7627 | 0.8021 | 0.74 | 0.8289 | 0.64 | twila_diff extracted, other blocks schematic |
-| core_conformance | at most 3 | % | 0.09643 | 0.2662 | 0.2769 | 0.2652 | 0.2825 | 2.72 | twila_diff extracted, twila_ptat schematic |
+| load_triode | at least 0 | mV | 150.1 | 36.28 | 312.6 | 310.8 | 37.64 | 36.3 | twila_diff extracted, other blocks schematic |
+| load_tap_follower | at most 10 | mV | 6.153 | 6.143 | 6.288 | 6.517 | 5.921 | 3.48 | twila_diff extracted, other blocks schematic |
+| saturation | at least 50 | mV | 130.5 | 81.88 | 84.32 | 188 | 76.25 | 26.2 | twila_diff extracted, other blocks schematic |
+| adc_sample | at most 5 | us | 2.524 | 1.988 | 3.154 | 3.122 | 1.865 | 1.85 | twila_diff extracted, other blocks schematic |
+| system_vout_match | at most 3 | mV | 0.04252 | 0.0009221 | 0.0401 | 0.03969 | 0.03906 | 2.96 | twila_diff extracted, other blocks schematic |
+| system_atest_ptat | at most 3 | mV | 0.3625 | 0.2347 | 0.2213 | 0.05069 | 0.05543 | 2.64 | twila_diff extracted, other blocks schematic |
+| system_atest_idiff | at most 3 | mV | 9.908e-06 | 9.282e-06 | 2.248e-05 | 3.005e-05 | 7.151e-06 | 3 | twila_diff extracted, other blocks schematic |
+| system_atest_open | at least 0.1 | V | 0.7859 | 0.7627 | 0.8012 | 0.7401 | 0.8289 | 0.64 | twila_diff extracted, other blocks schematic |
+| psrr_100k | at least 40 | dB | 19.51 | 15.39 | 24.49 | 20.9 | 15.83 | -24.6 | twila_diff extracted, other blocks schematic |
+| psrr_1m | at least 30 | dB | 17.7 | 13.04 | 21.03 | 20.8 | 13.97 | -17 | twila_diff extracted, other blocks schematic |
+| core_conformance | at most 3 | % | 0.2796 | 0.2666 | 0.4052 | 0.3981 | 0.2835 | 2.59 | twila_diff extracted, twila_ptat schematic |
 
 `signoff run signoff/twila.toml` met every row of the specification at the five corners, and the project's own saturation and adc_sample rows, and caught its five planted faults (FAULTS). It ends SIGNOFF OPEN because the project's supply-rejection rows psrr_100k and psrr_1m are missed at every corner (15.4 to 24.5 dB against 40 dB to 100 kHz, 13.0 to 21.0 dB against 30 dB at 1 MHz) and stand in signoff/pending after three recorded attempts. `signoff run signoff/twila_diff.toml` ends SIGNOFF OPEN with DRC and LVS clean and its layout fault caught by LVS: twila_ptat, which biases the drawn core in the core bench, is not drawn yet, so the core row is listed in signoff/pending with its figures. Two findings stay listed there as well. Over 30 mismatch samples trimmed at 27 C (`make yield`), mean plus three sigma of the drift reaches 24 mV at tt and 23 mV at fs_low_3v0 against a target of 15 mV, mostly from the slope's systematic bend below 0 C; and the model draws no mismatch in its temperature terms.
 

@@ -50,41 +50,45 @@ A write that changes the mode drops both selects at that clock edge. Both stay l
 
 ## Electrical characteristics
 
-The conditions are those of the Pins table with the pin driven through 10 MOhm and OUT loaded with 10 pF. Every figure comes from a simulation. The whole-circuit rows ran in the whole run of signoff/twila.toml of 2026-12-24 on commit 5b3f643 (`signoff run`, SIGNOFF PASS for every row and for its four planted faults), with twila_diff from its extracted layout and the other blocks from their schematics. core_conformance ran in `signoff run signoff/twila_diff.toml` of the same day, with the extracted twila_diff biased by the schematic twila_ptat. The five corners are tt (27 C, 3.3 V), ss (-40 C, 3.0 V, passives high), ff (125 C, 3.6 V, passives low), ss_hot (125 C, 3.0 V, passives low) and ff_cold (-40 C, 3.6 V, passives high). A cell with a range holds the figures at both ends of the supply and temperature ranges at that corner. The drift is the change from 27 C at -40 and 125 C after trim, and the offset is the sigma of 30 mismatch samples at tt before trim. Rows judged at one corner only are left empty at the others, as the specification sets them. The register rows have no corners, and signoff files their figure under tt. The margin is the worst distance from the limit, in the row's unit.
+The conditions are those of the Pins table with the pin driven through 10 MOhm and OUT loaded with 10 pF. Every figure comes from a simulation. The whole-circuit rows ran in the whole run of signoff/twila.toml of 2026-12-25 on commit 275ded4 (`signoff run`, SIGNOFF OPEN: every row of the specification met, the project's supply-rejection rows missed and listed in signoff/pending, FAULTS), with twila_diff from its extracted layout and the other blocks from their schematics. core_conformance ran in `signoff run signoff/twila_diff.toml` of the same day and commit, with the extracted twila_diff biased by the schematic twila_ptat. The five corners are tt (27 C, 3.3 V), ss (-40 C, 3.0 V, passives high), ff (125 C, 3.6 V, passives low), ss_hot (125 C, 3.0 V, passives low) and ff_cold (-40 C, 3.6 V, passives high). A cell with a range holds the figures at both ends of the supply and temperature ranges at that corner. The drift is the change from 27 C at -40 and 125 C after trim, and the offset is the sigma of 30 mismatch samples at tt before trim. Rows judged at one corner only are left empty at the others, as the specification sets them. The register rows have no corners, and signoff files their figure under tt. The margin is the worst distance from the limit, in the row's unit.
 
 The table was printed by tools/datasheet_table.py from those two run folders.
 
 | Row | Limit | Unit | tt | ss | ff | ss_hot | ff_cold | Margin | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| function_typical | at most 3 | % | 0.3786 |  |  |  |  | 2.62 | twila_diff extracted, other blocks schematic |
-| slope_typical | 0.485 to 0.515 | V/dec | 0.4926 |  |  |  |  | 0.00765 | twila_diff extracted, other blocks schematic |
-| system | at most 3 | % | 0.4547 | 1.316 | 0.1803 | 0.112 | 1.315 | 1.68 | twila_diff extracted, other blocks schematic |
-| conformance | at most 3 | % | 0.3916 | 1.161 | 0.1775 | 0.1387 | 1.201 | 1.8 | twila_diff extracted, other blocks schematic |
-| slope | 0.485 to 0.515 | V/dec | 0.5002 | 0.4997 | 0.4964 | 0.4969 | 0.4999 | 0.0114 | twila_diff extracted, other blocks schematic |
-| drift | at most 15 | mV | 3.477 to 8.968 | 1.781 to 7.735 | 5.127 to 9.148 | 2.443 to 8.119 | 4 to 9.497 | 5.5 | twila_diff extracted, other blocks schematic |
-| offset | at most 0.03 | V | 0.01593 |  |  |  |  | 0.0141 | twila_diff extracted, other blocks schematic |
-| settling | at most 10 | us |  | 1.978 |  |  |  | 8.02 | twila_diff extracted, other blocks schematic |
-| supply_step | at most 5 | mV | 0.821 | 0.735 | 0.281 | 0.428 | 0.08 | 4.18 | twila_diff extracted, other blocks schematic |
-| supply_current | at most 500 | uA | 316.3 |  |  |  |  | 184 | twila_diff extracted, other blocks schematic |
-| conformance_20v (stretch) | at most 1 | % | 0.1988 | 0.609 | 0.08429 | 0.07941 | 0.6303 | 0.37 | twila_diff extracted, other blocks schematic |
-| stability | at most 1 | % | 0.0994 | 0.1627 | 0.114 | 0.3317 | 0.1212 | 0.668 | twila_diff extracted, other blocks schematic |
-| startup | at most 10 | us | 5.805 to 7.276 | 6.278 to 8.407 | 5.359 to 7.054 | 6.343 to 7.53 | 5.484 to 8.071 | 1.59 | twila_diff extracted, other blocks schematic |
-| loop_stability | at most 10 | % | 5.292 | 5.335 | 5.282 | 6.23 | 4.359 | 3.77 | twila_diff extracted, other blocks schematic |
-| model | at most 10 | mV | 1.941 | 1.822 | 3.859 | 3.354 | 1.763 | 6.14 | model against twila_diff extracted, other blocks schematic |
+| function_typical | at most 3 | % | 0.5203 |  |  |  |  | 2.48 | twila_diff extracted, other blocks schematic |
+| slope_typical | 0.485 to 0.515 | V/dec | 0.4937 |  |  |  |  | 0.00873 | twila_diff extracted, other blocks schematic |
+| system | at most 3 | % | 0.5627 | 1.31 | 0.293 | 0.2307 | 1.285 | 1.69 | twila_diff extracted, other blocks schematic |
+| conformance | at most 3 | % | 0.5323 | 1.125 | 0.301 | 0.2681 | 1.172 | 1.83 | twila_diff extracted, other blocks schematic |
+| slope | 0.485 to 0.515 | V/dec | 0.5013 | 0.4919 | 0.4969 | 0.5003 | 0.4967 | 0.00687 | twila_diff extracted, other blocks schematic |
+| drift | at most 15 | mV | 3.683 to 6.784 | 4.204 to 8.773 | 3.367 to 6.8 | 3.693 to 8.062 | 2.188 to 7.261 | 6.23 | twila_diff extracted, other blocks schematic |
+| offset | at most 0.03 | V | 0.01854 |  |  |  |  | 0.0115 | twila_diff extracted, other blocks schematic |
+| settling | at most 10 | us |  | 1.974 |  |  |  | 8.03 | twila_diff extracted, other blocks schematic |
+| supply_step | at most 5 | mV | 0.669 | 0.764 | 0.218 | 0.632 | 0.099 | 4.24 | twila_diff extracted, other blocks schematic |
+| supply_current | at most 500 | uA | 316 |  |  |  |  | 184 | twila_diff extracted, other blocks schematic |
+| conformance_20v (stretch) | at most 1 | % | 0.2485 | 0.589 | 0.1102 | 0.07236 | 0.6139 | 0.386 | twila_diff extracted, other blocks schematic |
+| stability | at most 1 | % | 0.1079 | 0.1618 | 0.07232 | 0.2269 | 0.1191 | 0.773 | twila_diff extracted, other blocks schematic |
+| startup | at most 10 | us | 6.065 to 8.153 | 6.544 to 8.507 | 5.6 to 7.822 | 6.567 to 8.661 | 5.75 to 7.962 | 1.34 | twila_diff extracted, other blocks schematic |
+| loop_stability | at most 10 | % | 5.287 | 5.335 | 5.282 | 6.235 | 4.342 | 3.76 | twila_diff extracted, other blocks schematic |
+| model | at most 10 | mV | 2.064 | 1.828 | 3.964 | 3.497 | 1.696 | 6.04 | model against twila_diff extracted, other blocks schematic |
 | logic_bench | at most 0 |  | 0 |  |  |  |  | 0 | twila_ctrl RTL in Icarus, no corners |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | 0 | twila_ctrl RTL in Icarus, no corners |
 | flow_setup | at least 0 | ns | 4.121 |  |  |  |  | 4.12 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
 | flow_hold | at least 0 | ns | 0.21 |  |  |  |  | 0.21 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
 | flow_route | at most 0 |  | 0 |  |  |  |  | 0 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
-| load_triode | at least 0 | mV | 148.9 | 36.04 | 310.2 | 309.7 | 36.26 | 36 | twila_diff extracted, other blocks schematic |
-| load_tap_follower | at most 10 | mV | 6.152 | 6.142 | 6.284 | 6.515 | 5.92 | 3.48 | twila_diff extracted, other blocks schematic |
-| system_vout_match | at most 3 | mV | 0.0473 | 0.0009681 | 0.03324 | 0.03061 | 0.03915 | 2.95 | twila_diff extracted, other blocks schematic |
-| system_atest_ptat | at most 3 | mV | 0.3569 | 0.2361 | 0.2092 | 0.05009 | 0.05659 | 2.64 | twila_diff extracted, other blocks schematic |
-| system_atest_idiff | at most 3 | mV | 1.051e-05 | 9.284e-06 | 2.336e-05 | 3.111e-05 | 7.21e-06 | 3 | twila_diff extracted, other blocks schematic |
-| system_atest_open | at least 0.1 | V | 0.7854 | 0.7627 | 0.8021 | 0.74 | 0.8289 | 0.64 | twila_diff extracted, other blocks schematic |
-| core_conformance | at most 3 | % | 0.09643 | 0.2662 | 0.2769 | 0.2652 | 0.2825 | 2.72 | twila_diff extracted, twila_ptat schematic |
+| load_triode | at least 0 | mV | 150.1 | 36.28 | 312.6 | 310.8 | 37.64 | 36.3 | twila_diff extracted, other blocks schematic |
+| load_tap_follower | at most 10 | mV | 6.153 | 6.143 | 6.288 | 6.517 | 5.921 | 3.48 | twila_diff extracted, other blocks schematic |
+| saturation | at least 50 | mV | 130.5 | 81.88 | 84.32 | 188 | 76.25 | 26.2 | twila_diff extracted, other blocks schematic |
+| adc_sample | at most 5 | us | 2.524 | 1.988 | 3.154 | 3.122 | 1.865 | 1.85 | twila_diff extracted, other blocks schematic |
+| system_vout_match | at most 3 | mV | 0.04252 | 0.0009221 | 0.0401 | 0.03969 | 0.03906 | 2.96 | twila_diff extracted, other blocks schematic |
+| system_atest_ptat | at most 3 | mV | 0.3625 | 0.2347 | 0.2213 | 0.05069 | 0.05543 | 2.64 | twila_diff extracted, other blocks schematic |
+| system_atest_idiff | at most 3 | mV | 9.908e-06 | 9.282e-06 | 2.248e-05 | 3.005e-05 | 7.151e-06 | 3 | twila_diff extracted, other blocks schematic |
+| system_atest_open | at least 0.1 | V | 0.7859 | 0.7627 | 0.8012 | 0.7401 | 0.8289 | 0.64 | twila_diff extracted, other blocks schematic |
+| psrr_100k | at least 40 | dB | 19.51 | 15.39 | 24.49 | 20.9 | 15.83 | -24.6 | twila_diff extracted, other blocks schematic |
+| psrr_1m | at least 30 | dB | 17.7 | 13.04 | 21.03 | 20.8 | 13.97 | -17 | twila_diff extracted, other blocks schematic |
+| core_conformance | at most 3 | % | 0.2796 | 0.2666 | 0.4052 | 0.3981 | 0.2835 | 2.59 | twila_diff extracted, twila_ptat schematic |
 
-conformance_20v is the specification's stretch row, which gates nothing. load_triode, load_tap_follower and the system_ rows are checks of this design kept as rows. The model row compares the Verilog-A model with the transistors over the 5 to 500 V sweep, at the default codes and at gain 3 and slope 13.
+conformance_20v is the specification's stretch row, which gates nothing. load_triode, load_tap_follower and the system_ rows are checks of this design kept as rows. saturation (every current source and cascode of twila_diff saturated by 50 mV at 0.5 and 50 uA), adc_sample (Output drive) and psrr_100k and psrr_1m (the least rejection of supply ripple from 1 kHz to 100 kHz and at 1 MHz, at 0.5 and 50 uA) are the project's own rows; the psrr rows are missed at every corner and listed in signoff/pending. The model row compares the Verilog-A model with the transistors over the 5 to 500 V sweep, at the default codes and at gain 3 and slope 13.
 
 ## Output drive
 
@@ -108,21 +112,21 @@ The tester works at 27 C and 3.3 V with IBIAS at 20 uA, through ATEST alone.
 2. With TEST = 10, ATEST is joined to OUT. The tester holds ATEST and forces the pin at (0.5 uA, 1.00 V), (50 uA, 1.00 V) and (50 uA, 0.40 V), and reads the current out of ATEST. The two pin currents give the converter gain A, the two voltages give the load conductance G free of the offset, and S = A ln 10 / G.
 3. The gain code that brings the least-squares slope over 5 to 500 V nearest 0.50 V/decade is written to TRIM, and TEST returns to 00.
 
-`python3 -m twila.trim READINGS.json` computes both codes from the tester's readings and rejects readings out of range, out of order or garbled, and a code that lands on 0 or 15 with more than half a step of error. The readings below are those of the trimmed bench in the whole run of signoff/twila.toml of 2026-12-24 on commit 5b3f643 (twila_diff extracted, other blocks schematic). Each corner is trimmed at 27 C and 3.3 V at its own process and passives.
+`python3 -m twila.trim READINGS.json` computes both codes from the tester's readings and rejects readings out of range, out of order or garbled, and a code that lands on 0 or 15 with more than half a step of error. The readings below are those of the trimmed bench in the whole run of signoff/twila.toml of 2026-12-25 on commit 275ded4 (twila_diff extracted, other blocks schematic). Each corner is trimmed at 27 C and 3.3 V at its own process and passives.
 
 The table was printed by tools/trim_readings.py from that run folder.
 
 | Corner | V_PTAT at code 8 (V) | I_ATEST at 0.5 uA, 1.00 V (uA) | at 50 uA, 1.00 V (uA) | at 50 uA, 0.40 V (uA) | Slope code | Gain code |
 |---|---|---|---|---|---|---|
-| tt | 0.5727 | -25.642 | 6.408 | 25.885 | 8 | 9 |
-| ss | 0.5733 | -24.553 | 6.979 | 25.756 | 8 | 8 |
-| ff | 0.5721 | -26.849 | 5.716 | 26.013 | 8 | 10 |
-| ss_hot | 0.5728 | -25.377 | 6.068 | 25.323 | 8 | 9 |
-| ff_cold | 0.5726 | -25.990 | 6.667 | 26.426 | 8 | 9 |
+| tt | 0.5743 | -26.005 | 6.200 | 25.736 | 8 | 9 |
+| ss | 0.5741 | -24.835 | 6.878 | 25.637 | 8 | 7 |
+| ff | 0.5744 | -27.300 | 5.400 | 25.776 | 8 | 10 |
+| ss_hot | 0.5737 | -25.702 | 5.951 | 25.294 | 8 | 9 |
+| ff_cold | 0.5749 | -26.404 | 6.353 | 26.203 | 8 | 9 |
 
 ## Curves
 
-The curves were generated by tools/datasheet_plots.py (`make datasheet-plots`) from the whole run of signoff/twila.toml of 2026-12-24 on commit 5b3f643, and each names that run in its caption. The drift plot adds the model's temperature record as lines (runs/model/temperature.txt, model with the tt fits).
+The curves were generated by tools/datasheet_plots.py (`make datasheet-plots`) from the whole run of signoff/twila.toml of 2026-12-25 on commit 275ded4, and each names that run in its caption. The drift plot adds the model's temperature record as lines (runs/model/temperature.txt, model with the tt fits).
 
 ![transfer at -40, 27 and 125 C](plots/transfer.png)
 
@@ -140,19 +144,19 @@ model/twila.va is a Verilog-A model of the macro for OpenVAF, described in full 
 
 with I_PIN the current of a pin junction of emission coefficient N. S and V_0 follow the PTAT law of the circuit, with residual first- and second-order temperature terms from fits at -40, 27 and 125 C at tt. The trim codes act on the load's linear image of the output through the gain ratio (56 + gain)/64 and the string ratio of V_PTAT, and the output is driven through R_OUT behind one internal pole.
 
-The model bench fits the parameters from block benches of twila_diff, twila_ptat and twila_load run at the same corner in the same run, compiles the model and runs it over the 5 to 500 V staircase beside the transistors, at the default codes and at gain 3 and slope 13, which the fit never sees. The table below was printed by tools/model_parameters.py from the whole run of signoff/twila.toml of 2026-12-24 on commit 5b3f643. Each corner is fitted at its own temperature, so V_PTAT is 0.446 V at the cold corners and 0.760 V at the hot ones.
+The model bench fits the parameters from block benches of twila_diff, twila_ptat and twila_load run at the same corner in the same run, compiles the model and runs it over the 5 to 500 V staircase beside the transistors, at the default codes and at gain 3 and slope 13, which the fit never sees. The table below was printed by tools/model_parameters.py from the whole run of signoff/twila.toml of 2026-12-25 on commit 275ded4. Each corner is fitted at its own temperature, so V_PTAT is 0.446 V at the cold corners and 0.760 V at the hot ones.
 
 | Parameter | Unit | tt | ss | ff | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| S | V/decade | 0.4925 | 0.4991 | 0.4813 | 0.4892 | 0.4921 |
-| V_0 (I_0 = 5 uA) | V | 0.7071 | 0.7294 | 0.6839 | 0.6957 | 0.7156 |
-| C | mV/decade^2 | -5.75 | -16.63 | -2.56 | -0.92 | -16.58 |
-| R_OUT | kOhm | 30.7 | 27.1 | 36.0 | 37.8 | 25.7 |
-| V_PTAT | V | 0.5727 | 0.4460 | 0.7596 | 0.7600 | 0.4457 |
-| V_OVR | mV | 15.7 | -0.2 | 43.8 | 44.9 | 0.1 |
+| S | V/decade | 0.4935 | 0.4985 | 0.4818 | 0.4925 | 0.4890 |
+| V_0 (I_0 = 5 uA) | V | 0.7012 | 0.7286 | 0.6769 | 0.6916 | 0.7105 |
+| C | mV/decade^2 | -7.72 | -16.56 | -3.80 | -2.27 | -16.12 |
+| R_OUT | kOhm | 30.7 | 27.0 | 35.8 | 37.8 | 25.6 |
+| V_PTAT | V | 0.5743 | 0.4463 | 0.7625 | 0.7614 | 0.4474 |
+| V_OVR | mV | 15.9 | -0.2 | 44.2 | 45.0 | 0.3 |
 | N (pin junction) |  | 1.0157 | 1.0148 | 1.0182 | 1.0185 | 1.0145 |
-| fit residual | mV | 0.48 | 1.21 | 0.22 | 0.42 | 1.14 |
-| model against transistors (row model) | mV | 1.94 | 1.82 | 3.86 | 3.35 | 1.76 |
+| fit residual | mV | 0.47 | 1.20 | 0.23 | 0.43 | 1.11 |
+| model against transistors (row model) | mV | 2.06 | 1.83 | 3.96 | 3.50 | 1.70 |
 
 The longer records run on the compiled model with the fits of `make model-fits` (runs/model) and are model figures, not transistor figures. Over the 201-step staircase the conformance is 0.07 to 1.24 % at the five corners. From -40 to 125 C in 5 C steps at tt the output stays within 7.55 mV of its 27 C value. A 1,000-part trim yield drawn from the offset, V_PTAT and slope spreads passes every part (slope code 4 to 13, gain code 6 to 12, drift 7.0 to 8.4 mV), but the model draws no mismatch in its temperature terms, so it does not judge the drift spread of the transistor samples (Open items).
 
