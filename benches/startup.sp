@@ -85,6 +85,9 @@ foreach ramp 1u 20u 1m
     let count = $failures + 1
     set failures = "$&count"
     set failed = "$failed $ramp"
+    * one failed ramp already leaves the row without a figure, so the longer ramps are not run
+    echo "startup: the ramps after $ramp are not run"
+    break
   end
 end
 

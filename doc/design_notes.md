@@ -394,3 +394,6 @@ Each attempt below was run on a copy of the circuit with the psrr bench at tt.
 | 3 | 1 and 2 together with 5 pF of MIM from gc to vss in twila_diff; twila_diff schematic (23.2 / 25.7 without the change), 300 us ramp | 26.1 | 30.9 | the start-up of 2, and 5 pF more on gc, whose charging already sets the cold start-up; 12,500 um² of MIM |
 
 None was kept. A filter cannot reach 40 dB at 100 kHz within the 10 us start-up, and caps to vdd on the PTAT lines act only above about 100 kHz behind the core's own diode. The mend has to remove the ripple where it enters. The PTAT core needs gate lines that follow vdd with no capacitive current through its diode branch, the companion gate needs to be shielded from n1 and ibias in the drawn block and driven from a lower impedance, and the cascode bias stack of the subtracting mirror must follow vdd.
+
+## Start-up fault ran for half an hour
+With the planted fault startup_removed the core never starts, and the startup bench ran all three ramps (1 us, 20 us and 1 ms) at each of its 20 points, one ngspice thread each: about 1.5 minutes a point and 30 minutes for the fault alone in the whole run of 2026-12-25, more than CI's wall-clock budget. The row has no figure as soon as one ramp fails, so the bench now stops at the first failed ramp and says which ramps it did not run. Runs that pass are unchanged.
