@@ -92,7 +92,7 @@ conformance_20v is the specification's stretch row, which gates nothing. load_tr
 
 ## Output drive
 
-OUT is the load's own node and has no buffer. The adc_sample bench (benches/adc_sample.sp, row adc_sample) loads it as a controller's SAR ADC does: the 10 pF stays on, and a 5 pF sampling capacitor is reset to 0 V before each sample and joined to OUT for a window, at 100 kS/s. The figures below are from the whole run of signoff/twila.toml of 2026-12-24 on commit 0275bf3 (twila_diff extracted, other blocks schematic), at 5 and 500 V on the rail. The output resistance is taken from the probe current drawn from OUT. The error is the sampled value against the settled output at the end of a window of the given length, and the last column is the window after which the sample stays within 1 mV.
+OUT is the load's own node and has no buffer. The adc_sample bench (benches/adc_sample.sp, row adc_sample) loads it as a controller's SAR ADC does: the 10 pF stays on, and a 5 pF sampling capacitor is reset to 0 V before each sample and joined to OUT for a window, at 100 kS/s. The figures below are from the whole run of signoff/twila.toml of 2026-12-25 on commit 275ded4 (twila_diff extracted, other blocks schematic), at 5 and 500 V on the rail. The output resistance is taken from the probe current drawn from OUT. The error is the sampled value against the settled output at the end of a window of the given length, and the last column is the window after which the sample stays within 1 mV.
 
 | Corner | Output resistance, 5 / 500 V | Error after 0.5 us | Error after 1 us | Error after 2 us | Window for 1 mV |
 |---|---|---|---|---|---|

@@ -310,7 +310,7 @@ The saturation bench (benches/saturation.py) replaces diff_headroom and is a row
 | ss_hot | 188.3 mV | xmcsp1 at 0.5 uA | 430 mV | 188 mV |
 | ff_cold | 75.5 mV | xmo1 at 50 uA | 171 mV | 314 mV |
 
-The whole run of signoff/twila.toml of 2026-12-24 on commit 0275bf3 (PTAT mirror at twice a unit's area, twila_diff extracted) gives the row 130.5, 81.9, 84.3, 188.0 and 76.3 mV at tt, ss, ff, ss_hot and ff_cold.
+The whole run of signoff/twila.toml of 2026-12-25 on commit 275ded4 (PTAT mirror at twice a unit's area, twila_diff extracted) gives the row 130.5, 81.9, 84.3, 188.0 and 76.3 mV at tt, ss, ff, ss_hot and ff_cold.
 
 The planted fault cascode_single_diode returns the gate to the single diode in the schematic and the layout. It puts the pin-side cascode 256 mV inside triode at tt, 738 mV at ff and 625 mV at ss_hot, and the saturation row catches it.
 
@@ -362,7 +362,7 @@ The psrr bench (benches/psrr.py, rows psrr_100k and psrr_1m) powers the circuit 
 | ss_hot | 35.7 | 20.9 | 20.8 | 25.0 |
 | ff_cold | 28.0 | 15.8 | 14.0 | 14.4 |
 
-These are from the whole run of signoff/twila.toml of 2026-12-24 on commit 0275bf3, with the PTAT mirror at twice a unit's area. Before that move (commit a3f13fb, `signoff sim` at each corner) the worst figures were 21.4 / 18.3 dB at tt, 16.8 / 13.8 at ss, 26.8 / 20.9 at ff, 20.0 / 21.3 at ss_hot and 17.3 / 14.4 at ff_cold: with the larger mirror the rejection to 100 kHz fell by 1.4 to 2.3 dB at tt, ss, ff and ff_cold and rose by 0.9 dB at ss_hot, and at 1 MHz it moved by -0.8 to +0.1 dB. The mirror's gate line is the first of the paths below; psrr_paths was not run again to split the change between the paths.
+These are from the whole run of signoff/twila.toml of 2026-12-25 on commit 275ded4, with the PTAT mirror at twice a unit's area. Before that move (commit a3f13fb, `signoff sim` at each corner) the worst figures were 21.4 / 18.3 dB at tt, 16.8 / 13.8 at ss, 26.8 / 20.9 at ff, 20.0 / 21.3 at ss_hot and 17.3 / 14.4 at ff_cold: with the larger mirror the rejection to 100 kHz fell by 1.4 to 2.3 dB at tt, ss, ff and ff_cold and rose by 0.9 dB at ss_hot, and at 1 MHz it moved by -0.8 to +0.1 dB. The mirror's gate line is the first of the paths below; psrr_paths was not run again to split the change between the paths.
 
 Both rows are missed at every corner and stand in signoff/pending. The ripple at OUT rises by about 20 dB a decade from 1 kHz, so every path is capacitive, and it is largest at 50 uA, because the paths change the gain and OUT sits highest there. `make psrr-tran` drives a 50 mV sine on vdd at 100 kHz and at 1 MHz after the ramp and fits OUT's amplitude over the last four cycles. It agrees with the AC figure within 0.013 dB at both pin currents (runs/psrr/tt.txt, tt, twila_diff schematic).
 
