@@ -82,7 +82,7 @@ The table below was printed by `python3 tools/datasheet_table.py` from two runs 
 | psrr_1m | at least 30 | dB | 17.7 | 13.04 | 21.03 | 20.8 | 13.97 | -17 | twila_diff extracted, other blocks schematic |
 | core_conformance | at most 3 | % | 0.2796 | 0.2666 | 0.4052 | 0.3981 | 0.2835 | 2.59 | twila_diff extracted, twila_ptat schematic |
 
-`signoff run signoff/twila.toml` met every row of the specification at the five corners, and the project's own saturation and adc_sample rows, and caught its five planted faults (FAULTS). It ends SIGNOFF OPEN because the project's supply-rejection rows psrr_100k and psrr_1m are missed at every corner (15.4 to 24.5 dB against 40 dB to 100 kHz, 13.0 to 21.0 dB against 30 dB at 1 MHz) and stand in signoff/pending after three recorded attempts. `signoff run signoff/twila_diff.toml` ends SIGNOFF OPEN with DRC and LVS clean and its layout fault caught by LVS: twila_ptat, which biases the drawn core in the core bench, is not drawn yet, so the core row is listed in signoff/pending with its figures. Two findings stay listed there as well. Over 30 mismatch samples trimmed at 27 C (`make yield`), mean plus three sigma of the drift reaches 24 mV at tt and 23 mV at fs_low_3v0 against a target of 15 mV, mostly from the slope's systematic bend below 0 C; and the model draws no mismatch in its temperature terms.
+`signoff run signoff/twila.toml` met every row of the specification at the five corners, and the project's own saturation and adc_sample rows, and caught its five planted faults (cascode_single_diode by saturation, startup_removed by startup, sel_idiff_decode by system_atest_open, ctrl_trim_crossed by logic_bench and string_step_length by model). It ends SIGNOFF OPEN because the project's supply-rejection rows psrr_100k and psrr_1m are missed at every corner (15.4 to 24.5 dB against 40 dB to 100 kHz, 13.0 to 21.0 dB against 30 dB at 1 MHz) and stand in signoff/pending after three recorded attempts. `signoff run signoff/twila_diff.toml` ends SIGNOFF OPEN with DRC and LVS clean and its layout fault caught by LVS: twila_ptat, which biases the drawn core in the core bench, is not drawn yet, so the core row is listed in signoff/pending with its figures. Two findings stay listed there as well. Over 30 mismatch samples trimmed at 27 C (`make yield`), mean plus three sigma of the drift reaches 24 mV at tt and 23 mV at fs_low_3v0 against a target of 15 mV, mostly from the slope's systematic bend below 0 C; and the model draws no mismatch in its temperature terms.
 
 ## Layout
 

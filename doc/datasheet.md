@@ -50,7 +50,7 @@ A write that changes the mode drops both selects at that clock edge. Both stay l
 
 ## Electrical characteristics
 
-The conditions are those of the Pins table with the pin driven through 10 MOhm and OUT loaded with 10 pF. Every figure comes from a simulation. The whole-circuit rows ran in the whole run of signoff/twila.toml of 2026-12-25 on commit 275ded4 (`signoff run`, SIGNOFF OPEN: every row of the specification met, the project's supply-rejection rows missed and listed in signoff/pending, FAULTS), with twila_diff from its extracted layout and the other blocks from their schematics. core_conformance ran in `signoff run signoff/twila_diff.toml` of the same day and commit, with the extracted twila_diff biased by the schematic twila_ptat. The five corners are tt (27 C, 3.3 V), ss (-40 C, 3.0 V, passives high), ff (125 C, 3.6 V, passives low), ss_hot (125 C, 3.0 V, passives low) and ff_cold (-40 C, 3.6 V, passives high). A cell with a range holds the figures at both ends of the supply and temperature ranges at that corner. The drift is the change from 27 C at -40 and 125 C after trim, and the offset is the sigma of 30 mismatch samples at tt before trim. Rows judged at one corner only are left empty at the others, as the specification sets them. The register rows have no corners, and signoff files their figure under tt. The margin is the worst distance from the limit, in the row's unit.
+The conditions are those of the Pins table with the pin driven through 10 MOhm and OUT loaded with 10 pF. Every figure comes from a simulation. The whole-circuit rows ran in the whole run of signoff/twila.toml of 2026-12-25 on commit 275ded4 (`signoff run`, SIGNOFF OPEN: every row of the specification met, the project's supply-rejection rows missed and listed in signoff/pending, and its five planted faults caught), with twila_diff from its extracted layout and the other blocks from their schematics. core_conformance ran in `signoff run signoff/twila_diff.toml` of the same day and commit, with the extracted twila_diff biased by the schematic twila_ptat. The five corners are tt (27 C, 3.3 V), ss (-40 C, 3.0 V, passives high), ff (125 C, 3.6 V, passives low), ss_hot (125 C, 3.0 V, passives low) and ff_cold (-40 C, 3.6 V, passives high). A cell with a range holds the figures at both ends of the supply and temperature ranges at that corner. The drift is the change from 27 C at -40 and 125 C after trim, and the offset is the sigma of 30 mismatch samples at tt before trim. Rows judged at one corner only are left empty at the others, as the specification sets them. The register rows have no corners, and signoff files their figure under tt. The margin is the worst distance from the limit, in the row's unit.
 
 The table was printed by tools/datasheet_table.py from those two run folders.
 
