@@ -11,7 +11,6 @@ squares. Run by signoff as a command bench.
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -20,8 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import trimmed  # noqa: E402
-from offset_table import BODY_STEP, SIGMA_BODY, SIGMA_VTH, VTH_STEP  # noqa: E402
-from trimmed import SimulationError, environment, trim  # noqa: E402
+from offset_table import BODY_STEP, SIGMA_BODY, SIGMA_VTH, VTH_STEP, device_path, devices  # noqa: E402
+from trimmed import SimulationError, environment, simulate, trim  # noqa: E402
 
 WORKERS = 4
 AREA_STEP = 0.01
@@ -77,31 +76,6 @@ RAMP_STOP = 80e-6
 VDDL = os.environ.get("SIGNOFF_VDDL", "1.8")
 
 
-def devices(cell):
-    """MOS and res_high_po instances of a cell, with their kind and area."""
-    text = (ROOT / "circuit" / f"{cell}.spice").read_text()
-    parameters = {}
-    for line in text.splitlines():
-        if line.lower().startswith(".param"):
-            parameters.update((key, float(value)) for key, value in re.findall(r"(\w+)=([-0-9.eE+]+)", line))
-    found = []
-    for line in text.splitlines():
-        words = line.split("$")[0].split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        model = next((word for word in words if word.startswith("sky130_fd_pr__")), "")
-        kind = re.search(r"__(nfet|pfet|res_high_po)", model)
-        if not kind:
-            continue
-        # mux switches carry no dc current, so they move nothing
-        if cell == "twila_load" and re.match(r"xs[ab]\d", words[0]):
-            continue
-        values = dict(word.split("=", 1) for word in words if "=" in word)
-        size = [eval(values[key].strip("{}"), {}, dict(parameters)) for key in ("w", "l")]
-        found.append((words[0], kind.group(1), float(size[0]), float(size[1])))
-    return found
-
-
 def all_devices():
     """Every MOS, resistor and pnp array that carries dc current, with its path, step and sigma."""
     found = []
@@ -110,12 +84,11 @@ def all_devices():
             # test and tree switches carry no dc current in any state read here
             if cell == "twila_atest" and re.match(r"xmsel|xmptat[np]$|xmdiff", name):
                 continue
+            path = device_path(block, name, kind)
             if kind == "res_high_po":
-                path = f"@r.xdut.{block}.{name}.rbody[resistance]"
                 found.append((block, cell, name, [path], "relative", BODY_STEP,
                               SIGMA_BODY / math.sqrt(width * length)))
             else:
-                path = f"@m.xdut.{block}.{name}.msky130_fd_pr__{kind}_g5v0d10v5[delvto]"
                 found.append((block, cell, name, [path], "absolute", VTH_STEP,
                               SIGMA_VTH[kind] / math.sqrt(width * length)))
     for block, cell, name, units in ARRAYS:
@@ -223,17 +196,6 @@ def op_deck(state, nodes, entries):
         lines += [f"alter {source} = {float(VDDL) * bit:g}" for source, bit in code_sources(code, prefix)]
     lines += ["op", f"let again = {probe}", 'echo "again = $&again"', ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def simulate(work, name, text):
-    path = work / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=work)
-    log = result.stdout + result.stderr
-    (work / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-        raise SimulationError(f"ngspice failed on {path.name}; see {name}.log")
-    return log
 
 
 def run_state(work, state, entries):

@@ -9,14 +9,13 @@ bench, so the models, corner and cells are the ones the offset row uses.
 """
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from trimmed import SimulationError, environment  # noqa: E402
+from trimmed import SimulationError, environment, simulate  # noqa: E402
 
 # kit mismatch: threshold sigma over the root of w l (um), body sigma over the root of w l
 SIGMA_VTH = {"nfet": 8.2e-3, "pfet": 12e-3}
@@ -54,21 +53,25 @@ GROUPS = [
 def devices(cell):
     """MOS and res_high_po instances of a cell, with their kind and area."""
     text = (ROOT / "circuit" / f"{cell}.spice").read_text()
+    parameters = {}
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            parameters.update((key, float(value)) for key, value in re.findall(r"(\w+)=([-0-9.eE+]+)", line))
     found = []
     for line in text.splitlines():
         words = line.split("$")[0].split()
         if not words or not words[0].lower().startswith("x"):
             continue
         model = next((word for word in words if word.startswith("sky130_fd_pr__")), "")
-        values = dict(word.split("=", 1) for word in words if "=" in word)
         kind = re.search(r"__(nfet|pfet|res_high_po)", model)
         if not kind:
             continue
         # mux switches carry no dc current, so they move nothing
         if cell == "twila_load" and re.match(r"xs[ab]\d", words[0]):
             continue
-        width, length = float(values["w"]), float(values["l"])
-        found.append((words[0], kind.group(1), width, length))
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        size = [eval(values[key].strip("{}"), {}, dict(parameters)) for key in ("w", "l")]
+        found.append((words[0], kind.group(1), float(size[0]), float(size[1])))
     return found
 
 
@@ -110,17 +113,6 @@ def deck(entries, power_up):
                   f"alter {path} = $before"]
     lines += ["op", "let again = v(out)", 'echo "again_v = $&again"', ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def simulate(work, name, text):
-    path = work / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=work)
-    log = result.stdout + result.stderr
-    (work / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-        raise SimulationError(f"ngspice failed on {path.name}; see {name}.log")
-    return log
 
 
 def main():

@@ -3,7 +3,6 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np  # noqa: E402
-from trimmed import SimulationError, environment  # noqa: E402
+from trimmed import SimulationError, environment, simulate  # noqa: E402
 
 from twila import psrr  # noqa: E402
 from twila.measure import MeasureError, read_wrdata  # noqa: E402
@@ -64,17 +63,6 @@ def common(rail):
             f"vrail rail 0 {rail:g}"]
 
 
-def simulate(work, name, lines):
-    path = work / f"{name}.sp"
-    path.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", path.name], capture_output=True, text=True, cwd=work)
-    log = result.stdout + result.stderr
-    (work / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-        raise SimulationError(f"ngspice failed on {path.name}; see {name}.log")
-    return log
-
-
 def power_up(work, label, rail):
     lines = [f"TWILA supply rejection, power-up at {rail:g} V"] + common(rail) + [
         "vdd vdd 0 pwl(0 0 20u {vdd})",
@@ -87,7 +75,7 @@ def power_up(work, label, rail):
         f"write ramp_{label}.raw",
         ".endc",
         ".end"]
-    simulate(work, f"ramp_{label}", lines)
+    simulate(work, f"ramp_{label}", "\n".join(lines) + "\n")
     return psrr.read_final_voltages(work / f"ramp_{label}.raw")
 
 
@@ -123,7 +111,7 @@ def ac_run(work, name, rail, voltages, quiet, watch=()):
         f"wrdata {name}.txt h_re h_im {' '.join(columns)}",
         ".endc",
         ".end"]
-    log = simulate(work, name, lines)
+    log = simulate(work, name, "\n".join(lines) + "\n")
     found = dict(re.findall(r"^(op_\w+) = (\S+)$", log, re.MULTILINE))
     if set(found) != {"op_string_v", "op_out_v"}:
         raise SimulationError(f"{name}: operating point not printed; see {name}.log")
@@ -156,7 +144,7 @@ def ripple_run(work, label, rail, frequency, design):
         f"wrdata {name}.txt v(out) v(vdd) string",
         ".endc",
         ".end"]
-    simulate(work, name, lines)
+    simulate(work, name, "\n".join(lines) + "\n")
     columns, names = read_wrdata(work / f"{name}.txt")
     lower = {column.lower(): column for column in names}
     for wanted in ("time", "v(out)", "v(vdd)", "string"):

@@ -122,6 +122,18 @@ def run(path):
         raise SimulationError(f"ngspice failed on {path.name}: {errors[:2] or result.returncode}")
 
 
+def simulate(work, name, text):
+    """Write a deck into the run folder, run it, keep its log, and fail on an error line."""
+    path = work / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=work)
+    log = result.stdout + result.stderr
+    (work / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
+        raise SimulationError(f"ngspice failed on {path.name}; see {name}.log")
+    return log
+
+
 def read_v_ptat(slope_code):
     values = staircase("vptat", TESTER_TEMP, TESTER_VDD, (slope_code, 8, 1, 0),
                        {"ipin": [5e-6]}, ["v(atest)"])
