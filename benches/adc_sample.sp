@@ -1,7 +1,7 @@
 TWILA output sampled by a SAR ADC, 5 pF reset to 0 V before each sample at 100 kS/s
 .include ../circuit/twila.spice
 .include harness.spice
-.param gain=8 slope=8 sel_ptat=0 sel_idiff=0 rail=5
+.param gain=8 slope=8 sel_ptat=0 sel_idiff=0 pdown=0 rail=5
 rpin rail pin 10meg
 
 vdd vdd 0 pwl(0 0 20u {vdd})

@@ -18,8 +18,12 @@ bg2b g2b 0 v = {(1 - bit(gain, 2))}*v(vdd)
 bg3 g3 0 v = {bit(gain, 3)}*v(vdd)
 bg3b g3b 0 v = {(1 - bit(gain, 3))}*v(vdd)
 
-xptat vdd 0 vptp vptpc vbgp twila_ptat
-xdiff vdd 0 pin ibias out vbpc vptpc vbgp g0 g0b g1 g1b g2 g2b g3 g3b twila_diff
+* powered up, both power-down levels driven
+vpd pd 0 0
+bpdb pdb 0 v = v(vdd)
+
+xptat vdd 0 vptp vptpc vbgp pd pdb twila_ptat
+xdiff vdd 0 pin ibias out vbpc vptpc vbgp g0 g0b g1 g1b g2 g2b g3 g3b pd pdb ibg twila_diff
 
 * power up from zero, then a staircase of 5 V times 10^(k/10) with 1 us edges and 30 us a step
 vdd vdd 0 pwl(0 0 20u {vdd})

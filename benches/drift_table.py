@@ -125,7 +125,7 @@ def preamble(state, title):
              f".include {environment('SIGNOFF_NETLIST')}",
              f".include {ROOT / 'circuit' / 'twila.spice'}",
              f".include {ROOT / 'benches' / 'harness.spice'}",
-             f".param gain={gain_code} slope={slope_code} sel_ptat={sel_ptat} sel_idiff={sel_idiff}",
+             f".param gain={gain_code} slope={slope_code} sel_ptat={sel_ptat} sel_idiff={sel_idiff} pdown=0",
              f"ipin 0 pin {state['pin']:g}"]
     if state["atest"] is not None:
         lines.append(f"vvat atest 0 {state['atest']:g}")

@@ -1,7 +1,7 @@
 TWILA transfer at default codes, 5 to 500 V in 21 steps even in log
 .include ../circuit/twila.spice
 .include harness.spice
-.param gain=8 slope=8 sel_ptat=0 sel_idiff=0
+.param gain=8 slope=8 sel_ptat=0 sel_idiff=0 pdown=0
 rpin rail pin 10meg
 
 * power up from zero, then a staircase of 5 V times 10^(k/10) with 1 us edges and 30 us a step

@@ -1,7 +1,7 @@
 TWILA supply current at 500 V
 .include ../circuit/twila.spice
 .include harness.spice
-.param gain=8 slope=8 sel_ptat=0 sel_idiff=0
+.param gain=8 slope=8 sel_ptat=0 sel_idiff=0 pdown=0
 rpin rail pin 10meg
 
 vdd vdd 0 {vdd}

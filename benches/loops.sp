@@ -1,7 +1,7 @@
 TWILA local loops, overshoot of each loop's output for a small current step into the loop
 .include ../circuit/twila.spice
 .include harness.spice
-.param gain=8 slope=8 sel_ptat=0 sel_idiff=0
+.param gain=8 slope=8 sel_ptat=0 sel_idiff=0 pdown=0
 rpin rail pin 10meg
 vrail rail 0 50
 

@@ -1,7 +1,7 @@
 TWILA output at equal pin and reference currents, default codes
 .include ../circuit/twila.spice
 .include harness.spice
-.param gain=8 slope=8 sel_ptat=0 sel_idiff=0
+.param gain=8 slope=8 sel_ptat=0 sel_idiff=0 pdown=0
 rpin rail pin 10meg
 
 * powered up by a ramp, because a bare operating point can land in the second state

@@ -87,7 +87,7 @@ def deck(entries, power_up):
              f".include {environment('SIGNOFF_NETLIST')}",
              f".include {ROOT / 'circuit' / 'twila.spice'}",
              f".include {ROOT / 'benches' / 'harness.spice'}",
-             ".param gain=8 slope=8 sel_ptat=0 sel_idiff=0",
+             ".param gain=8 slope=8 sel_ptat=0 sel_idiff=0 pdown=0",
              "rpin rail pin 10meg",
              "vrail rail 0 50.62"]
     if power_up:

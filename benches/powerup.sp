@@ -1,6 +1,6 @@
 TWILA power-up orders, output against a slow reference start at 50 uA
 .include ../circuit/twila.spice
-.param gain=8 slope=8 sel_ptat=0 sel_idiff=0
+.param gain=8 slope=8 sel_ptat=0 sel_idiff=0 pdown=0
 .param vdd_at=0 vdd_ramp=20u vddl_at=0 vddl_ramp=20u ibias_at=0 rail_at=0
 
 * supplies, host bias and pin, each from its own moment
@@ -25,8 +25,9 @@ bslope2 slope2 0 v = {bit(slope, 2)}*v(vddl)
 bslope3 slope3 0 v = {bit(slope, 3)}*v(vddl)
 vselp sel_ptat 0 0
 vseli sel_idiff 0 0
+vpd pd 0 0
 
-xdut vdd 0 vddl pin ibias out atest gain0 gain1 gain2 gain3 slope0 slope1 slope2 slope3 sel_ptat sel_idiff twila
+xdut vdd 0 vddl pin ibias out atest gain0 gain1 gain2 gain3 slope0 slope1 slope2 slope3 sel_ptat sel_idiff pd twila
 
 .control
 set num_threads=1

@@ -31,7 +31,7 @@ DESIGN_STRING_V = 0.622
 SUSPECTS = {
     "ptat": [("xdut.vptp", "vdd"), ("xdut.vptpc", "vdd"), ("xdut.vbgp", "vdd"),
              ("xdut.xptat.gn", "0"), ("xdut.xptat.vnc", "0")],
-    "diff_bias": [("ibias", "vdd"), ("xdut.vbpc", "vdd"), ("xdut.xdiff.vsc", "vdd"),
+    "diff_bias": [("xdut.ibg", "vdd"), ("xdut.vbpc", "vdd"), ("xdut.xdiff.vsc", "vdd"),
                   ("xdut.xdiff.nbn", "0")],
     "diff_companion": [("xdut.xdiff.gc", "0"), ("xdut.xdiff.nsd", "0")],
     "diff_mirrors": [("xdut.xdiff.nr", "vdd"), ("xdut.xdiff.n1", "vdd")],
@@ -58,7 +58,7 @@ def common(rail):
             f".include {environment('SIGNOFF_NETLIST')}",
             f".include {ROOT / 'circuit' / 'twila.spice'}",
             f".include {ROOT / 'benches' / 'harness.spice'}",
-            ".param gain=8 slope=8 sel_ptat=0 sel_idiff=0",
+            ".param gain=8 slope=8 sel_ptat=0 sel_idiff=0 pdown=0",
             "rpin rail pin 10meg",
             f"vrail rail 0 {rail:g}"]
 

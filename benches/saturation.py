@@ -65,7 +65,7 @@ def deck(devices, startup):
 .include {environment('SIGNOFF_NETLIST')}
 .include {ROOT / 'circuit' / 'twila.spice'}
 .include {ROOT / 'benches' / 'harness.spice'}
-.param gain=8 slope=8 sel_ptat=0 sel_idiff=0 pin_current=0.5u
+.param gain=8 slope=8 sel_ptat=0 sel_idiff=0 pdown=0 pin_current=0.5u
 
 * powered up by a ramp, because a bare operating point can find the second state
 vdd vdd 0 pwl(0 0 20u {{vdd}})

@@ -1,7 +1,7 @@
 TWILA start-up from supply ramps of 1 us, 20 us and 1 ms, against a run whose PTAT core starts by .ic
 .include ../circuit/twila.spice
 .include harness.spice
-.param gain=8 slope=8 sel_ptat=0 sel_idiff=0
+.param gain=8 slope=8 sel_ptat=0 sel_idiff=0 pdown=0
 rpin rail pin 10meg
 vrail rail 0 50
 

@@ -1,7 +1,7 @@
 TWILA output shift for a 3.0 to 3.6 V supply step at 500 V
 .include ../circuit/twila.spice
 .include harness.spice
-.param gain=8 slope=8 sel_ptat=0 sel_idiff=0
+.param gain=8 slope=8 sel_ptat=0 sel_idiff=0 pdown=0
 rpin rail pin 10meg
 
 vdd vdd 0 pwl(0 3.0 20u 3.0 21u 3.6 60u 3.6)

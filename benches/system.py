@@ -157,7 +157,7 @@ def simulate(name, temp, vdd, vddl, drive):
     text = f"""TWILA system run {name}
 {model_header()}
 .temp {temp}
-.param vdd={vdd} vddl={vddl}
+.param vdd={vdd} vddl={vddl} pdown=0
 .include {environment('SIGNOFF_NETLIST')}
 .include {ROOT / 'circuit' / 'twila.spice'}
 {host_side()}

@@ -84,7 +84,7 @@ def staircase(name, temp, vdd, codes, sources, probes):
 .include {environment('SIGNOFF_NETLIST')}
 .include {ROOT / 'circuit' / 'twila.spice'}
 .include {ROOT / 'benches' / 'harness.spice'}
-.param gain={gain_code} slope={slope_code} sel_ptat={sel_ptat} sel_idiff={sel_idiff}
+.param gain={gain_code} slope={slope_code} sel_ptat={sel_ptat} sel_idiff={sel_idiff} pdown=0
 vdd vdd 0 pwl(0 0 20u {{vdd}})
 vddl vddl 0 pwl(0 0 20u {{vddl}})
 {chr(10).join(lines)}

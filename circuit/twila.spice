@@ -1,9 +1,10 @@
-.subckt twila vdd vss vddl pin ibias out atest gain0 gain1 gain2 gain3 slope0 slope1 slope2 slope3 sel_ptat sel_idiff
+.subckt twila vdd vss vddl pin ibias out atest gain0 gain1 gain2 gain3 slope0 slope1 slope2 slope3 sel_ptat sel_idiff pd
 
-xptat vdd vss vptp vptpc vbgp twila_ptat
-xdiff vdd vss pin ibias out vbpc vptpc vbgp g0 g0b g1 g1b g2 g2b g3 g3b twila_diff
-xload vdd vss out ibias vbpc vptp vptpc vlc s0 s0b s1 s1b s2 s2b s3 s3b twila_load
-xatest vdd vss out atest vptp vlc sp spb si sib s0 s0b s1 s1b s2 s2b s3 s3b twila_atest
+* pdh, pdhb: power-down at vdd level; ibg: the ibias mirror gate, cut from the pin in power-down
+xptat vdd vss vptp vptpc vbgp pdh pdhb twila_ptat
+xdiff vdd vss pin ibias out vbpc vptpc vbgp g0 g0b g1 g1b g2 g2b g3 g3b pdh pdhb ibg twila_diff
+xload vdd vss out ibg vbpc vptp vptpc vlc s0 s0b s1 s1b s2 s2b s3 s3b pdh pdhb twila_load
+xatest vdd vss out atest vptp vlc sp spb si sib s0 s0b s1 s1b s2 s2b s3 s3b pdh pdhb twila_atest
 
 * level shifters
 xshg0 vdd vss vddl gain0 g0 g0b twila_shift
@@ -16,6 +17,7 @@ xshs2 vdd vss vddl slope2 s2 s2b twila_shift
 xshs3 vdd vss vddl slope3 s3 s3b twila_shift
 xshp vdd vss vddl sel_ptat sp spb twila_shift
 xshi vdd vss vddl sel_idiff si sib twila_shift
+xshpd vdd vss vddl pd pdh pdhb twila_shift
 
 * estimated wire capacitance between blocks
 cw_out out vss 30f
@@ -23,5 +25,8 @@ cw_vptp vptp vss 40f
 cw_vptpc vptpc vss 20f
 cw_vbgp vbgp vss 20f
 cw_vbpc vbpc vss 30f
-cw_ibias ibias vss 30f
+cw_ibias ibias vss 10f
+cw_ibg ibg vss 30f
+cw_pdh pdh vss 40f
+cw_pdhb pdhb vss 40f
 .ends twila

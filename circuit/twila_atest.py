@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from twila_load import string  # noqa: E402
 
-BEFORE = """.subckt twila_atest vdd vss out atest vptp vlc sp spb si sib s0 s0b s1 s1b s2 s2b s3 s3b
+BEFORE = """.subckt twila_atest vdd vss out atest vptp vlc sp spb si sib s0 s0b s1 s1b s2 s2b s3 s3b pd pdb
 * typed out by circuit/twila_atest.py; edit that script, not this file
 
 * i_ptat unit, as drawn in twila_ptat

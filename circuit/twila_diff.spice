@@ -1,4 +1,4 @@
-.subckt twila_diff vdd vss pin ibias out vbpc vptpc vbgp g0 g0b g1 g1b g2 g2b g3 g3b
+.subckt twila_diff vdd vss pin ibias out vbpc vptpc vbgp g0 g0b g1 g1b g2 g2b g3 g3b pd pdb ibg
 
 * log diodes, q1 at the centre of the 10 x 10 array
 xq1_1 vss vss pin sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -103,8 +103,12 @@ xq2_95 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_96 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * bias from ibias
-xmb0 ibias ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=4 ad=20 as=20 pd=41 ps=41 $ four units take the host's 20 uA
-xmb1 nbn ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=11 ps=11 $ unit, 5 uA
+* power-down: the host's pin is cut and the mirror's gate ibg, shared with twila_load, pulled to vdd, so every bias of this block
+* and of twila_load stops and a host sink still connected draws nothing
+xmbs ibg pd ibias vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=11 ps=11 $ series switch, about 2 v of gate drive at 20 ua keeps its drop near 10 mv
+xmbu ibg pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ pull-up, only charges the mirror gates
+xmb0 ibg ibg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=4 ad=20 as=20 pd=41 ps=41 $ four units take the host's 20 uA
+xmb1 nbn ibg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=11 ps=11 $ unit, 5 uA
 xmb2 nbn nbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21 $ low overdrive nmos bias diode
 xmb3 vbpc nbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21 $ 5 ua into the cascode bias diode
 xmb4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=3 ps=3 $ a fifth of the unit leaves the unit about 0.4 v of v_sd
@@ -114,14 +118,14 @@ xrb6 nsc2 vsc vss sky130_fd_pr__res_high_po w=1 l=374.4 $ fixed drop, about 0.6 
 xmb6 vsc nbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21 $ 5 ua through the mirror cascode bias stack
 
 * reference current, a quarter of ibias
-xmr0 nref ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=11 ps=11 $ one bias unit, i_ref = ibias/4
+xmr0 nref ibg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=11 ps=11 $ one bias unit, i_ref = ibias/4
 xmr1 dref vbpc nref vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41 $ cascode, q2 sits far below the diode's v_sd
 
 * followers, 10 uA each, bodies at their sources
-xmf0 nf1 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=16 nf=4 ad=40 as=40 pd=82 ps=82 $ about 10 ua; long, because only the pair's match matters and the common error cancels
+xmf0 nf1 ibg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=16 nf=4 ad=40 as=40 pd=82 ps=82 $ about 10 ua; long, because only the pair's match matters and the common error cancels
 xmf1 s1 vbpc nf1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=40 as=40 pd=81 ps=81 $ cascode, l=4 against impact ionisation at ff
 xmf2 vss pin s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=160 l=8 nf=8 ad=80 as=80 pd=162 ps=162 $ 1280 um2 for 0.34 mv of v_sg mismatch, w/l of 20 keeps v_sg near threshold
-xmf3 nf2 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=16 nf=4 ad=40 as=40 pd=82 ps=82
+xmf3 nf2 ibg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=16 nf=4 ad=40 as=40 pd=82 ps=82
 xmf4 s2 vbpc nf2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=40 as=40 pd=81 ps=81
 xmf5 vss dref s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=160 l=8 nf=8 ad=80 as=80 pd=162 ps=162
 

@@ -142,7 +142,7 @@ def half(name, drain, source, body):
 
 
 def main():
-    lines = [".subckt twila_load vdd vss out ibias vbpc vptp vptpc vlc s0 s0b s1 s1b s2 s2b s3 s3b",
+    lines = [".subckt twila_load vdd vss out ibias vbpc vptp vptpc vlc s0 s0b s1 s1b s2 s2b s3 s3b pd pdb",
              "* typed out by circuit/twila_load.py; edit that script, not this file", ""]
     lines += half("a", "mid", "vss", "vss")
     lines.append("")

@@ -1,4 +1,4 @@
-.subckt twila_load vdd vss out ibias vbpc vptp vptpc vlc s0 s0b s1 s1b s2 s2b s3 s3b
+.subckt twila_load vdd vss out ibias vbpc vptp vptpc vlc s0 s0b s1 s1b s2 s2b s3 s3b pd pdb
 * typed out by circuit/twila_load.py; edit that script, not this file
 
 * half a, from mid to vss

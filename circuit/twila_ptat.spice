@@ -1,4 +1,4 @@
-.subckt twila_ptat vdd vss vptp vptpc vbgp
+.subckt twila_ptat vdd vss vptp vptpc vbgp pd pdb
 
 * pmos mirror
 xmp1 p1 vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=112 l=14 nf=2 ad=56 as=56 pd=113 ps=113 $ a unit's w/l at twice its area, because this pair's offset tilts the slope's temperature null; at four times the area start-up came within 0.3 us of its row

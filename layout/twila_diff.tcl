@@ -3,19 +3,21 @@
 # device table: name, kind, total w, l, nf, instances, d g s b; a resistor's instances are
 # segments in series, and its nets are its two ends and its body
 set devices {
-    mb0   p  40   4   4  4  ibias ibias vdd   vdd
-    mb1   p  10   4   1  1  nbn   ibias vdd   vdd
+    mbs   p  10 0.5   1  1  ibg   pd    ibias vdd
+    mbu   p   1 0.5   1  1  ibg   pdb   vdd   vdd
+    mb0   p  40   4   4  4  ibg   ibg   vdd   vdd
+    mb1   p  10   4   1  1  nbn   ibg   vdd   vdd
     mb2   n  20   2   1  1  nbn   nbn   vss   vss
     mb3   n  20   2   1  1  vbpc  nbn   vss   vss
     mb4   p   2   4   1  1  vbpc  vbpc  vdd   vdd
     mb5   p  40   8   2  1  nsc2  nsc2  nsc1  vdd
     mb6   n  20   2   1  1  vsc   nbn   vss   vss
-    mr0   p  10   4   1  1  nref  ibias vdd   vdd
+    mr0   p  10   4   1  1  nref  ibg   vdd   vdd
     mr1   p  40   4   1  1  dref  vbpc  nref  vdd
-    mf0   p  80  16   4  2  nf1   ibias vdd   vdd
+    mf0   p  80  16   4  2  nf1   ibg   vdd   vdd
     mf1   p  80   4   2  1  s1    vbpc  nf1   vdd
     mf2   p 160   8   8  4  vss   pin   s1    s1
-    mf3   p  80  16   4  2  nf2   ibias vdd   vdd
+    mf3   p  80  16   4  2  nf2   ibg   vdd   vdd
     mf4   p  80   4   2  1  s2    vbpc  nf2   vdd
     mf5   p 160   8   8  4  vss   dref  s2    s2
     m1    n  28  16   7  7  d1    s1    vss   vss
@@ -88,7 +90,7 @@ set devices {
     rb6   r   1 374.4 1 12  nsc2  -     vsc   vss
 }
 
-set ports {vdd vss pin ibias out vbpc vptpc vbgp g0 g0b g1 g1b g2 g2b g3 g3b}
+set ports {vdd vss pin ibias out vbpc vptpc vbgp g0 g0b g1 g1b g2 g2b g3 g3b pd pdb ibg}
 
 # floorplan, bottom row first; a group is {kind body ring units}, with ring "one" around
 # all units or "each" around every unit, and "dummy" for a shorted unit of the next unit's size
@@ -102,7 +104,7 @@ set floorplan {
     {
         {p vdd one {dummy msr1 msp1 msp2 msr2 msa1 msb1 msr3 msp3 msp4 msr4 dummy}}
         {p vdd one {dummy mb0 mb0 mr0 mb1 mb0 mb0 dummy}}
-        {p vdd one {mb4 mb5}}
+        {p vdd one {mb4 mb5 mbs mbu}}
         {p vdd one {mg0 mg1 mg2 mg3}}
         {p vdd one {mg4 mg5 mg6 mg7}}
     }

@@ -17,7 +17,7 @@ ivlc vlc 0 2.5u
 * vptp is servoed until the bias copy carries 2.5 ua per unit scaled with absolute
 * temperature, so the bench needs no copy of the unit size
 vsense vdd vdd_bias 0
-xbias vdd_bias 0 out_hold atest_bias vptp vlc zero one zero one zero one zero one zero one one zero twila_atest
+xbias vdd_bias 0 out_hold atest_bias vptp vlc zero one zero one zero one zero one zero one one zero zero one twila_atest
 bservo vptp_raw 0 v = v(vdd) - 1.0 - 1e8 * (5u * (temper + 273.15) / 300.15 - i(vsense))
 rservo vptp_raw vptp 1k
 cservo vptp 0 10p
@@ -29,40 +29,40 @@ rhold out_hold_source out_hold 40k
 
 * v_ptat mode, codes 0, 8 and 15, read by a 1 gohm voltmeter
 vm_code0 vdd vdd_code0 0
-xcode0 vdd_code0 0 out_hold atest_code0 vptp vlc one zero zero one zero one zero one zero one zero one twila_atest
+xcode0 vdd_code0 0 out_hold atest_code0 vptp vlc one zero zero one zero one zero one zero one zero one zero one twila_atest
 rmeter_code0 atest_code0 0 1g
 vm_code8 vdd vdd_code8 0
-xcode8 vdd_code8 0 out_hold atest_code8 vptp vlc one zero zero one zero one zero one zero one one zero twila_atest
+xcode8 vdd_code8 0 out_hold atest_code8 vptp vlc one zero zero one zero one zero one zero one one zero zero one twila_atest
 rmeter_code8 atest_code8 0 1g
 vm_code15 vdd vdd_code15 0
-xcode15 vdd_code15 0 out_hold atest_code15 vptp vlc one zero zero one one zero one zero one zero one zero twila_atest
+xcode15 vdd_code15 0 out_hold atest_code15 vptp vlc one zero zero one one zero one zero one zero one zero zero one twila_atest
 rmeter_code15 atest_code15 0 1g
 
 * i_diff mode, tester holds atest, out 5 mv above it
 vforce_r02 atest_r02 0 0.2
 vout_r02 out_r02 0 0.205
-xron02 vdd 0 out_r02 atest_r02 vptp vlc zero one one zero zero one zero one zero one one zero twila_atest
+xron02 vdd 0 out_r02 atest_r02 vptp vlc zero one one zero zero one zero one zero one one zero zero one twila_atest
 vforce_r07 atest_r07 0 0.7
 vout_r07 out_r07 0 0.705
-xron07 vdd 0 out_r07 atest_r07 vptp vlc zero one one zero zero one zero one zero one one zero twila_atest
+xron07 vdd 0 out_r07 atest_r07 vptp vlc zero one one zero zero one zero one zero one one zero zero one twila_atest
 vforce_r15 atest_r15 0 1.5
 vout_r15 out_r15 0 1.505
-xron15 vdd 0 out_r15 atest_r15 vptp vlc zero one one zero zero one zero one zero one one zero twila_atest
+xron15 vdd 0 out_r15 atest_r15 vptp vlc zero one one zero zero one zero one zero one one zero zero one twila_atest
 
 * both selects low, atest and out forced apart both ways
 vforce_up atest_up 0 1.5
 vout_up out_up 0 0
-xoffup vdd 0 out_up atest_up vptp vlc zero one zero one zero one zero one zero one one zero twila_atest
+xoffup vdd 0 out_up atest_up vptp vlc zero one zero one zero one zero one zero one one zero zero one twila_atest
 vforce_down atest_down 0 0
 vout_down out_down 0 1.5
-xoffdown vdd 0 out_down atest_down vptp vlc zero one zero one zero one zero one zero one one zero twila_atest
+xoffdown vdd 0 out_down atest_down vptp vlc zero one zero one zero one zero one zero one one zero zero one twila_atest
 
 * capacitance on out, gate off and on, atest open
 vac_off out_cap_off 0 dc 0.7 ac 1
-xcapoff vdd 0 out_cap_off atest_cap_off vptp vlc zero one zero one zero one zero one zero one one zero twila_atest
+xcapoff vdd 0 out_cap_off atest_cap_off vptp vlc zero one zero one zero one zero one zero one one zero zero one twila_atest
 rmeter_off atest_cap_off 0 1g
 vac_on out_cap_on 0 dc 0.7 ac 1
-xcapon vdd 0 out_cap_on atest_cap_on vptp vlc zero one one zero zero one zero one zero one one zero twila_atest
+xcapon vdd 0 out_cap_on atest_cap_on vptp vlc zero one one zero zero one zero one zero one one zero zero one twila_atest
 rmeter_on atest_cap_on 0 1g
 
 .control

@@ -1,7 +1,7 @@
 TWILA slope-code multiplexer on-state with the output held at 0.15 V
 .include ../../circuit/twila.spice
 .include ../harness.spice
-.param gain=8 slope=0 sel_ptat=0 sel_idiff=0
+.param gain=8 slope=0 sel_ptat=0 sel_idiff=0 pdown=0
 rpin rail pin 10meg
 vrail rail 0 50
 

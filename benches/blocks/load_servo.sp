@@ -1,7 +1,7 @@
 TWILA load foot servo, 0.5 uA steps into each chain's foot at both ends of the output
 .include ../../circuit/twila.spice
 .include ../harness.spice
-.param gain=8 slope=8 sel_ptat=0 sel_idiff=0
+.param gain=8 slope=8 sel_ptat=0 sel_idiff=0 pdown=0
 rpin rail pin 10meg
 vrail rail 0 50
 

@@ -5,7 +5,7 @@ twila_ptat bias currents, bandgap-weighted voltage and headroom against temperat
 vsup sup 0 {supply}
 rsup sup vdd 1
 vidd vdd vdd_dut 0
-xdut vdd_dut 0 vptp vptpc vbgp twila_ptat
+xdut vdd_dut 0 vptp vptpc vbgp 0 vdd_dut twila_ptat
 
 * a bare vptp unit and a cascoded vbgp unit, drains held at vdd - 1 v
 xuptp dptp vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81

@@ -3,7 +3,7 @@ twila_ptat loop stability from small current steps into the core and the vbe/r1 
 
 vsup sup 0 {vdd}
 rsup sup vdd 10
-xdut vdd 0 vptp vptpc vbgp twila_ptat
+xdut vdd 0 vptp vptpc vbgp 0 vdd twila_ptat
 
 * gate load of the other blocks: four bare vptp units and one cascoded
 xl1 dl vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81

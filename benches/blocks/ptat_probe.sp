@@ -4,7 +4,7 @@ twila_ptat probe of the start-up after a supply ramp
 .param ramp=20u
 vsup sup 0 pwl(0 0 {ramp} {vdd})
 rsup sup vdd 10
-xdut vdd 0 vptp vptpc vbgp twila_ptat
+xdut vdd 0 vptp vptpc vbgp 0 vdd twila_ptat
 
 * probe: one bare vptp unit, drain at vdd - 1 v
 xprobe dprobe vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81

@@ -1,7 +1,7 @@
 TWILA slope terms against temperature, default codes, pin forced at 0.5 and 50 uA
 .include ../../circuit/twila.spice
 .include ../harness.spice
-.param gain=8 slope=8 sel_ptat=0 sel_idiff=0
+.param gain=8 slope=8 sel_ptat=0 sel_idiff=0 pdown=0
 
 * powered up by a ramp at each temperature, because a bare operating point can find the second state
 vdd vdd 0 pwl(0 0 20u {vdd})
