@@ -105,7 +105,7 @@ xq2_96 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
 * bias from ibias
 * power-down: the host's pin is cut and the mirror's gate ibg, shared with twila_load, pulled to vdd, so every bias of this block
 * and of twila_load stops and a host sink still connected draws nothing
-xmbs ibg pd ibias vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=11 ps=11 $ series switch, about 2 v of gate drive at 20 ua keeps its drop near 10 mv
+xmbs ibg pd ibias ibg sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=21 ps=21 $ series switch in its own well at ibg, so body effect cannot starve it at ss and -40 c; about 40 mv of drop at 20 ua
 xmbu ibg pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ pull-up, only charges the mirror gates
 xmb0 ibg ibg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=4 ad=20 as=20 pd=41 ps=41 $ four units take the host's 20 uA
 xmb1 nbn ibg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=11 ps=11 $ unit, 5 uA
@@ -141,7 +141,7 @@ xm4 nr gc d3 vss sky130_fd_pr__nfet_g5v0d10v5 w=304 l=3 nf=8 ad=152 as=152 pd=31
 xmc0 gc gc x vss sky130_fd_pr__nfet_g5v0d10v5 w=19 l=3 ad=9.5 as=9.5 pd=20 ps=20 $ a sixteenth of the companion at a sixteenth of i_2
 xmc1 nsd nsd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=10 as=10 pd=21 ps=21 $ sink reference, a quarter of the old w/l at a quarter of the current, long for matching
 xmc2 x nsd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=10 as=10 pd=21 ps=21 $ takes the replica's current back out of r_d
-xmsu vdd s2 gc vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=5 ps=5 $ start-up, charges the companions' 5 pf of gate within a few us and is cut off once gc is near its operating level
+xmsu vdd s2 gc vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=8 as=8 pd=17 ps=17 $ start-up, charges the companions' 5 pf of gate and is cut off once gc is near its operating level; at a quarter of this width gc set the start-up at 125 c
 xrd x vss vss sky130_fd_pr__res_high_po w=1 l=127 $ 41.6 kohm, 0.40 v of v_ds at 27 c; trimmed with r_1 for the temperature null
 xmg0 xbg1 vbgp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81 $ four i_bg units
 xmg1 xbg2 vbgp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81 $ the ptat block's unit

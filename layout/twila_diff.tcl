@@ -3,7 +3,7 @@
 # device table: name, kind, total w, l, nf, instances, d g s b; a resistor's instances are
 # segments in series, and its nets are its two ends and its body
 set devices {
-    mbs   p  10 0.5   1  1  ibg   pd    ibias vdd
+    mbs   p  20 0.5   1  1  ibg   pd    ibias ibg
     mbu   p   1 0.5   1  1  ibg   pdb   vdd   vdd
     mb0   p  40   4   4  4  ibg   ibg   vdd   vdd
     mb1   p  10   4   1  1  nbn   ibg   vdd   vdd
@@ -27,7 +27,7 @@ set devices {
     mc0   n  19   3   1  1  gc    gc    x     vss
     mc1   n  20   8   1  1  nsd   nsd   vss   vss
     mc2   n  20   8   1  1  x     nsd   vss   vss
-    msu   n   4   4   1  1  vdd   s2    gc    vss
+    msu   n  16   4   1  1  vdd   s2    gc    vss
     mg0   p  80  10   1  1  xbg1  vbgp  vdd   vdd
     mg1   p  80  10   1  1  xbg2  vbgp  vdd   vdd
     mg2   p  80  10   1  1  xbg3  vbgp  vdd   vdd
@@ -104,7 +104,8 @@ set floorplan {
     {
         {p vdd one {dummy msr1 msp1 msp2 msr2 msa1 msb1 msr3 msp3 msp4 msr4 dummy}}
         {p vdd one {dummy mb0 mb0 mr0 mb1 mb0 mb0 dummy}}
-        {p vdd one {mb4 mb5 mbs mbu}}
+        {p vdd one {mb4 mb5 mbu}}
+        {p ibg one {mbs}}
         {p vdd one {mg0 mg1 mg2 mg3}}
         {p vdd one {mg4 mg5 mg6 mg7}}
     }
