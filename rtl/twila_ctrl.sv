@@ -8,7 +8,8 @@ module twila_ctrl (
     output logic [3:0] gain,
     output logic [3:0] slope,
     output logic       sel_ptat,
-    output logic       sel_idiff
+    output logic       sel_idiff,
+    output logic       pd
 );
 
     localparam logic ADDR_TRIM = 1'b0;
@@ -24,7 +25,7 @@ module twila_ctrl (
 
     wire write_trim = cfg_we && cfg_addr == ADDR_TRIM;
     wire write_test = cfg_we && cfg_addr == ADDR_TEST;
-    wire mode_change = write_test && cfg_wdata[1:0] != mode;
+    wire test_change = write_test && cfg_wdata[2:0] != {pd, mode};
 
     // trim register
     always_ff @(posedge clk or negedge rst_n) begin
@@ -32,28 +33,34 @@ module twila_ctrl (
         else if (write_trim) trim <= cfg_wdata;
     end
 
-    // test mode
+    // test register: power-down and test mode
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) mode <= 2'b00;
-        else if (write_test) mode <= cfg_wdata[1:0];
+        if (!rst_n) begin
+            pd <= 1'b0;
+            mode <= 2'b00;
+        end else if (write_test) begin
+            pd <= cfg_wdata[2];
+            mode <= cfg_wdata[1:0];
+        end
     end
 
-    // break before make: a mode change drops both selects, which stay low for two
-    // whole cycles before the new one rises, and a change inside the gap restarts it
+    // break before make: a change of mode or power-down drops both selects, which stay
+    // low for two whole cycles before the new one rises, and a change inside the gap
+    // restarts it; no select rises while pd is set
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             gap <= 2'd0;
             sel_ptat <= 1'b0;
             sel_idiff <= 1'b0;
-        end else if (mode_change) begin
+        end else if (test_change) begin
             gap <= 2'd2;
             sel_ptat <= 1'b0;
             sel_idiff <= 1'b0;
         end else if (gap != 2'd0) begin
             gap <= gap - 2'd1;
             if (gap == 2'd1) begin
-                sel_ptat <= mode == MODE_PTAT;
-                sel_idiff <= mode == MODE_IDIFF;
+                sel_ptat <= !pd && mode == MODE_PTAT;
+                sel_idiff <= !pd && mode == MODE_IDIFF;
             end
         end
     end
@@ -64,7 +71,7 @@ module twila_ctrl (
     always_comb begin
         case (cfg_addr)
             ADDR_TRIM: cfg_rdata = trim;
-            default:   cfg_rdata = {6'b0, mode};
+            default:   cfg_rdata = {5'b0, pd, mode};
         endcase
     end
 

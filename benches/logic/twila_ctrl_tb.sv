@@ -16,10 +16,12 @@ module twila_ctrl_tb;
     logic [3:0] slope;
     logic       sel_ptat;
     logic       sel_idiff;
+    logic       pd;
 
     twila_ctrl dut (
         .clk(clk), .rst_n(rst_n), .cfg_we(cfg_we), .cfg_addr(cfg_addr), .cfg_wdata(cfg_wdata),
-        .cfg_rdata(cfg_rdata), .gain(gain), .slope(slope), .sel_ptat(sel_ptat), .sel_idiff(sel_idiff)
+        .cfg_rdata(cfg_rdata), .gain(gain), .slope(slope), .sel_ptat(sel_ptat), .sel_idiff(sel_idiff),
+        .pd(pd)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -37,6 +39,7 @@ module twila_ctrl_tb;
     // reference model
     logic [7:0] model_trim;
     logic [1:0] model_mode;
+    logic       model_pd;
     logic       model_ptat;
     logic       model_idiff;
     int         model_edges;
@@ -45,6 +48,7 @@ module twila_ctrl_tb;
     function automatic void model_reset();
         model_trim = 8'h88;
         model_mode = 2'b00;
+        model_pd = 1'b0;
         model_ptat = 1'b0;
         model_idiff = 1'b0;
         model_rise_edge = -1;
@@ -54,23 +58,28 @@ module twila_ctrl_tb;
         model_edges++;
         if (we && !addr) model_trim = data;
 
-        if (we && addr && data[1:0] != model_mode) begin
+        if (we && addr && data[2:0] != {model_pd, model_mode}) begin
+            model_pd = data[2];
             model_mode = data[1:0];
             model_ptat = 1'b0;
             model_idiff = 1'b0;
             model_rise_edge = model_edges + 2;
         end else if (model_edges == model_rise_edge) begin
-            model_ptat = model_mode == 2'b01;
-            model_idiff = model_mode == 2'b10;
+            model_ptat = !model_pd && model_mode == 2'b01;
+            model_idiff = !model_pd && model_mode == 2'b10;
             model_rise_edge = -1;
         end
     endfunction
 
     function automatic logic [7:0] model_read(input logic addr);
-        return addr ? {6'b0, model_mode} : model_trim;
+        return addr ? {5'b0, model_pd, model_mode} : model_trim;
     endfunction
 
-    // gap monitor, kept apart from the model
+    function automatic logic test_changes(input logic we, input logic addr, input logic [7:0] data);
+        return we && addr && data[2:0] != {model_pd, model_mode};
+    endfunction
+
+    // gap and power-down monitors, kept apart from the model
     int gap_low = -1;
     logic ptat_before = 1'b0;
     logic idiff_before = 1'b0;
@@ -78,8 +87,8 @@ module twila_ctrl_tb;
     always @(sel_ptat or sel_idiff)
         if (sel_ptat === 1'b1 && sel_idiff === 1'b1) fail("sel_ptat and sel_idiff both high");
 
-    function automatic void watch_gap(input logic mode_written);
-        if (mode_written) gap_low = 0;
+    function automatic void watch_gap(input logic test_written);
+        if (test_written) gap_low = 0;
         if (gap_low >= 0) begin
             if ((sel_ptat && !ptat_before) || (sel_idiff && !idiff_before)) begin
                 if (gap_low != 2)
@@ -89,10 +98,15 @@ module twila_ctrl_tb;
                 gap_low++;
             end
         end
-        if (mode_written && (sel_ptat || sel_idiff))
-            fail("select still high after a mode change");
+        if (test_written && (sel_ptat || sel_idiff))
+            fail("select still high after a change of the test register");
         ptat_before = sel_ptat;
         idiff_before = sel_idiff;
+    endfunction
+
+    function automatic void watch_power_down(input string where);
+        if (pd === 1'b1 && (sel_ptat !== 1'b0 || sel_idiff !== 1'b0))
+            fail($sformatf("%s: sel_ptat %b sel_idiff %b in power-down", where, sel_ptat, sel_idiff));
     endfunction
 
     // output checks
@@ -103,6 +117,7 @@ module twila_ctrl_tb;
         if ($isunknown(slope)) count++;
         if ($isunknown(sel_ptat)) count++;
         if ($isunknown(sel_idiff)) count++;
+        if ($isunknown(pd)) count++;
         return count;
     endfunction
 
@@ -116,6 +131,9 @@ module twila_ctrl_tb;
         if (sel_ptat !== model_ptat || sel_idiff !== model_idiff)
             fail($sformatf("%s: sel_ptat %b sel_idiff %b, model %b %b", where, sel_ptat, sel_idiff,
                            model_ptat, model_idiff));
+        if (pd !== model_pd)
+            fail($sformatf("%s: pd %b, model %b", where, pd, model_pd));
+        watch_power_down(where);
     endfunction
 
     // every output known, at both read addresses
@@ -138,19 +156,19 @@ module twila_ctrl_tb;
 
     // one bus cycle, driven after the falling edge and checked before the next one
     task automatic cycle(input logic we, input logic addr, input logic [7:0] data);
-        logic mode_written;
+        logic test_written;
         cfg_we = we;
         cfg_addr = addr;
         cfg_wdata = data;
         #1 compare("read before edge");
 
         @(posedge clk);
-        mode_written = we && addr && data[1:0] != model_mode;
+        test_written = test_changes(we, addr, data);
         model_edge(we, addr, data);
 
         @(negedge clk);
         compare("after edge");
-        watch_gap(mode_written);
+        watch_gap(test_written);
     endtask
 
     task automatic idle(input int count);
@@ -166,8 +184,20 @@ module twila_ctrl_tb;
     endtask
 
     task automatic set_mode(input logic [1:0] mode);
-        write(1'b1, {6'b101010, mode});
+        write(1'b1, {5'b10101, 1'b0, mode});
         idle(4);
+    endtask
+
+    task automatic set_test(input logic power_down, input logic [1:0] mode);
+        write(1'b1, {5'b0, power_down, mode});
+    endtask
+
+    // checked against the code itself and not the model
+    task automatic expect_trim(input logic [7:0] code, input string where);
+        cfg_addr = 1'b0;
+        #1;
+        if ({slope, gain} !== code || cfg_rdata !== code)
+            fail($sformatf("%s: trim outputs %h read %h, written %h", where, {slope, gain}, cfg_rdata, code));
     endtask
 
     // called after a falling edge, with an offset short of the rising one
@@ -215,7 +245,7 @@ module twila_ctrl_tb;
             read(1'b1);
         end
 
-        // test register, upper bits ignored
+        // test register, every code: bit 2 is pd, bits 7 to 3 are ignored
         for (int code = 0; code < 256; code++) begin
             write(1'b1, code[7:0]);
             read(1'b1);
@@ -244,6 +274,47 @@ module twila_ctrl_tb;
                         idle(4);
                     end
 
+        // power-down in every mode, with mode changes inside it, and released with the mode kept
+        foreach (trim_codes[code])
+            for (int mode = 0; mode < 4; mode++) begin
+                set_mode(mode[1:0]);
+                write(1'b0, trim_codes[code]);
+                set_test(1'b1, mode[1:0]);
+                idle(4);
+                read(1'b1);
+                set_test(1'b1, 2'd3 - mode[1:0]);
+                idle(3);
+                set_test(1'b1, mode[1:0]);
+                idle(3);
+                expect_trim(trim_codes[code], "in power-down");
+                set_test(1'b0, mode[1:0]);
+                idle(4);
+                expect_trim(trim_codes[code], "after power-down");
+            end
+
+        // power-down for zero to three cycles, from every mode into every mode
+        for (int from = 0; from < 4; from++)
+            for (int to = 0; to < 4; to++)
+                for (int wait_cycles = 0; wait_cycles < 4; wait_cycles++) begin
+                    set_mode(from[1:0]);
+                    set_test(1'b1, from[1:0]);
+                    idle(wait_cycles);
+                    set_test(1'b0, to[1:0]);
+                    idle(4);
+                end
+
+        // power-down written inside the gap of a mode change
+        for (int mode = 1; mode < 3; mode++)
+            for (int wait_cycles = 0; wait_cycles < 2; wait_cycles++) begin
+                set_mode(2'd3 - mode[1:0]);
+                set_test(1'b0, mode[1:0]);
+                idle(wait_cycles);
+                set_test(1'b1, mode[1:0]);
+                idle(3);
+                set_test(1'b0, mode[1:0]);
+                idle(4);
+            end
+
         // trim writes inside the gap
         set_mode(2'b01);
         write(1'b1, 8'h02);
@@ -263,6 +334,15 @@ module twila_ctrl_tb;
                     idle(4);
                     set_mode(mode[1:0]);
                 end
+
+        // reset in power-down
+        for (int mode = 1; mode < 3; mode++) begin
+            set_mode(mode[1:0]);
+            set_test(1'b1, mode[1:0]);
+            idle(2);
+            reset(5, "reset in power-down");
+            idle(2);
+        end
 
         // random bus traffic with occasional resets
         for (int i = 0; i < RANDOM_CYCLES; i++) begin
