@@ -7,7 +7,7 @@ set_clock_uncertainty -hold 0.1 [get_clocks clk]
 set_clock_transition 0.15 [get_clocks clk]
 
 set bus_inputs [get_ports {cfg_we cfg_addr cfg_wdata[*]}]
-set trim_outputs [get_ports {gain[*] slope[*] sel_ptat sel_idiff}]
+set trim_outputs [get_ports {gain[*] slope[*] sel_ptat sel_idiff pd}]
 
 # bus from the host's registers on the same clock
 set_input_delay -max 6.0 -clock clk $bus_inputs

@@ -52,6 +52,21 @@ def test_dropped_gap_fails(tmp_path):
     assert figures["failures"] >= 1
 
 
+def test_select_held_in_power_down_fails(tmp_path):
+    result, figures = run_bench(patched_copy("ctrl_select_held_in_pd.patch", tmp_path), tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["failures"] >= 1
+    assert "in power-down" in result.stdout
+
+
+@pytest.mark.parametrize("patch", ["tests/faults/ctrl_trim_crossed.patch", "tests/faults/sel_idiff_decode.patch"])
+def test_fault_patches_apply(patch):
+    applied = subprocess.run(["patch", "--dry-run", "-p1", "-d", str(ROOT), "-i", str(ROOT / patch)],
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert "fuzz" not in applied.stdout and "offset" not in applied.stdout
+
+
 @pytest.mark.parametrize("rtl", ["rtl/no_such_file.sv", "tests/cases"])
 def test_missing_rtl_stops_the_bench(tmp_path, rtl):
     result, figures = run_bench(rtl, tmp_path)
