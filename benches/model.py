@@ -49,7 +49,7 @@ def shifters(prefix, nodes, code):
     lines = []
     for bit in range(4):
         level = "vddl" if (code >> bit) & 1 else "0"
-        lines.append(f"xsh{prefix}{bit} vdd 0 vddl {level} {nodes}{bit} {nodes}{bit}b twila_shift")
+        lines.append(f"xsh{prefix}{bit} vdd 0 vddl {level} {nodes}{bit} {nodes}{bit}b vddl_absent vddl_present twila_shift")
     return lines
 
 
@@ -70,6 +70,7 @@ def block_deck(temp):
         "vddl vddl 0 pwl(0 0 20u {vddl})",
         "ibias ibias 0 20u",
         "rbias ibias 0 20meg",
+        "xvddl vdd 0 vddl vddl_absent vddl_present twila_vddl",
         *shifters("g", "g", gain_code),
         *shifters("s", "s", slope_code),
         "xptat vdd 0 vptp vptpc vbgp twila_ptat",

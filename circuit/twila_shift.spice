@@ -1,23 +1,8 @@
-.subckt twila_shift vdd vss vddl in out outb
+.subckt twila_shift vdd vss vddl in out outb absent present
 
 * input inverter on vddl
 xmpi inb in vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ wide, sees only 1.6 v of drive at ss
 xmni inb in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ min length for speed
-
-* vddl detector
-* the pull-up is the only standing current with vddl up, so keep it near 0.2 ua with
-* five series devices at the 20 um bin limit
-xmpw1 weak1 vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ weak pull-up
-xmpw2 weak2 vss weak1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ weak pull-up
-xmpw3 weak3 vss weak2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ weak pull-up
-xmpw4 weak4 vss weak3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ weak pull-up
-xmpw5 absent vss weak4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ weak pull-up
-xmdet absent vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=2 ps=2 $ far stronger than the pull-up at vddl 1.6 v
-xmpp present absent vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ plain inverter
-xmnp present absent vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ plain inverter
-
-* a floating vddl is pulled to vss so that the detector and the input stage see a real 0
-xmclamp vddl absent vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ long, limits vddl current during its ramp
 
 * cross-coupled core
 xmn1 xb in tail vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ overpowers xmp1 at 1.6 v drive
@@ -28,9 +13,7 @@ xmp1 xb x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.4
 xmp2 x xb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ weak so the 1.6 v pull-downs win
 
 * power-up bias
-* absent must follow a fast vdd ramp, since the pull-up gates sit at vss and hold it down,
-* and xb is tilted towards vdd so the latch wakes with out at 0
-xcabsent vdd absent sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff, outweighs the pull-up channel to vss
+* xb is tilted towards vdd so the latch wakes with out at 0
 xcxb vdd xb sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 ff, enough with cw_x to wake at 0
 
 * output inverters
@@ -41,12 +24,6 @@ xmnob outb x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 p
 
 * wire estimates
 cw_inb inb vss 5f
-cw_weak1 weak1 vss 4f
-cw_weak2 weak2 vss 4f
-cw_weak3 weak3 vss 4f
-cw_weak4 weak4 vss 4f
-cw_absent absent vss 9f
-cw_present present vss 5f
 cw_tail tail vss 4f
 cw_x x vss 8f
 cw_xb xb vss 8f

@@ -1,6 +1,7 @@
-* twila_shift outputs through power-up, vdd before vddl and the reverse, bit at 1
+* twila_shift outputs through power-up, vdd before vddl and the reverse, bit at 1, each with its own twila_vddl
 
 .include ../../circuit/twila_shift.spice
+.include ../../circuit/twila_vddl.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * vdd first over 10 us, vddl at 40 us, vddl down again at 70 us
@@ -10,7 +11,8 @@ vlogic1 vddl1_source 0 pwl(0 0 40u 0 50u {vddl} 70u {vddl} 72u 0)
 rlogic1 vddl1_source vddl1 1
 ra1 vddl1 a1 1k
 xbuf1 a1 0 0 vddl1 vddl1 in1 sky130_fd_sc_hd__buf_2
-xdut1 vdd1 0 vddl1 in1 out1 outb1 twila_shift
+xdet1 vdd1 0 vddl1 absent1 present1 twila_vddl
+xdut1 vdd1 0 vddl1 in1 out1 outb1 absent1 present1 twila_shift
 cout1 out1 0 100f
 coutb1 outb1 0 100f
 
@@ -21,7 +23,8 @@ vlogic2 vddl2_source 0 pwl(0 0 40u 0 50u {vddl})
 rlogic2 vddl2_source vddl2 1
 ra2 vddl2 a2 1k
 xbuf2 a2 0 0 vddl2 vddl2 in2 sky130_fd_sc_hd__buf_2
-xdut2 vdd2 0 vddl2 in2 out2 outb2 twila_shift
+xdet2 vdd2 0 vddl2 absent2 present2 twila_vddl
+xdut2 vdd2 0 vddl2 in2 out2 outb2 absent2 present2 twila_shift
 cout2 out2 0 100f
 coutb2 outb2 0 100f
 
@@ -32,7 +35,8 @@ vlogic3 vddl3_source 0 pwl(0 0 10u {vddl})
 rlogic3 vddl3_source vddl3 1
 ra3 vddl3 a3 1k
 xbuf3 a3 0 0 vddl3 vddl3 in3 sky130_fd_sc_hd__buf_2
-xdut3 vdd3 0 vddl3 in3 out3 outb3 twila_shift
+xdet3 vdd3 0 vddl3 absent3 present3 twila_vddl
+xdut3 vdd3 0 vddl3 in3 out3 outb3 absent3 present3 twila_shift
 cout3 out3 0 100f
 coutb3 outb3 0 100f
 

@@ -1,6 +1,7 @@
 * twila_shift delay for both edges from a sky130_fd_sc_hd buffer on vddl
 
 .include ../../circuit/twila_shift.spice
+.include ../../circuit/twila_vddl.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies
@@ -16,7 +17,8 @@ xdrive a 0 0 vddl vddl in sky130_fd_sc_hd__buf_2
 xfanout in 0 0 vddl vddl spare sky130_fd_sc_hd__buf_1
 cspare spare 0 5f
 
-xdut vdd 0 vddl in out outb twila_shift
+xdet vdd 0 vddl absent present twila_vddl
+xdut vdd 0 vddl in out outb absent present twila_shift
 cout out 0 100f
 coutb outb 0 100f
 
