@@ -27,7 +27,11 @@ RESET_RELEASE = 22e-6
 TRIM, TEST = 0, 1
 TRIM_RESET = 0x88
 TRIM_CODE = 0x5B
-WRITES = ((25e-6, TRIM, TRIM_CODE), (30e-6, TEST, 0b01), (45e-6, TEST, 0b10), (60e-6, TEST, 0b00))
+POWER_DOWN = 0b100
+POWER_DOWN_START = 70e-6
+POWER_DOWN_STOP = 80e-6
+WRITES = ((25e-6, TRIM, TRIM_CODE), (30e-6, TEST, 0b01), (45e-6, TEST, 0b10), (60e-6, TEST, 0b00),
+          (POWER_DOWN_START, TEST, POWER_DOWN), (POWER_DOWN_STOP, TEST, 0b00))
 
 PTAT_SAMPLE = 44.5e-6
 IDIFF_SAMPLE = 59.5e-6
@@ -39,7 +43,12 @@ PROBE_START = 62e-6
 PROBE_STOP = 67e-6
 OPEN_SAMPLES = (61.5e-6, 66.9e-6)
 
-STAIR_START = 70e-6
+# OUT and the supply current near the end of the power-down; the staircase starts at the wake,
+# so its first sample is taken 19.5 us after it
+POWER_DOWN_SAMPLE = POWER_DOWN_STOP - 0.5e-6
+POWER_DOWN_WINDOW = (POWER_DOWN_STOP - 2.5e-6, POWER_DOWN_STOP - 0.5e-6)
+
+STAIR_START = POWER_DOWN_STOP
 DWELL = 20e-6
 RAILS = [5.0 * 10 ** (step / 5) for step in range(11)]
 
@@ -52,7 +61,7 @@ BOUNDS = {
     "atest_open_v": ("min", 0.1),
 }
 
-SAVED = ("v(out)", "v(atest)", "v(rail)", "v(pin)")
+SAVED = ("v(out)", "v(atest)", "v(rail)", "v(pin)", "i(vdd)")
 
 
 def pwl(initial, events, edge):
@@ -92,20 +101,23 @@ def bus_events():
 
 
 def register_events():
-    """Register outputs as the directly driven run steps them: gain[3:0], slope[3:0], sel_ptat, sel_idiff."""
+    """Register outputs as the directly driven run steps them: gain[3:0], slope[3:0], sel_ptat, sel_idiff, pd."""
     lines = {f"gain{bit}": [] for bit in range(4)}
     lines.update({f"slope{bit}": [] for bit in range(4)})
-    lines.update({"sel_ptat": [], "sel_idiff": []})
-    mode = 0
+    lines.update({"sel_ptat": [], "sel_idiff": [], "pd": []})
+    test = 0
     for moment, target, value in WRITES:
         if target == TRIM:
             for bit in range(4):
                 lines[f"gain{bit}"].append((moment, (value >> bit) & 1))
                 lines[f"slope{bit}"].append((moment, (value >> (bit + 4)) & 1))
-        elif value & 3 != mode:
-            mode = value & 3
-            lines["sel_ptat"] += [(moment, 0), (moment + 2 * CLOCK_PERIOD, int(mode == 1))]
-            lines["sel_idiff"] += [(moment, 0), (moment + 2 * CLOCK_PERIOD, int(mode == 2))]
+        elif value & 7 != test:
+            # TEST = {pd, mode}: any change drops both selects for two cycles, and none rises in power-down
+            test = value & 7
+            mode, power_down = test & 3, test >> 2
+            lines["pd"].append((moment, power_down))
+            lines["sel_ptat"] += [(moment, 0), (moment + 2 * CLOCK_PERIOD, int(mode == 1 and not power_down))]
+            lines["sel_idiff"] += [(moment, 0), (moment + 2 * CLOCK_PERIOD, int(mode == 2 and not power_down))]
     return lines
 
 
@@ -113,12 +125,12 @@ def host_side():
     """The harness without its code sources, which each run replaces with its own drive."""
     text = (ROOT / "benches" / "harness.spice").read_text()
     kept = [line for line in text.splitlines()
-            if not re.match(r"\s*v(gain|slope)\d|\s*vsel[pi]\s", line, re.IGNORECASE)]
+            if not re.match(r"\s*v(gain|slope)\d|\s*vsel[pi]\s|\s*vpd\s", line, re.IGNORECASE)]
     return "\n".join(kept)
 
 
-CODE_NODES = ["lsi", "lsp", "ls3", "ls2", "ls1", "ls0", "lg3", "lg2", "lg1", "lg0"]
-CODE_LINES = ["sel_idiff", "sel_ptat", "slope3", "slope2", "slope1", "slope0", "gain3", "gain2", "gain1", "gain0"]
+CODE_NODES = ["lpd", "lsi", "lsp", "ls3", "ls2", "ls1", "ls0", "lg3", "lg2", "lg1", "lg0"]
+CODE_LINES = ["pd", "sel_idiff", "sel_ptat", "slope3", "slope2", "slope1", "slope0", "gain3", "gain2", "gain1", "gain0"]
 
 
 def register_drive(vddl, program):
@@ -143,7 +155,7 @@ def direct_drive(vddl):
     events = register_events()
     reset = {**{f"gain{bit}": (TRIM_RESET >> bit) & 1 for bit in range(4)},
              **{f"slope{bit}": (TRIM_RESET >> (bit + 4)) & 1 for bit in range(4)},
-             "sel_ptat": 0, "sel_idiff": 0}
+             "sel_ptat": 0, "sel_idiff": 0, "pd": 0}
     lines = ["* codes straight from sources, stepped where the register steps them"]
     for node, name in zip(CODE_NODES, CODE_LINES):
         drive = [(moment, vddl * level) for moment, level in events[name]]
@@ -221,7 +233,7 @@ def main():
         return system.at_instants(columns["time"], columns[vector], instants)
 
     stair = stair_sample_times()
-    compared = [PTAT_SAMPLE, IDIFF_SAMPLE, *OPEN_SAMPLES, *stair]
+    compared = [PTAT_SAMPLE, IDIFF_SAMPLE, *OPEN_SAMPLES, POWER_DOWN_SAMPLE, *stair]
     figures = {
         "vout_match_mv": system.worst_difference_mv(sampled(cosim, "v(out)", compared),
                                                     sampled(direct, "v(out)", compared)),
@@ -233,14 +245,20 @@ def main():
     before, after = sampled(cosim, "v(atest)", OPEN_SAMPLES)
     figures["atest_open_v"] = float(after - before)
 
+    # power-down, register run; the supply source reads the current it delivers as negative
+    out_power_down = sampled(cosim, "v(out)", POWER_DOWN_SAMPLE)
+    supply = system.window_mean(cosim["time"], -cosim["i(vdd)"], *POWER_DOWN_WINDOW)
+    power_down = {"pd_out_mv": 1000 * float(abs(out_power_down[0])), "pd_idd_ua": 1e6 * abs(supply)}
+
     print(f"note: twila_diff simulated from its {source}, as read in {environment('SIGNOFF_NETLIST')}")
     print(f"note: cpu time {cosim_cpu:.1f} s for the register run and {direct_cpu:.1f} s for the direct run")
     print(f"v_ptat_v = {float(sampled(direct, 'v(atest)', PTAT_SAMPLE)[0]):.6g}")
-    for name, value in figures.items():
+    for name, value in {**figures, **power_down}.items():
         print(f"{name} = {value:.6g}")
 
     # the simulations ran, so the bench exits 0 and each check's own row judges it; conformance is
-    # printed only when every check agrees (R2-5), and the system row fails for want of it otherwise
+    # printed only when every check agrees (R2-5), and the system row fails for want of it otherwise.
+    # The power-down figures are left out: the staircase after the wake is judged by vout_match_mv
     failures = system.shortfalls(figures, BOUNDS)
     if failures:
         print("note: conformance_pct withheld: " + "; ".join(failures))

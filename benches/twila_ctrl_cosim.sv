@@ -4,7 +4,7 @@
 // The shim counts in the top module's time unit, so the timescale above must stay.
 module twila_ctrl_cosim (
     input  logic [11:0] bus,
-    output logic [9:0]  code
+    output logic [10:0] code
 );
 
     logic       clk;
@@ -26,7 +26,8 @@ module twila_ctrl_cosim (
         .gain      (code[3:0]),
         .slope     (code[7:4]),
         .sel_ptat  (code[8]),
-        .sel_idiff (code[9])
+        .sel_idiff (code[9]),
+        .pd        (code[10])
     );
 
 endmodule

@@ -48,6 +48,23 @@ def test_at_instants_time_reversed():
         system.at_instants([0, 2e-6, 1e-6], [0, 1, 2], [0.5e-6])
 
 
+def test_window_mean_of_a_ramp():
+    direct = record("system_direct.txt")
+    assert system.window_mean(direct["time"], direct["v(out)"], 10.1e-6, 19.9e-6) == pytest.approx(0.215, abs=1e-9)
+
+
+def test_window_mean_of_a_step():
+    time = [0, 1e-6, 1e-6, 3e-6]
+    assert system.window_mean(time, [0, 0, 2, 2], 0, 2e-6) == pytest.approx(1.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("start, stop", [(20e-6, 20e-6), (30e-6, 10e-6), (90e-6, 110e-6)])
+def test_window_mean_unusable(start, stop):
+    direct = record("system_direct.txt")
+    with pytest.raises(measure.MeasureError):
+        system.window_mean(direct["time"], direct["v(out)"], start, stop)
+
+
 # differences
 
 @pytest.mark.parametrize("instants", [[40e-6, 70e-6, 20e-6], [70e-6, 40e-6]])
@@ -129,7 +146,7 @@ def test_direct_drive_break_before_make():
     module = bench()
     events = module.register_events()
     period = module.CLOCK_PERIOD
-    ptat_write, idiff_write, normal_write = (moment for moment, target, _ in module.WRITES[1:])
+    ptat_write, idiff_write, normal_write = (moment for moment, target, _ in module.WRITES[1:4])
     assert level_at(events["sel_ptat"], 0, ptat_write + 1.5 * period) == 0
     assert level_at(events["sel_ptat"], 0, ptat_write + 2 * period) == 1
     assert level_at(events["sel_ptat"], 0, idiff_write) == 0
@@ -138,3 +155,52 @@ def test_direct_drive_break_before_make():
     assert level_at(events["sel_idiff"], 0, normal_write) == 0
     assert level_at(events["sel_ptat"], 0, normal_write + 3 * period) == 0
     assert level_at(events["sel_idiff"], 0, normal_write + 3 * period) == 0
+
+
+def test_direct_drive_power_down():
+    module = bench()
+    events = module.register_events()
+    period = module.CLOCK_PERIOD
+    start, stop = module.POWER_DOWN_START, module.POWER_DOWN_STOP
+    assert level_at(events["pd"], 0, start - period) == 0
+    assert level_at(events["pd"], 0, start) == 1
+    assert level_at(events["pd"], 0, module.POWER_DOWN_SAMPLE) == 1
+    assert level_at(events["pd"], 0, stop) == 0
+    for select in ("sel_ptat", "sel_idiff"):
+        assert level_at(events[select], 0, start + 3 * period) == 0
+        assert level_at(events[select], 0, stop + 3 * period) == 0
+    assert module.POWER_DOWN_WINDOW[1] <= module.POWER_DOWN_SAMPLE < stop
+    assert module.stair_sample_times()[0] - stop >= 10e-6
+
+
+def test_power_down_wake_gap():
+    """On the release of pd with a mode set, the mode's select rises two cycles later."""
+    module = bench()
+    writes = ((10e-6, module.TEST, 0b01), (20e-6, module.TEST, 0b101), (30e-6, module.TEST, 0b001))
+    saved = module.WRITES
+    module.WRITES = writes
+    try:
+        events = module.register_events()
+    finally:
+        module.WRITES = saved
+    period = module.CLOCK_PERIOD
+    assert level_at(events["sel_ptat"], 0, 20e-6 - period) == 1
+    assert level_at(events["sel_ptat"], 0, 20e-6 + 3 * period) == 0
+    assert level_at(events["sel_ptat"], 0, 30e-6 + 1.5 * period) == 0
+    assert level_at(events["sel_ptat"], 0, 30e-6 + 2 * period) == 1
+
+
+def test_host_side_leaves_pd_to_the_run():
+    module = bench()
+    lines = module.host_side().lower().splitlines()
+    assert not any(line.split()[:1] == ["vpd"] for line in lines)
+    assert any(line.startswith("xbpd lpd ") for line in lines)
+    assert not any(line.split()[:1] in (["vselp"], ["vseli"], ["vgain0"]) for line in lines)
+
+
+def test_register_drive_carries_pd():
+    module = bench()
+    assert module.CODE_LINES[0] == "pd" and module.CODE_NODES[0] == "lpd"
+    assert len(module.CODE_LINES) == len(module.CODE_NODES) == 11
+    cosim = (ROOT / "benches" / "twila_ctrl_cosim.sv").read_text()
+    assert "output logic [10:0] code" in cosim and ".pd        (code[10])" in cosim

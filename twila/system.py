@@ -23,6 +23,18 @@ def at_instants(time, values, instants):
     return np.interp(instants, time, values)
 
 
+def window_mean(time, values, start, stop):
+    """Time average of values from start to stop, which must lie inside the record."""
+    if not stop > start:
+        raise MeasureError(f"window {start:g} to {stop:g} s is empty")
+    time, values = _pair(time, values, "time", "signal")
+    edges = at_instants(time, values, [start, stop])
+    inside = (time > start) & (time < stop)
+    moments = np.concatenate([[start], time[inside], [stop]])
+    samples = np.concatenate([[edges[0]], values[inside], [edges[1]]])
+    return float(np.sum(np.diff(moments) * (samples[1:] + samples[:-1]) / 2) / (stop - start))
+
+
 def worst_difference_mv(first, second):
     """Largest magnitude of first - second, in mV."""
     first, second = _pair(np.atleast_1d(first), np.atleast_1d(second), "first", "second")
