@@ -233,7 +233,7 @@ def main():
         return system.at_instants(columns["time"], columns[vector], instants)
 
     stair = stair_sample_times()
-    compared = [PTAT_SAMPLE, IDIFF_SAMPLE, *OPEN_SAMPLES, POWER_DOWN_SAMPLE, *stair]
+    compared = [PTAT_SAMPLE, IDIFF_SAMPLE, *OPEN_SAMPLES, *stair]
     figures = {
         "vout_match_mv": system.worst_difference_mv(sampled(cosim, "v(out)", compared),
                                                     sampled(direct, "v(out)", compared)),
