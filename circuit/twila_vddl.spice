@@ -3,7 +3,7 @@
 * pull-up against an nmos on vddl
 * the stack's gates sit on vddl, so it runs at vdd - vddl - |vt| of drive with vddl up and
 * at full drive once vddl has gone; its current is the detector's only standing one
-xmpu1 pull1 vddl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ at the 20 um bin limit
+xmpu1 pull1 vddl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ twelve at the 20 um bin limit stay under 0.1 ua at ff, cold, 3.6 v and vddl 1.6 v
 xmpu2 pull2 vddl pull1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
 xmpu3 pull3 vddl pull2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
 xmpu4 pull4 vddl pull3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
