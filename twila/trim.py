@@ -14,6 +14,7 @@ voltages in volts and resistances in ohms, all as JSON numbers:
           {"i_pin": 50e-6, "v_atest": 0.40, "i_atest": 7.901e-6}
         ]
       },
+      "thermometer": {"slope_code": 7, "volts": 0.9010, "temp_c": 27.0},
       "procedure": {"v_ptat_target": 0.90, "target_slope": 0.5,
                     "curvature": 1.0, "r_on": 0.0}
     }
@@ -26,6 +27,12 @@ new slope code has been written. The three readings are listed in the order
 the tester takes them: low pin current, high pin current at the same ATEST
 voltage, then the high pin current again at the lower ATEST voltage.
 "i_atest" is the current flowing out of ATEST into the tester.
+
+"thermometer" is optional. It holds V_PTAT read again after the slope code
+was written, through the same sampling path as the readings in use, and is
+kept as the thermometer's calibration point. Its "slope_code" must equal the
+code this procedure computes, and "temp_c" (default 27) is the temperature
+of the die while it was read.
 
 In "procedure", "v_ptat_target" is required (here or on the command line).
 The others default to 0.5 V/decade, a curvature factor of 1.0 and no switch
@@ -57,6 +64,12 @@ PIN_MATCH = 1e-3
 
 READING_KEYS = ("i_pin", "v_atest", "i_atest")
 
+# thermometer: T = (T_CAL + 273.15 K) V_PTAT / V_PTAT(T_CAL) - 273.15 K
+KELVIN = 273.15
+CALIBRATION_TEMP = 27.0
+TEMP_MIN = -55.0
+TEMP_MAX = 150.0
+
 
 class TrimError(ValueError):
     pass
@@ -70,6 +83,8 @@ class TrimResult:
     a_amp_per_neper: float
     g_siemens: float
     offset_neper: float
+    v_ptat_27c: float = None
+    calibration_temp_c: float = CALIBRATION_TEMP
 
 
 def _number(value, name):
@@ -122,11 +137,9 @@ def _reading(entry, index):
 
 def slope_code(v_ptat, read_code, target):
     """Slope code that brings V_PTAT nearest target, from V_PTAT read at read_code."""
-    v_ptat = _number(v_ptat, "V_PTAT")
+    v_ptat = _v_ptat(v_ptat, "V_PTAT")
     target = _number(target, "V_PTAT target")
     read_code = _code(read_code, "V_PTAT read code")
-    if not V_PTAT_MIN <= v_ptat <= V_PTAT_MAX:
-        raise TrimError(f"V_PTAT {v_ptat:.4f} V outside {V_PTAT_MIN} to {V_PTAT_MAX} V")
     if target <= 0:
         raise TrimError(f"V_PTAT target {target:g} V is not positive")
 
@@ -134,6 +147,34 @@ def slope_code(v_ptat, read_code, target):
     scale = target / v_ptat * (PTAT_BASE + PTAT_STEP * read_code)
     exact = (scale - PTAT_BASE) / PTAT_STEP
     return _round_code(exact, "slope code")
+
+
+def _v_ptat(value, name):
+    value = _number(value, name)
+    if not V_PTAT_MIN <= value <= V_PTAT_MAX:
+        raise TrimError(f"{name} {value:.4f} V outside {V_PTAT_MIN} to {V_PTAT_MAX} V")
+    return value
+
+
+def _calibration_temp(value):
+    value = _number(value, "calibration temperature")
+    if not TEMP_MIN <= value <= TEMP_MAX:
+        raise TrimError(f"calibration temperature {value:g} C outside {TEMP_MIN:g} to {TEMP_MAX:g} C")
+    return value
+
+
+def temperature(v_ptat, v_ptat_27c, calibration_temp=CALIBRATION_TEMP):
+    """Die temperature in C from a V_PTAT reading and the reading kept at the calibration temperature."""
+    if v_ptat_27c is None:
+        raise TrimError("thermometer: no 27 C point was kept at trim")
+    point = _v_ptat(v_ptat_27c, "27 C V_PTAT reading")
+    reading = _v_ptat(v_ptat, "V_PTAT reading")
+    calibration_temp = _calibration_temp(calibration_temp)
+    temp = (calibration_temp + KELVIN) * reading / point - KELVIN
+    if not TEMP_MIN <= temp <= TEMP_MAX:
+        raise TrimError(f"V_PTAT reading {reading:.4f} V against {point:.4f} V at {calibration_temp:g} C "
+                        f"gives {temp:.1f} C, outside {TEMP_MIN:g} to {TEMP_MAX:g} C")
+    return temp
 
 
 def diff_parameters(readings, r_on=0.0):
@@ -226,11 +267,14 @@ def run_trim(data, v_ptat_target=None, target_slope=None, curvature=None, r_on=N
     """
     if not isinstance(data, dict):
         raise TrimError("readings: expected a JSON object at the top level")
-    extra = sorted(set(data) - {"v_ptat", "i_diff", "procedure"})
+    extra = sorted(set(data) - {"v_ptat", "i_diff", "thermometer", "procedure"})
     if extra:
         raise TrimError(f"readings: unknown sections {', '.join(extra)}")
     ptat = _section(data, "v_ptat", ("code", "volts"), ("code", "volts"))
     diff = _section(data, "i_diff", ("code", "slope_code", "readings"), ("code", "readings"))
+    thermometer = None
+    if "thermometer" in data:
+        thermometer = _section(data, "thermometer", ("slope_code", "volts", "temp_c"), ("slope_code", "volts"))
     procedure = {}
     if "procedure" in data:
         procedure = _section(data, "procedure",
@@ -260,7 +304,17 @@ def run_trim(data, v_ptat_target=None, target_slope=None, curvature=None, r_on=N
 
     gain = gain_code(diff["readings"], diff["code"], target_slope, curvature, r_on)
     a, g, d = diff_parameters(diff["readings"], r_on)
-    return TrimResult(slope, gain, a * math.log(10) / g, a, g, d)
+    result = TrimResult(slope, gain, a * math.log(10) / g, a, g, d)
+
+    # the calibration point is only valid at the slope code in use
+    if thermometer is not None:
+        written = _code(thermometer["slope_code"], "thermometer slope code")
+        if written != slope:
+            raise TrimError(f"thermometer point was read at slope code {written}, "
+                            f"but the trimmed slope code is {slope}")
+        result.v_ptat_27c = _v_ptat(thermometer["volts"], "27 C V_PTAT reading")
+        result.calibration_temp_c = _calibration_temp(thermometer.get("temp_c", CALIBRATION_TEMP))
+    return result
 
 
 def load_readings(path):
@@ -282,11 +336,16 @@ def main(argv=None):
     parser.add_argument("--target-slope", type=float, help="slope target in V/decade")
     parser.add_argument("--curvature", type=float, help="least-squares slope over S")
     parser.add_argument("--r-on", type=float, help="I_DIFF switch resistance in ohms")
+    parser.add_argument("--v-ptat", type=float, metavar="VOLTS",
+                        help="a V_PTAT reading in use, converted to a temperature with the file's calibration point")
     args = parser.parse_args(argv)
 
     try:
         result = run_trim(load_readings(args.readings), args.v_ptat_target,
                           args.target_slope, args.curvature, args.r_on)
+        temp = None
+        if args.v_ptat is not None:
+            temp = temperature(args.v_ptat, result.v_ptat_27c, result.calibration_temp_c)
     except TrimError as error:
         print(f"twila.trim: {error}", file=sys.stderr)
         return 1
@@ -294,6 +353,10 @@ def main(argv=None):
     print(f"slope_code = {result.slope_code}")
     print(f"gain_code = {result.gain_code}")
     print(f"slope_v_per_dec_read = {result.slope_v_per_dec_read:.6f}")
+    if result.v_ptat_27c is not None:
+        print(f"v_ptat_27c_v = {result.v_ptat_27c:.6f}")
+    if temp is not None:
+        print(f"temperature_c = {temp:.3f}")
     return 0
 
 
