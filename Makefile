@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all transfer test pytest signoff blocks crossings powerup yield psrr-tran system-cpu layout layout-plot logic flow clean model-fits model-records datasheet-plots
+.PHONY: all transfer test pytest signoff blocks crossings powerup yield thermometer-yield psrr-tran system-cpu layout layout-plot logic flow clean model-fits model-records datasheet-plots
 
 all: transfer
 
@@ -45,6 +45,10 @@ yield_run = signoff sim benches/blocks.toml yield_trimmed --corner $(1) -j 4 --o
 yield:
 	@$(call record,yield,$(call yield_run,tt),tt)
 	@$(call record,yield,$(call yield_run,fs_low_3v0),fs)
+
+# the readout's 30 samples at tt, two at a time
+thermometer-yield:
+	@$(call record,thermometer,signoff sim benches/blocks.toml thermometer --corner tt -j 2 --out build/thermometer.tt && $(PYTHON) tools/yield_summary.py build/thermometer.tt/spec/values.csv --rows thermometer_ --limit 2,tt)
 
 psrr-tran:
 	@$(call record,psrr,signoff sim benches/blocks.toml psrr_tran --corner tt --out build/psrr_tran.tt,tt)
