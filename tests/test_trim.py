@@ -36,21 +36,32 @@ def run_cli(*args):
 
 # case files
 
+def trim_and_convert(name, expected):
+    """The trim of a case file, then the conversion of the case's reading if it has one."""
+    result = trim.run_trim(trim.load_readings(CASES / name))
+    if "reading" not in expected:
+        return result, None
+    return result, trim.temperature(expected["reading"], result.v_ptat_27c, result.calibration_temp_c)
+
+
 @pytest.mark.parametrize("name", sorted(EXPECTED))
 def test_case_file(name):
     expected = EXPECTED[name]
     if "error" in expected:
         with pytest.raises(trim.TrimError, match=expected["error"]):
-            trim.run_trim(trim.load_readings(CASES / name))
+            trim_and_convert(name, expected)
     else:
-        result = trim.run_trim(trim.load_readings(CASES / name))
+        result, temp = trim_and_convert(name, expected)
         assert (result.slope_code, result.gain_code) == (expected["slope_code"], expected["gain_code"])
+        if "temp_c" in expected:
+            assert temp == pytest.approx(expected["temp_c"], abs=1e-3)
 
 
 @pytest.mark.parametrize("name", sorted(EXPECTED))
 def test_case_file_cli(name):
     expected = EXPECTED[name]
-    result = run_cli(CASES / name)
+    extra = ("--v-ptat", expected["reading"]) if "reading" in expected else ()
+    result = run_cli(CASES / name, *extra)
     if "error" in expected:
         assert result.returncode != 0
         assert result.stdout == ""
@@ -61,6 +72,9 @@ def test_case_file_cli(name):
         assert int(lines["slope_code"]) == expected["slope_code"]
         assert int(lines["gain_code"]) == expected["gain_code"]
         assert 0.3 < float(lines["slope_v_per_dec_read"]) < 0.7
+        if "temp_c" in expected:
+            assert float(lines["temperature_c"]) == pytest.approx(expected["temp_c"], abs=1e-3)
+            assert "v_ptat_27c_v" in lines
 
 
 def test_offset_cases_share_code():
@@ -213,3 +227,59 @@ def test_cli_override_target():
     result = run_cli(CASES / "trim_no_target.json", "--v-ptat-target", "0.48")
     assert result.returncode == 0, result.stderr
     assert "slope_code = 8" in result.stdout
+
+
+# thermometer
+
+def test_temperature_known():
+    assert trim.temperature(0.6, 0.6) == pytest.approx(27.0, abs=1e-12)
+    assert trim.temperature(0.6 * 398.15 / 300.15, 0.6) == pytest.approx(125.0, abs=1e-9)
+    assert trim.temperature(0.6 * 233.15 / 300.15, 0.6) == pytest.approx(-40.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("temp", [-40.0, 27.0, 125.0])
+def test_calibration_error_scales_with_temperature(temp):
+    # a tester one degree warmer than assumed moves every reading by T / T_cal
+    reading = 0.6 * (temp + 273.15) / 300.15
+    shift = trim.temperature(reading, 0.6, 28.0) - trim.temperature(reading, 0.6, 27.0)
+    assert shift == pytest.approx((temp + 273.15) / 300.15, rel=1e-9)
+
+
+def test_temperature_without_point():
+    with pytest.raises(trim.TrimError, match="no 27 C point"):
+        trim.temperature(0.6, None)
+
+
+@pytest.mark.parametrize("reading", [0.2, 1.05])
+def test_temperature_reading_out_of_range(reading):
+    with pytest.raises(trim.TrimError, match="outside 0.25 to 1.0 V"):
+        trim.temperature(reading, 0.6)
+
+
+@pytest.mark.parametrize("reading", [0.26, 0.99])
+def test_temperature_beyond_range(reading):
+    with pytest.raises(trim.TrimError, match="outside -55 to 150 C"):
+        trim.temperature(reading, 0.6)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), float("-inf"), "0.6", True])
+def test_temperature_not_a_finite_number(bad):
+    with pytest.raises(trim.TrimError):
+        trim.temperature(bad, 0.6)
+    with pytest.raises(trim.TrimError):
+        trim.temperature(0.6, bad)
+    with pytest.raises(trim.TrimError):
+        trim.temperature(0.6, 0.6, bad)
+
+
+def test_trim_result_keeps_point():
+    result = trim.run_trim(trim.load_readings(CASES / "thermometer_known_125c.json"))
+    assert result.v_ptat_27c == 0.5727
+    assert result.calibration_temp_c == 27.0
+    assert trim.run_trim(trim.load_readings(CASES / "trim_offset_zero.json")).v_ptat_27c is None
+
+
+def test_cli_reading_without_point():
+    result = run_cli(CASES / "trim_offset_zero.json", "--v-ptat", "0.6")
+    assert result.returncode != 0
+    assert "no 27 C point" in result.stderr

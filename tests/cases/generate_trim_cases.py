@@ -80,6 +80,33 @@ variant("trim_misspelt_key.json", lambda d: d["v_ptat"].__setitem__("vols", d["v
 variant("trim_slope_code_mismatch.json", lambda d: d["i_diff"].__setitem__("slope_code", 9), "slope code 9")
 variant("trim_no_target.json", lambda d: d.pop("procedure"), "v_ptat_target")
 
+# thermometer: the 27 C point kept at trim and a reading in use; "reading" and "temp_c" are the
+# conversion that the test runs after the trim
+KELVIN = 273.15
+def hot(volts, temp, calibration=27.0):
+    return sig(volts * (temp + KELVIN) / (calibration + KELVIN), 9)
+
+def point(data, code=8, volts=0.5727, **extra):
+    data["thermometer"] = {"slope_code": code, "volts": volts, **extra}
+
+def thermometer(name, change, expect):
+    data = json.loads(json.dumps(base)); change(data); add(name, data, expect)
+
+thermometer("thermometer_known_125c.json", point, {**codes(8, 6), "reading": hot(0.5727, 125), "temp_c": 125.0})
+thermometer("thermometer_known_m40c.json", point, {**codes(8, 6), "reading": hot(0.5727, -40), "temp_c": -40.0})
+thermometer("thermometer_point_at_30c.json", lambda d: point(d, temp_c=30.0),
+            {**codes(8, 6), "reading": hot(0.5727, 125, 30.0), "temp_c": 125.0})
+thermometer("thermometer_no_point.json", lambda d: None, {"reading": 0.60, "error": "no 27 C point"})
+thermometer("thermometer_reading_high.json", point, {"reading": 1.2, "error": "outside 0.25 to 1.0 V"})
+thermometer("thermometer_reading_too_hot.json", point, {"reading": hot(0.5727, 160), "error": "outside -55 to 150 C"})
+thermometer("thermometer_reading_nan.json", point, {"reading": float("nan"), "error": "not finite"})
+thermometer("thermometer_point_low.json", lambda d: point(d, volts=0.21), {"error": "27 C V_PTAT reading 0.2100 V outside"})
+thermometer("thermometer_point_text.json", lambda d: point(d, volts="0.5727 V"), {"error": "expected a number"})
+thermometer("thermometer_point_missing_volts.json", lambda d: d.__setitem__("thermometer", {"slope_code": 8}),
+            {"error": "'thermometer' is missing volts"})
+thermometer("thermometer_point_code_mismatch.json", lambda d: point(d, code=9), {"error": "read at slope code 9"})
+thermometer("thermometer_point_cold_tester.json", lambda d: point(d, temp_c=-80.0), {"error": "calibration temperature -80"})
+
 # NaN, Infinity and a truncated file are written as text
 text = json.dumps(base, indent=2)
 first = base["i_diff"]["readings"][1]["i_atest"]
@@ -89,6 +116,8 @@ def raw(name, body, error):
 raw("trim_nan_reading.json", text.replace(json.dumps(first), "NaN", 1), "not finite")
 raw("trim_infinite_reading.json", text.replace(json.dumps(first), "-Infinity", 1), "not finite")
 raw("trim_truncated.json", text[: len(text) // 2], "not valid JSON")
+pointed = json.loads(text); point(pointed)
+raw("thermometer_point_nan.json", json.dumps(pointed, indent=2).replace("0.5727", "NaN", 1), "not finite")
 
 with open(os.path.join(OUT, "trim_cases.json"), "w") as f:
     json.dump(cases, f, indent=2); f.write("\n")
