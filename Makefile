@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all transfer test pytest signoff blocks crossings powerup yield thermometer-yield psrr-tran system-cpu layout layout-plot logic flow clean model-fits model-records datasheet-plots
+.PHONY: all transfer test pytest signoff blocks crossings powerup yield thermometer-yield thermometer-terms psrr-tran system-cpu layout layout-plot logic flow clean model-fits model-records datasheet-plots
 
 all: transfer
 
@@ -49,6 +49,10 @@ yield:
 # the readout's 30 samples at tt, two at a time
 thermometer-yield:
 	@$(call record,thermometer,signoff sim benches/blocks.toml thermometer --corner tt -j 2 --out build/thermometer.tt && $(PYTHON) tools/yield_summary.py build/thermometer.tt/spec/values.csv --rows thermometer_ --limit 2,tt)
+
+# the readout's mismatch terms by device group at tt
+thermometer-terms:
+	@$(call record,thermometer,signoff sim benches/blocks.toml thermometer_terms --corner tt --out build/thermometer_terms.tt,terms)
 
 psrr-tran:
 	@$(call record,psrr,signoff sim benches/blocks.toml psrr_tran --corner tt --out build/psrr_tran.tt,tt)
