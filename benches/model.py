@@ -153,7 +153,7 @@ def model_sweep(osdi, parameters, temp, code_pairs):
     for index, (gain_code, slope_code) in enumerate(code_pairs):
         extra = {"GAIN_CODE": gain_code, "SLOPE_CODE": slope_code}
         lines += [f"rpin{index} rail pin{index} {R_PIN:g}", f"cout{index} out{index} 0 10p",
-                  f"n{index} vdd 0 pin{index} out{index} twila_{index}",
+                  f"n{index} vdd 0 pin{index} out{index} atest{index} 0 twila_{index}",
                   fit.model_card(parameters, f"twila_{index}", extra)]
         probes += [f"(v(rail) - v(pin{index}))/{R_PIN:g}", f"v(out{index})"]
     names = " ".join(f"p{index}" for index in range(len(probes)))

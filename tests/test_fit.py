@@ -79,6 +79,19 @@ def test_temperature_terms():
     assert abs(terms["TC1_C"]) < 1e-12
 
 
+def test_v_ptat_terms():
+    base = fitted("fit_known.txt")
+    fits = []
+    for temperature in (-40.0, 27.0, 125.0):
+        offset = temperature - 27.0
+        kelvin = (temperature + 273.15) / 300.15
+        fits.append(fit.Parameters(**{**base.__dict__, "TNOM": temperature,
+                                      "V_PTAT": base.V_PTAT * kelvin * (1 + 3e-5 * offset + 1e-7 * offset ** 2)}))
+    _, terms = fit.temperature_terms(fits)
+    assert terms["TC1_VP"] == pytest.approx(3e-5, rel=1e-6)
+    assert terms["TC2_VP"] == pytest.approx(1e-7, rel=1e-6)
+
+
 def test_temperature_terms_need_three_fits():
     with pytest.raises(fit.FitError, match="three temperatures"):
         fit.temperature_terms([fitted("fit_known.txt")])

@@ -32,6 +32,16 @@ SLOPE_CODE_SIGMA = 1.38
 GAIN_CODE_SIGMA = 1.02
 SEED = 1
 
+# trimmed drift over 30 mismatch samples at tt (runs/yield/tt.txt, schematic): mean and sigma in V
+# a reading, keyed by pin current and temperature
+DRIFT_RECORD = {("0u5", -40.0): (5.508e-3, 3.521e-3), ("50u", -40.0): (-9.645e-3, 4.805e-3),
+                ("0u5", 125.0): (-2.848e-3, 2.712e-3), ("50u", 125.0): (1.757e-3, 4.816e-3)}
+# thermometer error over 30 mismatch samples at tt (runs/thermometer/tt.txt, schematic): mean and
+# sigma in C a temperature
+THERMOMETER_RECORD = {-40.0: (0.252, 0.746), 125.0: (0.200, 1.199)}
+READ_TEMPS = (-40.0, 125.0)
+CURRENTS = {"0u5": 0.5e-6, "50u": 50e-6}
+
 CONFORMANCE_MAX = 3.0
 SLOPE_RANGE = (0.485, 0.515)
 DRIFT_MAX = 15.0
@@ -100,7 +110,7 @@ def rail_body(parts):
     lines = [f"vdd vdd 0 {VDD}", "vrail rail 0 5"]
     for index, (parameters, extra) in enumerate(parts):
         lines += [f"rpin{index} rail pin{index} {R_PIN:g}", f"cout{index} out{index} 0 10p",
-                  f"n{index} vdd 0 pin{index} out{index} twila_{index}", card(f"twila_{index}", parameters, extra)]
+                  f"n{index} vdd 0 pin{index} out{index} atest{index} 0 twila_{index}", card(f"twila_{index}", parameters, extra)]
     return lines
 
 
@@ -118,7 +128,7 @@ def forced_body(parts):
     lines = [".param ipin=0.5u vat=1.0", f"vdd vdd 0 {VDD}"]
     for index, (parameters, extra) in enumerate(parts):
         lines += [f"ipin{index} 0 pin{index} {{ipin}}", f"vat{index} out{index} 0 {{vat}}",
-                  f"n{index} vdd 0 pin{index} out{index} twila_{index}", card(f"twila_{index}", parameters, extra)]
+                  f"n{index} vdd 0 pin{index} out{index} atest{index} 0 twila_{index}", card(f"twila_{index}", parameters, extra)]
     return lines
 
 
@@ -126,11 +136,11 @@ def forced_outputs_body(parts):
     lines = [".param ipin=0.5u", f"vdd vdd 0 {VDD}"]
     for index, (parameters, extra) in enumerate(parts):
         lines += [f"ipin{index} 0 pin{index} {{ipin}}", f"cout{index} out{index} 0 10p",
-                  f"n{index} vdd 0 pin{index} out{index} twila_{index}", card(f"twila_{index}", parameters, extra)]
+                  f"n{index} vdd 0 pin{index} out{index} atest{index} 0 twila_{index}", card(f"twila_{index}", parameters, extra)]
     return lines
 
 
-def forced_sweep(name, parts, currents, temperatures):
+def forced_sweep(name, parts, currents, temperatures, node="out"):
     conditions, keys = [], []
     for temp in temperatures:
         for current in currents:
@@ -138,7 +148,7 @@ def forced_sweep(name, parts, currents, temperatures):
             conditions.append([f"alterparam ipin={current:.6g}", "reset", f"option temp={temp:g}"])
             keys.append((temp, current))
     results = run_ops(name, forced_outputs_body(parts), conditions)
-    return {key: numpy.array([op[f"v(out{index})"] for index in range(len(parts))])
+    return {key: numpy.array([op[f"v({node}{index})"] for index in range(len(parts))])
             for key, op in zip(keys, results)}
 
 
@@ -184,6 +194,38 @@ def temperature(args):
     print(f"drift_mv = {worst * 1e3:.6g}")
 
 
+def nominal_readings(parameters, terms):
+    """Drift a reading and thermometer error a temperature of the undrawn part at the default codes."""
+    part = [(parameters, {**terms, "TEST_MODE": 1})]
+    temps = (*READ_TEMPS, TESTER_TEMP)
+    outputs = forced_sweep("nominal_out", part, tuple(CURRENTS.values()), temps)
+    atest = forced_sweep("nominal_atest", part, (CURRENTS["0u5"],), temps, node="atest")
+    drift = {(label, temp): float(outputs[(temp, current)][0] - outputs[(TESTER_TEMP, current)][0])
+             for label, current in CURRENTS.items() for temp in READ_TEMPS}
+    error = {temp: trim.temperature(atest[(temp, CURRENTS["0u5"])][0], atest[(TESTER_TEMP, CURRENTS["0u5"])][0])
+             - temp for temp in READ_TEMPS}
+    return drift, error
+
+
+def temperature_terms_drawn(count, rng, nominal_drift, nominal_error):
+    """Per-part terms of the temperature law, drawn about the transistors' means less the model's own."""
+    draws = [{} for _ in range(count)]
+    for temp, end in zip(READ_TEMPS, ("COLD", "HOT")):
+        low = rng.normal(DRIFT_RECORD[("0u5", temp)][0] - nominal_drift[("0u5", temp)],
+                         DRIFT_RECORD[("0u5", temp)][1], count)
+        high = rng.normal(DRIFT_RECORD[("50u", temp)][0] - nominal_drift[("50u", temp)],
+                          DRIFT_RECORD[("50u", temp)][1], count)
+        mean, sigma = THERMOMETER_RECORD[temp]
+        kelvin = temp + trim.KELVIN
+        v_ptat = rng.normal((mean - nominal_error[temp]) / kelvin, sigma / kelvin, count)
+        # the drift at 0.5 and 50 uA is the intercept one decade either side of I_0
+        for index in range(count):
+            draws[index].update({f"DV0_{end}": (high[index] + low[index]) / 2,
+                                 f"DS_{end}": (high[index] - low[index]) / 2,
+                                 f"DVP_{end}": v_ptat[index]})
+    return draws
+
+
 def draw_parts(parameters, count, rng):
     """Parts drawn from the spreads measured on transistors."""
     step = trim.PTAT_STEP / (trim.PTAT_BASE + trim.PTAT_STEP * trim.DEFAULT_CODE)
@@ -211,20 +253,38 @@ def tester_readings(parts, terms, slope_codes):
              for (current, volts), op in zip(TESTER_READINGS, results)] for index in range(len(parts))]
 
 
+def ptat_readings(parts, slope_codes, temp):
+    """ATEST in V_PTAT mode for each part at its slope code, as the tester reads it."""
+    extras = [{**extra, "SLOPE_CODE": code, "GAIN_CODE": trim.DEFAULT_CODE, "TEST_MODE": 1}
+              for (_, extra), code in zip(parts, slope_codes)]
+    conditions = [["reset", f"option temp={temp:g}"]]
+    op, = run_ops("ptat", forced_outputs_body([(part, extra) for (part, _), extra in zip(parts, extras)]),
+                  conditions)
+    return [op[f"v(atest{index})"] for index in range(len(parts))]
+
+
+def spread(values):
+    values = numpy.asarray(values)
+    return f"mean {values.mean():+.3f}, sigma {values.std(ddof=1):.3f}"
+
+
 def trim_yield(args):
     parameters, terms = tt_fit(args.fit)
     rng = numpy.random.default_rng(SEED)
     parts, ptat_sigma, slope_sigma = draw_parts(parameters, args.parts, rng)
+    nominal_drift, nominal_error = nominal_readings(parameters, terms)
+    drawn = temperature_terms_drawn(len(parts), rng, nominal_drift, nominal_error)
+    parts = [(part, {**terms, **extra}) for part, extra in zip(parts, drawn)]
 
-    # the model has no ATEST path, so V_PTAT is read as the part's own parameter
+    # the tester reads V_PTAT on ATEST at the default code, then writes the slope code
     slope_codes, failures = [], 0
-    for part in parts:
+    for v_ptat in ptat_readings(parts, [trim.DEFAULT_CODE] * len(parts), TESTER_TEMP):
         try:
-            slope_codes.append(trim.slope_code(part.V_PTAT, trim.DEFAULT_CODE, V_PTAT_TARGET))
+            slope_codes.append(trim.slope_code(v_ptat, trim.DEFAULT_CODE, V_PTAT_TARGET))
         except trim.TrimError:
             slope_codes.append(trim.DEFAULT_CODE)
             failures += 1
-    readings = tester_readings(parts, terms, slope_codes)
+    readings = tester_readings([part for part, _ in parts], terms, slope_codes)
     codes = []
     trimmed_ok = []
     for slope_code, reading in zip(slope_codes, readings):
@@ -234,21 +294,29 @@ def trim_yield(args):
         except trim.TrimError:
             codes.append((trim.DEFAULT_CODE, slope_code))
             trimmed_ok.append(False)
-    trimmed_parts = [(part, {**terms, "GAIN_CODE": gain, "SLOPE_CODE": slope})
-                     for part, (gain, slope) in zip(parts, codes)]
+    trimmed_parts = [(part, {**extra, "GAIN_CODE": gain, "SLOPE_CODE": slope, "TEST_MODE": 1})
+                     for (part, extra), (gain, slope) in zip(parts, codes)]
 
     rails = 5.0 * 10 ** (numpy.arange(21) / 10)
+    temps = (*READ_TEMPS, TESTER_TEMP)
     currents, outputs = rail_sweep("yield_transfer", trimmed_parts, rails, TESTER_TEMP)
-    forced = forced_sweep("yield_drift", trimmed_parts, (0.5e-6, 50e-6), (-40.0, TESTER_TEMP, 125.0))
+    forced = forced_sweep("yield_drift", trimmed_parts, tuple(CURRENTS.values()), temps)
+    atest = forced_sweep("yield_atest", trimmed_parts, (CURRENTS["0u5"],), temps, node="atest")
 
     conformances, slopes, drifts = [], [], []
+    signed = {key: [] for key in DRIFT_RECORD}
+    errors = {temp: [] for temp in READ_TEMPS}
     for index in range(len(parts)):
         slope, _, conformance = measure.conformance(currents[:, index], outputs[:, index])
-        drift = max(abs(forced[(temp, current)][index] - forced[(TESTER_TEMP, current)][index])
-                    for temp in (-40.0, 125.0) for current in (0.5e-6, 50e-6)) * 1e3
+        for label, current in CURRENTS.items():
+            for temp in READ_TEMPS:
+                signed[(label, temp)].append(forced[(temp, current)][index] - forced[(TESTER_TEMP, current)][index])
+        point = atest[(TESTER_TEMP, CURRENTS["0u5"])][index]
+        for temp in READ_TEMPS:
+            errors[temp].append(trim.temperature(atest[(temp, CURRENTS["0u5"])][index], point) - temp)
         conformances.append(conformance)
         slopes.append(slope)
-        drifts.append(drift)
+        drifts.append(max(abs(values[-1]) for values in signed.values()) * 1e3)
     conformances, slopes, drifts = map(numpy.array, (conformances, slopes, drifts))
     passed_conformance = conformances <= CONFORMANCE_MAX
     passed_slope = (slopes >= SLOPE_RANGE[0]) & (slopes <= SLOPE_RANGE[1])
@@ -260,6 +328,16 @@ def trim_yield(args):
     print(f"{len(parts)} parts, seed {SEED}, fit at {parameters.TNOM:g} C")
     print(f"spreads drawn: offset {OFFSET_SIGMA * 1e3:.1f} mV, V_PTAT {ptat_sigma * 100:.3f} %, "
           f"slope {slope_sigma * 100:.3f} % (one sigma)")
+    print("temperature terms drawn about the transistors' mean less the model's own drift (mV) "
+          "and thermometer error (C):")
+    for (label, temp), (mean, sigma) in DRIFT_RECORD.items():
+        print(f"  drift {label} {temp:g} C: transistors mean {mean * 1e3:+.3f}, sigma {sigma * 1e3:.3f}; "
+              f"model undrawn {nominal_drift[(label, temp)] * 1e3:+.3f}; "
+              f"model drawn {spread(numpy.array(signed[(label, temp)]) * 1e3)}")
+    for temp in READ_TEMPS:
+        mean, sigma = THERMOMETER_RECORD[temp]
+        print(f"  thermometer {temp:g} C: transistors mean {mean:+.3f}, sigma {sigma:.3f}; "
+              f"model undrawn {nominal_error[temp]:+.3f}; model drawn {spread(errors[temp])}")
     print(f"trim failures: {failures + trimmed_ok.count(False)}")
     print(f"slope_code = {slope_code_array.min()}..{slope_code_array.max()} (sigma {slope_code_array.std():.3g})")
     print(f"gain_code = {gains.min()}..{gains.max()} (sigma {gains.std():.3g})")
@@ -268,6 +346,8 @@ def trim_yield(args):
     print(f"slope_v_per_dec = {slopes.min():.5g}..{slopes.max():.5g} (sigma {slopes.std():.3g}), "
           f"{passed_slope.sum()} within {SLOPE_RANGE[0]:g} to {SLOPE_RANGE[1]:g}")
     print(f"drift_mv = {drifts.min():.4g}..{drifts.max():.4g}, {passed_drift.sum()} within {DRIFT_MAX:g}")
+    worst = numpy.max(numpy.abs(numpy.array(list(errors.values()))), axis=0)
+    print(f"thermometer_c = {worst.min():.3g}..{worst.max():.3g}, {(worst <= 2.0).sum()} within 2")
     print(f"yield_pct = {100 * passed.mean():.4g}")
 
 

@@ -179,6 +179,13 @@ def temperature_terms(fits):
     tc2, tc1, _ = np.polyfit(offsets, changes, 2)
     terms["TC1_C"] = float(tc1)
     terms["TC2_C"] = float(tc2)
+
+    # V_PTAT against absolute temperature, for ATEST's reading
+    kelvin = np.array([entry.TNOM + 273.15 for entry in fits]) / (reference.TNOM + 273.15)
+    ratios = np.array([entry.V_PTAT / reference.V_PTAT for entry in fits]) / kelvin - 1
+    tc2, tc1, _ = np.polyfit(offsets, ratios, 2)
+    terms["TC1_VP"] = float(tc1)
+    terms["TC2_VP"] = float(tc2)
     return reference, terms
 
 

@@ -1,6 +1,6 @@
 # TWILA behavioural model
 
-model/twila.va is a Verilog-A model of the whole macro for OpenVAF. It holds the transfer at the default codes as a quadratic in decades of pin current, moves it with the trim codes through the same laws as the circuit, and drives the output through the load's own output resistance behind one internal pole. It is continuous-time only and uses none of cross, timer, transition, idtmod or absdelay.
+model/twila.va is a Verilog-A model of the whole macro for OpenVAF. It holds the transfer at the default codes as a quadratic in decades of pin current, moves it with the trim codes through the same laws as the circuit, and drives the output through the load's own output resistance behind one internal pole. It also gives ATEST's V_PTAT in test mode 01 behind its source resistance, and stops in power-down. It is continuous-time only and uses none of cross, timer, transition, idtmod or absdelay.
 
 ## Ports
 
@@ -9,9 +9,11 @@ model/twila.va is a Verilog-A model of the whole macro for OpenVAF. It holds the
 | vdd | supply | draws IDD |
 | vss | ground | reference of every branch |
 | pin | input | one emitter-base junction to vss, so a source through 10 MOhm from a rail sets the pin current as on silicon |
-| out | output | the load's conductance behind the internal pole |
+| out | output | the load's conductance behind the internal pole, pulled to vss through R_PD in power-down |
+| atest | analog | V_PTAT behind R_ATEST in mode 01, joined to out through R_IDIFF in mode 10, open otherwise and in power-down |
+| pd | input | power-down at vddl level, high to stop; draws no current |
 
-The trim codes are instance parameters (GAIN_CODE, SLOPE_CODE) and not pins. There is no ATEST path, no ibias pin and no vddl, so the test modes and the host bias are not modelled.
+The trim codes and the test mode are instance parameters (GAIN_CODE, SLOPE_CODE, TEST_MODE) and not pins. They are static register bits, and a parameter keeps the model free of switching that OpenVAF cannot time. pd is a pin, because a power-down and its wake are events in time that a testbench drives. There is no ibias pin and no vddl, so the host bias and a missing logic supply are not modelled.
 
 ## Equations
 
@@ -36,6 +38,28 @@ The linear part of the load follows the slope code and its rise with voltage doe
 
 u(codes) reaches the output through a first-order pole of TAU, and the output resistance at V_0 and the default codes is R_OUT.
 
+### Per-part temperature terms
+
+Each part can carry its own departures of V_0 and S at the ends of the temperature range, which pass through zero at the trim temperature T_TRIM and follow a parabola in between:
+
+    V_0(T) += DV0_COLD f_cold + DV0_HOT f_hot,   S(T) += DS_COLD f_cold + DS_HOT f_hot
+    f_cold = d (d - d_hot) / (d_cold (d_cold - d_hot)),   f_hot = d (d - d_cold) / (d_hot (d_hot - d_cold))
+
+with d = T - T_TRIM, d_cold = T_COLD - T_TRIM and d_hot = T_HOT - T_TRIM. They are tied to the trim and not to TNOM, because a fit can be taken at either end of the range. At 0.5 uA (x = -1) and 50 uA (x = +1) the drift of a part at T_COLD therefore moves by DV0_COLD - DS_COLD and DV0_COLD + DS_COLD. They are zero by default and are drawn per part by the trim yield record.
+
+### ATEST
+
+In test mode 01 ATEST is V_PTAT at the slope code, on the PTAT law with its residual terms and a per-part term of the same form, behind a source resistance with its own temperature law:
+
+    V_ATEST = V_PTAT(SLOPE_CODE) (T / TNOM) (1 + TC1_VP dT + TC2_VP dT^2) (1 + DVP_COLD f_cold + DVP_HOT f_hot)
+    R(T) = R_ATEST (1 + TC1_RA dT + TC2_RA dT^2)
+
+The replica string that ATEST reads is taken to track the load's own string, because the system bench finds ATEST within 0.37 mV of the load's V_PTAT at every corner. R_ATEST and its terms were set against the thermometer bench at tt (130.7 kOhm at 27 C, 124.0 kOhm at -40 C and 144.6 kOhm at 125 C, slope code 8), and R_ATEST does not follow the slope code, which moves it by less than 1 %. In mode 10 ATEST is joined to out through R_IDIFF. In modes 00 and 11 and in power-down only G_OPEN holds it.
+
+### Power-down
+
+pd is read against V_PD through a tanh of width V_PD_WIDTH. An internal node lags the resulting enable with TAU_WAKE when waking and TAU_SLEEP when stopping, and its value (1 awake, 0 stopped) scales the output drive, ATEST's source and the supply current, which falls to IDD_PD. While stopped, R_PD pulls out to vss. With the defaults and the tt fit the output is back within 10 mV of its settled value 7.4 us after pd falls. The lag stands for a start-up whose shape the model does not know, and none of these parameters is fitted.
+
 ## Parameters
 
 | Parameter | Unit | Default | Source |
@@ -57,6 +81,20 @@ u(codes) reaches the output through a first-order pole of TAU, and the output re
 | TC1_S, TC2_S, TC1_V0, TC2_V0 | 1/K, 1/K² | 0 | fits at three temperatures |
 | TC1_C, TC2_C | V/decade² a K and a K² | 0 | fits at three temperatures |
 | IS, N | A, none | 1e-16, 1.0 | fit of the pin voltage |
+| T_TRIM, T_COLD, T_HOT | C | 27, -40, 125 | trim temperature and ends of the range |
+| DV0_COLD, DV0_HOT | V | 0 | instance, drawn per part |
+| DS_COLD, DS_HOT | V/decade | 0 | instance, drawn per part |
+| DVP_COLD, DVP_HOT | | 0 | instance, drawn per part |
+| TEST_MODE | | 0 | instance, 0 and 3 normal, 1 V_PTAT, 2 I_DIFF |
+| TC1_VP, TC2_VP | 1/K, 1/K² | 0 | V_PTAT of fits at three temperatures against T / TNOM |
+| R_ATEST | ohm | 130.7e3 | thermometer bench at tt, 27 C |
+| TC1_RA, TC2_RA | 1/K, 1/K² | 9.0e-4, 1.9e-6 | thermometer bench at tt, -40 and 125 C |
+| R_IDIFF | ohm | 300 | design, I_DIFF gate |
+| G_OPEN | S | 1e-12 | keeps an open atest defined |
+| V_PD, V_PD_WIDTH | V | 0.8, 0.05 | half the lowest vddl |
+| TAU_WAKE, TAU_SLEEP | s | 1.5e-6, 0.1e-6 | not fitted |
+| R_PD | ohm | 20e3 | not fitted |
+| IDD_PD | A | 0.1e-6 | not fitted, inside the 1 uA budget |
 | EG, XTI | eV, none | 1.11, 3 | not fitted |
 | C_PIN | F | 0 | not fitted |
 | IDD | A | 316e-6 | supply_current row at tt |
@@ -69,7 +107,7 @@ twila/fit.py fits the parameters to one block run at the corner in use, at the d
 - twila_load's output forced from 0.10 to 1.30 V in 11 steps gives the load current,
 - the load's string voltage (gate less replica drain, both halves) gives V_PTAT, and the replica drain less its source and the threshold of the first load device gives V_ovr.
 
-I_DIFF is fitted as a quadratic in decades and the load current as a cubic in volts. The output is solved where the two currents are equal on 201 points of the pin range, and V_0, S and C are fitted to that solution (fit_residual_mv is the worst departure). The temperature terms come from fits at -40, 27 and 125 C at tt with `twila.fit.temperature_terms`.
+I_DIFF is fitted as a quadratic in decades and the load current as a cubic in volts. The output is solved where the two currents are equal on 201 points of the pin range, and V_0, S and C are fitted to that solution (fit_residual_mv is the worst departure). The temperature terms, TC1_VP and TC2_VP among them, come from fits at -40, 27 and 125 C at tt with `twila.fit.temperature_terms`.
 
 ## The model bench
 
