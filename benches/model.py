@@ -68,7 +68,8 @@ def block_deck(temp):
         f".include {environment('SIGNOFF_NETLIST')}",
         "vdd vdd 0 pwl(0 0 20u {vdd})",
         "vddl vddl 0 pwl(0 0 20u {vddl})",
-        "ibias ibias 0 20u",
+        # the host's sink as the harness has it, so the blocks get the bias the whole circuit gets
+        "bbias ibias 0 i=20u*tanh(v(ibias)/0.05)",
         "rbias ibias 0 20meg",
         *shifters("g", "g", gain_code),
         *shifters("s", "s", slope_code),
