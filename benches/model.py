@@ -68,14 +68,15 @@ def block_deck(temp):
         f".include {environment('SIGNOFF_NETLIST')}",
         "vdd vdd 0 pwl(0 0 20u {vdd})",
         "vddl vddl 0 pwl(0 0 20u {vddl})",
-        "ibias ibias 0 20u",
+        # the host's sink as the harness has it, so the blocks get the bias the whole circuit gets
+        "bbias ibias 0 i=20u*tanh(v(ibias)/0.05)",
         "rbias ibias 0 20meg",
         "xvddl vdd 0 vddl vddl_absent vddl_present twila_vddl",
         *shifters("g", "g", gain_code),
         *shifters("s", "s", slope_code),
-        "xptat vdd 0 vptp vptpc vbgp twila_ptat",
-        "xdiff vdd 0 pin ibias dout vbpc vptpc vbgp g0 g0b g1 g1b g2 g2b g3 g3b twila_diff",
-        "xload vdd 0 lout ibias vbpc vptp vptpc vlc s0 s0b s1 s1b s2 s2b s3 s3b twila_load",
+        "xptat vdd 0 vptp vptpc vbgp 0 vdd twila_ptat",
+        "xdiff vdd 0 pin ibias dout vbpc vptpc vbgp g0 g0b g1 g1b g2 g2b g3 g3b 0 vdd ibg twila_diff",
+        "xload vdd 0 lout ibg vbpc vptp vptpc vlc s0 s0b s1 s1b s2 s2b s3 s3b 0 vdd twila_load",
         f"ipin 0 pin {pwl(BLOCK_CURRENTS)}",
         f"vdout dout 0 {pwl(holds)}",
         f"vlout lout 0 {pwl(BLOCK_VOLTAGES)}",
@@ -154,7 +155,7 @@ def model_sweep(osdi, parameters, temp, code_pairs):
     for index, (gain_code, slope_code) in enumerate(code_pairs):
         extra = {"GAIN_CODE": gain_code, "SLOPE_CODE": slope_code}
         lines += [f"rpin{index} rail pin{index} {R_PIN:g}", f"cout{index} out{index} 0 10p",
-                  f"n{index} vdd 0 pin{index} out{index} twila_{index}",
+                  f"n{index} vdd 0 pin{index} out{index} atest{index} 0 twila_{index}",
                   fit.model_card(parameters, f"twila_{index}", extra)]
         probes += [f"(v(rail) - v(pin{index}))/{R_PIN:g}", f"v(out{index})"]
     names = " ".join(f"p{index}" for index in range(len(probes)))

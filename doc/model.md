@@ -1,6 +1,6 @@
 # TWILA behavioural model
 
-model/twila.va is a Verilog-A model of the whole macro for OpenVAF. It holds the transfer at the default codes as a quadratic in decades of pin current, moves it with the trim codes through the same laws as the circuit, and drives the output through the load's own output resistance behind one internal pole. It is continuous-time only and uses none of cross, timer, transition, idtmod or absdelay.
+model/twila.va is a Verilog-A model of the whole macro for OpenVAF. It holds the transfer at the default codes as a quadratic in decades of pin current, moves it with the trim codes through the same laws as the circuit, and drives the output through the load's own output resistance behind one internal pole. It also gives ATEST's V_PTAT in test mode 01 behind its source resistance, and stops in power-down. It is continuous-time only and uses none of cross, timer, transition, idtmod or absdelay.
 
 ## Ports
 
@@ -9,9 +9,11 @@ model/twila.va is a Verilog-A model of the whole macro for OpenVAF. It holds the
 | vdd | supply | draws IDD |
 | vss | ground | reference of every branch |
 | pin | input | one emitter-base junction to vss, so a source through 10 MOhm from a rail sets the pin current as on silicon |
-| out | output | the load's conductance behind the internal pole |
+| out | output | the load's conductance behind the internal pole, pulled to vss through R_PD in power-down |
+| atest | analog | V_PTAT behind R_ATEST in mode 01, joined to out through R_IDIFF in mode 10, open otherwise and in power-down |
+| pd | input | power-down at vddl level, high to stop; draws no current |
 
-The trim codes are instance parameters (GAIN_CODE, SLOPE_CODE) and not pins. There is no ATEST path, no ibias pin and no vddl, so the test modes and the host bias are not modelled.
+The trim codes and the test mode are instance parameters (GAIN_CODE, SLOPE_CODE, TEST_MODE) and not pins. They are static register bits, and a parameter keeps the model free of switching that OpenVAF cannot time. pd is a pin, because a power-down and its wake are events in time that a testbench drives. There is no ibias pin and no vddl, so the host bias and a missing logic supply are not modelled.
 
 ## Equations
 
@@ -36,6 +38,28 @@ The linear part of the load follows the slope code and its rise with voltage doe
 
 u(codes) reaches the output through a first-order pole of TAU, and the output resistance at V_0 and the default codes is R_OUT.
 
+### Per-part temperature terms
+
+Each part can carry its own departures of V_0 and S at the ends of the temperature range, which pass through zero at the trim temperature T_TRIM and follow a parabola in between:
+
+    V_0(T) += DV0_COLD f_cold + DV0_HOT f_hot,   S(T) += DS_COLD f_cold + DS_HOT f_hot
+    f_cold = d (d - d_hot) / (d_cold (d_cold - d_hot)),   f_hot = d (d - d_cold) / (d_hot (d_hot - d_cold))
+
+with d = T - T_TRIM, d_cold = T_COLD - T_TRIM and d_hot = T_HOT - T_TRIM. They are tied to the trim and not to TNOM, because a fit can be taken at either end of the range. At 0.5 uA (x = -1) and 50 uA (x = +1) the drift of a part at T_COLD therefore moves by DV0_COLD - DS_COLD and DV0_COLD + DS_COLD. They are zero by default and are drawn per part by the trim yield record.
+
+### ATEST
+
+In test mode 01 ATEST is V_PTAT at the slope code, on the PTAT law with its residual terms and a per-part term of the same form, behind a source resistance with its own temperature law:
+
+    V_ATEST = V_PTAT(SLOPE_CODE) (T / TNOM) (1 + TC1_VP dT + TC2_VP dT^2) (1 + DVP_COLD f_cold + DVP_HOT f_hot)
+    R(T) = R_ATEST (1 + TC1_RA dT + TC2_RA dT^2)
+
+The replica string that ATEST reads is taken to track the load's own string, because the system bench finds ATEST within 0.37 mV of the load's V_PTAT at every corner. R_ATEST and its terms were set against the thermometer bench at tt (130.7 kOhm at 27 C, 124.0 kOhm at -40 C and 144.6 kOhm at 125 C, slope code 8), and R_ATEST does not follow the slope code, which moves it by less than 1 %. In mode 10 ATEST is joined to out through R_IDIFF. In modes 00 and 11 and in power-down only G_OPEN holds it.
+
+### Power-down
+
+pd is read against V_PD through a tanh of width V_PD_WIDTH. An internal node lags the resulting enable with TAU_WAKE when waking and TAU_SLEEP when stopping, and its value (1 awake, 0 stopped) scales the output drive, ATEST's source and the supply current, which falls to IDD_PD. While stopped, R_PD pulls out to vss. With the defaults and the tt fit the output is back within 10 mV of its settled value 7.4 us after pd falls. The lag stands for a start-up whose shape the model does not know, and none of these parameters is fitted.
+
 ## Parameters
 
 | Parameter | Unit | Default | Source |
@@ -57,6 +81,20 @@ u(codes) reaches the output through a first-order pole of TAU, and the output re
 | TC1_S, TC2_S, TC1_V0, TC2_V0 | 1/K, 1/K² | 0 | fits at three temperatures |
 | TC1_C, TC2_C | V/decade² a K and a K² | 0 | fits at three temperatures |
 | IS, N | A, none | 1e-16, 1.0 | fit of the pin voltage |
+| T_TRIM, T_COLD, T_HOT | C | 27, -40, 125 | trim temperature and ends of the range |
+| DV0_COLD, DV0_HOT | V | 0 | instance, drawn per part |
+| DS_COLD, DS_HOT | V/decade | 0 | instance, drawn per part |
+| DVP_COLD, DVP_HOT | | 0 | instance, drawn per part |
+| TEST_MODE | | 0 | instance, 0 and 3 normal, 1 V_PTAT, 2 I_DIFF |
+| TC1_VP, TC2_VP | 1/K, 1/K² | 0 | V_PTAT of fits at three temperatures against T / TNOM |
+| R_ATEST | ohm | 130.7e3 | thermometer bench at tt, 27 C |
+| TC1_RA, TC2_RA | 1/K, 1/K² | 9.0e-4, 1.9e-6 | thermometer bench at tt, -40 and 125 C |
+| R_IDIFF | ohm | 300 | design, I_DIFF gate |
+| G_OPEN | S | 1e-12 | keeps an open atest defined |
+| V_PD, V_PD_WIDTH | V | 0.8, 0.05 | half the lowest vddl |
+| TAU_WAKE, TAU_SLEEP | s | 1.5e-6, 0.1e-6 | not fitted |
+| R_PD | ohm | 20e3 | not fitted |
+| IDD_PD | A | 0.1e-6 | not fitted, inside the 1 uA budget |
 | EG, XTI | eV, none | 1.11, 3 | not fitted |
 | C_PIN | F | 0 | not fitted |
 | IDD | A | 316e-6 | supply_current row at tt |
@@ -69,29 +107,31 @@ twila/fit.py fits the parameters to one block run at the corner in use, at the d
 - twila_load's output forced from 0.10 to 1.30 V in 11 steps gives the load current,
 - the load's string voltage (gate less replica drain, both halves) gives V_PTAT, and the replica drain less its source and the threshold of the first load device gives V_ovr.
 
-I_DIFF is fitted as a quadratic in decades and the load current as a cubic in volts. The output is solved where the two currents are equal on 201 points of the pin range, and V_0, S and C are fitted to that solution (fit_residual_mv is the worst departure). The temperature terms come from fits at -40, 27 and 125 C at tt with `twila.fit.temperature_terms`.
+I_DIFF is fitted as a quadratic in decades and the load current as a cubic in volts. The output is solved where the two currents are equal on 201 points of the pin range, and V_0, S and C are fitted to that solution (fit_residual_mv is the worst departure). The temperature terms, TC1_VP and TC2_VP among them, come from fits at -40, 27 and 125 C at tt with `twila.fit.temperature_terms`.
 
 ## The model bench
 
 The model bench (benches/model.py, bench `model` of signoff/twila.toml) runs the block deck at the run's corner, fits, compiles model/twila.va with openvaf into the run folder and runs the model over an 11-step staircase from 5 to 500 V through 10 MOhm into 10 pF. Beside it the whole circuit runs the same staircase on transistors, with twila_diff from its extracted layout, at the default codes and at gain 3 and slope 13. The second code pair is predicted from the code laws, never fitted, so a slip in the string between codes 8 and 13 or in the gain units shows in the error. error_mv is the worst magnitude of the difference of the outputs over both sweeps. The bench exits non-zero when a simulation, the fit or the compilation fails.
 
-The table below holds the runs of `make model-fits` (runs/model/fit_CORNER.txt), twila_diff from its extracted layout and the other blocks from their schematics. Each run took 35 to 50 s.
+The block deck draws ibias through the same host sink as the harness (20 uA with its compliance at 0 V). At ss the host pin sits at 74 mV and the sink gives about 18 uA, and an ideal 20 uA source in the fit left the model 23.5 mV from the whole circuit there.
+
+The table below holds the runs of `make model-fits` (runs/model/fit_CORNER.txt), twila_diff from its extracted layout and the other blocks from their schematics. The seven runs took 6 min 6 s.
 
 | Corner | error_mv | gain 8, slope 8 (mV) | gain 3, slope 13 (mV) | S (V/dec) | V_0 (V) | C (mV/dec²) | R_OUT (kOhm) | V_PTAT (V) | V_ovr (mV) | N |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.94 | 0.71 | 1.94 | 0.4925 | 0.7071 | -5.75 | 30.7 | 0.5727 | 15.7 | 1.0157 |
-| ss | 1.82 | 1.82 | 1.54 | 0.4991 | 0.7294 | -16.63 | 27.1 | 0.4460 | -0.2 | 1.0148 |
-| ff | 3.86 | 0.36 | 3.86 | 0.4813 | 0.6839 | -2.56 | 36.0 | 0.7596 | 43.8 | 1.0182 |
-| ss_hot | 3.35 | 0.86 | 3.35 | 0.4892 | 0.6957 | -0.92 | 37.8 | 0.7600 | 44.9 | 1.0185 |
-| ff_cold | 1.76 | 1.76 | 1.68 | 0.4921 | 0.7156 | -16.58 | 25.7 | 0.4457 | 0.1 | 1.0145 |
-| tt at -40 C | 1.73 | 1.73 | 1.47 | 0.4901 | 0.7118 | -15.52 | 26.1 | 0.4455 | 5.8 | 1.0144 |
-| tt at 125 C | 3.97 | 0.38 | 3.97 | 0.4927 | 0.7013 | -2.78 | 37.5 | 0.7601 | 31.4 | 1.0185 |
+| tt | 2.06 | 0.26 | 2.06 | 0.4935 | 0.7012 | -7.72 | 30.7 | 0.5743 | 15.9 | 1.0157 |
+| ss | 3.95 | 3.95 | 3.39 | 0.4964 | 0.7538 | -20.33 | 27.0 | 0.4457 | -0.2 | 1.0149 |
+| ff | 3.96 | 0.50 | 3.96 | 0.4818 | 0.6769 | -3.80 | 35.8 | 0.7625 | 44.2 | 1.0182 |
+| ss_hot | 3.49 | 1.25 | 3.49 | 0.4925 | 0.6916 | -2.27 | 37.8 | 0.7614 | 45.0 | 1.0185 |
+| ff_cold | 1.67 | 1.67 | 1.61 | 0.4889 | 0.7105 | -16.12 | 25.6 | 0.4474 | 0.3 | 1.0145 |
+| tt at -40 C | 1.55 | 1.55 | 1.37 | 0.4881 | 0.7089 | -15.17 | 26.0 | 0.4466 | 5.9 | 1.0144 |
+| tt at 125 C | 4.07 | 0.52 | 4.07 | 0.4943 | 0.6951 | -3.98 | 37.4 | 0.7623 | 31.6 | 1.0185 |
 
 The planted fault tests/faults/string_step_length.patch types the eleventh step resistor of half a's string ten times long. The default code does not pass it and slope code 13 does, so the fit is unchanged. On a patched copy, with the same `signoff sim` runs, error_mv rose to 25.4 mV at tt, 26.0 mV at ss, 21.9 mV at ff, 23.2 mV at ss_hot and 25.2 mV at ff_cold.
 
 ## Records
 
-`make model-fits` runs the model bench at the five corners and at -40 and 125 C at tt, and `make model-records` runs the long records on the compiled model with those fits (runs/model). Every figure below comes from the model, not from transistors.
+`make model-fits` runs the model bench at the five corners and at -40 and 125 C at tt, and `make model-records` runs the long records on the compiled model with those fits (runs/model, 11 s). Every figure below comes from the model, not from transistors.
 
 ### Staircase
 
@@ -99,26 +139,40 @@ The 201-step staircase from 5 to 500 V at the default codes, each corner on its 
 
 | Corner | conformance_pct | conformance_20v_pct | slope_v_per_dec |
 |---|---|---|---|
-| tt | 0.421 | 0.196 | 0.4928 |
-| ss | 1.227 | 0.569 | 0.4999 |
-| ff | 0.186 | 0.088 | 0.4814 |
-| ss_hot | 0.066 | 0.031 | 0.4892 |
-| ff_cold | 1.240 | 0.576 | 0.4930 |
+| tt | 0.565 | 0.263 | 0.4939 |
+| ss | 1.507 | 0.703 | 0.4975 |
+| ff | 0.276 | 0.131 | 0.4819 |
+| ss_hot | 0.161 | 0.076 | 0.4926 |
+| ff_cold | 1.214 | 0.563 | 0.4898 |
 
 ### Temperature
 
-The output at forced 0.5 and 50 uA from -40 to 125 C in 5 C steps at the default codes uses the tt fit at 27 C with the temperature terms of the three tt fits (runs/model/temperature.txt). The worst change from 27 C is 7.55 mV (50 uA, -40 C) and the 125 C ends are -2.96 and -2.72 mV. Between -40, 27 and 125 C the output is the quadratic through the three fits, and at those three temperatures the model bench put the model within 1.73, 1.94 and 3.97 mV of the transistors.
+The output at forced 0.5 and 50 uA from -40 to 125 C in 5 C steps at the default codes uses the tt fit at 27 C with the temperature terms of the three tt fits (runs/model/temperature.txt). The worst change from 27 C is 5.66 mV (0.5 uA, -40 C), -5.24 mV at 50 uA and -40 C, and the 125 C ends are -3.18 and -1.63 mV. Between -40, 27 and 125 C the output is the quadratic through the three fits, and at those three temperatures the model bench put the model within 1.55, 2.06 and 4.07 mV of the transistors.
 
 ### Trim yield
 
-1,000 parts are drawn with seed 1 from the tt fit and its temperature terms. Each part's offset (V_0) has a sigma of 15.9 mV, from the offset row (30 samples, twila_diff extracted). Its V_PTAT and its slope have sigmas of 1.16 % and 1.53 %, from the slope and gain code spreads of the yield_trimmed record (1.38 and 1.02 codes over 30 samples, schematic) less the rounding of a code. The string that ATEST reads and the load's own string are taken to track. The model has no ATEST path, so the tester's V_PTAT reading is the part's own V_PTAT, while the three I_DIFF readings are currents of the compiled model with its output forced. twila/trim.py then sets the codes and the parts are judged at 27 C over 21 steps and at -40 and 125 C (runs/model/yield.txt):
+1,000 parts are drawn with seed 1 from the tt fit and its temperature terms. Each part's offset (V_0) has a sigma of 15.9 mV, from the offset row (30 samples, twila_diff extracted). Its V_PTAT and its slope have sigmas of 1.16 % and 1.53 %, from the slope and gain code spreads of the yield_trimmed record (1.38 and 1.02 codes over 30 samples, schematic) less the rounding of a code. The string that ATEST reads and the load's own string are taken to track.
+
+Each part also draws its temperature terms. The drifts at 0.5 and 50 uA, at -40 and at 125 C, are drawn as four independent normal values with the sigmas of the 30 transistor samples of `make yield` (runs/yield/tt.txt) and centred on those samples' means less the model's own drift at the default codes. DV0 and DS at each end are their half sum and half difference. DVP_COLD and DVP_HOT are drawn in the same way from the thermometer error of `make thermometer-yield` (runs/thermometer/tt.txt), divided by the absolute temperature. The correlations between the four drift readings are not recorded and are not drawn.
+
+The tester reads V_PTAT on ATEST in mode 01 at the default code, and the three I_DIFF readings are currents of the compiled model with its output forced. twila/trim.py then sets the codes, and the parts are judged at 27 C over 21 steps and at -40 and 125 C, with ATEST read at the trimmed slope code at 27 C as the thermometer's calibration point (runs/model/yield.txt):
+
+| Reading | Transistors, mean and sigma | Model undrawn | Model, 1,000 parts, mean and sigma |
+|---|---|---|---|
+| drift 0.5 uA, -40 C (mV) | +5.51, 3.52 | +5.66 | +5.44, 3.65 |
+| drift 50 uA, -40 C (mV) | -9.65, 4.81 | -5.24 | -9.91, 4.80 |
+| drift 0.5 uA, 125 C (mV) | -2.85, 2.71 | -3.18 | -2.82, 2.64 |
+| drift 50 uA, 125 C (mV) | +1.76, 4.82 | -1.63 | +1.49, 4.93 |
+| thermometer, -40 C (C) | +0.25, 0.75 | +0.24 | +0.27, 0.75 |
+| thermometer, 125 C (C) | +0.20, 1.20 | +0.28 | +0.24, 1.21 |
 
 | Figure | Range over 1,000 parts | Within its row |
 |---|---|---|
 | slope code | 4 to 13 | |
 | gain code | 6 to 12 | |
-| conformance_pct | 0.363 to 0.445 | 1,000 |
-| slope_v_per_dec | 0.4951 to 0.5035 | 1,000 |
-| drift_mv | 7.01 to 8.37 | 1,000 |
+| conformance_pct | 0.506 to 0.580 | 1,000 |
+| slope_v_per_dec | 0.4953 to 0.5035 | 1,000 |
+| drift_mv | 2.11 to 25.79 | 847 within 15 |
+| thermometer error (C) | 0.02 to 4.38 | 894 within 2 |
 
-Note that the model draws no mismatch in its temperature terms. Every part therefore drifts alike, and the drift misses of the transistor record (6 of 30 samples above 15 mV in runs/yield/tt.txt) cannot appear here. The model's yield holds for the trim of slope and gain only.
+847 of 1,000 parts (84.7 %) meet conformance, slope and drift together, against 25 of 30 transistor samples within 15 mV in runs/yield/tt.txt. The thermometer does not enter that yield.
