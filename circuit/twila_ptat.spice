@@ -60,9 +60,9 @@ xr1j r1i vss vss sky130_fd_pr__res_high_po w=1 l=145
 * start-up
 * su is high until the detector beats both sink stacks, and then drops the second one, so the release has hysteresis.
 * every injector must be off once released, because a current still pushed into vnc holds the core above design.
-xmsi vnc sg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=5 ps=5 $ into the cascode bias, wakes the right branch at ss and -40 c
-xmsv vss sg vptp vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=9 ps=9 $ slews the heavy vptp gate load, with the mirror at twice a unit, within about a microsecond
-xmsc vss sg vptpc vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=2 ps=2 $ same for the cascode gates, so rp cannot hold the mirror in triode
+xmsi vnc sg nsi vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=5 ps=5 $ into the cascode bias, wakes the right branch at ss and -40 c
+xmsv nsv sg vptp vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=9 ps=9 $ slews the heavy vptp gate load, with the mirror at twice a unit, within about a microsecond
+xmsc nsc sg vptpc vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=2 ps=2 $ same for the cascode gates, so rp cannot hold the mirror in triode
 xmdet sg vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81 $ two units, so the release level stays below the core current at ff, -40 c and 3.6 v
 xmdet2 sg vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 ad=40 as=40 pd=81 ps=81
 xmsk1 sg vdd sk1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ eight in series hold 0.3 to 1.2 ua, 4 to 35 % of the detector current
@@ -84,6 +84,17 @@ xmsh8 sh7 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 p
 xcsg sg vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6 $ 1 pf holds sg low through a 1 us supply ramp against the injectors' gate coupling to vdd
 xmiu su sg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ minimum inverter, no static current at either rail
 xmid su sg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.42 ps=1.42
+
+* power-down
+* sg is held at vss, so the start-up stays armed and a release starts as a power-up does;
+* each injector is cut at its rail, so none pulls on a clamped gate meanwhile
+xmpdu vptp pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ stops every i_ptat copy and the detector
+xmpdb vbgp pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ stops the i_bg copies in twila_diff
+xmpdg gn pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ core pair and vnc at vss, as at power-up
+xmpds sg pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=2 ps=2 $ start-up armed
+xmcsi nsi pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=5 ps=5 $ injector cuts, wide so that they add no drop
+xmcsv nsv pdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=5 ps=5
+xmcsc nsc pdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
 
 * estimated wire capacitance
 cw_p1 p1 vss 4f
@@ -125,4 +136,7 @@ cw_sh4 sh4 vss 4f
 cw_sh5 sh5 vss 4f
 cw_sh6 sh6 vss 4f
 cw_sh7 sh7 vss 4f
+cw_nsi nsi vss 2f
+cw_nsv nsv vss 2f
+cw_nsc nsc vss 2f
 .ends twila_ptat
