@@ -260,6 +260,10 @@ xmk4 nk nk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=20 as=20 pd=41 
 xmq0 vlc vlc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=10 ad=2 as=2 pd=5 ps=5 $ a twentieth of a unit at a unit's current, leaves the units about 0.2 v
 xmq1 vlc nk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=5 as=5 pd=11 ps=11 $ a quarter of the reference, 2.5 ua
 
+* power-down
+xmpdo out pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ holds out low with 10 pf on it
+xmpdk nk pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ foot sinks and cascode bias off at once, not after a slow decay of nk
+
 * estimated wire capacitance
 cw_out out vss 10f
 cw_mid mid vss 10f
