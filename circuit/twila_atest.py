@@ -54,14 +54,29 @@ xmsel2_3 mux2_1 s2 mux1_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0
 xmsel3_0 vsel s3b mux2_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
 xmsel3_1 vsel s3 mux2_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ minimum, carries no dc current
 
+* selects gated with pd, so atest opens in power-down whatever the shifters hold
+* nor of the inverted select and pd, then an inverter for the pmos gate
+xmgpa spn spb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ minimum logic, no static current
+xmgpb spg pd spn vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
+xmgpc spg spb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xmgpd spg pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xmgpe spgb spg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
+xmgpf spgb spg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xmgia sin sib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
+xmgib sig pd sin vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
+xmgic sig sib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xmgid sig pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+xmgie sigb sig vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
+xmgif sigb sig vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+
 * v_ptat gate
-xmptatn atest sp vsel vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ carries only the voltmeter current
-xmptatp atest spb vsel vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ carries only the voltmeter current
+xmptatn atest spg vsel vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ carries only the voltmeter current
+xmptatp atest spgb vsel vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ carries only the voltmeter current
 
 * i_diff gate
 * drains face out, with fewer strips than the sources, to keep out light
-xmdiffn out si atest vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=10 as=15 pd=22 ps=33 $ ron under 300 ohm at 1.5 v with the pmos
-xmdiffp out sib atest vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=20 as=25 pd=44 ps=55 $ carries the top of the range
+xmdiffn out sig atest vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=10 as=15 pd=22 ps=33 $ ron under 300 ohm at 1.5 v with the pmos
+xmdiffp out sigb atest vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=20 as=25 pd=44 ps=55 $ carries the top of the range
 
 * wire estimates
 cw_t0 t0 vss 5f
@@ -95,6 +110,12 @@ cw_mux1_3 mux1_3 vss 5f
 cw_mux2_0 mux2_0 vss 5f
 cw_mux2_1 mux2_1 vss 5f
 cw_vsel vsel vss 6f
+cw_spn spn vss 2f
+cw_spg spg vss 4f
+cw_spgb spgb vss 4f
+cw_sin sin vss 2f
+cw_sig sig vss 6f
+cw_sigb sigb vss 8f
 
 .ends twila_atest
 """
