@@ -30,4 +30,6 @@ xbsp lsp 0 0 vddl vddl sel_ptat sky130_fd_sc_hd__buf_2
 xbsi lsi 0 0 vddl vddl sel_idiff sky130_fd_sc_hd__buf_2
 xbpd lpd 0 0 vddl vddl pd sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 vddl pin ibias out atest gain0 gain1 gain2 gain3 slope0 slope1 slope2 slope3 sel_ptat sel_idiff pd twila
+* the IP's own vddl current, apart from the host's buffers
+vddlip vddl vddl_ip 0
+xdut vdd 0 vddl_ip pin ibias out atest gain0 gain1 gain2 gain3 slope0 slope1 slope2 slope3 sel_ptat sel_idiff pd twila
