@@ -6,6 +6,7 @@ share of the current is read from a copy of the top level without its analog blo
 of its own in the same run, so that the rows can be judged whatever the shifters become.
 """
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -134,12 +135,16 @@ def main():
     vdd = float(environment("SIGNOFF_VDD"))
     vddl = float(environment("SIGNOFF_VDDL"))
 
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     values = figures(simulate(work, "powerdown", deck(temp, vdd, vddl, shifters_only(work))))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     if values["running_ua"] < RUNNING_UA:
         raise SimulationError(f"the IP drew {values['running_ua']:.3g} uA before power-down, so it was not "
                               "running when power-down was entered")
 
     print(f"note: twila_diff simulated from its {source}, as read in {environment('SIGNOFF_NETLIST')}")
+    print(f"note: cpu time {cpu:.1f} s")
     print(f"note: {values['running_ua']:.4g} uA on vdd before power-down")
     for name in ("idd_ua", "iddl_ua", "idd_shifters_ua", "iddl_shifters_ua"):
         print(f"{name} = {values[name]:.6g}")

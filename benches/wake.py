@@ -21,9 +21,11 @@ FINAL = 2e-6
 EDGE = 10e-9
 BAND = 0.010
 RAIL = 500.0
-# the step is held to a tick in each observation window by breakpoints of a spare source, and may
-# grow outside them, so that the 1 ms pulse costs little; 0.5 us steps read the wake 0.2 us short
+# the step is held near a tick over the first part of each observation window by breakpoints of a
+# spare source, and may grow outside, so that the 1 ms pulse costs little; steps of 0.5 us read the
+# wake 0.2 us short at ss_hot
 TICK = 0.5e-6
+TICKED = 12e-6
 MAX_STEP = 5e-6
 
 # design string voltage, 5 uA of i_ptat through 124 kohm at 27 C, proportional to T
@@ -48,7 +50,7 @@ def deck(temp, vdd, vddl):
         pd += [(rise, 0), (rise + EDGE, vddl), (release, vddl), (release + EDGE, 0)]
     stop = schedule()[-1][2] + OBSERVE
     ticks = []
-    for start, end in [REFERENCE] + [(release, release + OBSERVE) for _, _, release in schedule()]:
+    for start, end in [REFERENCE] + [(release, release + TICKED) for _, _, release in schedule()]:
         count = int(round((end - start) / TICK))
         ticks += [(start + index * TICK, index % 2) for index in range(count + 1)]
     return f"""TWILA wake from power-down
@@ -117,10 +119,10 @@ def main():
     v_ptat = columns["v(xdut.xload.sb15)"] - columns["v(xdut.xload.bb)"]
 
     def average(values, start, stop):
-        window = (time >= start) & (time <= stop)
-        if window.sum() < 2:
-            raise SimulationError(f"fewer than two samples from {start * 1e6:g} to {stop * 1e6:g} us")
-        return float(numpy.trapezoid(values[window], time[window]) / (time[window][-1] - time[window][0]))
+        inner = (time > start) & (time < stop)
+        moments = numpy.concatenate(([start], time[inner], [stop]))
+        samples = numpy.interp(moments, time, values)
+        return float(numpy.trapezoid(samples, moments) / (stop - start))
 
     out_reference = average(out, *REFERENCE)
     ptat_reference = average(v_ptat, *REFERENCE)
