@@ -86,8 +86,8 @@ xmiu su sg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.
 xmid su sg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.42 ps=1.42
 
 * power-down
-* sg is held at vss, so the start-up stays armed and a release starts as a power-up does;
-* each injector is cut at its rail, so none pulls on a clamped gate meanwhile
+* sg is held at vss to keep the start-up armed, and a release starts as a power-up does.
+* each injector is cut at its rail, because it would otherwise pull on a clamped gate.
 xmpdu vptp pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ stops every i_ptat copy and the detector
 xmpdb vbgp pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ stops the i_bg copies in twila_diff
 xmpdg gn pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ core pair and vnc at vss, as at power-up
