@@ -107,6 +107,8 @@ xq2_96 vss vss dref sky130_fd_pr__pnp_05v5_W3p40L3p40
 * and of twila_load stops and a host sink still connected draws nothing
 xmbs ibg pd ibias ibg sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=21 ps=21 $ series switch in its own well at ibg, so body effect cannot starve it at ss and -40 c; about 40 mv of drop at 20 ua
 xmbu ibg pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ pull-up, only charges the mirror gates
+xmps1 s1 pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ converter gates to vss, so the companions and mirrors cannot carry a tail from vdd while gc decays
+xmps2 s2 pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ matches mps1 on the reference side, and holds the companion start-up off
 xmb0 ibg ibg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=4 ad=20 as=20 pd=41 ps=41 $ four units take the host's 20 uA
 xmb1 nbn ibg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=11 ps=11 $ unit, 5 uA
 xmb2 nbn nbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21 $ low overdrive nmos bias diode

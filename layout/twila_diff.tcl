@@ -5,6 +5,8 @@
 set devices {
     mbs   p  20 0.5   1  1  ibg   pd    ibias ibg
     mbu   p   1 0.5   1  1  ibg   pdb   vdd   vdd
+    mps1  n   1 0.5   1  1  s1    pd    vss   vss
+    mps2  n   1 0.5   1  1  s2    pd    vss   vss
     mb0   p  40   4   4  4  ibg   ibg   vdd   vdd
     mb1   p  10   4   1  1  nbn   ibg   vdd   vdd
     mb2   n  20   2   1  1  nbn   nbn   vss   vss
@@ -118,7 +120,7 @@ set floorplan {
         {r vss one {rsr1 rsp1 rsp2 rsr2 rsa1 rsb1 rsr3 rsp3 rsp4 rsr4}}
         {r vss one {rb5 rb6}}
         {p vdd one {dummy mf0 mf3 mf3 mf0 dummy}}
-        {n vss one {dummy mc1 mc2 dummy mc0 msu}}
+        {n vss one {dummy mc1 mc2 dummy mc0 msu mps1 mps2}}
         {n vss one {dummy mb2 mb3 mb6 dummy}}
     }
     {
