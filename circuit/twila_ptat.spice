@@ -90,7 +90,7 @@ xmid su sg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.
 * each injector is cut at its rail, because it would otherwise pull on a clamped gate.
 xmpdu vptp pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ stops every i_ptat copy and the detector
 xmpdb vbgp pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ stops the i_bg copies in twila_diff
-xmpdg gn pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ core pair and vnc at vss, as at power-up
+xmpdg gn pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=2 ps=2 $ core pair and vnc at vss as at power-up, w=1 because w=0.42 left the start-up bench without an operating point at ff, -40 c and 3.6 v
 xmpds sg pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=2 ps=2 $ start-up armed
 xmcsi nsi pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=5 ps=5 $ injector cuts, wide so that they add no drop
 xmcsv nsv pdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=5 ps=5
