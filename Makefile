@@ -14,8 +14,12 @@ test: pytest layout signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each into its own log, printed whole once all have ended
 signoff:
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build; pids=""; \
+	for config in $(CONFIGS); do signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; exit $$status
 
 BLOCK_BENCHES := $(shell awk '/^\[\[bench\]\]/ {bench = 1; next} bench && /^name = / {gsub(/"/, "", $$3); print $$3; bench = 0}' benches/blocks.toml)
 CORNERS := tt ss ff ss_hot ff_cold

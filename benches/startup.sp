@@ -17,60 +17,67 @@ btemp design 0 v = 0.622*(temper + 273.15)/300.15
 set num_threads=1
 save v(out) v(design) v(xdut.xload.sb15) v(xdut.xload.bb)
 
-* operating point of the core at full supply
-alterparam reference = 1
-reset
-op
-let gate_op = v(xdut.xptat.gn)
-let vptp_op = v(xdut.vptp)
-
-* reference run, core held at its operating point at t = 0
-alterparam ic_gate = $&gate_op
-alterparam ic_vptp = $&vptp_op
-reset
-tran 20n 40u 0 20n
-meas tran vref avg v(out) from=35u to=40u
-meas tran top_ref avg v(xdut.xload.sb15) from=35u to=40u
-meas tran foot_ref avg v(xdut.xload.bb) from=35u to=40u
-meas tran design_ref avg v(design) from=35u to=40u
-let ratio_ref = (top_ref - foot_ref)/design_ref
-echo "i_ptat_ratio_reference = $&ratio_ref"
+* ramps from zero, each run 40 us past its ramp; the first is judged on its core current
+* before the reference runs, so a core that never starts costs one run
 set failures = 0
 set failed = ""
-if ratio_ref < 0.75 or ratio_ref > 1.25
-  set failures = 1
-  set failed = " reference"
-end
-
-* ramps from zero, each run 40 us past its ramp
-alterparam reference = 0
-alterparam ic_gate = 0
-alterparam ic_vptp = 0
 set worst = 0
+set have_reference = 0
 foreach ramp 1u 20u 1m
+  alterparam reference = 0
+  alterparam ic_gate = 0
+  alterparam ic_vptp = 0
   alterparam ramp = $ramp
   reset
   let stop = $ramp + 40u
   let start = stop - 5u
   let tmax = 20n
   if $ramp > 100u
-    let tmax = 200n
+    let tmax = 500n
   end
   set stop = "$&stop"
   set start = "$&start"
   set tmax = "$&tmax"
   tran 20n $stop 0 $tmax
+  set ramp_plot = $curplot
   meas tran top avg v(xdut.xload.sb15) from=$start to=$stop
   meas tran foot avg v(xdut.xload.bb) from=$start to=$stop
-  let ratio = (top - foot)/tran1.design_ref
-  let outside = abs(v(out) - tran1.vref) gt 0.01
-  let last = vecmax(time*outside)
-  let startup = max(0, last - $ramp)*1e6
+  meas tran design_end avg v(design) from=$start to=$stop
+  let ratio = (top - foot)/design_end
   echo "i_ptat_ratio_ramp_$ramp = $&ratio"
   let bad = 1
   if ratio < 0.75 or ratio > 1.25
     echo "startup: i_ptat is $&ratio of design after the $ramp ramp"
   else
+    if $have_reference = 0
+      * reference run, core held at its operating point at t = 0
+      alterparam reference = 1
+      alterparam ramp = 20u
+      reset
+      op
+      let gate_op = v(xdut.xptat.gn)
+      let vptp_op = v(xdut.vptp)
+      alterparam ic_gate = $&gate_op
+      alterparam ic_vptp = $&vptp_op
+      reset
+      tran 20n 40u 0 20n
+      meas tran vref avg v(out) from=35u to=40u
+      meas tran top_ref avg v(xdut.xload.sb15) from=35u to=40u
+      meas tran foot_ref avg v(xdut.xload.bb) from=35u to=40u
+      meas tran design_ref avg v(design) from=35u to=40u
+      let ratio_ref = (top_ref - foot_ref)/design_ref
+      set vref_value = "$&vref"
+      echo "i_ptat_ratio_reference = $&ratio_ref"
+      set have_reference = 1
+      if ratio_ref < 0.75 or ratio_ref > 1.25
+        set failures = 1
+        set failed = " reference"
+      end
+      setplot $ramp_plot
+    end
+    let outside = abs(v(out) - $vref_value) gt 0.01
+    let last = vecmax(time*outside)
+    let startup = max(0, last - $ramp)*1e6
     if last > $start
       echo "startup: the output after the $ramp ramp is still 10 mV off the reference at the end of the run"
     else
