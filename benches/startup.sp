@@ -15,7 +15,7 @@ btemp design 0 v = 0.622*(temper + 273.15)/300.15
 
 .control
 set num_threads=1
-save v(out) v(design) v(xdut.xload.sb15) v(xdut.xload.bb)
+save v(out) v(design) v(xdut.xload.sb15) v(xdut.xload.bb) v(xdut.xptat.gn) v(xdut.vptp)
 
 * ramps from zero, each run 40 us past its ramp; the first is judged on its core current
 * before the reference runs, so a core that never starts costs one run
@@ -50,15 +50,15 @@ foreach ramp 1u 20u 1m
     echo "startup: i_ptat is $&ratio of design after the $ramp ramp"
   else
     if $have_reference = 0
-      * reference run, core held at its operating point at t = 0
+      * reference run, full supply from t = 0 and the core held at the state that this ramp
+      * settled to; an operating point of the whole circuit is not used, because at some
+      * corners ngspice finds one only through its slow transient fallback
+      meas tran gate_end avg v(xdut.xptat.gn) from=$start to=$stop
+      meas tran vptp_end avg v(xdut.vptp) from=$start to=$stop
       alterparam reference = 1
       alterparam ramp = 20u
-      reset
-      op
-      let gate_op = v(xdut.xptat.gn)
-      let vptp_op = v(xdut.vptp)
-      alterparam ic_gate = $&gate_op
-      alterparam ic_vptp = $&vptp_op
+      alterparam ic_gate = $&gate_end
+      alterparam ic_vptp = $&vptp_end
       reset
       tran 20n 40u 0 20n
       meas tran vref avg v(out) from=35u to=40u

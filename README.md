@@ -15,19 +15,21 @@ TWILA is a temperature-compensated logarithmic amplifier for a power-controller 
                                    each gated at 0.70 of its own drop
                                    + replica V_GS + floating V_PTAT (slope code)
    twila_atest: replica V_PTAT or out ──► atest
-   twila_shift x10: gain[3:0], slope[3:0], sel_ptat, sel_idiff from vddl to vdd
-   twila_ctrl (1.8 V logic): TRIM and TEST registers ──► the ten level shifters
+   twila_shift x11: gain[3:0], slope[3:0], sel_ptat, sel_idiff, pd from vddl to vdd
+   twila_vddl: one vddl detector for the eleven shifters
+   twila_ctrl (1.8 V logic): TRIM and TEST registers ──► the eleven level shifters
 ```
 
 | Block | File | Contents |
 |---|---|---|
 | twila_diff | circuit/twila_diff.spice | Q1/Q2 array, followers, triode converters with replica-biased companions, cascoded subtracting mirror, output mirror with the 4-bit gain trim |
-| twila_ptat | circuit/twila_ptat.spice | self-biased Delta-V_BE core with start-up, I_PTAT and the bandgap-weighted I_BG |
+| twila_ptat | circuit/twila_ptat.spice | self-biased Delta-V_BE core with start-up and power-down, I_PTAT and the bandgap-weighted I_BG |
 | twila_load | circuit/twila_load.spice | two series triode halves, their dividers, tap followers, replicas and floating V_PTAT strings with the 4-bit slope trim (typed out by circuit/twila_load.py) |
 | twila_atest | circuit/twila_atest.spice | replica V_PTAT string and the test-mode switches to ATEST |
 | twila_shift | circuit/twila_shift.spice | 1.8 V to 3.3 V level shifter whose output is 0 while vddl is absent |
+| twila_vddl | circuit/twila_vddl.spice | the one vddl detector of the eleven level shifters, below 0.1 uA |
 | twila | circuit/twila.spice | top level, joins the blocks |
-| twila_ctrl | rtl/twila_ctrl.sv | TRIM and TEST registers with break-before-make test selects |
+| twila_ctrl | rtl/twila_ctrl.sv | TRIM and TEST registers with break-before-make test selects and the PD bit |
 | model | model/twila.va | Verilog-A model of the macro for OpenVAF, fitted by twila/fit.py |
 
 ## Ports
@@ -42,6 +44,7 @@ TWILA is a temperature-compensated logarithmic amplifier for a power-controller 
 | atest | analog | 0 to 1.5 V | V_PTAT, or out itself in I_DIFF mode; open otherwise |
 | gain[3:0], slope[3:0] | input | vddl | trim codes from twila_ctrl, reset 8 and 8 |
 | sel_ptat, sel_idiff | input | vddl | test selects from twila_ctrl, never both high |
+| pd | input | vddl | power-down from twila_ctrl, high to stop |
 | clk, rst_n, cfg_we, cfg_addr, cfg_wdata[7:0], cfg_rdata[7:0] | bus | vddl | twila_ctrl's register bus, 50 MHz |
 
 ## Results
@@ -104,6 +107,8 @@ The project needs ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, Yosys, Ope
 | `make crossings` | each block's short bench at the crossings beyond the five corners, and the trimmed drift at the mixed process corners, recorded in runs/crossings |
 | `make powerup` | supply orders, late bias, a live pin before the supply and 1 us and 1 ms ramps, recorded in runs/powerup |
 | `make yield` | 30 mismatch samples trimmed by twila/trim.py and read at -40 and 125 C, recorded in runs/yield |
+| `make thermometer-yield` | the temperature readout over 30 mismatch samples at tt, recorded in runs/thermometer |
+| `make thermometer-terms` | the readout's mismatch sigma by device group at tt, recorded in runs/thermometer |
 | `make psrr-tran` | a 50 mV sine on vdd at 100 kHz and 1 MHz against the AC supply rejection at tt, recorded in runs/psrr |
 | `make system-cpu` | the system bench at ss with its CPU time, recorded in runs/system |
 | `make logic` | runs the register testbench (benches/logic/twila_ctrl_tb.sv) in Icarus and prints failures and unknown outputs |

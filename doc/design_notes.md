@@ -397,3 +397,51 @@ None was kept. A filter cannot reach 40 dB at 100 kHz within the 10 us start-up,
 
 ## Start-up fault ran for half an hour
 With the planted fault startup_removed the core never starts, and the startup bench ran all three ramps (1 us, 20 us and 1 ms) at each of its 20 points, one ngspice thread each: about 1.5 minutes a point and 30 minutes for the fault alone in the whole run of 2026-12-25, more than CI's wall-clock budget. The row has no figure as soon as one ramp fails, so the bench now stops at the first failed ramp and says which ramps it did not run. Runs that pass are unchanged.
+
+The whole run with the power-down and thermometer benches took 34 minutes on seven jobs, of which 988 s were the startup_removed fault alone: each of its 20 points ran the reference run before the 1 us ramp that fails. The bench now judges the first ramp's core current before the reference runs, so a core that never starts costs one transient (50 s a point at tt instead of about 95), and the 1 ms ramp is stepped at up to 500 ns instead of 200 ns. The start-up figures at tt and ff_cold moved by at most 0.02 us (`signoff sim signoff/twila.toml startup`, twila_diff extracted).
+
+## Power-down
+
+In power-down every bias stops. twila_diff cuts the host's ibias pin from its mirror gate ibg and pulls ibg to vdd, which stops twila_diff's own mirrors and twila_load's, since the load takes its bias from ibg. twila_ptat pulls vptp and vbgp to vdd, holds gn and sg at vss and cuts each start-up injector at its rail, so the start-up is armed while powered down and a release starts as a power-up does. twila_load pulls OUT to vss and holds its sink reference at vss, and twila_atest gates both test selects with pd, so ATEST opens whatever the shifters hold.
+
+### ibias switch starved at ss and -40 C
+The first ibias switch was a PMOS (w=10, l=0.5) with its body at vdd. Once the harness's host sink was given its compliance at 0 V, the trimmed bench at ss_hot's process read 34.5 mV of drift at -40 C (8.06 mV before). The switch's source sits at ibg, about 1.6 V at ss and -40 C, with its body 1.4 V higher, so the body effect left it nearly off: it dropped 1.49 V, the pin fell to 74 mV and the sink gave about 18 uA instead of 20. The switch now has its own well tied to ibg and is twice as wide. The drift returned to 8.06 mV (ss_hot) and 8.78 mV (ss), and the drop is about 40 mV (`signoff sim signoff/twila.toml trimmed`, twila_diff extracted, other blocks schematic).
+
+### Start-up set by the companion gate at 125 C
+With the host sink's compliance the start-up after a 1 us ramp at tt, 125 C and 3.0 V rose from 8.15 to 8.70 us, and to 9.29 us at ss_hot. The slow node was the companions' gate gc (5 pF), charged by the start-up device xmsu (w=4, l=4) from 0.44 V at 1.5 us to 1.25 V at 9 us. At four times the width xmsu brings the start-up to 6.80 us at tt, 125 C and 3.0 V, 6.46 to 7.02 us at ss_hot (was 6.57 to 8.66) and 6.93 to 8.52 us at ss (was 6.54 to 8.51), with the function and drift figures unchanged (startup, function and trimmed benches through `signoff sim`, twila_diff extracted). xmsu is cut off at gc's operating level, so its larger leakage stays below 1 nA against the replica's microamps.
+
+### Supply current with a tail from the companion gate
+The system bench read 1.84 uA from vdd 7.5 to 9.5 us after PD was written, against 1 uA. Splitting the supply by block showed twila_diff drawing a tail that fell as 1/t: 1.2 uA 25 us after entry, 0.4 uA after 85 us and 0.17 uA after 180 us. gc decayed only through the replica diode and R_D, and while it did, the companions kept the output mirror and the subtracting mirror diodes drawing from vdd through the converters, whose gates floated at the followers' last level. The converter gates s1 and s2 are now pulled to vss in power-down by a small NMOS each, matched on both sides. The current fell to 0.069 uA 5 to 10 us after entry and 0.011 uA after 180 us (powerdown bench with the supply split by block, tt, 3.3 V, twila_diff extracted), and the drawn block grew from 300,020 to 304,040 um2.
+
+### Start-up bench without an operating point at ff_cold
+With the gn pull-down of twila_ptat at w=0.42 the start-up bench found no operating point at ff_cold, -40 C and 3.6 V (gmin stepping, source stepping and the transient fallback all failed). It converged with the device at w=1, which is kept, and gave 7.35 us there. The operating point was already fragile before the change and needed true gmin stepping.
+
+### Wake after short and long pulses
+vbgp is pulled to vdd in power-down and slews back at about 0.3 V/us, so it sets the wake after short pulses (7.1 us at tt before the companion start-up was widened). Leaving it floating would avoid that, since the vptpc cascodes already cut I_BG, but its level after a long power-down would be undefined, so it stays pulled up. After a long power-down the wake is set by the companion gate gc recharging, as the start-up is. Holding gc's charge through power-down by cutting the replica diode's path would shorten it and is not built.
+
+### Currents averaged over a window
+The supply current of a transient alternates around its value from step to step (trapezoidal ringing), by several microamps in power-down against a mean below 0.2 uA. The power-down and system benches therefore take window averages, which agree within 1 nA at maximum steps of 0.2, 1 and 2 us. A `meas avg` needs time points inside its window, so the window must be longer than the largest step.
+
+## One vddl detector for the eleven shifters
+Each level shifter detected vddl with five series PMOS pull-ups whose gates sat at vss, drawing 0.42 to 0.55 uA each (0.546 uA at ff_cold), 4.8 uA for eleven, which alone broke the 1 uA power-down budget. One detector (twila_vddl) now serves all eleven. Twelve PMOS of 0.42/20 in series, with their gates on vddl, pull against an NMOS gated by vddl. With vddl up the stack has only vdd - vddl - |V_T| of drive and draws at most 38.7 nA (ff, -40 C, 3.6 V, vddl 1.6 V); with vddl gone it runs at full drive. A 32 fF capacitor from vdd holds the sense node high through a fast vdd ramp, and a first inverter with a low threshold makes a ramp read as absent. The eleven shifters and the detector draw at most 92 nA from vdd and 11 nA from vddl (sf, 125 C, 3.6 V, vddl 1.6 V; shift_bank and shift_dc benches of benches/blocks.toml, schematic).
+
+The weaker shared stack first detected a falling vddl 0.8 us after vddl had reached 0 V. A weaker sense NMOS (0.42/4 in place of 1/1) and the low-threshold first inverter brought that to 0.3 us at tt, and the vddl level at which the outputs release on a rising vddl went up by about 0.1 V (0.957 to 1.075 V at tt; shift_powerup bench).
+
+## Temperature readout
+
+The thermometer bench (benches/thermometer.py, row thermometer) trims the slope at 27 C and 3.3 V, takes the 27 C point through a 5 pF sampling capacitor reset to 0 V before an 8 us window, and reads at -40, 0, 27, 85 and 125 C through the same sampler at the corner's supply. ATEST's source resistance in mode 01 is 124 to 166 kOhm across the corners (130.7 kOhm at tt and 27 C), and the 8 us window leaves at most 0.06 mV (0.03 C) of settling error. Without mismatch the worst error is 0.43 C. Reading at 3.0 or 3.6 V against a trim at 3.3 V costs at most 0.04 C, and the junction leakage of ATEST's switches at 125 C (at most 555 pA, 80 uV) another 0.04 C.
+
+The mismatch terms by group were taken with `make thermometer-terms` (runs/thermometer/terms.txt, tt, schematic), each group's sigma in C after the one-point trim.
+
+| Group | -40 C | 125 C |
+|---|---|---|
+| PTAT mirror | 0.52 | 0.86 |
+| PTAT core pair | 0.40 | 0.59 |
+| ATEST copy mirror | 0.21 | 0.32 |
+| every other device | below 0.01 | below 0.01 |
+| root sum of squares | 0.69 | 1.09 |
+
+The 30 samples of `make thermometer-yield` (runs/thermometer/tt.txt, tt, schematic) measured a sigma of 0.75 C at -40 C and 1.20 C at 125 C, with means of +0.25 and +0.20 C, so the mean plus three sigma is 2.5 C at -40 C and 3.8 C at 125 C, and 3 of the 30 samples miss 2 C at 125 C. The PTAT mirror, not the core pair, is the largest term. An error of the calibration temperature moves every reading by that error times T/300.15 K, 0.78 of it at -40 C and 1.33 of it at 125 C.
+
+## Model mismatch in the temperature law
+The model drew no mismatch in its temperature terms, so its 1,000-part trim yield passed every part while 5 of 30 transistor samples drifted more than 15 mV. Per-part terms of V_0, S and V_PTAT at -40 and 125 C (DV0_*, DS_*, DVP_*, zero at the 27 C trim) are now drawn with the spreads that the transistor samples show. They are tied to the trim temperature, because tying them to the fit temperature failed the ss fit, whose fit temperature is -40 C. Over 1,000 model parts the drift means and sigmas land within 0.3 mV of the 30 transistor samples at each of the four readings, and 847 of 1,000 parts are within 15 mV (runs/model/yield.txt, model with the tt fits).

@@ -113,18 +113,18 @@ I_DIFF is fitted as a quadratic in decades and the load current as a cubic in vo
 
 The model bench (benches/model.py, bench `model` of signoff/twila.toml) runs the block deck at the run's corner, fits, compiles model/twila.va with openvaf into the run folder and runs the model over an 11-step staircase from 5 to 500 V through 10 MOhm into 10 pF. Beside it the whole circuit runs the same staircase on transistors, with twila_diff from its extracted layout, at the default codes and at gain 3 and slope 13. The second code pair is predicted from the code laws, never fitted, so a slip in the string between codes 8 and 13 or in the gain units shows in the error. error_mv is the worst magnitude of the difference of the outputs over both sweeps. The bench exits non-zero when a simulation, the fit or the compilation fails.
 
-The block deck draws ibias through the same host sink as the harness (20 uA with its compliance at 0 V). At ss the host pin sits at 74 mV and the sink gives about 18 uA, and an ideal 20 uA source in the fit left the model 23.5 mV from the whole circuit there.
+The block deck draws ibias through the same host sink as the harness (20 uA with its compliance at 0 V), so that the fit sees the bias that the whole circuit gets. While twila_diff's ibias switch was starved at ss and -40 C (the design notes, Power-down), the host pin fell to 74 mV there and an ideal 20 uA source in the fit left the model 23.5 mV from the whole circuit.
 
-The table below holds the runs of `make model-fits` (runs/model/fit_CORNER.txt), twila_diff from its extracted layout and the other blocks from their schematics. The seven runs took 6 min 6 s.
+The table below holds the runs of `make model-fits` (runs/model/fit_CORNER.txt), twila_diff from its extracted layout and the other blocks from their schematics. The seven runs take about 6 minutes. The records in runs/model were taken on commit b185064.
 
 | Corner | error_mv | gain 8, slope 8 (mV) | gain 3, slope 13 (mV) | S (V/dec) | V_0 (V) | C (mV/dec²) | R_OUT (kOhm) | V_PTAT (V) | V_ovr (mV) | N |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 2.06 | 0.26 | 2.06 | 0.4935 | 0.7012 | -7.72 | 30.7 | 0.5743 | 15.9 | 1.0157 |
-| ss | 3.95 | 3.95 | 3.39 | 0.4964 | 0.7538 | -20.33 | 27.0 | 0.4457 | -0.2 | 1.0149 |
+| ss | 1.75 | 1.75 | 1.50 | 0.4985 | 0.7286 | -16.52 | 27.0 | 0.4464 | -0.2 | 1.0148 |
 | ff | 3.96 | 0.50 | 3.96 | 0.4818 | 0.6769 | -3.80 | 35.8 | 0.7625 | 44.2 | 1.0182 |
 | ss_hot | 3.49 | 1.25 | 3.49 | 0.4925 | 0.6916 | -2.27 | 37.8 | 0.7614 | 45.0 | 1.0185 |
 | ff_cold | 1.67 | 1.67 | 1.61 | 0.4889 | 0.7105 | -16.12 | 25.6 | 0.4474 | 0.3 | 1.0145 |
-| tt at -40 C | 1.55 | 1.55 | 1.37 | 0.4881 | 0.7089 | -15.17 | 26.0 | 0.4466 | 5.9 | 1.0144 |
+| tt at -40 C | 1.67 | 1.67 | 1.41 | 0.4881 | 0.7089 | -15.25 | 26.0 | 0.4466 | 5.9 | 1.0144 |
 | tt at 125 C | 4.07 | 0.52 | 4.07 | 0.4943 | 0.6951 | -3.98 | 37.4 | 0.7623 | 31.6 | 1.0185 |
 
 The planted fault tests/faults/string_step_length.patch types the eleventh step resistor of half a's string ten times long. The default code does not pass it and slope code 13 does, so the fit is unchanged. On a patched copy, with the same `signoff sim` runs, error_mv rose to 25.4 mV at tt, 26.0 mV at ss, 21.9 mV at ff, 23.2 mV at ss_hot and 25.2 mV at ff_cold.
@@ -140,14 +140,14 @@ The 201-step staircase from 5 to 500 V at the default codes, each corner on its 
 | Corner | conformance_pct | conformance_20v_pct | slope_v_per_dec |
 |---|---|---|---|
 | tt | 0.565 | 0.263 | 0.4939 |
-| ss | 1.507 | 0.703 | 0.4975 |
+| ss | 1.220 | 0.566 | 0.4993 |
 | ff | 0.276 | 0.131 | 0.4819 |
 | ss_hot | 0.161 | 0.076 | 0.4926 |
 | ff_cold | 1.214 | 0.563 | 0.4898 |
 
 ### Temperature
 
-The output at forced 0.5 and 50 uA from -40 to 125 C in 5 C steps at the default codes uses the tt fit at 27 C with the temperature terms of the three tt fits (runs/model/temperature.txt). The worst change from 27 C is 5.66 mV (0.5 uA, -40 C), -5.24 mV at 50 uA and -40 C, and the 125 C ends are -3.18 and -1.63 mV. Between -40, 27 and 125 C the output is the quadratic through the three fits, and at those three temperatures the model bench put the model within 1.55, 2.06 and 4.07 mV of the transistors.
+The output at forced 0.5 and 50 uA from -40 to 125 C in 5 C steps at the default codes uses the tt fit at 27 C with the temperature terms of the three tt fits (runs/model/temperature.txt). The worst change from 27 C is 5.56 mV (0.5 uA, -40 C), -5.26 mV at 50 uA and -40 C, and the 125 C ends are -3.18 and -1.65 mV. Between -40, 27 and 125 C the output is the quadratic through the three fits, and at those three temperatures the model bench put the model within 1.67, 2.06 and 4.07 mV of the transistors.
 
 ### Trim yield
 
@@ -159,12 +159,12 @@ The tester reads V_PTAT on ATEST in mode 01 at the default code, and the three I
 
 | Reading | Transistors, mean and sigma | Model undrawn | Model, 1,000 parts, mean and sigma |
 |---|---|---|---|
-| drift 0.5 uA, -40 C (mV) | +5.51, 3.52 | +5.66 | +5.44, 3.65 |
-| drift 50 uA, -40 C (mV) | -9.65, 4.81 | -5.24 | -9.91, 4.80 |
+| drift 0.5 uA, -40 C (mV) | +5.51, 3.52 | +5.56 | +5.44, 3.65 |
+| drift 50 uA, -40 C (mV) | -9.65, 4.81 | -5.26 | -9.91, 4.80 |
 | drift 0.5 uA, 125 C (mV) | -2.85, 2.71 | -3.18 | -2.82, 2.64 |
-| drift 50 uA, 125 C (mV) | +1.76, 4.82 | -1.63 | +1.49, 4.93 |
+| drift 50 uA, 125 C (mV) | +1.76, 4.82 | -1.65 | +1.49, 4.93 |
 | thermometer, -40 C (C) | +0.25, 0.75 | +0.24 | +0.27, 0.75 |
-| thermometer, 125 C (C) | +0.20, 1.20 | +0.28 | +0.24, 1.21 |
+| thermometer, 125 C (C) | +0.20, 1.20 | +0.27 | +0.24, 1.21 |
 
 | Figure | Range over 1,000 parts | Within its row |
 |---|---|---|
@@ -173,6 +173,6 @@ The tester reads V_PTAT on ATEST in mode 01 at the default code, and the three I
 | conformance_pct | 0.506 to 0.580 | 1,000 |
 | slope_v_per_dec | 0.4953 to 0.5035 | 1,000 |
 | drift_mv | 2.11 to 25.79 | 847 within 15 |
-| thermometer error (C) | 0.02 to 4.38 | 894 within 2 |
+| thermometer error (C) | 0.02 to 4.38 | 895 within 2 |
 
 847 of 1,000 parts (84.7 %) meet conformance, slope and drift together, against 25 of 30 transistor samples within 15 mV in runs/yield/tt.txt. The thermometer does not enter that yield.
