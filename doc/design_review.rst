@@ -1,7 +1,7 @@
 TWILA design review
 ===================
 
-The plan was read against the specification before any circuit was drawn, and concrete cases were worked from the kit's model cards without simulation. A second reading of the revised plan added R2-1 to R2-5, and reviews of simulated results added R3-1 to R3-7, R4-1 to R4-6, R5-1 to R5-6 and R6-3. Each finding below was first run on the first-cut schematic where a short simulation could show it, and the last column names the bench, row or record that now covers it, and the run behind each figure it gives.
+The plan was read against the specification before any circuit was drawn, and concrete cases were worked from the kit's model cards without simulation. A second reading of the revised plan added R2-1 to R2-5, and reviews of simulated results added R3-1 to R3-7, R4-1 to R4-6, R5-1 to R5-6 and R6-1 to R6-4. Each finding below was first run on the first-cut schematic where a short simulation could show it, and the last column names the bench, row or record that now covers it, and the run behind each figure it gives.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +196,7 @@ The plan was read against the specification before any circuit was drawn, and co
      - Supply ripple reaches the output at about -25 dB at 100 kHz and -18 dB at 1 MHz.
      - serious
      - The psrr bench names three coupling paths (PTAT mirror gate lines, the companion gate, the cascode bias at tt). The cascode stack of R5-3 removed the third; three attempts on the first two are recorded and none was kept.
-     - psrr_100k and psrr_1m rows in the whole run of signoff/twila.toml (twila_diff extracted): 15.4 to 24.5 dB and 13.0 to 21.0 dB, listed as pending; `make psrr-tran` (runs/psrr, tt) agrees with the AC figure within 0.013 dB.
+     - psrr_100k and psrr_1m rows in the whole run of signoff/twila.toml (CI run on commit 65ae0be, twila_diff extracted): 15.2 to 24.5 dB and 13.3 to 20.7 dB, listed as pending; `make psrr-tran` (runs/psrr, tt) agrees with the AC figure within 0.013 dB.
    * - R5-5
      - OUT is a 30 kOhm node, and a sampling capacitor reset between conversions reads low after a short window.
      - minor
@@ -205,10 +205,25 @@ The plan was read against the specification before any circuit was drawn, and co
    * - R5-6
      - twila_diff leaves most of its area empty.
      - minor
-     - Not redrawn in this issue. With the cascode stack the block is 0.297 mm2, of which about 12.5 % is device area; the blocks still to be drawn get denser floorplans, and twila_diff is redrawn after them.
+     - Not redrawn yet. With the cascode stack the block was 0.297 mm2, and with the power-down devices it is 0.304 mm2, of which about 12.2 % is device area; the blocks still to be drawn get denser floorplans, and twila_diff is redrawn after them.
      - twila_diff.area_um2 in `signoff run signoff/twila_diff.toml` (extracted layout), against W times L summed over circuit/twila_diff.spice and the pnp array.
+   * - R6-1
+     - Each of the eleven level shifters detected vddl with a weak pull-up that drew 0.44 uA at ff and -40 C, 4.8 uA in all, so no power-down state could reach 1 uA.
+     - fatal
+     - One detector (twila_vddl) serves all eleven shifters: a stack of twelve long PMOS with their gates on vddl draws at most 38.7 nA with vddl up and runs at full drive once vddl has gone. Without vddl every shifter gives 0, PD reads 0 and the IP runs.
+     - shift_dc and shift_bank benches of benches/blocks.toml (schematic): 38.7 nA at ff, -40 C, 3.6 V, vddl 1.6 V; the eleven shifters and the detector at most 92 nA from vdd. powerdown_idd and powerdown_iddl rows of signoff/twila.toml at vdd 3.0 and 3.6 V and vddl 1.6 and 1.95 V, five corners, in the CI run on commit 65ae0be (twila_diff extracted, other blocks schematic): at most 0.081 uA from vdd (ff) and 0.0042 uA from vddl.
+   * - R6-2
+     - Forcing the PTAT core off stops its start-up detector; sg then discharges only through the sink stacks, so after a short power-down the core starts against one stack, and after a long one the injectors pull on a clamped gate.
+     - serious
+     - In power-down sg is held at vss, so the start-up stays armed, each injector leg is cut at its rail by a device driven by pd, and vptp and vbgp are pulled to vdd. OUT is pulled to vss until the release.
+     - wake row of signoff/twila.toml, pulses of 0.5 us, 20 us and 1 ms at 500 V, vdd 3.0 and 3.6 V, five corners, in the CI run on commit 65ae0be: 5.87 to 8.55 us, worst at ss and 3.6 V after the 0.5 us pulse, with I_PTAT back within 0.001 % after every wake. The planted fault pd_sg_free, which leaves sg free, fails it on the 0.5 us pulse.
    * - R6-3
      - A drift budget of 5 mV systematic plus three sigma of 3 mV cannot close: the slope's bend below 0 C and the groups that tilt the temperature null dominate.
      - serious
      - Each group is budgeted by what it adds to the drift at -40 and 125 C (drift contribution table); at 50 uA the groups that tilt the null are more than twice the voltage-referred ones, as predicted. The bend needs a curvature term in the slope's temperature null, which is not made yet.
      - drift_table bench at tt (schematic); `make yield` at tt and fs_low_3v0 (runs/yield, schematic).
+   * - R6-4
+     - A 2 C thermometer is 3.8 mV of V_PTAT; the core pair's offset, the ATEST copy mirror, the sampling path and the calibration temperature each take a share.
+     - serious
+     - The 27 C point is taken through the same 5 pF sampler and 8 us window as in use, and ATEST's source resistance (124 to 166 kOhm) and the window are stated. The error is budgeted term by term in the design notes (Temperature readout); the PTAT mirror, not the core pair, is the largest term.
+     - thermometer row of signoff/twila.toml, five corners, in the CI run on commit 65ae0be: 0.22 to 0.43 C against 2 C. `make thermometer-yield` (runs/thermometer/tt.txt, 30 samples, schematic): mean plus three sigma 2.5 C at -40 C and 3.8 C at 125 C; `make thermometer-terms` (runs/thermometer/terms.txt).

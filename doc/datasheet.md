@@ -19,8 +19,9 @@ The load is two triode NMOS halves in series. The gate of each half sits at 0.70
                                    each gated at 0.70 of its own drop
                                    + replica V_GS + floating V_PTAT (slope code)
    twila_atest: replica V_PTAT or out ──► atest
-   twila_shift x10: gain[3:0], slope[3:0], sel_ptat, sel_idiff from vddl to vdd
-   twila_ctrl (1.8 V logic): TRIM and TEST registers ──► the ten level shifters
+   twila_shift x11: gain[3:0], slope[3:0], sel_ptat, sel_idiff, pd from vddl to vdd
+   twila_vddl: one vddl detector for the eleven shifters
+   twila_ctrl (1.8 V logic): TRIM and TEST registers ──► the eleven level shifters
 ```
 
 ## Pins
@@ -35,6 +36,7 @@ The load is two triode NMOS halves in series. The gate of each half sits at 0.70
 | atest | analog | 0 to 1.5 V in operation | V_PTAT in V_PTAT mode, out itself in I_DIFF mode, open in normal mode |
 | gain[3:0], slope[3:0] | input | vddl | trim codes, from twila_ctrl |
 | sel_ptat, sel_idiff | input | vddl | test selects, from twila_ctrl, never both high |
+| pd | input | vddl | power-down, from twila_ctrl, high to stop |
 | clk, rst_n, cfg_we, cfg_addr, cfg_wdata[7:0], cfg_rdata[7:0] | bus | vddl | twila_ctrl's register bus, 50 MHz |
 
 ## Register map
@@ -44,55 +46,76 @@ twila_ctrl (rtl/twila_ctrl.sv) holds two registers. rst_n clears both asynchrono
 | cfg_addr | Name | Bits | Reset | Use |
 |---|---|---|---|---|
 | 0 | TRIM | [7:4] slope, [3:0] gain | 0x88 | slope code (R_X, V_PTAT) and gain code (output mirror) |
-| 1 | TEST | [1:0] mode, [7:2] read as 0 | 0x00 | 00 normal, 01 V_PTAT, 10 I_DIFF, 11 normal |
+| 1 | TEST | [1:0] mode, [2] PD, [7:3] read as 0 | 0x00 | mode 00 normal, 01 V_PTAT, 10 I_DIFF, 11 normal; PD 1 powers the IP down |
 
-A write that changes the mode drops both selects at that clock edge. Both stay low for two whole clock cycles, and the new select rises at the second edge after the write, so the two ATEST gates are never on together. A further mode change inside the gap restarts it. The outputs are flip-flops and reach the analog blocks through the ten level shifters, each of which holds its output at 0 while vddl is absent.
+A write that changes the mode or PD drops both selects at that clock edge. Both stay low for two whole clock cycles, and the new select rises at the second edge after the write, so the two ATEST gates are never on together. A further change inside the gap restarts it. No select rises while PD is 1, and pd changes on the same edge as the falling selects. When PD is cleared with mode 01 or 10 kept, that mode's select rises two cycles after the write. A write to TEST sets PD and the mode together, so bit 2 must be written as 0 unless power-down is meant. The outputs are flip-flops and reach the analog blocks through the eleven level shifters. One detector (twila_vddl) holds every shifter's output at 0 while vddl is absent, so without vddl the IP runs with every code bit at 0, in normal mode, and cannot be powered down.
+
+## Modes
+
+| Mode | Set by | OUT | ATEST | Supply current |
+|---|---|---|---|---|
+| normal | reset, TEST mode 00 or 11 | log output | open | 313 uA at tt and 500 V |
+| V_PTAT | TEST mode 01 | log output | replica V_PTAT through about 130 kOhm | as normal |
+| I_DIFF | TEST mode 10 | joined to ATEST | OUT | as normal |
+| power-down | TEST bit 2 (PD) | held at vss, within 0.01 mV | open | at most 0.081 uA from vdd and 0.0042 uA from vddl |
+
+In power-down every bias stops. twila_diff cuts the host's ibias pin from its mirror and pulls the mirror's gate to vdd, so a host sink still connected draws nothing and the pin falls to vss. The PTAT core, the companion replica, the load's chains and both ATEST paths are off, OUT is pulled to vss and ATEST opens whatever the test selects hold. The sense pin still takes up to 50 uA through Q1 at 0.57 to 0.86 V, with vdd present or absent. The start-up of the PTAT core stays armed through power-down, so a release starts as a power-up does. PD needs vddl: without it the level shifters give 0 and the IP runs.
 
 ## Electrical characteristics
 
-The conditions are those of the Pins table with the pin driven through 10 MOhm and OUT loaded with 10 pF. Every figure comes from a simulation. The whole-circuit rows ran in the whole run of signoff/twila.toml of 2026-12-25 on commit 275ded4 (`signoff run`, SIGNOFF OPEN: every row of the specification met, the project's supply-rejection rows missed and listed in signoff/pending, and its five planted faults caught), with twila_diff from its extracted layout and the other blocks from their schematics. core_conformance ran in `signoff run signoff/twila_diff.toml` of the same day and commit, with the extracted twila_diff biased by the schematic twila_ptat. The five corners are tt (27 C, 3.3 V), ss (-40 C, 3.0 V, passives high), ff (125 C, 3.6 V, passives low), ss_hot (125 C, 3.0 V, passives low) and ff_cold (-40 C, 3.6 V, passives high). A cell with a range holds the figures at both ends of the supply and temperature ranges at that corner. The drift is the change from 27 C at -40 and 125 C after trim, and the offset is the sigma of 30 mismatch samples at tt before trim. Rows judged at one corner only are left empty at the others, as the specification sets them. The register rows have no corners, and signoff files their figure under tt. The margin is the worst distance from the limit, in the row's unit.
+The conditions are those of the Pins table with the pin driven through 10 MOhm and OUT loaded with 10 pF. Every figure comes from a simulation. The whole-circuit rows ran in the whole run of signoff/twila.toml that CI made on a clean clone of commit 65ae0be on 2026-12-25 (`signoff run`, SIGNOFF OPEN: every row of the specification met, the project's supply-rejection rows missed and listed in signoff/pending, and its six planted faults caught), with twila_diff from its extracted layout and the other blocks from their schematics. core_conformance ran in `signoff run signoff/twila_diff.toml` of the same CI run, with the extracted twila_diff biased by the schematic twila_ptat. The five corners are tt (27 C, 3.3 V), ss (-40 C, 3.0 V, passives high), ff (125 C, 3.6 V, passives low), ss_hot (125 C, 3.0 V, passives low) and ff_cold (-40 C, 3.6 V, passives high). A cell with a range holds the figures at both ends of the supply and temperature ranges at that corner. The drift is the change from 27 C at -40 and 125 C after trim, and the offset is the sigma of 30 mismatch samples at tt before trim. Rows judged at one corner only are left empty at the others, as the specification sets them. The register rows have no corners, and signoff files their figure under tt. The margin is the worst distance from the limit, in the row's unit.
 
 The table was printed by tools/datasheet_table.py from those two run folders.
 
 | Row | Limit | Unit | tt | ss | ff | ss_hot | ff_cold | Margin | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| function_typical | at most 3 | % | 0.5203 |  |  |  |  | 2.48 | twila_diff extracted, other blocks schematic |
+| function_typical | at most 3 | % | 0.5206 |  |  |  |  | 2.48 | twila_diff extracted, other blocks schematic |
 | slope_typical | 0.485 to 0.515 | V/dec | 0.4937 |  |  |  |  | 0.00873 | twila_diff extracted, other blocks schematic |
-| system | at most 3 | % | 0.5627 | 1.31 | 0.293 | 0.2307 | 1.285 | 1.69 | twila_diff extracted, other blocks schematic |
-| conformance | at most 3 | % | 0.5323 | 1.125 | 0.301 | 0.2681 | 1.172 | 1.83 | twila_diff extracted, other blocks schematic |
+| system | at most 3 | % | 0.5639 | 1.312 | 0.296 | 0.2332 | 1.286 | 1.69 | twila_diff extracted, other blocks schematic |
+| conformance | at most 3 | % | 0.5333 | 1.126 | 0.3015 | 0.2687 | 1.173 | 1.83 | twila_diff extracted, other blocks schematic |
 | slope | 0.485 to 0.515 | V/dec | 0.5013 | 0.4919 | 0.4969 | 0.5003 | 0.4967 | 0.00687 | twila_diff extracted, other blocks schematic |
-| drift | at most 15 | mV | 3.683 to 6.784 | 4.204 to 8.773 | 3.367 to 6.8 | 3.693 to 8.062 | 2.188 to 7.261 | 6.23 | twila_diff extracted, other blocks schematic |
-| offset | at most 0.03 | V | 0.01854 |  |  |  |  | 0.0115 | twila_diff extracted, other blocks schematic |
+| drift | at most 15 | mV | 3.686 to 6.784 | 4.204 to 8.775 | 3.375 to 6.8 | 3.694 to 8.064 | 2.194 to 7.261 | 6.22 | twila_diff extracted, other blocks schematic |
+| offset | at most 0.03 | V | 0.01841 |  |  |  |  | 0.0116 | twila_diff extracted, other blocks schematic |
 | settling | at most 10 | us |  | 1.974 |  |  |  | 8.03 | twila_diff extracted, other blocks schematic |
-| supply_step | at most 5 | mV | 0.669 | 0.764 | 0.218 | 0.632 | 0.099 | 4.24 | twila_diff extracted, other blocks schematic |
-| supply_current | at most 500 | uA | 316 |  |  |  |  | 184 | twila_diff extracted, other blocks schematic |
-| conformance_20v (stretch) | at most 1 | % | 0.2485 | 0.589 | 0.1102 | 0.07236 | 0.6139 | 0.386 | twila_diff extracted, other blocks schematic |
-| stability | at most 1 | % | 0.1079 | 0.1618 | 0.07232 | 0.2269 | 0.1191 | 0.773 | twila_diff extracted, other blocks schematic |
-| startup | at most 10 | us | 6.065 to 8.153 | 6.544 to 8.507 | 5.6 to 7.822 | 6.567 to 8.661 | 5.75 to 7.962 | 1.34 | twila_diff extracted, other blocks schematic |
-| loop_stability | at most 10 | % | 5.287 | 5.335 | 5.282 | 6.235 | 4.342 | 3.76 | twila_diff extracted, other blocks schematic |
-| model | at most 10 | mV | 2.064 | 1.828 | 3.964 | 3.497 | 1.696 | 6.04 | model against twila_diff extracted, other blocks schematic |
+| supply_step | at most 5 | mV | 0.666 | 0.77 | 0.216 | 0.636 | 0.101 | 4.23 | twila_diff extracted, other blocks schematic |
+| supply_current | at most 500 | uA | 312.9 |  |  |  |  | 187 | twila_diff extracted, other blocks schematic |
+| conformance_20v (stretch) | at most 1 | % | 0.2485 | 0.589 | 0.1102 | 0.07238 | 0.6139 | 0.386 | twila_diff extracted, other blocks schematic |
+| stability | at most 1 | % | 0.1111 | 0.169 | 0.07373 | 0.2297 | 0.1277 | 0.77 | twila_diff extracted, other blocks schematic |
+| startup | at most 10 | us | 6.628 to 7.263 | 6.905 to 8.472 | 6.267 to 6.59 | 6.356 to 7 | 6.579 to 8.07 | 1.53 | twila_diff extracted, other blocks schematic |
+| loop_stability | at most 10 | % | 5.287 | 5.335 | 5.282 | 6.243 | 4.342 | 3.76 | twila_diff extracted, other blocks schematic |
+| model | at most 10 | mV | 2.062 | 1.746 | 3.963 | 3.496 | 1.684 | 6.04 | model against twila_diff extracted, other blocks schematic |
 | logic_bench | at most 0 |  | 0 |  |  |  |  | 0 | twila_ctrl RTL in Icarus, no corners |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | 0 | twila_ctrl RTL in Icarus, no corners |
-| flow_setup | at least 0 | ns | 4.121 |  |  |  |  | 4.12 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
-| flow_hold | at least 0 | ns | 0.21 |  |  |  |  | 0.21 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
+| flow_setup | at least 0 | ns | 4.465 |  |  |  |  | 4.46 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
+| flow_hold | at least 0 | ns | 0.1865 |  |  |  |  | 0.186 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
 | flow_route | at most 0 |  | 0 |  |  |  |  | 0 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
-| load_triode | at least 0 | mV | 150.1 | 36.28 | 312.6 | 310.8 | 37.64 | 36.3 | twila_diff extracted, other blocks schematic |
-| load_tap_follower | at most 10 | mV | 6.153 | 6.143 | 6.288 | 6.517 | 5.921 | 3.48 | twila_diff extracted, other blocks schematic |
-| saturation | at least 50 | mV | 130.5 | 81.88 | 84.32 | 188 | 76.25 | 26.2 | twila_diff extracted, other blocks schematic |
-| adc_sample | at most 5 | us | 2.524 | 1.988 | 3.154 | 3.122 | 1.865 | 1.85 | twila_diff extracted, other blocks schematic |
-| system_vout_match | at most 3 | mV | 0.04252 | 0.0009221 | 0.0401 | 0.03969 | 0.03906 | 2.96 | twila_diff extracted, other blocks schematic |
-| system_atest_ptat | at most 3 | mV | 0.3625 | 0.2347 | 0.2213 | 0.05069 | 0.05543 | 2.64 | twila_diff extracted, other blocks schematic |
-| system_atest_idiff | at most 3 | mV | 9.908e-06 | 9.282e-06 | 2.248e-05 | 3.005e-05 | 7.151e-06 | 3 | twila_diff extracted, other blocks schematic |
-| system_atest_open | at least 0.1 | V | 0.7859 | 0.7627 | 0.8012 | 0.7401 | 0.8289 | 0.64 | twila_diff extracted, other blocks schematic |
-| psrr_100k | at least 40 | dB | 19.51 | 15.39 | 24.49 | 20.9 | 15.83 | -24.6 | twila_diff extracted, other blocks schematic |
-| psrr_1m | at least 30 | dB | 17.7 | 13.04 | 21.03 | 20.8 | 13.97 | -17 | twila_diff extracted, other blocks schematic |
-| core_conformance | at most 3 | % | 0.2796 | 0.2666 | 0.4052 | 0.3981 | 0.2835 | 2.59 | twila_diff extracted, twila_ptat schematic |
+| load_triode | at least 0 | mV | 150.1 | 36.28 | 312.5 | 310.8 | 37.64 | 36.3 | twila_diff extracted, other blocks schematic |
+| load_tap_follower | at most 10 | mV | 6.152 | 6.142 | 6.286 | 6.516 | 5.92 | 3.48 | twila_diff extracted, other blocks schematic |
+| saturation | at least 50 | mV | 130.5 | 81.86 | 84.34 | 188.1 | 76.24 | 26.2 | twila_diff extracted, other blocks schematic |
+| adc_sample | at most 5 | us | 2.523 | 1.987 | 3.154 | 3.122 | 1.863 | 1.85 | twila_diff extracted, other blocks schematic |
+| system_vout_match | at most 3 | mV | 0.02426 | 0.00658 | 0.01133 | 0.03866 | 0.004614 | 2.96 | twila_diff extracted, other blocks schematic |
+| system_atest_ptat | at most 3 | mV | 0.05735 | 0.344 | 0.3632 | 0.1835 | 0.04261 | 2.64 | twila_diff extracted, other blocks schematic |
+| system_atest_idiff | at most 3 | mV | 9.91e-06 | 9.289e-06 | 2.249e-05 | 3.005e-05 | 7.16e-06 | 3 | twila_diff extracted, other blocks schematic |
+| system_atest_open | at least 0.1 | V | 0.7378 | 0.7205 | 0.7337 | 0.6938 | 0.7652 | 0.594 | twila_diff extracted, other blocks schematic |
+| system_pd_out | at most 20 | mV | 0.0009925 | 0.0008464 | 0.006709 | 0.004465 | 0.0005418 | 20 | twila_diff extracted, other blocks schematic |
+| system_pd_idd | at most 1 | uA | 0.05535 | 0.03964 | 0.1155 | 0.06591 | 0.05715 | 0.884 | twila_diff extracted, other blocks schematic |
+| psrr_100k | at least 40 | dB | 19.3 | 15.24 | 24.46 | 20.69 | 15.66 | -24.8 | twila_diff extracted, other blocks schematic |
+| psrr_1m | at least 30 | dB | 17.5 | 13.27 | 20.69 | 20.48 | 13.92 | -16.7 | twila_diff extracted, other blocks schematic |
+| thermometer | at most 2 | C | 0.2491 | 0.2204 | 0.2661 | 0.3893 | 0.4324 | 1.57 | twila_diff extracted, other blocks schematic |
+| powerdown_idd | at most 1 | uA | 0.002657 to 0.03084 | 0.001983 to 0.02908 | 0.04496 to 0.0808 | 0.01538 to 0.03828 | 0.002215 to 0.04072 | 0.919 | twila_diff extracted, other blocks schematic |
+| powerdown_iddl | at most 1 | uA | 3.317e-05 to 3.983e-05 | 1.922e-05 to 2.342e-05 | 0.003602 to 0.004186 | 0.0007143 to 0.0008164 | 1.944e-05 to 2.369e-05 | 0.996 | twila_diff extracted, other blocks schematic |
+| powerdown_out | at most 20 | mV | 0.0001414 to 0.0001963 | 9.525e-05 to 0.0002907 | 0.0002327 to 0.0002831 | 0.0002149 to 0.0002742 | 6.271e-05 to 0.0001393 | 20 | twila_diff extracted, other blocks schematic |
+| powerdown_atest_open | at least 0.1 | V | 0.7831 to 0.7992 | 0.7693 to 0.7851 | 0.5545 to 0.5634 | 0.68 to 0.6937 | 0.8183 to 0.8351 | 0.454 | twila_diff extracted, other blocks schematic |
+| powerdown_pin | at most 1 | V | 0.7462 to 0.7462 | 0.8592 to 0.8592 | 0.5672 to 0.5672 | 0.5678 to 0.5678 | 0.8583 to 0.8583 | 0.141 | twila_diff extracted, other blocks schematic |
+| powerdown_pin_unpowered | at most 1 | V | 0.7462 to 0.7462 | 0.8592 to 0.8592 | 0.5672 to 0.5672 | 0.5678 to 0.5678 | 0.8583 to 0.8583 | 0.141 | twila_diff extracted, other blocks schematic |
+| wake | at most 10 | us | 6.131 to 7.665 | 5.873 to 8.545 | 7.384 to 7.79 | 7.616 to 7.931 | 7.182 to 7.713 | 1.45 | twila_diff extracted, other blocks schematic |
+| core_conformance | at most 3 | % | 0.2796 | 0.2665 | 0.4052 | 0.3981 | 0.2836 | 2.59 | twila_diff extracted, twila_ptat schematic |
 
 conformance_20v is the specification's stretch row, which gates nothing. load_triode, load_tap_follower and the system_ rows are checks of this design kept as rows. saturation (every current source and cascode of twila_diff saturated by 50 mV at 0.5 and 50 uA), adc_sample (Output drive) and psrr_100k and psrr_1m (the least rejection of supply ripple from 1 kHz to 100 kHz and at 1 MHz, at 0.5 and 50 uA) are the project's own rows; the psrr rows are missed at every corner and listed in signoff/pending. The model row compares the Verilog-A model with the transistors over the 5 to 500 V sweep, at the default codes and at gain 3 and slope 13.
 
 ## Output drive
 
-OUT is the load's own node and has no buffer. The adc_sample bench (benches/adc_sample.sp, row adc_sample) loads it as a controller's SAR ADC does: the 10 pF stays on, and a 5 pF sampling capacitor is reset to 0 V before each sample and joined to OUT for a window, at 100 kS/s. The figures below are from the whole run of signoff/twila.toml of 2026-12-25 on commit 275ded4 (twila_diff extracted, other blocks schematic), at 5 and 500 V on the rail. The output resistance is taken from the probe current drawn from OUT. The error is the sampled value against the settled output at the end of a window of the given length, and the last column is the window after which the sample stays within 1 mV.
+OUT is the load's own node and has no buffer. The adc_sample bench (benches/adc_sample.sp, row adc_sample) loads it as a controller's SAR ADC does: the 10 pF stays on, and a 5 pF sampling capacitor is reset to 0 V before each sample and joined to OUT for a window, at 100 kS/s. The figures below are from the whole run of signoff/twila.toml of 2026-12-25 on commit 275ded4 (twila_diff extracted, other blocks schematic), at 5 and 500 V on the rail; the CI run on commit 65ae0be gave the same windows within 0.002 us (adc_sample row in the table above). The output resistance is taken from the probe current drawn from OUT. The error is the sampled value against the settled output at the end of a window of the given length, and the last column is the window after which the sample stays within 1 mV.
 
 | Corner | Output resistance, 5 / 500 V | Error after 0.5 us | Error after 1 us | Error after 2 us | Window for 1 mV |
 |---|---|---|---|---|---|
@@ -104,6 +127,26 @@ OUT is the load's own node and has no buffer. The adc_sample bench (benches/adc_
 
 A window of 3.2 us holds every corner within 1 mV (the row allows 5 us). A 1 us window costs up to 10 mV at 5 V and 69 mV at 500 V, that is up to 0.14 decade of pin current at the top of the range, and a 2 us window up to 11 mV at 500 V. For another sampling capacitor C_S the window is about R_OUT (C_S + 10 pF) ln(V_OUT C_S / ((C_S + 10 pF) x 1 mV)): charge sharing first pulls OUT down by V_OUT C_S / (C_S + 10 pF), and OUT then recovers through its output resistance. This gives 2.7 us at tt and 500 V against the 2.52 us simulated. A controller that cannot wait should pre-charge its capacitor near the last reading instead of to 0 V.
 
+## Power-down and wake
+
+The powerdown bench (benches/powerdown.py) enters power-down from normal operation at 500 V and averages the supply currents 180 to 200 us later, at vdd 3.0 and 3.6 V and vddl 1.6 and 1.95 V. The wake bench (benches/wake.py) releases power-down pulses of 0.5 us, 20 us and 1 ms at 500 V and takes the time from pd falling until OUT stays within 10 mV of its value before the first pulse, at vdd 3.0 and 3.6 V. The figures below are from the whole run of signoff/twila.toml in the CI run on commit 65ae0be (twila_diff extracted, other blocks schematic), printed from its values and bench logs. The system rows write PD through twila_ctrl in the system bench. A range holds both supply ends (and both vddl ends for the currents).
+
+| Figure | Row | Unit | tt | ss | ff | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| current from vdd | powerdown_idd | uA | 0.00266 to 0.0308 | 0.00198 to 0.0291 | 0.045 to 0.0808 | 0.0154 to 0.0383 | 0.00222 to 0.0407 |
+| current from vddl into the IP | powerdown_iddl | uA | 3.3e-05 to 4e-05 | 1.9e-05 to 2.3e-05 | 0.0036 to 0.0042 | 0.00071 to 0.00082 | 1.9e-05 to 2.4e-05 |
+| OUT | powerdown_out | mV | 0.000141 to 0.000196 | 9.52e-05 to 0.000291 | 0.000233 to 0.000283 | 0.000215 to 0.000274 | 6.27e-05 to 0.000139 |
+| ATEST rise, 10 nA for 5 us | powerdown_atest_open | V | 0.783 to 0.799 | 0.769 to 0.785 | 0.554 to 0.563 | 0.68 to 0.694 | 0.818 to 0.835 |
+| pin at 50 uA | powerdown_pin | V | 0.746 | 0.859 | 0.567 | 0.568 | 0.858 |
+| pin at 50 uA, vdd at 0 V | powerdown_pin_unpowered | V | 0.746 | 0.859 | 0.567 | 0.568 | 0.858 |
+| wake to 10 mV | wake | us | 6.13 to 7.67 | 5.87 to 8.55 | 7.38 to 7.79 | 7.62 to 7.93 | 7.18 to 7.71 |
+| OUT, written through twila_ctrl | system_pd_out | mV | 0.000993 | 0.000846 | 0.00671 | 0.00447 | 0.000542 |
+| current from vdd, 7.5 to 9.5 us after PD | system_pd_idd | uA | 0.0553 | 0.0396 | 0.116 | 0.0659 | 0.0571 |
+
+The worst wake is 8.55 us, at ss and 3.6 V after the 0.5 us pulse. OUT overshoots its settled value by up to 39 mV during a wake (ss, 3.6 V), and the open ATEST pin drifts up to 1.09 V there, so a controller should ignore both for 10 us after pd falls.
+
+After every wake the core current is back within 0.001 % of its value before any power-down. The wake after a long pulse is about as long as a start-up from a 1 us supply ramp, because the companion gate of twila_diff recharges from zero in both. The current drawn while power-down is entered decays over about 10 us, and the system bench reads 0.040 to 0.116 uA 7.5 to 9.5 us after PD is written.
+
 ## Trim
 
 The tester works at 27 C and 3.3 V with IBIAS at 20 uA, through ATEST alone.
@@ -112,21 +155,43 @@ The tester works at 27 C and 3.3 V with IBIAS at 20 uA, through ATEST alone.
 2. With TEST = 10, ATEST is joined to OUT. The tester holds ATEST and forces the pin at (0.5 uA, 1.00 V), (50 uA, 1.00 V) and (50 uA, 0.40 V), and reads the current out of ATEST. The two pin currents give the converter gain A, the two voltages give the load conductance G free of the offset, and S = A ln 10 / G.
 3. The gain code that brings the least-squares slope over 5 to 500 V nearest 0.50 V/decade is written to TRIM, and TEST returns to 00.
 
-`python3 -m twila.trim READINGS.json` computes both codes from the tester's readings and rejects readings out of range, out of order or garbled, and a code that lands on 0 or 15 with more than half a step of error. The readings below are those of the trimmed bench in the whole run of signoff/twila.toml of 2026-12-25 on commit 275ded4 (twila_diff extracted, other blocks schematic). Each corner is trimmed at 27 C and 3.3 V at its own process and passives.
+`python3 -m twila.trim READINGS.json` computes both codes from the tester's readings and rejects readings out of range, out of order or garbled, and a code that lands on 0 or 15 with more than half a step of error. The readings below are those of the trimmed bench in the whole run of signoff/twila.toml in the CI run on commit 65ae0be (twila_diff extracted, other blocks schematic). Each corner is trimmed at 27 C and 3.3 V at its own process and passives.
 
 The table was printed by tools/trim_readings.py from that run folder.
 
 | Corner | V_PTAT at code 8 (V) | I_ATEST at 0.5 uA, 1.00 V (uA) | at 50 uA, 1.00 V (uA) | at 50 uA, 0.40 V (uA) | Slope code | Gain code |
 |---|---|---|---|---|---|---|
-| tt | 0.5743 | -26.005 | 6.200 | 25.736 | 8 | 9 |
-| ss | 0.5741 | -24.835 | 6.878 | 25.637 | 8 | 7 |
-| ff | 0.5744 | -27.300 | 5.400 | 25.776 | 8 | 10 |
-| ss_hot | 0.5737 | -25.702 | 5.951 | 25.294 | 8 | 9 |
-| ff_cold | 0.5749 | -26.404 | 6.353 | 26.203 | 8 | 9 |
+| tt | 0.5743 | -26.009 | 6.199 | 25.740 | 8 | 9 |
+| ss | 0.5741 | -24.841 | 6.877 | 25.637 | 8 | 7 |
+| ff | 0.5744 | -27.303 | 5.400 | 25.776 | 8 | 10 |
+| ss_hot | 0.5737 | -25.704 | 5.952 | 25.234 | 8 | 9 |
+| ff_cold | 0.5749 | -26.408 | 6.353 | 26.205 | 8 | 9 |
+
+## Temperature readout
+
+V_PTAT on ATEST is proportional to absolute temperature, and the tester keeps its reading at 27 C as the thermometer's calibration point (`python3 -m twila.trim` returns it with the codes). A later reading V in mode 01 gives the die temperature
+
+    T = 300.15 K x V / V_27 - 273.15
+
+which twila.trim converts, rejecting a reading out of range or not finite and a trim without its 27 C point. ATEST's source resistance in mode 01 is up to 124 to 166 kOhm at the five corners (the largest over -40 to 125 C at each), so a sampling ADC must wait for it. The thermometer bench (benches/thermometer.py) samples ATEST with 5 pF reset to 0 V through an 8 us window, which leaves at most 0.06 mV (0.03 C) of settling error, and takes the 27 C point through that same sampler at 3.3 V after the slope trim. It then reads at -40, 0, 27, 85 and 125 C at the corner's supply.
+
+The table below is from the thermometer bench in the CI run on commit 65ae0be (twila_diff extracted, other blocks schematic). The errors are signed, in C, and zero at 27 C by construction; the source resistance is the largest over the readings and the settling error the sampler's worst.
+
+| Corner | Worst error (C) | -40 C | 0 C | 85 C | 125 C | ATEST source (kOhm) | settling error (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.25 | +0.25 | +0.07 | +0.00 | +0.21 | 144.6 | 0.016 |
+| ss | 0.22 | +0.22 | +0.03 | -0.05 | +0.17 | 166.1 | 0.056 |
+| ff | 0.27 | +0.27 | +0.09 | +0.04 | +0.25 | 123.8 | 0.003 |
+| ss_hot | 0.39 | +0.06 | -0.04 | +0.10 | +0.39 | 131.0 | 0.002 |
+| ff_cold | 0.43 | +0.43 | +0.16 | -0.11 | +0.01 | 159.7 | 0.039 |
+
+The worst error without mismatch is 0.43 C against the row's 2 C.
+
+Over 30 mismatch samples at tt (`make thermometer-yield`, runs/thermometer/tt.txt, schematic) the error has a sigma of 0.75 C at -40 C and 1.20 C at 125 C with means of +0.25 and +0.20 C, so the mean plus three sigma is 2.5 C at -40 C and 3.8 C at 125 C, and 3 of the 30 samples read more than 2 C off at 125 C. The largest terms are the PTAT mirror (0.86 C a sigma at 125 C), the PTAT core pair (0.59 C) and ATEST's copy mirror (0.32 C) (`make thermometer-terms`, runs/thermometer/terms.txt). An error in the calibration temperature moves every reading by that error times T/300.15 K.
 
 ## Curves
 
-The curves were generated by tools/datasheet_plots.py (`make datasheet-plots`) from the whole run of signoff/twila.toml of 2026-12-25 on commit 275ded4, and each names that run in its caption. The drift plot adds the model's temperature record as lines (runs/model/temperature.txt, model with the tt fits).
+The curves were generated by tools/datasheet_plots.py (`make datasheet-plots`) from the whole run of signoff/twila.toml in the CI run on commit 65ae0be, and each names that run in its caption. The drift plot adds the model's temperature record as lines (runs/model/temperature.txt, model with the tt fits).
 
 ![transfer at -40, 27 and 125 C](plots/transfer.png)
 
@@ -144,27 +209,27 @@ model/twila.va is a Verilog-A model of the macro for OpenVAF, described in full 
 
 with I_PIN the current of a pin junction of emission coefficient N. S and V_0 follow the PTAT law of the circuit, with residual first- and second-order temperature terms from fits at -40, 27 and 125 C at tt. The trim codes act on the load's linear image of the output through the gain ratio (56 + gain)/64 and the string ratio of V_PTAT, and the output is driven through R_OUT behind one internal pole.
 
-The model bench fits the parameters from block benches of twila_diff, twila_ptat and twila_load run at the same corner in the same run, compiles the model and runs it over the 5 to 500 V staircase beside the transistors, at the default codes and at gain 3 and slope 13, which the fit never sees. The table below was printed by tools/model_parameters.py from the whole run of signoff/twila.toml of 2026-12-25 on commit 275ded4. Each corner is fitted at its own temperature, so V_PTAT is 0.446 V at the cold corners and 0.760 V at the hot ones.
+The model bench fits the parameters from block benches of twila_diff, twila_ptat and twila_load run at the same corner in the same run, compiles the model and runs it over the 5 to 500 V staircase beside the transistors, at the default codes and at gain 3 and slope 13, which the fit never sees. The table below was printed by tools/model_parameters.py from the whole run of signoff/twila.toml in the CI run on commit 65ae0be. Each corner is fitted at its own temperature, so V_PTAT is 0.446 V at the cold corners and 0.760 V at the hot ones.
 
 | Parameter | Unit | tt | ss | ff | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| S | V/decade | 0.4935 | 0.4985 | 0.4818 | 0.4925 | 0.4890 |
+| S | V/decade | 0.4935 | 0.4984 | 0.4818 | 0.4925 | 0.4890 |
 | V_0 (I_0 = 5 uA) | V | 0.7012 | 0.7286 | 0.6769 | 0.6916 | 0.7105 |
-| C | mV/decade^2 | -7.72 | -16.56 | -3.80 | -2.27 | -16.12 |
+| C | mV/decade^2 | -7.72 | -16.52 | -3.80 | -2.27 | -16.13 |
 | R_OUT | kOhm | 30.7 | 27.0 | 35.8 | 37.8 | 25.6 |
 | V_PTAT | V | 0.5743 | 0.4463 | 0.7625 | 0.7614 | 0.4474 |
 | V_OVR | mV | 15.9 | -0.2 | 44.2 | 45.0 | 0.3 |
 | N (pin junction) |  | 1.0157 | 1.0148 | 1.0182 | 1.0185 | 1.0145 |
-| fit residual | mV | 0.47 | 1.20 | 0.23 | 0.43 | 1.11 |
-| model against transistors (row model) | mV | 2.06 | 1.83 | 3.96 | 3.50 | 1.70 |
+| fit residual | mV | 0.47 | 1.20 | 0.22 | 0.43 | 1.10 |
+| model against transistors (row model) | mV | 2.06 | 1.75 | 3.96 | 3.50 | 1.68 |
 
-The longer records run on the compiled model with the fits of `make model-fits` (runs/model) and are model figures, not transistor figures. Over the 201-step staircase the conformance is 0.07 to 1.24 % at the five corners. From -40 to 125 C in 5 C steps at tt the output stays within 7.55 mV of its 27 C value. A 1,000-part trim yield drawn from the offset, V_PTAT and slope spreads passes every part (slope code 4 to 13, gain code 6 to 12, drift 7.0 to 8.4 mV), but the model draws no mismatch in its temperature terms, so it does not judge the drift spread of the transistor samples (Open items).
+The longer records run on the compiled model with the fits of `make model-fits` (runs/model, commit b185064) and are model figures, not transistor figures. Over the 201-step staircase the conformance is 0.16 to 1.22 % at the five corners. From -40 to 125 C in 5 C steps at tt the output stays within 5.56 mV of its 27 C value. The 1,000-part trim yield draws the offset, V_PTAT and slope spreads and, for each part, temperature terms with the means and sigmas of the 30 transistor samples of `make yield` and `make thermometer-yield`. Its drift lands within 0.3 mV of the transistor samples' means and sigmas at each reading, and 847 of 1,000 parts stay within 15 mV (slope code 4 to 13, gain code 6 to 12, drift 2.1 to 25.8 mV). The model also has the pd input (power-down as a continuous-time lag, since OpenVAF has no timers) and ATEST's V_PTAT in mode 01 behind its source resistance, selected by the instance parameter TEST_MODE.
 
 ## Layout
 
-twila_diff is drawn by layout/twila_diff.tcl with the kit's Magic device generators. The 10 x 10 pnp array has Q1's four units at its centre, and the follower, converter and companion pairs and the subtracting mirror stand in common centroid with shorted dummies. In `signoff run signoff/twila_diff.toml` of 2026-12-25 on commit 275ded4 its DRC and LVS are clean, its extracted netlist is the one every whole-circuit bench simulates, and the block is 0.297 mm2 (twila_diff.area_um2, 296,660 um2), of which about 12.5 % is device area (W times L summed over circuit/twila_diff.spice, and the 67 x 67 um pnp array). The cascode bias stack added 0.012 mm2. Each row of devices has its own wiring channel, so most of the block is empty; the blocks still to be drawn will get denser floorplans. The other analog blocks (twila_ptat, twila_load, twila_atest and the ten twila_shift) are not drawn. They are simulated from their schematics, with junction areas and estimated wire capacitance, and their area is not known yet.
+twila_diff is drawn by layout/twila_diff.tcl with the kit's Magic device generators. The 10 x 10 pnp array has Q1's four units at its centre, and the follower, converter and companion pairs and the subtracting mirror stand in common centroid with shorted dummies. In `signoff run signoff/twila_diff.toml` in the CI run on commit 65ae0be its DRC and LVS are clean, its extracted netlist is the one every whole-circuit bench simulates, and the block is 0.304 mm2 (twila_diff.area_um2, 304,040 um2), of which about 12.2 % is device area (W times L summed over circuit/twila_diff.spice, and the 67 x 67 um pnp array). The cascode bias stack added 0.012 mm2 and the power-down devices (the ibias switch in its own well, its pull-up and the two converter-gate pull-downs) 0.007 mm2. Each row of devices has its own wiring channel, so most of the block is empty; the blocks still to be drawn will get denser floorplans. The other analog blocks (twila_ptat, twila_load, twila_atest, the eleven twila_shift and twila_vddl) are not drawn. They are simulated from their schematics, with junction areas and estimated wire capacitance, and their area is not known yet.
 
-The register went through the stock OpenROAD flow for sky130hd in the flow bench of the same whole run (flow/run.py). It holds 124 cells, 14 of them flip-flops, with 1,185 um2 of cells on a 60 x 60 um die (50 % utilisation). With a 5 % derate the worst setup slack at the slow corner is 4.12 ns and the worst hold slack at the fast corner is 0.21 ns for the 20 ns clock, and routing, antenna and KLayout DRC report no violation. The flow's own `make lvs` fails as installed, so the register has had no LVS.
+The register went through the stock OpenROAD flow for sky130hd in the flow bench of the CI run on commit 65ae0be (flow/run.py). With the PD bit it has 55 cells after synthesis, 15 of them flip-flops (713 um2), and 1,216 um2 of cells on a 60 x 60 um die after routing (51 % utilisation). With a 5 % derate the worst setup slack at the slow corner is 4.46 ns and the worst hold slack at the fast corner is 0.19 ns for the 20 ns clock, and routing, antenna and KLayout DRC report no violation. The flow's own `make lvs` fails as installed, so the register has had no LVS.
 
 The picture below was generated by layout/plot.py (`make layout-plot`) from the GDS that `make layout` writes.
 
@@ -176,16 +241,16 @@ The output and ATEST are not clamped during power-up. The power-up record (`make
 
 ## Open items
 
-The first five items are listed in signoff/pending, which CI prints. The last two are outside what this release draws and checks.
+The first four items are listed in signoff/pending, which CI prints. The others are outside what this release draws and checks, or findings without a limit.
 
 | Item | Status |
 |---|---|
 | core_conformance credited as extracted | twila_ptat, which biases the drawn core in the core bench, is not drawn yet, so the row is judged with one schematic block in its bench and stays open until twila_ptat has a layout. Its figure with the extracted twila_diff is given in the table above. |
 | drift over mismatch | In the 30-sample trimmed records (`make yield`, runs/yield, schematic) mean plus three sigma reaches 24 mV at tt and 23 mV at fs_low_3v0, at 50 uA and -40 C, against a target of 15 mV; the specification's drift row, judged at each corner without mismatch, is met. What remains is mostly the slope's systematic bend below 0 C (design notes, Drift contribution table). |
-| supply rejection to 100 kHz | 15.4 to 24.5 dB against the project's 40 dB at the five corners (psrr row). Ripple on vdd reaches OUT through the PTAT mirror's gate lines and the companion gate. |
-| supply rejection at 1 MHz | 13.0 to 21.0 dB against the project's 30 dB at the five corners (psrr row). |
-| model drift spread | The model draws no mismatch in its temperature terms, so its 1,000-part yield does not judge the drift spread above. |
-| undrawn blocks | twila_ptat, twila_load, twila_atest and twila_shift have no layout, so their area and their extracted figures are not known. |
+| supply rejection to 100 kHz | 15.2 to 24.5 dB against the project's 40 dB at the five corners (psrr row). Ripple on vdd reaches OUT through the PTAT mirror's gate lines and the companion gate. |
+| supply rejection at 1 MHz | 13.3 to 20.7 dB against the project's 30 dB at the five corners (psrr row). |
+| thermometer over mismatch | Over 30 samples at tt the mean plus three sigma of the temperature error is 3.8 C at 125 C, and 3 of 30 samples read more than 2 C off there (Temperature readout); the 2 C row, judged at each corner without mismatch, is met. The PTAT mirror is the largest term. |
+| undrawn blocks | twila_ptat, twila_load, twila_atest, twila_shift and twila_vddl have no layout, so their area and their extracted figures are not known. |
 | register LVS | The stock flow's `make lvs` fails as installed, so the routed register has no LVS. |
 
 The mixed process corners (fs and sf at both temperature ends) were run once outside CI in `make crossings` (runs/crossings, schematic), where the trimmed drift reached 13.5 mV at fs and 125 C. Noise was not simulated.

@@ -400,6 +400,8 @@ With the planted fault startup_removed the core never starts, and the startup be
 
 The whole run with the power-down and thermometer benches took 34 minutes on seven jobs, of which 988 s were the startup_removed fault alone: each of its 20 points ran the reference run before the 1 us ramp that fails. The bench now judges the first ramp's core current before the reference runs, so a core that never starts costs one transient (50 s a point at tt instead of about 95), and the 1 ms ramp is stepped at up to 500 ns instead of 200 ns. The start-up figures at tt and ff_cold moved by at most 0.02 us (`signoff sim signoff/twila.toml startup`, twila_diff extracted).
 
+In the next whole run the start-up point at ss, -40 C and 3.6 V ran for more than 20 minutes: the operating point that seeded the reference run failed gmin and source stepping there, and ngspice fell back to its slow transient operating point. The reference run now starts at full supply with the core held at the state that the 1 us ramp settled to (gn and vptp averaged over its last 5 us), so no operating point of the whole circuit is needed. The four points at ss then gave 6.91 to 8.47 us, and tt and ff_cold gave the same figures as before (`signoff sim signoff/twila.toml startup`, twila_diff extracted, commit 65ae0be).
+
 ## Power-down
 
 In power-down every bias stops. twila_diff cuts the host's ibias pin from its mirror gate ibg and pulls ibg to vdd, which stops twila_diff's own mirrors and twila_load's, since the load takes its bias from ibg. twila_ptat pulls vptp and vbgp to vdd, holds gn and sg at vss and cuts each start-up injector at its rail, so the start-up is armed while powered down and a release starts as a power-up does. twila_load pulls OUT to vss and holds its sink reference at vss, and twila_atest gates both test selects with pd, so ATEST opens whatever the shifters hold.
