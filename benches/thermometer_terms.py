@@ -32,6 +32,7 @@ GROUPS = [
     ("twila_ptat", r".", "PTAT start-up, I_BG and cascode bias"),
     ("twila_atest", r"xmptat", "ATEST copy mirror"),
     ("twila_atest", r"xrx", "ATEST string"),
+    ("twila_atest", r".", "ATEST switches and power-down gating"),
 ]
 
 READINGS = {"m40": -40.0, "125": 125.0}

@@ -226,4 +226,4 @@ The plan was read against the specification before any circuit was drawn, and co
      - A 2 C thermometer is 3.8 mV of V_PTAT; the core pair's offset, the ATEST copy mirror, the sampling path and the calibration temperature each take a share.
      - serious
      - The 27 C point is taken through the same 5 pF sampler and 8 us window as in use, and ATEST's source resistance (124 to 166 kOhm) and the window are stated. The error is budgeted term by term in the design notes (Temperature readout); the PTAT mirror, not the core pair, is the largest term.
-     - thermometer row of signoff/twila.toml, five corners, in the CI run on commit 65ae0be: 0.22 to 0.43 C against 2 C. `make thermometer-yield` (runs/thermometer/tt.txt, 30 samples, schematic): mean plus three sigma 2.5 C at -40 C and 3.8 C at 125 C; `make thermometer-terms` (runs/thermometer/terms.txt).
+     - thermometer row of signoff/twila.toml, five corners, in the CI run on commit 65ae0be: 0.22 to 0.43 C against 2 C. `make thermometer-yield` (runs/thermometer/tt.txt, 30 samples, schematic, commit b027d8f): mean plus three sigma 2.3 C at -40 C and 3.6 C at 125 C; `make thermometer-terms` (runs/thermometer/terms.txt).

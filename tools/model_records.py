@@ -38,7 +38,7 @@ DRIFT_RECORD = {("0u5", -40.0): (5.508e-3, 3.521e-3), ("50u", -40.0): (-9.645e-3
                 ("0u5", 125.0): (-2.848e-3, 2.712e-3), ("50u", 125.0): (1.757e-3, 4.816e-3)}
 # thermometer error over 30 mismatch samples at tt (runs/thermometer/tt.txt, schematic): mean and
 # sigma in C a temperature
-THERMOMETER_RECORD = {-40.0: (0.252, 0.746), 125.0: (0.200, 1.199)}
+THERMOMETER_RECORD = {-40.0: (0.246, 0.695), 125.0: (0.199, 1.120)}
 READ_TEMPS = (-40.0, 125.0)
 CURRENTS = {"0u5": 0.5e-6, "50u": 50e-6}
 

@@ -187,7 +187,7 @@ The table below is from the thermometer bench in the CI run on commit 65ae0be (t
 
 The worst error without mismatch is 0.43 C against the row's 2 C.
 
-Over 30 mismatch samples at tt (`make thermometer-yield`, runs/thermometer/tt.txt, schematic) the error has a sigma of 0.75 C at -40 C and 1.20 C at 125 C with means of +0.25 and +0.20 C, so the mean plus three sigma is 2.5 C at -40 C and 3.8 C at 125 C, and 3 of the 30 samples read more than 2 C off at 125 C. The largest terms are the PTAT mirror (0.86 C a sigma at 125 C), the PTAT core pair (0.59 C) and ATEST's copy mirror (0.32 C) (`make thermometer-terms`, runs/thermometer/terms.txt). An error in the calibration temperature moves every reading by that error times T/300.15 K.
+Over 30 mismatch samples at tt (`make thermometer-yield`, runs/thermometer/tt.txt, schematic, commit b027d8f) the error has a sigma of 0.70 C at -40 C and 1.12 C at 125 C with means of +0.25 and +0.20 C, so the mean plus three sigma is 2.3 C at -40 C and 3.6 C at 125 C, and 3 of the 30 samples read more than 2 C off at 125 C. The largest terms are the PTAT mirror (0.86 C a sigma at 125 C), the PTAT core pair (0.59 C) and ATEST's copy mirror (0.32 C) (`make thermometer-terms`, runs/thermometer/terms.txt). An error in the calibration temperature moves every reading by that error times T/300.15 K.
 
 ## Curves
 
@@ -249,7 +249,7 @@ The first four items are listed in signoff/pending, which CI prints. The others 
 | drift over mismatch | In the 30-sample trimmed records (`make yield`, runs/yield, schematic) mean plus three sigma reaches 24 mV at tt and 23 mV at fs_low_3v0, at 50 uA and -40 C, against a target of 15 mV; the specification's drift row, judged at each corner without mismatch, is met. What remains is mostly the slope's systematic bend below 0 C (design notes, Drift contribution table). |
 | supply rejection to 100 kHz | 15.2 to 24.5 dB against the project's 40 dB at the five corners (psrr row). Ripple on vdd reaches OUT through the PTAT mirror's gate lines and the companion gate. |
 | supply rejection at 1 MHz | 13.3 to 20.7 dB against the project's 30 dB at the five corners (psrr row). |
-| thermometer over mismatch | Over 30 samples at tt the mean plus three sigma of the temperature error is 3.8 C at 125 C, and 3 of 30 samples read more than 2 C off there (Temperature readout); the 2 C row, judged at each corner without mismatch, is met. The PTAT mirror is the largest term. |
+| thermometer over mismatch | Over 30 samples at tt the mean plus three sigma of the temperature error is 3.6 C at 125 C, and 3 of 30 samples read more than 2 C off there (Temperature readout); the 2 C row, judged at each corner without mismatch, is met. The PTAT mirror is the largest term. |
 | undrawn blocks | twila_ptat, twila_load, twila_atest, twila_shift and twila_vddl have no layout, so their area and their extracted figures are not known. |
 | register LVS | The stock flow's `make lvs` fails as installed, so the routed register has no LVS. |
 

@@ -433,17 +433,20 @@ The weaker shared stack first detected a falling vddl 0.8 us after vddl had reac
 
 The thermometer bench (benches/thermometer.py, row thermometer) trims the slope at 27 C and 3.3 V, takes the 27 C point through a 5 pF sampling capacitor reset to 0 V before an 8 us window, and reads at -40, 0, 27, 85 and 125 C through the same sampler at the corner's supply. ATEST's source resistance in mode 01 is 124 to 166 kOhm across the corners (130.7 kOhm at tt and 27 C), and the 8 us window leaves at most 0.06 mV (0.03 C) of settling error. Without mismatch the worst error is 0.43 C. Reading at 3.0 or 3.6 V against a trim at 3.3 V costs at most 0.04 C, and the junction leakage of ATEST's switches at 125 C (at most 555 pA, 80 uV) another 0.04 C.
 
-The mismatch terms by group were taken with `make thermometer-terms` (runs/thermometer/terms.txt, tt, schematic), each group's sigma in C after the one-point trim.
+The mismatch terms by group were taken with `make thermometer-terms` (runs/thermometer/terms.txt, tt, schematic, commit b027d8f), each group's sigma in C after the one-point trim.
 
 | Group | -40 C | 125 C |
 |---|---|---|
 | PTAT mirror | 0.52 | 0.86 |
 | PTAT core pair | 0.40 | 0.59 |
 | ATEST copy mirror | 0.21 | 0.32 |
+| ATEST switches and power-down gating | 0.01 | 0.01 |
 | every other device | below 0.01 | below 0.01 |
 | root sum of squares | 0.69 | 1.09 |
 
-The 30 samples of `make thermometer-yield` (runs/thermometer/tt.txt, tt, schematic) measured a sigma of 0.75 C at -40 C and 1.20 C at 125 C, with means of +0.25 and +0.20 C, so the mean plus three sigma is 2.5 C at -40 C and 3.8 C at 125 C, and 3 of the 30 samples miss 2 C at 125 C. The PTAT mirror, not the core pair, is the largest term. An error of the calibration temperature moves every reading by that error times T/300.15 K, 0.78 of it at -40 C and 1.33 of it at 125 C.
+The terms bench stopped at first on the power-down gates that twila_atest gained, since it knew no group for them. They now have a group of their own, and its share is 0.01 C.
+
+The 30 samples of `make thermometer-yield` (runs/thermometer/tt.txt, tt, schematic, commit b027d8f) measured a sigma of 0.70 C at -40 C and 1.12 C at 125 C, with means of +0.25 and +0.20 C, so the mean plus three sigma is 2.3 C at -40 C and 3.6 C at 125 C, and 3 of the 30 samples miss 2 C at 125 C. The PTAT mirror, not the core pair, is the largest term. An error of the calibration temperature moves every reading by that error times T/300.15 K, 0.78 of it at -40 C and 1.33 of it at 125 C.
 
 ## Model mismatch in the temperature law
 The model drew no mismatch in its temperature terms, so its 1,000-part trim yield passed every part while 5 of 30 transistor samples drifted more than 15 mV. Per-part terms of V_0, S and V_PTAT at -40 and 125 C (DV0_*, DS_*, DVP_*, zero at the 27 C trim) are now drawn with the spreads that the transistor samples show. They are tied to the trim temperature, because tying them to the fit temperature failed the ss fit, whose fit temperature is -40 C. Over 1,000 model parts the drift means and sigmas land within 0.3 mV of the 30 transistor samples at each of the four readings, and 847 of 1,000 parts are within 15 mV (runs/model/yield.txt, model with the tt fits).

@@ -163,8 +163,8 @@ The tester reads V_PTAT on ATEST in mode 01 at the default code, and the three I
 | drift 50 uA, -40 C (mV) | -9.65, 4.81 | -5.26 | -9.91, 4.80 |
 | drift 0.5 uA, 125 C (mV) | -2.85, 2.71 | -3.18 | -2.82, 2.64 |
 | drift 50 uA, 125 C (mV) | +1.76, 4.82 | -1.65 | +1.49, 4.93 |
-| thermometer, -40 C (C) | +0.25, 0.75 | +0.24 | +0.27, 0.75 |
-| thermometer, 125 C (C) | +0.20, 1.20 | +0.27 | +0.24, 1.21 |
+| thermometer, -40 C (C) | +0.25, 0.70 | +0.24 | +0.26, 0.70 |
+| thermometer, 125 C (C) | +0.20, 1.12 | +0.27 | +0.23, 1.13 |
 
 | Figure | Range over 1,000 parts | Within its row |
 |---|---|---|
@@ -173,6 +173,6 @@ The tester reads V_PTAT on ATEST in mode 01 at the default code, and the three I
 | conformance_pct | 0.506 to 0.580 | 1,000 |
 | slope_v_per_dec | 0.4953 to 0.5035 | 1,000 |
 | drift_mv | 2.11 to 25.79 | 847 within 15 |
-| thermometer error (C) | 0.02 to 4.38 | 895 within 2 |
+| thermometer error (C) | 0.03 to 4.10 | 916 within 2 |
 
 847 of 1,000 parts (84.7 %) meet conformance, slope and drift together, against 25 of 30 transistor samples within 15 mV in runs/yield/tt.txt. The thermometer does not enter that yield.
