@@ -89,15 +89,17 @@ model-records:
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/twila_diff.gds
+LAYOUT_BLOCKS := $(patsubst layout/%.tcl,%,$(wildcard layout/twila_*.tcl))
 
-build/layout/twila_diff.gds: layout/twila_diff.tcl
+layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/twila_diff.tcl < /dev/null > build/layout/twila_diff.log 2>&1
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@# magic exits 0 after a script error, and the script writes the GDS last
-	@if grep -q "Error parsing" build/layout/twila_diff.log || ! test -s $@; then \
-	    tail -20 build/layout/twila_diff.log; rm -f $@; exit 1; fi
+	@if grep -q "Error parsing" build/layout/$*.log || ! test -s $@; then \
+	    tail -20 build/layout/$*.log; rm -f $@; exit 1; fi
 
 layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/plot.py

@@ -165,7 +165,7 @@ proc stub {net x y} {
 
 # unit cells
 proc unit_cell {kind w l nf} {
-    set name [format "%s_w%s_l%s_nf%d" $kind $w $l $nf]
+    set name [format "diff_%s_w%s_l%s_nf%d" $kind $w $l $nf]
     regsub -all {\.} $name p name
     if {[lsearch $::made_cells $name] >= 0} { return $name }
     lappend ::made_cells $name
@@ -569,18 +569,28 @@ foreach t $tracks {
         label $net c metal4
     }
 }
+# ports run down to the block's bottom edge, where the macro picks them up
+file mkdir build/layout
+set pins [open build/layout/twila_diff.pins w]
+set port_y -1.0
 foreach net $spine_nets {
     set x $spine($net)
     set ylo [::tcl::mathfunc::min {*}$spine_y($net)]
     set yhi [::tcl::mathfunc::max {*}$spine_y($net)]
     if {$yhi - $ylo < 2.0} { set yhi [expr {$ylo + 2.0}] }
+    if {[lsearch $ports $net] >= 0} {
+        set ylo $port_y
+    }
     rect m3 [expr {$x - 0.2}] [expr {$ylo - 0.2}] [expr {$x + 0.2}] [expr {$yhi + 0.2}]
     if {[lsearch $ports $net] >= 0} {
         box values [iu [expr {$x - 0.2}]] [iu [expr {$ylo - 0.2}]] [iu [expr {$x + 0.2}]] [iu [expr {$ylo + 1.0}]]
         label $net c metal3
         port make
+        puts $pins [format "%s metal3 %.3f %.3f %.3f %.3f" $net [expr {$x - 0.2}] [expr {$ylo - 0.2}] \
+            [expr {$x + 0.2}] [expr {$ylo + 1.0}]]
     }
 }
+close $pins
 
 # output
 select top cell
