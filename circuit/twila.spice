@@ -20,16 +20,4 @@ xshp vdd vss vddl sel_ptat sp spb vddl_absent vddl_present twila_shift
 xshi vdd vss vddl sel_idiff si sib vddl_absent vddl_present twila_shift
 xshpd vdd vss vddl pd pdh pdhb vddl_absent vddl_present twila_shift
 
-* estimated wire capacitance between blocks
-cw_out out vss 30f
-cw_vptp vptp vss 40f
-cw_vptpc vptpc vss 20f
-cw_vbgp vbgp vss 20f
-cw_vbpc vbpc vss 30f
-cw_ibias ibias vss 10f
-cw_ibg ibg vss 30f
-cw_pdh pdh vss 40f
-cw_pdhb pdhb vss 40f
-cw_vddl_absent vddl_absent vss 60f
-cw_vddl_present vddl_present vss 60f
 .ends twila
