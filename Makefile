@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all transfer test pytest signoff blocks crossings powerup yield thermometer-yield thermometer-terms psrr-tran system-cpu layout layout-plot logic flow clean model-fits model-records datasheet-plots
+.PHONY: all transfer test pytest signoff blocks crossings powerup yield thermometer-yield thermometer-terms psrr-tran system-cpu gradient layout layout-plot logic flow clean model-fits model-records datasheet-plots
 
 all: transfer
 
@@ -63,6 +63,11 @@ psrr-tran:
 
 system-cpu:
 	@$(call record,system,signoff sim signoff/twila.toml system --corner ss --out build/system.ss && grep -h '^note: cpu time' build/system.ss/spec/system/ss/command.log,ss_cpu)
+
+# output change per C with twila_ptat and twila_load 1 C warmer than twila_diff, every block extracted
+gradient: layout
+	@for temp in -40 27 125; do \
+	    $(call record,gradient,signoff sim benches/drawn.toml gradient --corner tt --at temp=$$temp --out build/gradient.$$temp,tt_$$temp); done
 
 logic:
 	$(PYTHON) benches/logic/run.py

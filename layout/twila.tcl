@@ -89,6 +89,9 @@ foreach cell [dict keys $cell_ports] {
 set placed {}
 set x 0.0
 foreach {inst cell row nets} $instances {
+    set cell_of($inst) $cell
+}
+foreach {inst cell row nets} $instances {
     if {$row ne "top"} continue
     lassign $bbox($cell) bx1 by1 bx2 by2
     set ymin 1e9
@@ -196,6 +199,32 @@ foreach net $nets_all {
 }
 foreach port $ports {
     if {![info exists span($port)]} { error "port $port has no wire" }
+}
+
+# pairs that cancel temperature across blocks, centre to centre
+set pairs {
+    xptat pnp_array  xdiff q1q2_array  "PTAT pnps to the Q1/Q2 array"
+    xload halves     xdiff converters  "load halves to the converters"
+    xload strings    xptat resistors   "load R_X strings to R_PTAT and R_1"
+    xatest string    xptat resistors   "ATEST R_X string to R_PTAT and R_1"
+}
+proc mark {inst name} {
+    set cell $::cell_of($inst)
+    set f [open build/layout/$cell.marks]
+    set found {}
+    while {[gets $f line] >= 0} {
+        if {[lindex $line 0] eq $name} { set found [lrange $line 1 2] }
+    }
+    close $f
+    if {$found eq ""} { error "$cell has no mark $name" }
+    lassign $found x y
+    lassign $::origin($inst) dx dy flip
+    return [list [expr {$x + $dx}] [expr {$flip * $y + $dy}]]
+}
+foreach {inst_a mark_a inst_b mark_b text} $pairs {
+    lassign [mark $inst_a $mark_a] xa ya
+    lassign [mark $inst_b $mark_b] xb yb
+    puts [format "distance: %s = %.0f um" $text [expr {hypot($xa - $xb, $ya - $yb)}]]
 }
 
 # output

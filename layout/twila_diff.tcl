@@ -505,6 +505,9 @@ foreach row $floorplan {
             set x [expr {$x + $group_gap}]
         }
         set top [expr {max($top, $cy + $above + 0.5 + $m)}]
+        foreach name $names {
+            if {$name ne "dummy"} { set group_at($name) [list [expr {($gx1 + $x) / 2}] [expr {$cy + ($above - $below) / 2}]] }
+        }
     }
 
     # channel: one m4 track for every net of the row
@@ -591,6 +594,14 @@ foreach net $spine_nets {
     }
 }
 close $pins
+
+# centres of the groups that pair with other blocks at the top level
+set marks [open build/layout/twila_diff.marks w]
+foreach {mark name} {q1q2_array pnp converters m1} {
+    lassign $group_at($name) mx my
+    puts $marks [format "%s %.3f %.3f" $mark $mx $my]
+}
+close $marks
 
 # output
 select top cell
