@@ -132,12 +132,6 @@ def half(name, drain, source, body):
             outputs.append(out)
         level_inputs = outputs
 
-    lines.append(f"\n* estimated wire capacitance, half {n}")
-    nets = [f"g{n}", f"t{n}", f"f{n}", f"p{n}", f"nf{n}", f"b{n}", f"np{n}", f"q{n}"]
-    nets += [f"s{n}{index}" for index in range(16)]
-    nets += [f"m{n}{level}_{pair}" for level, count in ((0, 8), (1, 4), (2, 2)) for pair in range(count)]
-    lines += [f"cw_{net} {net} vss 5f" for net in nets]
-    lines.append(f"cw_well{n} p{n} vss 0.2p $ replica's p-well to its deep n-well")
     return lines
 
 
@@ -159,9 +153,6 @@ def main():
               mos("xmpdo", "out", "pd", "vss", "vss", NFET, 2, 0.5, 1, "holds out low with 10 pf on it"),
               mos("xmpdk", "nk", "pd", "vss", "vss", NFET, 0.42, 1, 1,
                   "foot sinks and cascode bias off at once, not after a slow decay of nk"),
-              "", "* estimated wire capacitance",
-              "cw_out out vss 10f", "cw_mid mid vss 10f", "cw_nk nk vss 8f", "cw_nk0 nk0 vss 4f",
-              "cw_vlc vlc vss 6f",
               ".ends twila_load"]
     Path(__file__).with_suffix(".spice").write_text("\n".join(lines) + "\n")
 

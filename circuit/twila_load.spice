@@ -85,47 +85,6 @@ xsa2_1h ma2_1 s2b ma1_3 sa15 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.
 xsa3_0l ga s3 ma2_0 sa15 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
 xsa3_0h ga s3b ma2_1 sa15 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
 
-* estimated wire capacitance, half a
-cw_ga ga vss 5f
-cw_ta ta vss 5f
-cw_fa fa vss 5f
-cw_pa pa vss 5f
-cw_nfa nfa vss 5f
-cw_ba ba vss 5f
-cw_npa npa vss 5f
-cw_qa qa vss 5f
-cw_sa0 sa0 vss 5f
-cw_sa1 sa1 vss 5f
-cw_sa2 sa2 vss 5f
-cw_sa3 sa3 vss 5f
-cw_sa4 sa4 vss 5f
-cw_sa5 sa5 vss 5f
-cw_sa6 sa6 vss 5f
-cw_sa7 sa7 vss 5f
-cw_sa8 sa8 vss 5f
-cw_sa9 sa9 vss 5f
-cw_sa10 sa10 vss 5f
-cw_sa11 sa11 vss 5f
-cw_sa12 sa12 vss 5f
-cw_sa13 sa13 vss 5f
-cw_sa14 sa14 vss 5f
-cw_sa15 sa15 vss 5f
-cw_ma0_0 ma0_0 vss 5f
-cw_ma0_1 ma0_1 vss 5f
-cw_ma0_2 ma0_2 vss 5f
-cw_ma0_3 ma0_3 vss 5f
-cw_ma0_4 ma0_4 vss 5f
-cw_ma0_5 ma0_5 vss 5f
-cw_ma0_6 ma0_6 vss 5f
-cw_ma0_7 ma0_7 vss 5f
-cw_ma1_0 ma1_0 vss 5f
-cw_ma1_1 ma1_1 vss 5f
-cw_ma1_2 ma1_2 vss 5f
-cw_ma1_3 ma1_3 vss 5f
-cw_ma2_0 ma2_0 vss 5f
-cw_ma2_1 ma2_1 vss 5f
-cw_wella pa vss 0.2p $ replica's p-well to its deep n-well
-
 * half b, from out to mid
 xm9b out gb mid mid sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=4 ad=4 as=4 pd=9 ps=9 $ four converter units, each half sees half of v_out
 
@@ -210,47 +169,6 @@ xsb2_1h mb2_1 s2b mb1_3 sb15 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.
 xsb3_0l gb s3 mb2_0 sb15 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
 xsb3_0h gb s3b mb2_1 sb15 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
 
-* estimated wire capacitance, half b
-cw_gb gb vss 5f
-cw_tb tb vss 5f
-cw_fb fb vss 5f
-cw_pb pb vss 5f
-cw_nfb nfb vss 5f
-cw_bb bb vss 5f
-cw_npb npb vss 5f
-cw_qb qb vss 5f
-cw_sb0 sb0 vss 5f
-cw_sb1 sb1 vss 5f
-cw_sb2 sb2 vss 5f
-cw_sb3 sb3 vss 5f
-cw_sb4 sb4 vss 5f
-cw_sb5 sb5 vss 5f
-cw_sb6 sb6 vss 5f
-cw_sb7 sb7 vss 5f
-cw_sb8 sb8 vss 5f
-cw_sb9 sb9 vss 5f
-cw_sb10 sb10 vss 5f
-cw_sb11 sb11 vss 5f
-cw_sb12 sb12 vss 5f
-cw_sb13 sb13 vss 5f
-cw_sb14 sb14 vss 5f
-cw_sb15 sb15 vss 5f
-cw_mb0_0 mb0_0 vss 5f
-cw_mb0_1 mb0_1 vss 5f
-cw_mb0_2 mb0_2 vss 5f
-cw_mb0_3 mb0_3 vss 5f
-cw_mb0_4 mb0_4 vss 5f
-cw_mb0_5 mb0_5 vss 5f
-cw_mb0_6 mb0_6 vss 5f
-cw_mb0_7 mb0_7 vss 5f
-cw_mb1_0 mb1_0 vss 5f
-cw_mb1_1 mb1_1 vss 5f
-cw_mb1_2 mb1_2 vss 5f
-cw_mb1_3 mb1_3 vss 5f
-cw_mb2_0 mb2_0 vss 5f
-cw_mb2_1 mb2_1 vss 5f
-cw_wellb pb vss 0.2p $ replica's p-well to its deep n-well
-
 * sink reference, 10 ua of ibias
 xmk0 nk0 ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=10 as=10 pd=21 ps=21 $ two bias units, 10 ua
 xmk1 nk vbpc nk0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=40 as=40 pd=81 ps=81
@@ -263,11 +181,4 @@ xmq1 vlc nk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=5 as=5 pd=11 ps=11 
 * power-down
 xmpdo out pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ holds out low with 10 pf on it
 xmpdk nk pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ foot sinks and cascode bias off at once, not after a slow decay of nk
-
-* estimated wire capacitance
-cw_out out vss 10f
-cw_mid mid vss 10f
-cw_nk nk vss 8f
-cw_nk0 nk0 vss 4f
-cw_vlc vlc vss 6f
 .ends twila_load
