@@ -17,19 +17,19 @@ set devices {
     xmf0b p  40 4     4  1  nfb  ibias vdd vdd
     xmk0  p  20 4     2  1  nk0  ibias vdd vdd
     xmq0  p   4 10    1  1  vlc  vlc  vdd  vdd
-    xmf1a p 160 4    16  2  fa   vbpc nfa  vdd
-    xmf1b p 160 4    16  2  fb   vbpc nfb  vdd
-    xmk1  p  80 4     8  1  nk   vbpc nk0  vdd
+    xmf1a p 160 4     8  2  fa   vbpc nfa  vdd
+    xmf1b p 160 4     8  2  fb   vbpc nfb  vdd
+    xmk1  p  80 4     4  1  nk   vbpc nk0  vdd
     xmf2a p  14 1.4   2  2  qa   ta   fa   fa
     xmf3a p  14 1.4   2  2  pa   pa   fa   fa
     xmf2b p  14 1.4   2  2  qb   tb   fb   fb
     xmf3b p  14 1.4   2  2  pb   pb   fb   fb
-    xmp0a p 160 10    8  1  npa  vptp vdd  vdd
-    xmp0b p 160 10    8  1  npb  vptp vdd  vdd
+    xmp0a p 160 10    8  2  npa  vptp vdd  vdd
+    xmp0b p 160 10    8  2  npb  vptp vdd  vdd
     xmp1a p  40 4     2  1  sa15 vlc  npa  vdd
     xmp1b p  40 4     2  1  sb15 vlc  npb  vdd
-    xmra  n 160 8     8  1  ba   ba   pa   pa
-    xmrb  n 160 8     8  1  bb   bb   pb   pb
+    xmra  n 160 8     8  2  ba   ba   pa   pa
+    xmrb  n 160 8     8  2  bb   bb   pb   pb
 }
 
 # the slope multiplexers: a binary tree of w 1 l 0.5 switches from the 16 string taps to the gate
@@ -66,31 +66,26 @@ set base_length 335
 set step_length 5
 set step_width 2
 
-# floorplan, bottom row first. a group is {kind body direction units}: kind p or n is a ring of
-# transistors, iso a deep n-well whose p-wells are split by "|", divider and string a half's
-# passives; direction says whether its wires run to the channel above or the one below
-set floorplan [list \
-    [list \
-        {n vss up {dummy xmf4a xmk4 xmf4b xmq1 dummy}} \
-        {n vss up {xmka xmka xmkb xmkb xmpdo xmpdk}} \
-        {iso vdd up {dummy xm9a | xm9b dummy}}] \
-    [list \
-        {p vdd down {dummy xmf0a xmk0 xmf0b xmq0 dummy}} \
-        {p vdd down {dummy xmf1a xmf1b xmk1 xmf1b xmf1a dummy}} \
-        {p fa down {dummy xmf2a xmf3a xmf3a xmf2a dummy}} \
-        {p fb down {dummy xmf2b xmf3b xmf3b xmf2b dummy}}] \
-    [list \
-        {p vdd up {dummy xmp0a xmp0b dummy}} \
-        {p vdd up {xmp1a xmp1b}} \
-        {iso vdd up {dummy xmra | xmrb dummy}}] \
-    [list \
-        {divider a down} \
-        {divider b down} \
-        {string a up} \
-        {string b up}] \
-    [list \
-        [list p sa15 down $mux(a)] \
-        [list p sb15 down $mux(b)]] \
+# floorplan, bottom row first, in two stacks either side of the spines: transistors on the left,
+# the halves' passives and multiplexers on the right, where the block meets the ptat block. a
+# group is {kind body direction units}: kind p or n is a ring of transistors, iso a deep n-well
+# whose p-wells are split by "|", divider and string a half's passives; direction says whether
+# its wires run to the channel above the row or the one below
+set floorplan(left) {
+    {{n vss up {dummy xmf4a xmk4 xmf4b xmq1 dummy}}}
+    {{n vss down {xmka xmka xmkb xmkb xmpdo xmpdk}}}
+    {{p vdd up {dummy xmf0a xmk0 xmf0b xmq0 dummy}} {p fa up {dummy xmf2a xmf3a xmf3a xmf2a dummy}}}
+    {{p vdd down {dummy xmf1a xmf1b xmk1 xmf1b xmf1a dummy}}}
+    {{p vdd up {xmp1a xmp1b}} {p fb up {dummy xmf2b xmf3b xmf3b xmf2b dummy}}}
+    {{p vdd down {dummy xmp0a xmp0b dummy}}}
+    {{p vdd up {dummy xmp0b xmp0a dummy}}}
+    {{iso vdd down {dummy xmra | xmrb dummy}}}
+    {{iso vdd up {dummy xmrb | xmra dummy}}}
+}
+set floorplan(right) [list \
+    {{iso vdd up {dummy xm9a | xm9b dummy}}} \
+    {{divider a down} {divider b down} {string a up} {string b up}} \
+    [list [list p sa15 down $mux(a)] [list p sb15 down $mux(b)]] \
 ]
 
 set grid 0.005
@@ -632,35 +627,35 @@ foreach {name kind w l nf count d g s b} $devices {
     set used($name) 0
 }
 
-# rows are drawn in cells of their own, each from y 0, and stacked once their channels are known
-set row_cells {}
-set row_widths {}
-set row_heights {}
-set row_stub_lists {}
-for {set row_index 0} {$row_index < [llength $floorplan]} {incr row_index} {
-    set row [lindex $floorplan $row_index]
-    set cell load_row$row_index
-    set edit_cell $cell
-    load $cell
-    set row_stubs {}
-    set row_half 0
-    set width 0
-    foreach group $row {
-        lassign [group_size $group] gw gh
-        set row_half [expr {max($row_half, $gh)}]
-        set width [expr {$width + $gw + $group_gap}]
+# rows are drawn in cells of their own, each from y 0 and ending at x 0, and stacked once their
+# channels are known
+foreach stack {left right} {
+    set rows($stack) [llength $floorplan($stack)]
+    for {set row_index 0} {$row_index < $rows($stack)} {incr row_index} {
+        set row [lindex $floorplan($stack) $row_index]
+        set cell load_$stack$row_index
+        set edit_cell $cell
+        load $cell
+        set row_stubs {}
+        set row_half 0
+        set width 0
+        foreach group $row {
+            lassign [group_size $group] gw gh
+            set row_half [expr {max($row_half, $gh)}]
+            set width [expr {$width + $gw + $group_gap}]
+        }
+        set width [expr {$width - $group_gap}]
+        set row_x [expr {-$width}]
+        set row_cy [expr {$row_half + 2.5}]
+        foreach group $row {
+            draw_group $group $row_x $row_cy
+            set row_x [expr {$row_x + [lindex [group_size $group] 0] + $group_gap}]
+        }
+        set row_cell($stack,$row_index) $cell
+        set row_width($stack,$row_index) $width
+        set row_height($stack,$row_index) [expr {2 * $row_half + 5.0}]
+        set row_stub_list($stack,$row_index) $row_stubs
     }
-    set width [expr {$width - $group_gap}]
-    set row_x [expr {-$width}]
-    set row_cy [expr {$row_half + 2.5}]
-    foreach group $row {
-        draw_group $group $row_x $row_cy
-        set row_x [expr {$row_x + [lindex [group_size $group] 0] + $group_gap}]
-    }
-    lappend row_cells $cell
-    lappend row_widths $width
-    lappend row_heights [expr {2 * $row_half + 5.0}]
-    lappend row_stub_lists $row_stubs
 }
 
 foreach name [array names used] {
@@ -668,24 +663,24 @@ foreach name [array names used] {
     if {$used($name) != $count} { error "$name placed $used($name) times, table says $count" }
 }
 
-# channels: the one above row r takes its up wires and the down wires of row r + 1
-set rows [llength $floorplan]
-set nets_in {}
-for {set r 0} {$r < $rows} {incr r} {
-    set channel_nets($r) {}
-    set channel_stubs($r) {}
-}
-for {set r 0} {$r < $rows} {incr r} {
-    foreach st [lindex $row_stub_lists $r] {
-        lassign $st net x y dir
-        set c [expr {$dir eq "up" ? $r : $r - 1}]
-        if {$c < 0 || ($c == $rows - 1)} { error "row $r: wire of $net has no channel" }
-        lappend channel_stubs($c) [list $net $x $y $r]
-        if {[lsearch $channel_nets($c) $net] < 0} { lappend channel_nets($c) $net }
+# channels: channel c of a stack lies above its row c (channel -1 below its first row), and takes
+# the up wires of row c and the down wires of row c + 1
+foreach stack {left right} {
+    for {set c -1} {$c < $rows($stack)} {incr c} {
+        set channel_nets($stack,$c) {}
+        set channel_stubs($stack,$c) {}
+    }
+    for {set r 0} {$r < $rows($stack)} {incr r} {
+        foreach st $row_stub_list($stack,$r) {
+            lassign $st net x y dir
+            set c [expr {$dir eq "up" ? $r : $r - 1}]
+            lappend channel_stubs($stack,$c) [list $net $x $y $r]
+            if {[lsearch $channel_nets($stack,$c) $net] < 0} { lappend channel_nets($stack,$c) $net }
+        }
     }
 }
-foreach c [array names channel_nets] {
-    foreach net $channel_nets($c) { incr channels_of($net) }
+foreach key [array names channel_nets] {
+    foreach net $channel_nets($key) { incr channels_of($net) }
 }
 set spine_nets {}
 foreach net [lsort [array names channels_of]] {
@@ -694,25 +689,104 @@ foreach net [lsort [array names channels_of]] {
 foreach port $ports {
     if {[lsearch $spine_nets $port] < 0} { lappend spine_nets $port }
 }
-set left 0
-foreach width $row_widths { set left [expr {min($left, -$width)}] }
-set xs [expr {$left - 2.0}]
+
+# spines in a band between the stacks; rows of the left stack end at its left side, those of the
+# right stack at one x past the widest of them
+set xs 2.0
 foreach net $spine_nets {
     set spine($net) $xs
-    set xs [expr {$xs - $pitch_track}]
+    set xs [expr {$xs + $pitch_track}]
 }
-set block_left [expr {$xs - 1.0}]
+set right_width 0
+for {set r 0} {$r < $rows(right)} {incr r} { set right_width [expr {max($right_width, $row_width(right,$r))}] }
+set row_end(left) -2.0
+set row_end(right) [expr {$xs + 2.0 + $right_width}]
+
+# where a down wire of a row meets an up wire of the row below at the same x, the net from below
+# must take the lower track; the nets wired from both rows are ordered to suit, and a row whose
+# meetings allow no order is moved away from the band a quarter micron at a time
+proc order_nets {nets edges} {
+    set order {}
+    foreach net $nets { set deg($net) 0 }
+    foreach e $edges { incr deg([lindex $e 1]) }
+    set ready {}
+    foreach net $nets { if {$deg($net) == 0} { lappend ready $net } }
+    while {[llength $ready] > 0} {
+        set net [lindex $ready 0]
+        set ready [lrange $ready 1 end]
+        lappend order $net
+        foreach e $edges {
+            if {[lindex $e 0] eq $net} {
+                set next [lindex $e 1]
+                incr deg($next) -1
+                if {$deg($next) == 0} { lappend ready $next }
+            }
+        }
+    }
+    if {[llength $order] < [llength $nets]} { return "" }
+    return $order
+}
+
+foreach stack {left right} {
+    set away [expr {$stack eq "left" ? -0.25 : 0.25}]
+    set row_dx($stack,0) 0.0
+    for {set c -1} {$c < $rows($stack)} {incr c} {
+        set r [expr {$c + 1}]
+        set below {}
+        set above {}
+        set from_below {}
+        set from_above {}
+        foreach st $channel_stubs($stack,$c) {
+            lassign $st net x y from
+            if {$from == $r} {
+                lappend above [list $net $x]
+                lappend from_above $net
+            } else {
+                lappend below [list $net [expr {$x + $row_dx($stack,$c)}]]
+                lappend from_below $net
+            }
+        }
+        set both {}
+        foreach net [lsort -unique $from_below] {
+            if {[lsearch $from_above $net] >= 0} { lappend both $net }
+        }
+        set dx 0.0
+        while 1 {
+            set edges {}
+            foreach up $above {
+                foreach down $below {
+                    lassign $up net_up x_up
+                    lassign $down net_down x_down
+                    if {$net_up ne $net_down && abs($x_up + $dx - $x_down) < 0.75} {
+                        lappend edges [list $net_down $net_up]
+                    }
+                }
+            }
+            set inner {}
+            foreach e [lsort -unique $edges] {
+                if {[lsearch $both [lindex $e 0]] >= 0 && [lsearch $both [lindex $e 1]] >= 0} { lappend inner $e }
+            }
+            set order [order_nets $both $inner]
+            if {[llength $both] == 0 || $order ne ""} break
+            set dx [expr {$dx + $away}]
+            if {abs($dx) > 20} { error "$stack row $r: no offset clears the row below" }
+        }
+        set both_order($stack,$c) $order
+        if {$r < $rows($stack)} { set row_dx($stack,$r) $dx }
+    }
+}
+proc global_x {stack r x} { return [expr {$::row_end($stack) + $::row_dx($stack,$r) + $x}] }
 
 # tracks: left-edge packing of each net's span; nets whose wires come only from below go lowest,
 # so that a wire from above never crosses one from below at the same x
-proc pack {c} {
+proc pack {stack c} {
     set spans {}
-    foreach net $::channel_nets($c) {
+    foreach net $::channel_nets($stack,$c) {
         set xs {}
         set from {}
-        foreach st $::channel_stubs($c) {
+        foreach st $::channel_stubs($stack,$c) {
             if {[lindex $st 0] eq $net} {
-                lappend xs [lindex $st 1]
+                lappend xs [global_x $stack [lindex $st 3] [lindex $st 1]]
                 lappend from [lindex $st 3]
             }
         }
@@ -723,6 +797,17 @@ proc pack {c} {
     set tracks {}
     set placed {}
     foreach rank {0 1 2} {
+        if {$rank == 1} {
+            foreach net $::both_order($stack,$c) {
+                foreach span $spans {
+                    if {[lindex $span 0] eq $net} {
+                        lappend placed [list $net [llength $tracks] [lindex $span 1] [lindex $span 2]]
+                        lappend tracks [lindex $span 2]
+                    }
+                }
+            }
+            continue
+        }
         set rank_tracks {}
         foreach span [lsort -real -index 1 $spans] {
             lassign $span net xl xr rk
@@ -737,47 +822,90 @@ proc pack {c} {
     return [list [llength $tracks] $placed]
 }
 
+# heights of each stack's rows and tracks from its own bottom
+foreach stack {left right} {
+    set y 0.0
+    set tracks($stack) {}
+    for {set c -1} {$c < $rows($stack)} {incr c} {
+        if {$c >= 0} {
+            set row_y($stack,$c) $y
+            set y [expr {$y + $row_height($stack,$c)}]
+        }
+        if {[llength $channel_nets($stack,$c)] > 0} {
+            lassign [pack $stack $c] count placed
+            set y0 [expr {$y + 1.0}]
+            foreach p $placed {
+                lassign $p net t xl xr
+                set ty($stack,$c,$net) [expr {$y0 + $t * $pitch_track}]
+                lappend tracks($stack) [list $net $ty($stack,$c,$net) $xl $xr]
+            }
+            set y [expr {$y0 + $count * $pitch_track + 1.0}]
+        } elseif {$c >= 0} {
+            set y [expr {$y + $row_gap}]
+        }
+    }
+    set stack_height($stack) $y
+}
+
+# the right stack is raised until no track of its own meets one of the left stack in the band
+set lift 0.0
+while 1 {
+    set clash 0
+    foreach tl $tracks(left) {
+        lassign $tl net_l y_l xl_l xr_l
+        foreach tr $tracks(right) {
+            lassign $tr net_r y_r xl_r xr_r
+            if {$net_l ne $net_r && abs($y_l - $y_r - $lift) < 0.8 && $xl_r < $xr_l + 0.8} { set clash 1; break }
+        }
+        if {$clash} break
+    }
+    if {!$clash} break
+    set lift [expr {$lift + 0.5}]
+    if {$lift > 200} { error "no height for the right stack" }
+}
+set stack_y(left) 0.0
+set stack_y(right) $lift
+
 set edit_cell twila_load
 load twila_load
-set y 0.0
 set all_tracks {}
-for {set r 0} {$r < $rows} {incr r} {
-    set row_y($r) $y
-    place_cell [lindex $row_cells $r] 0 $y
-    set y [expr {$y + [lindex $row_heights $r]}]
-    if {[llength $channel_nets($r)] > 0} {
-        lassign [pack $r] count placed
-        set y0 [expr {$y + 1.0}]
-        foreach p $placed {
-            lassign $p net t xl xr
-            set ty($r,$net) [expr {$y0 + $t * $pitch_track}]
-            lappend all_tracks [list $net $ty($r,$net) $xl $xr]
-        }
-        set y [expr {$y0 + $count * $pitch_track + 1.0}]
-    } else {
-        set y [expr {$y + $row_gap}]
+foreach stack {left right} {
+    for {set r 0} {$r < $rows($stack)} {incr r} {
+        set row_y($stack,$r) [expr {$row_y($stack,$r) + $stack_y($stack)}]
+        place_cell $row_cell($stack,$r) [global_x $stack $r 0] $row_y($stack,$r)
     }
+    foreach t $tracks($stack) {
+        lassign $t net yt xl xr
+        lappend all_tracks [list $net [expr {$yt + $stack_y($stack)}] $xl $xr]
+    }
+    foreach key [array names ty $stack,*] { set ty($key) [expr {$ty($key) + $stack_y($stack)}] }
 }
-set block_top $y
 
 # stubs, then a check that no two wires of different nets share an x in a channel
-for {set c 0} {$c < $rows} {incr c} {
-    set drawn {}
-    foreach st $channel_stubs($c) {
-        lassign $st net sx sy r
-        set gy [expr {$row_y($r) + $sy}]
-        set yt $ty($c,$net)
-        set lo [expr {min($gy, $yt)}]
-        set hi [expr {max($gy, $yt)}]
-        foreach other $drawn {
-            lassign $other onet ox olo ohi
-            if {$onet ne $net && abs($ox - $sx) < 0.7 && $lo < $ohi + 0.3 && $olo < $hi + 0.3} {
-                error "channel $c: wires of $net and $onet cross at x $sx"
+foreach stack {left right} {
+    for {set c -1} {$c < $rows($stack)} {incr c} {
+        set drawn {}
+        foreach st $channel_stubs($stack,$c) {
+            lassign $st net sx sy r
+            set sx [global_x $stack $r $sx]
+            set gy [expr {$row_y($stack,$r) + $sy}]
+            set yt $ty($stack,$c,$net)
+            set lo [expr {min($gy, $yt)}]
+            set hi [expr {max($gy, $yt)}]
+            foreach other $drawn {
+                lassign $other onet ox olo ohi
+                if {$onet ne $net && abs($ox - $sx) < 0.7 && $lo < $ohi + 0.3 && $olo < $hi + 0.3} {
+                    error "$stack channel $c: wires of $net and $onet cross at x $sx"
+                }
+                # two wires of one net closer than the m3 spacing are joined at their track
+                if {$onet eq $net && abs($ox - $sx) < 0.7} {
+                    rect m3 [expr {min($ox, $sx) - 0.2}] [expr {$yt - 0.2}] [expr {max($ox, $sx) + 0.2}] [expr {$yt + 0.2}]
+                }
             }
+            lappend drawn [list $net $sx $lo $hi]
+            rect m3 [expr {$sx - 0.2}] [expr {$lo - 0.2}] [expr {$sx + 0.2}] [expr {$hi + 0.2}]
+            rect via3 [expr {$sx - 0.16}] [expr {$yt - 0.16}] [expr {$sx + 0.16}] [expr {$yt + 0.16}]
         }
-        lappend drawn [list $net $sx $lo $hi]
-        rect m3 [expr {$sx - 0.2}] [expr {$lo - 0.2}] [expr {$sx + 0.2}] [expr {$hi + 0.2}]
-        rect via3 [expr {$sx - 0.16}] [expr {$yt - 0.16}] [expr {$sx + 0.16}] [expr {$yt + 0.16}]
     }
 }
 
