@@ -30,7 +30,9 @@ DESIGN_SLOPE = 0.5
 I_REF = 5e-6
 AREA_RATIO = 24
 
-VTH = "@m.xload.xm9a.msky130_fd_pr__nfet_g5v0d10v5[vth]"
+# threshold of a copy of the lower load device at its terminal voltages, since a drawn block's
+# extracted devices have no names to probe
+VTH = "@m.xvth.msky130_fd_pr__nfet_g5v0d10v5[vth]"
 
 
 class ModelError(RuntimeError):
@@ -77,6 +79,9 @@ def block_deck(temp):
         "xptat vdd 0 vptp vptpc vbgp 0 vdd twila_ptat",
         "xdiff vdd 0 pin ibias dout vbpc vptpc vbgp g0 g0b g1 g1b g2 g2b g3 g3b 0 vdd ibg twila_diff",
         "xload vdd 0 lout ibg vbpc vptp vptpc vlc s0 s0b s1 s1b s2 s2b s3 s3b 0 vdd twila_load",
+        "evthd vthd 0 xload.mid 0 1",
+        "evthg vthg 0 xload.ga 0 1",
+        "xvth vthd vthg 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=4 ad=4 as=4 pd=9 ps=9",
         f"ipin 0 pin {pwl(BLOCK_CURRENTS)}",
         f"vdout dout 0 {pwl(holds)}",
         f"vlout lout 0 {pwl(BLOCK_VOLTAGES)}",

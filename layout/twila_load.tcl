@@ -265,7 +265,8 @@ proc draw_stripe {kind x y1 y2} {
     rect $contact [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
 }
 
-# sized units with nets; a dummy is one shorted finger of its neighbour's width and length
+# sized units with nets; a dummy is one finger of its neighbour's width and length, shorted to
+# the neighbour's body
 proc group_units {names body {tally 0}} {
     set units {}
     for {set i 0} {$i < [llength $names]} {incr i} {
@@ -275,8 +276,8 @@ proc group_units {names body {tally 0}} {
         } elseif {$name eq "dummy"} {
             set next [lindex $names [expr {$i + 1}]]
             if {$next eq "" || $next eq "dummy" || $next eq "|"} { set next [lindex $names [expr {$i - 1}]] }
-            lassign $::dev($next) kind w l nf
-            lappend units [list [list $kind [expr {double($w) / $nf}] $l 1] [list $body $body $body $body] dummy]
+            lassign $::dev($next) kind w l nf count d g s b
+            lappend units [list [list $kind [expr {double($w) / $nf}] $l 1] [list $b $b $b $b] dummy]
         } else {
             lassign $::dev($name) kind w l nf count d g s b
             if {$nf % $count != 0} { error "$name: $nf fingers do not split into $count instances" }
