@@ -24,12 +24,12 @@ set devices {
     xmf3a p  14 1.4   2  2  pa   pa   fa   fa
     xmf2b p  14 1.4   2  2  qb   tb   fb   fb
     xmf3b p  14 1.4   2  2  pb   pb   fb   fb
-    xmp0a p 160 10    8  2  npa  vptp vdd  vdd
-    xmp0b p 160 10    8  2  npb  vptp vdd  vdd
+    xmp0a p 160 10    2  2  npa  vptp vdd  vdd
+    xmp0b p 160 10    2  2  npb  vptp vdd  vdd
     xmp1a p  40 4     2  1  sa15 vlc  npa  vdd
     xmp1b p  40 4     2  1  sb15 vlc  npb  vdd
-    xmra  n 160 8     8  2  ba   ba   pa   pa
-    xmrb  n 160 8     8  2  bb   bb   pb   pb
+    xmra  n 160 8     4  4  ba   ba   pa   pa
+    xmrb  n 160 8     4  4  bb   bb   pb   pb
 }
 
 # the slope multiplexers: a binary tree of w 1 l 0.5 switches from the 16 string taps to the gate
@@ -72,15 +72,14 @@ set step_width 2
 # whose p-wells are split by "|", divider and string a half's passives; direction says whether
 # its wires run to the channel above the row or the one below
 set floorplan(left) {
-    {{n vss up {dummy xmf4a xmk4 xmf4b xmq1 dummy}}}
-    {{n vss down {xmka xmka xmkb xmkb xmpdo xmpdk}}}
+    {{n vss up {dummy xmf4a xmk4 xmf4b dummy}}}
+    {{n vss down {xmka xmka xmkb xmkb xmq1 xmpdo xmpdk}}}
     {{p vdd up {dummy xmf0a xmk0 xmf0b xmq0 dummy}} {p fa up {dummy xmf2a xmf3a xmf3a xmf2a dummy}}}
     {{p vdd down {dummy xmf1a xmf1b xmk1 xmf1b xmf1a dummy}}}
     {{p vdd up {xmp1a xmp1b}} {p fb up {dummy xmf2b xmf3b xmf3b xmf2b dummy}}}
-    {{p vdd down {dummy xmp0a xmp0b dummy}}}
-    {{p vdd up {dummy xmp0b xmp0a dummy}}}
-    {{iso vdd down {dummy xmra | xmrb dummy}}}
-    {{iso vdd up {dummy xmrb | xmra dummy}}}
+    {{p vdd down {dummy xmp0a xmp0b xmp0b xmp0a dummy}}}
+    {{iso vdd up {dummy xmra xmra | xmrb xmrb dummy}}}
+    {{iso vdd down {dummy xmrb xmrb | xmra xmra dummy}}}
 }
 set floorplan(right) [list \
     {{iso vdd up {dummy xm9a | xm9b dummy}}} \
@@ -181,7 +180,6 @@ proc draw_mos {unit x1 cy nets} {
     set x2 [expr {$x1 + $slot}]
     set cx [expr {($x1 + $x2) / 2}]
     place_cell [unit_cell $kind $w $l $nf] $cx $cy
-    lappend ::device_area [expr {$w * $l}]
 
     set strap [expr {$wf < 1.5 ? 0.26 : 0.4}]
     set ys [expr {$cy + $wf / 4}]
@@ -573,29 +571,35 @@ proc draw_group {group x1 cy} {
     set unit_kind [expr {$kind eq "iso" ? "n" : $kind}]
     set x [expr {$x1 + ($kind eq "iso" ? 2.5 : 0) + $::ring_margin + 0.5}]
     set wells {}
+    set stripes {}
     set start $x
     set well_body ""
     set bounds {}
     foreach u $units {
         if {$u eq "|"} {
             lappend wells [list $start $x $well_body]
+            lappend stripes {*}[lrange $bounds 0 end-1]
             set x [expr {$x + 2 * $::ring_margin + 1.0 + $::iso_gap}]
             set start $x
             set bounds {}
             continue
         }
         lassign $u unit nets name
-        if {$name ne "dummy"} { set well_body [lindex $nets 3] }
+        if {$name ne "dummy"} {
+            set well_body [lindex $nets 3]
+            lappend ::device_area [expr {[lindex $unit 1] * [lindex $unit 2]}]
+        }
         draw_mos $unit $x $cy $nets
         set x [expr {$x + [lindex [mos_size $unit] 0]}]
         lappend bounds $x
     }
     lappend wells [list $start $x $well_body]
+    lappend stripes {*}[lrange $bounds 0 end-1]
     if {$kind ne "iso"} { set wells [list [list $start $x $body]] }
     set y1 [expr {$cy - $half - 0.5}]
     set y2 [expr {$cy + $half + 0.5}]
     if {2 * ($half - 1.1) > 24} {
-        foreach xb [lrange $bounds 0 end-1] { draw_stripe $unit_kind $xb $y1 $y2 }
+        foreach xb $stripes { draw_stripe $unit_kind $xb $y1 $y2 }
     }
     foreach well $wells {
         lassign $well xa xb net
@@ -848,24 +852,33 @@ foreach stack {left right} {
     set stack_height($stack) $y
 }
 
-# the right stack is raised until no track of its own meets one of the left stack in the band
-set lift 0.0
-while 1 {
+# one stack is raised until no track of its own meets one of the other stack in the band; the
+# shorter one is tried first, since raising it costs no height
+set slack [expr {$stack_height(right) - $stack_height(left)}]
+set shifts {}
+for {set k 0} {$k <= 400} {incr k} {
+    set step [expr {$k * 0.5}]
+    if {$slack > 0 && $step <= $slack} { lappend shifts [list $step 0.0] }
+    if {$slack < 0 && $step <= -$slack} { lappend shifts [list 0.0 $step] }
+}
+for {set k 0} {$k <= 400} {incr k} { lappend shifts [list 0.0 [expr {$k * 0.5}]] [list [expr {$k * 0.5}] 0.0] }
+set found 0
+foreach shift $shifts {
+    lassign $shift lift_left lift_right
     set clash 0
     foreach tl $tracks(left) {
         lassign $tl net_l y_l xl_l xr_l
         foreach tr $tracks(right) {
             lassign $tr net_r y_r xl_r xr_r
-            if {$net_l ne $net_r && abs($y_l - $y_r - $lift) < 0.8 && $xl_r < $xr_l + 0.8} { set clash 1; break }
+            if {$net_l ne $net_r && abs($y_l + $lift_left - $y_r - $lift_right) < 0.8 && $xl_r < $xr_l + 0.8} { set clash 1; break }
         }
         if {$clash} break
     }
-    if {!$clash} break
-    set lift [expr {$lift + 0.5}]
-    if {$lift > 200} { error "no height for the right stack" }
+    if {!$clash} { set found 1; break }
 }
-set stack_y(left) 0.0
-set stack_y(right) $lift
+if {!$found} { error "no heights for the two stacks" }
+set stack_y(left) $lift_left
+set stack_y(right) $lift_right
 
 set edit_cell twila_load
 load twila_load
