@@ -493,13 +493,16 @@ proc draw_string {half x1 cy} {
 
     set xs [expr {$xb + 3.0}]
     set fan [expr {$xs + $::step_width / 2 + 1.5}]
-    set step_pitch [expr {$::step_length + 2 * 2.08 + 0.24}]
+    # heads of neighbouring steps 0.24 apart, so their implants merge
+    set y [expr {$top + 1.0}]
     for {set k 1} {$k <= 15} {incr k} {
-        set ys [expr {$top - ($k - 1) * $step_pitch - $::step_length / 2.0 - 1.0}]
-        place_cell [unit_cell r $::step_width $::step_length 1] $xs $ys
-        lappend ::device_area [expr {$::step_width * $::step_length}]
-        set y_end($k) [expr {$ys - $::step_length / 2.0 - 1.0}]
-        set y_start($k) [expr {$ys + $::step_length / 2.0 + 1.0}]
+        set length $::step_length
+        set ys [expr {$y - 1.0 - $length / 2.0 - 1.0}]
+        place_cell [unit_cell r $::step_width $length 1] $xs $ys
+        lappend ::device_area [expr {$::step_width * $length}]
+        set y_end($k) [expr {$ys - $length / 2.0 - 1.0}]
+        set y_start($k) [expr {$ys + $length / 2.0 + 1.0}]
+        set y [expr {$y - $length - 2 * 2.08 - 0.24}]
     }
 
     # sa0 joins the base's top to the first step
