@@ -1,24 +1,26 @@
 # run from the project root by make layout after every block's script; writes build/layout/twila.gds
 # and its abstract build/layout/twila.lef
 
-# instances: name, cell, row, and the nets on the cell's ports in the subcircuit's order
+# instances: name, cell, row, orientation, placement, and the nets on the cell's ports in order.
+# A placement of "-" follows the row's last block; a triple sets the block's own mark under
+# another block's mark, so that pairs that cancel temperature sit together
 set instances {
-    xload  twila_load  top {vdd vss out ibg vbpc vptp vptpc vlc s0 s0b s1 s1b s2 s2b s3 s3b pdh pdhb}
-    xatest twila_atest top {vdd vss out atest vptp vlc sp spb si sib s0 s0b s1 s1b s2 s2b s3 s3b pdh pdhb}
-    xptat  twila_ptat  top {vdd vss vptp vptpc vbgp pdh pdhb}
-    xdiff  twila_diff  top {vdd vss pin ibias out vbpc vptpc vbgp g0 g0b g1 g1b g2 g2b g3 g3b pdh pdhb ibg}
-    xvddl  twila_vddl  bottom {vdd vss vddl vddl_absent vddl_present}
-    xshg0  twila_shift bottom {vdd vss vddl gain0 g0 g0b vddl_absent vddl_present}
-    xshg1  twila_shift bottom {vdd vss vddl gain1 g1 g1b vddl_absent vddl_present}
-    xshg2  twila_shift bottom {vdd vss vddl gain2 g2 g2b vddl_absent vddl_present}
-    xshg3  twila_shift bottom {vdd vss vddl gain3 g3 g3b vddl_absent vddl_present}
-    xshpd  twila_shift bottom {vdd vss vddl pd pdh pdhb vddl_absent vddl_present}
-    xshs0  twila_shift bottom {vdd vss vddl slope0 s0 s0b vddl_absent vddl_present}
-    xshs1  twila_shift bottom {vdd vss vddl slope1 s1 s1b vddl_absent vddl_present}
-    xshs2  twila_shift bottom {vdd vss vddl slope2 s2 s2b vddl_absent vddl_present}
-    xshs3  twila_shift bottom {vdd vss vddl slope3 s3 s3b vddl_absent vddl_present}
-    xshp   twila_shift bottom {vdd vss vddl sel_ptat sp spb vddl_absent vddl_present}
-    xshi   twila_shift bottom {vdd vss vddl sel_idiff si sib vddl_absent vddl_present}
+    xdiff  twila_diff  middle 0   -                            {vdd vss pin ibias out vbpc vptpc vbgp g0 g0b g1 g1b g2 g2b g3 g3b pdh pdhb ibg}
+    xptat  twila_ptat  lower  180 {pnp_array xdiff q1q2_array} {vdd vss vptp vptpc vbgp pdh pdhb}
+    xatest twila_atest lower  180 -                            {vdd vss out atest vptp vlc sp spb si sib s0 s0b s1 s1b s2 s2b s3 s3b pdh pdhb}
+    xload  twila_load  lower  180 -                            {vdd vss out ibg vbpc vptp vptpc vlc s0 s0b s1 s1b s2 s2b s3 s3b pdh pdhb}
+    xvddl  twila_vddl  upper  0   -                            {vdd vss vddl vddl_absent vddl_present}
+    xshg0  twila_shift upper  0   -                            {vdd vss vddl gain0 g0 g0b vddl_absent vddl_present}
+    xshg1  twila_shift upper  0   -                            {vdd vss vddl gain1 g1 g1b vddl_absent vddl_present}
+    xshg2  twila_shift upper  0   -                            {vdd vss vddl gain2 g2 g2b vddl_absent vddl_present}
+    xshg3  twila_shift upper  0   -                            {vdd vss vddl gain3 g3 g3b vddl_absent vddl_present}
+    xshpd  twila_shift upper  0   -                            {vdd vss vddl pd pdh pdhb vddl_absent vddl_present}
+    xshs0  twila_shift upper  0   -                            {vdd vss vddl slope0 s0 s0b vddl_absent vddl_present}
+    xshs1  twila_shift upper  0   -                            {vdd vss vddl slope1 s1 s1b vddl_absent vddl_present}
+    xshs2  twila_shift upper  0   -                            {vdd vss vddl slope2 s2 s2b vddl_absent vddl_present}
+    xshs3  twila_shift upper  0   -                            {vdd vss vddl slope3 s3 s3b vddl_absent vddl_present}
+    xshp   twila_shift upper  0   -                            {vdd vss vddl sel_ptat sp spb vddl_absent vddl_present}
+    xshi   twila_shift upper  0   -                            {vdd vss vddl sel_idiff si sib vddl_absent vddl_present}
 }
 
 # the cells' port orders, as in their subcircuits
@@ -85,56 +87,71 @@ foreach cell [dict keys $cell_ports] {
     set pins($cell) [read_pins $cell]
 }
 
-# upper row: the blocks with their pins' lower ends on y = 0, facing down into the channel
-set placed {}
-set x 0.0
-foreach {inst cell row nets} $instances {
+# a cell's point in the macro, for an instance at (dx, dy) in one of four orientations
+proc place_point {orient dx dy x y} {
+    switch $orient {
+        0   { return [list [expr {$dx + $x}] [expr {$dy + $y}]] }
+        180 { return [list [expr {$dx - $x}] [expr {$dy - $y}]] }
+        v   { return [list [expr {$dx + $x}] [expr {$dy - $y}]] }
+        h   { return [list [expr {$dx - $x}] [expr {$dy + $y}]] }
+    }
+    error "orientation $orient is not drawn"
+}
+proc place_box {orient dx dy box} {
+    lassign $box x1 y1 x2 y2
+    lassign [place_point $orient $dx $dy $x1 $y1] ax ay
+    lassign [place_point $orient $dx $dy $x2 $y2] bx by
+    return [list [expr {min($ax, $bx)}] [expr {min($ay, $by)}] [expr {max($ax, $bx)}] [expr {max($ay, $by)}]]
+}
+proc mark_of {cell name} {
+    set f [open build/layout/$cell.marks]
+    set found {}
+    while {[gets $f line] >= 0} {
+        if {[lindex $line 0] eq $name} { set found [lrange $line 1 2] }
+    }
+    close $f
+    if {$found eq ""} { error "$cell has no mark $name" }
+    return $found
+}
+proc mark {inst name} {
+    lassign $::origin($inst) orient dx dy
+    lassign [mark_of $::cell_of($inst) $name] x y
+    return [place_point $orient $dx $dy $x $y]
+}
+
+foreach {inst cell row orient at nets} $instances {
     set cell_of($inst) $cell
 }
-foreach {inst cell row nets} $instances {
-    if {$row ne "top"} continue
-    lassign $bbox($cell) bx1 by1 bx2 by2
-    set ymin 1e9
-    dict for {net r} $pins($cell) { set ymin [expr {min($ymin, [lindex $r 1])}] }
-    set dx [expr {$x - $bx1}]
-    set dy [expr {-$ymin}]
-    box values [iu $dx] [iu $dy] [iu $dx] [iu $dy]
-    getcell $cell 0 child 0 0
-    identify $inst
-    lappend placed [list $inst $cell $dx $dy 1]
-    set origin($inst) [list $dx $dy 1]
-    set x [expr {$x + ($bx2 - $bx1) + $block_gap}]
-}
-set right_edge [expr {$x - $block_gap}]
 
-# pin ends in macro coordinates, the upper row's
-set stubs {}
-set taken {}
-foreach {inst cell row nets} $instances {
-    if {$row ne "top"} continue
-    lassign $origin($inst) dx dy
-    foreach port [dict get $cell_ports $cell] net $nets {
-        lassign [dict get $pins($cell) $port] x1 y1 x2 y2
-        lappend stubs [list $net [expr {$x1 + $dx}] [expr {$x2 + $dx}] [expr {$y1 + $dy}] top]
-        lappend taken [expr {($x1 + $x2) / 2 + $dx}]
+# three rows around two channels of metal4 tracks, one track a net: the middle row's pins end on
+# y = 0 facing down into the main channel, the lower row's on its lower edge facing up, and the
+# upper row (the shifters) faces down into a channel of its own above the middle row; nets in
+# both channels run between them on metal3 risers in a column left of the middle row
+proc row_nets {rows} {
+    set found {}
+    foreach {inst cell row orient at nets} $::instances {
+        if {$row ni $rows} continue
+        foreach net $nets { if {[lsearch $found $net] < 0} { lappend found $net } }
     }
+    return [lsort $found]
 }
+set main_nets [row_nets {middle lower}]
+set upper_nets [row_nets {upper}]
+set riser_nets {}
+foreach net $upper_nets {
+    if {[lsearch $main_nets $net] >= 0} { lappend riser_nets $net }
+}
+# supply tracks are wide, to keep the drop between the blocks' grounds under a millivolt
+proc track_width {net} { return [expr {$net in {vdd vss} ? 4.0 : 0.4}] }
+set ytrack -1.8
+foreach net $main_nets {
+    set w [track_width $net]
+    set track(main,$net) [expr {$ytrack - $w / 2}]
+    set ytrack [expr {$ytrack - $w - $pitch_track + 0.4}]
+}
+set channel_bottom [expr {$ytrack - 1.4}]
 
-# channel: one metal4 track a net, below the upper row
-set nets_all {}
-foreach {inst cell row nets} $instances {
-    foreach net $nets { if {[lsearch $nets_all $net] < 0} { lappend nets_all $net } }
-}
-set nets_all [lsort $nets_all]
-set ytrack -2.0
-foreach net $nets_all {
-    set track($net) $ytrack
-    set ytrack [expr {$ytrack - $pitch_track}]
-}
-set channel_bottom [expr {$ytrack + $pitch_track - 2.0}]
-
-# lower row: the shifters and the vddl detector flipped, so that their pins face up into the
-# channel; each slides right until no pin of its own lies within reach of an upper-row riser
+# a lower-row block slides right until none of its pins lies within reach of a riser from above
 proc clear_of {xs} {
     foreach xc $xs {
         foreach xt $::taken {
@@ -143,62 +160,156 @@ proc clear_of {xs} {
     }
     return 1
 }
-set x 0.0
-foreach {inst cell row nets} $instances {
-    if {$row ne "bottom"} continue
-    lassign $bbox($cell) bx1 by1 bx2 by2
+
+proc pin_ends {cell} {
     set ymin 1e9
-    dict for {net r} $pins($cell) { set ymin [expr {min($ymin, [lindex $r 1])}] }
-    while 1 {
-        set dx [expr {$x - $bx1}]
-        set xs {}
-        dict for {net r} $pins($cell) { lappend xs [expr {([lindex $r 0] + [lindex $r 2]) / 2 + $dx}] }
-        if {[clear_of $xs]} break
-        set x [expr {$x + 0.5}]
+    set ymax -1e9
+    dict for {net r} $::pins($cell) {
+        set ymin [expr {min($ymin, [lindex $r 1])}]
+        set ymax [expr {max($ymax, [lindex $r 3])}]
     }
-    # flipped top to bottom, the pins' lower ends land on the channel's lower edge
-    set dy [expr {$channel_bottom + $ymin}]
+    return [list $ymin $ymax]
+}
+
+proc place {inst cell row orient at nets dy} {
+    global cursor taken stubs origin placed_box
+    lassign [place_box $orient 0 0 $::bbox($cell)] bx1
+    if {$at eq "-"} {
+        set dx [expr {max($cursor($row), 0.0) - $bx1}]
+    } else {
+        lassign $at own other other_mark
+        lassign [mark $other $other_mark] target
+        lassign [place_point $orient 0 0 {*}[mark_of $cell $own]] offset
+        set dx [expr {$target - $offset}]
+        if {$dx + $bx1 < $cursor($row)} { set dx [expr {$cursor($row) - $bx1}] }
+    }
+    if {$row eq "lower"} {
+        while 1 {
+            set xs {}
+            dict for {net r} $::pins($cell) {
+                lappend xs [lindex [place_point $orient $dx $dy [expr {([lindex $r 0] + [lindex $r 2]) / 2}] 0] 0]
+            }
+            if {[clear_of $xs]} break
+            set dx [expr {$dx + 0.5}]
+        }
+    }
+
     box values [iu $dx] [iu $dy] [iu $dx] [iu $dy]
-    getcell $cell v child 0 0
+    getcell $cell $orient child 0 0
     identify $inst
-    set origin($inst) [list $dx $dy -1]
-    foreach port [dict get $cell_ports $cell] net $nets {
-        lassign [dict get $pins($cell) $port] x1 y1 x2 y2
-        lappend stubs [list $net [expr {$x1 + $dx}] [expr {$x2 + $dx}] [expr {$dy - $y1}] bottom]
+    set origin($inst) [list $orient $dx $dy]
+    set placed_box($inst) [place_box $orient $dx $dy $::bbox($cell)]
+    set gap [expr {$cell eq "twila_shift" || $cell eq "twila_vddl" ? $::cell_gap : $::block_gap}]
+    set cursor($row) [expr {[lindex $placed_box($inst) 2] + $gap}]
+
+    set channel [expr {$row eq "upper" ? "upper" : "main"}]
+    foreach port [dict get $::cell_ports $cell] net $nets {
+        lassign [place_box $orient $dx $dy [dict get $::pins($cell) $port]] x1 y1 x2 y2
+        if {$row eq "lower"} {
+            lappend stubs [list $channel $net $x1 $x2 $y2 up]
+        } else {
+            lappend stubs [list $channel $net $x1 $x2 $y1 down]
+            if {$row eq "middle"} { lappend taken [expr {($x1 + $x2) / 2}] }
+        }
     }
-    set x [expr {$x + ($bx2 - $bx1) + $cell_gap}]
+}
+
+set stubs {}
+set taken {}
+set cursor(middle) 0.0
+set cursor(lower) -1e9
+set cursor(upper) 0.0
+foreach row {middle lower} {
+    foreach {inst cell row_of orient at nets} $instances {
+        if {$row_of ne $row} continue
+        lassign [pin_ends $cell] ymin ymax
+        if {$row eq "middle"} {
+            if {$orient ni {0 h}} { error "$inst: the middle row's pins must face down" }
+            set dy [expr {-$ymin}]
+        } else {
+            if {$orient ni {180 v}} { error "$inst: the lower row's pins must face up" }
+            set dy [expr {$channel_bottom + $ymin}]
+        }
+        place $inst $cell $row $orient $at $nets $dy
+    }
+}
+
+# riser column left of the middle and lower rows
+set column_x 1e9
+foreach inst [array names placed_box] {
+    set column_x [expr {min($column_x, [lindex $placed_box($inst) 0] - 3.0)}]
+}
+foreach net $riser_nets {
+    set riser($net) $column_x
+    lappend taken $column_x
+    set column_x [expr {$column_x - $pitch_track}]
+}
+
+# upper channel above the middle row's top
+set middle_top -1e9
+foreach {inst cell row orient at nets} $instances {
+    if {$row eq "middle"} { set middle_top [expr {max($middle_top, [lindex $placed_box($inst) 3])}] }
+}
+set ytrack [expr {$middle_top + 2.8}]
+foreach net [lreverse $upper_nets] {
+    set w [track_width $net]
+    set track(upper,$net) [expr {$ytrack + $w / 2}]
+    set ytrack [expr {$ytrack + $w + $pitch_track - 0.4}]
+}
+set upper_floor [expr {$ytrack + 1.4}]
+foreach {inst cell row orient at nets} $instances {
+    if {$row ne "upper"} continue
+    if {$orient ni {0 h}} { error "$inst: the upper row's pins must face down" }
+    lassign [pin_ends $cell] ymin ymax
+    place $inst $cell upper $orient $at $nets [expr {$upper_floor - $ymin}]
 }
 
 # risers from each pin to its net's track
 foreach stub $stubs {
-    lassign $stub net x1 x2 yp side
-    set yt $track($net)
+    lassign $stub channel net x1 x2 yp dir
+    set yt $track($channel,$net)
     set xc [expr {($x1 + $x2) / 2}]
-    if {$side eq "top"} {
+    if {$dir eq "down"} {
         rect m3 $x1 [expr {$yt - 0.2}] $x2 $yp
     } else {
         rect m3 $x1 $yp $x2 [expr {$yt + 0.2}]
     }
     rect via3 [expr {$xc - 0.16}] [expr {$yt - 0.16}] [expr {$xc + 0.16}] [expr {$yt + 0.16}]
-    lappend span($net) $xc
+    lappend span($channel,$net) $xc
+}
+foreach net $riser_nets {
+    set x $riser($net)
+    set ylo $track(main,$net)
+    set yhi $track(upper,$net)
+    rect m3 [expr {$x - 0.2}] [expr {$ylo - 0.2}] [expr {$x + 0.2}] [expr {$yhi + 0.2}]
+    foreach channel {main upper} {
+        set yt $track($channel,$net)
+        rect via3 [expr {$x - 0.16}] [expr {$yt - 0.16}] [expr {$x + 0.16}] [expr {$yt + 0.16}]
+        lappend span($channel,$net) $x
+    }
 }
 
-# tracks; a top port's track runs on to the macro's left edge, where it is labelled
-set left_edge -4.0
-foreach net $nets_all {
-    set yt $track($net)
-    set xl [::tcl::mathfunc::min {*}$span($net)]
-    set xr [::tcl::mathfunc::max {*}$span($net)]
-    if {[lsearch $ports $net] >= 0} { set xl $left_edge }
-    rect m4 [expr {$xl - 0.2}] [expr {$yt - 0.2}] [expr {$xr + 0.2}] [expr {$yt + 0.2}]
-    if {[lsearch $ports $net] >= 0} {
-        box values [iu [expr {$xl - 0.2}]] [iu [expr {$yt - 0.2}]] [iu [expr {$xl + 1.0}]] [iu [expr {$yt + 0.2}]]
-        label $net c metal4
-        port make
+# tracks; a top port's track runs on to the macro's left edge, where it is labelled once
+set left_edge [expr {$column_x - 3.0}]
+foreach channel {main upper} nets [list $main_nets $upper_nets] {
+    foreach net $nets {
+        set yt $track($channel,$net)
+        set xl [::tcl::mathfunc::min {*}$span($channel,$net)]
+        set xr [::tcl::mathfunc::max {*}$span($channel,$net)]
+        set labelled [expr {[lsearch $ports $net] >= 0 && ($channel eq "main" || [lsearch $main_nets $net] < 0)}]
+        if {$labelled} { set xl $left_edge }
+        set h [expr {[track_width $net] / 2}]
+        rect m4 [expr {$xl - 0.2}] [expr {$yt - $h}] [expr {$xr + 0.2}] [expr {$yt + $h}]
+        if {$labelled} {
+            box values [iu [expr {$xl - 0.2}]] [iu [expr {$yt - $h}]] [iu [expr {$xl + 1.0}]] [iu [expr {$yt + $h}]]
+            label $net c metal4
+            port make
+            set port_done($net) 1
+        }
     }
 }
 foreach port $ports {
-    if {![info exists span($port)]} { error "port $port has no wire" }
+    if {![info exists port_done($port)]} { error "port $port has no wire" }
 }
 
 # pairs that cancel temperature across blocks, centre to centre
@@ -207,19 +318,6 @@ set pairs {
     xload halves     xdiff converters  "load halves to the converters"
     xload strings    xptat resistors   "load R_X strings to R_PTAT and R_1"
     xatest string    xptat resistors   "ATEST R_X string to R_PTAT and R_1"
-}
-proc mark {inst name} {
-    set cell $::cell_of($inst)
-    set f [open build/layout/$cell.marks]
-    set found {}
-    while {[gets $f line] >= 0} {
-        if {[lindex $line 0] eq $name} { set found [lrange $line 1 2] }
-    }
-    close $f
-    if {$found eq ""} { error "$cell has no mark $name" }
-    lassign $found x y
-    lassign $::origin($inst) dx dy flip
-    return [list [expr {$x + $dx}] [expr {$flip * $y + $dy}]]
 }
 foreach {inst_a mark_a inst_b mark_b text} $pairs {
     lassign [mark $inst_a $mark_a] xa ya

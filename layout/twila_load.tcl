@@ -656,6 +656,9 @@ foreach stack {left right} {
         set row_x [expr {-$width}]
         set row_cy [expr {$row_half + 2.5}]
         foreach group $row {
+            set centre [list $stack $row_index [expr {$row_x + [lindex [group_size $group] 0] / 2}] $row_cy]
+            if {[lindex $group 0] eq "string"} { lappend mark_at(strings) $centre }
+            if {[lsearch [lindex $group 3] xm9a] >= 0} { lappend mark_at(halves) $centre }
             draw_group $group $row_x $row_cy
             set row_x [expr {$row_x + [lindex [group_size $group] 0] + $group_gap}]
         }
@@ -963,6 +966,21 @@ foreach net $spine_nets {
     }
 }
 close $pins
+
+# centres of the groups that pair with other blocks at the top level
+set marks [open build/layout/twila_load.marks w]
+foreach mark {halves strings} {
+    set xs {}
+    set ys {}
+    foreach centre $mark_at($mark) {
+        lassign $centre stack r x y
+        lappend xs [global_x $stack $r $x]
+        lappend ys [expr {$row_y($stack,$r) + $y}]
+    }
+    puts $marks [format "%s %.3f %.3f" $mark [expr {[::tcl::mathop::+ {*}$xs] / [llength $xs]}] \
+        [expr {[::tcl::mathop::+ {*}$ys] / [llength $ys]}]]
+}
+close $marks
 
 # density
 select top cell
