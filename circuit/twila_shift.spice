@@ -14,18 +14,12 @@ xmp2 x xb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.4
 
 * power-up bias
 * xb is tilted towards vdd so the latch wakes with out at 0
-xcxb vdd xb sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 ff, enough with cw_x to wake at 0
+xcxb vdd xb sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 ff, outweighs the wiring of x and xb
 
 * output inverters
 xmpo out xb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ drives switch gates
 xmno out xb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ drives switch gates
 xmpob outb x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ drives switch gates
 xmnob outb x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ drives switch gates
-
-* wire estimates
-cw_inb inb vss 5f
-cw_tail tail vss 4f
-cw_x x vss 8f
-cw_xb xb vss 8f
 
 .ends twila_shift
