@@ -30,18 +30,4 @@ xmna absent present vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5
 * a floating vddl is pulled to vss so that the detector and the input stages see a real 0
 xmclamp vddl absent vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ long, limits vddl current during its ramp
 
-* wire estimates
-cw_pull1 pull1 vss 3f
-cw_pull2 pull2 vss 3f
-cw_pull3 pull3 vss 3f
-cw_pull4 pull4 vss 3f
-cw_pull5 pull5 vss 3f
-cw_pull6 pull6 vss 3f
-cw_pull7 pull7 vss 3f
-cw_pull8 pull8 vss 3f
-cw_pull9 pull9 vss 3f
-cw_pull10 pull10 vss 3f
-cw_pull11 pull11 vss 3f
-cw_sense sense vss 5f
-
 .ends twila_vddl
