@@ -16,7 +16,6 @@ BEFORE = """.subckt twila_atest vdd vss out atest vptp vlc sp spb si sib s0 s0b 
 * replica i_ptat, two units
 xmptat1 np vptp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={2*unit_w} l={unit_l} nf=2 ad={unit_w} as={unit_w} pd={2*unit_w+1} ps={2*unit_w+1} $ two i_ptat units, as in the load
 xmptatc t15 vlc np vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=41 ps=41 $ the load's cascode and gate, so the units see the same v_sd
-cw_np np vss 5f
 
 """
 
@@ -77,45 +76,6 @@ xmptatp atest spgb vsel vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=
 * drains face out, with fewer strips than the sources, to keep out light
 xmdiffn out sig atest vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=10 as=15 pd=22 ps=33 $ ron under 300 ohm at 1.5 v with the pmos
 xmdiffp out sigb atest vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=20 as=25 pd=44 ps=55 $ carries the top of the range
-
-* wire estimates
-cw_t0 t0 vss 5f
-cw_t1 t1 vss 5f
-cw_t2 t2 vss 5f
-cw_t3 t3 vss 5f
-cw_t4 t4 vss 5f
-cw_t5 t5 vss 5f
-cw_t6 t6 vss 5f
-cw_t7 t7 vss 5f
-cw_t8 t8 vss 5f
-cw_t9 t9 vss 5f
-cw_t10 t10 vss 5f
-cw_t11 t11 vss 5f
-cw_t12 t12 vss 5f
-cw_t13 t13 vss 5f
-cw_t14 t14 vss 5f
-cw_t15 t15 vss 6f
-cw_mux0_0 mux0_0 vss 5f
-cw_mux0_1 mux0_1 vss 5f
-cw_mux0_2 mux0_2 vss 5f
-cw_mux0_3 mux0_3 vss 5f
-cw_mux0_4 mux0_4 vss 5f
-cw_mux0_5 mux0_5 vss 5f
-cw_mux0_6 mux0_6 vss 5f
-cw_mux0_7 mux0_7 vss 5f
-cw_mux1_0 mux1_0 vss 5f
-cw_mux1_1 mux1_1 vss 5f
-cw_mux1_2 mux1_2 vss 5f
-cw_mux1_3 mux1_3 vss 5f
-cw_mux2_0 mux2_0 vss 5f
-cw_mux2_1 mux2_1 vss 5f
-cw_vsel vsel vss 6f
-cw_spn spn vss 2f
-cw_spg spg vss 4f
-cw_spgb spgb vss 4f
-cw_sin sin vss 2f
-cw_sig sig vss 6f
-cw_sigb sigb vss 8f
 
 .ends twila_atest
 """

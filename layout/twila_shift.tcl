@@ -86,11 +86,6 @@ proc unit_cell {kind w l nf} {
                 [list w [expr {double($w) / $nf}] l $l nf $nf guard 0]]
             sky130::sky130_fd_pr__nfet_g5v0d10v5_draw $params
         }
-        r {
-            set params [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] \
-                [list w $w l $l guard 0]]
-            sky130::sky130_fd_pr__res_high_po_1p41_draw $params
-        }
         c {
             set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
             sky130::sky130_fd_pr__cap_mim_m3_1_draw $params
@@ -114,9 +109,6 @@ proc unit_size {unit} {
             set span [expr {$nf * ($l + 0.29) + 0.6}]
             set slot [expr {max($span + 1.6, 3.0)}]
             return [list $slot [expr {$wf / 2 + 1.1}] [expr {$wf / 2 + 1.1}]]
-        }
-        r {
-            return [list [expr {$w + 2.0}] [expr {$l / 2 + 2.8}] [expr {$l / 2 + 2.8}]]
         }
         c {
             return [list [expr {$w + 4.6}] [expr {$l / 2 + 0.8}] [expr {$l / 2 + 0.8}]]
@@ -182,25 +174,6 @@ proc draw_mos {unit x1 cy nets} {
     stub $d $xd $yd
 }
 
-# resistor unit, body vertical: the upper end is wired straight up, the lower end jogs left on m2
-proc draw_res {unit x1 cy nets} {
-    lassign $unit kind w l nf
-    set top [lindex $nets 0]
-    set bottom [lindex $nets 2]
-    set cx [expr {$x1 + $w / 2 + 1.4}]
-    place_cell [unit_cell r $w $l 1] $cx $cy
-    set yt [expr {$cy + $l / 2 + 1.0}]
-    set yb [expr {$cy - $l / 2 - 1.0}]
-    stack12 $cx $yt
-    stack23 $cx $yt
-    stub $top $cx $yt
-    stack12 $cx $yb
-    set xj [expr {$cx - 1.1}]
-    rect m2 [expr {$xj - 0.2}] [expr {$yb - 0.2}] $cx [expr {$yb + 0.2}]
-    stack23 $xj $yb
-    stub $bottom $xj $yb
-}
-
 # mim unit: the bottom plate's own m3 takes its stub beside the plate's m4 contact strip, and the
 # top plate leaves on m4 to the left, past the bottom plate, where it drops to m3
 proc draw_cap {unit x1 cy nets} {
@@ -224,8 +197,6 @@ proc draw_ring {kind body x1 y1 x2 y2} {
     if {$kind eq "p"} {
         set extra {plus_diff_type mvnsd plus_contact_type mvnsc sub_type nwell guard_sub_surround 0.33
             diff_spacing 0.31 diff_tap_space 0.38 diff_gate_space 0.38}
-    } elseif {$kind eq "r"} {
-        set extra {plus_diff_type psd plus_contact_type psc sub_type psub}
     } else {
         set extra {plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub
             diff_spacing 0.31 diff_tap_space 0.38 diff_gate_space 0.38}
@@ -250,7 +221,7 @@ proc group_units {group} {
     set units {}
     foreach name $names {
         lassign $::dev($name) dkind w l nf count d g s b
-        if {$dkind eq "r" || $dkind eq "c"} {
+        if {$dkind eq "c"} {
             incr ::used($name)
             lappend units [list [list $dkind $w $l 1] [list $d $g $s $b]]
         } else {
@@ -310,7 +281,6 @@ foreach row $floorplan {
             set slot [lindex [unit_size $unit] 0]
             switch [lindex $unit 0] {
                 p - n { draw_mos $unit $x $cy $nets }
-                r { draw_res $unit $x $cy $nets }
                 c { draw_cap $unit $x $cy $nets }
             }
             set x [expr {$x + $slot}]
