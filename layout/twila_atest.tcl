@@ -501,6 +501,9 @@ foreach net [lsort [array names rows_of]] {
 foreach port $ports {
     if {[lsearch $spine_nets $port] < 0 && ![info exists line_x($port)]} { lappend spine_nets $port }
 }
+# atest runs beside vss and out between vss and vdd, so that an open atest does not follow out
+set first {atest vss out vdd}
+set spine_nets [concat $first [lsearch -all -inline -not -regexp $spine_nets "^([join $first |])\$"]]
 set xs [expr {$x_start - 1.5}]
 foreach net $spine_nets {
     set spine($net) $xs

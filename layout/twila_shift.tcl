@@ -26,23 +26,21 @@ set ports {vdd vss vddl in out outb absent present}
 # floorplan, bottom row first; a group is {kind body ring units}
 set floorplan {
     {
-        {n vss one {mni mn2 mn3 mn1 mn1s mno mnob}}
-    }
-    {
         {p vddl one {mpi}}
+        {n vss one {mni mn2 mn3 mn1 mn1s mno mnob}}
         {p vdd one {mp2 mp1 mpo mpob}}
         {c vdd none {cxb}}
     }
 }
 
 # the eleven copies sit side by side, so their ports are spread wider than the minimum
-set port_pitch 2.0
+set port_pitch 1.5
 
 set grid 0.005
-set pitch_track 1.0
+set pitch_track 0.8
 set stub_w 0.4
 set ring_margin 1.0
-set group_gap 4.0
+set group_gap 3.0
 
 proc iu {um} { return [expr {int(round($um / $::grid))}] }
 
