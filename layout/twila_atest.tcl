@@ -5,8 +5,8 @@ set prefix atest
 
 # device table: name, kind, total w, l, nf, instances, d g s b; a resistor's d and s are its
 # upper and lower ends. the select tree's thirty switches are added below from their pattern.
-# the i_diff gates are drawn with half the schematic's fingers, each twice as wide, so that
-# their row is no wider than the tree
+# the i_diff gates are drawn with a quarter of the schematic's fingers, each four times as
+# wide, so that their row is no wider than the replica's
 set devices {
     mptat1 p 160 10  2 1  np     vptp  vdd   vdd
     mptatc p 40  4   1 1  t15    vlc   np    vdd
@@ -24,8 +24,8 @@ set devices {
     mgif   n 1   0.5 1 1  sigb   sig   vss   vss
     mptatn n 1   0.5 1 1  atest  spg   vsel  vss
     mptatp p 2   0.5 1 1  atest  spgb  vsel  vdd
-    mdiffn n 40  0.5 2 1  out    sig   atest vss
-    mdiffp p 80  0.5 4 1  out    sigb  atest vdd
+    mdiffn n 40  0.5 1 1  out    sig   atest vss
+    mdiffp p 80  0.5 2 1  out    sigb  atest vdd
     rx0    r 1   335 1 1  t0     -     vss   vss
 }
 for {set k 1} {$k <= 15} {incr k} {
@@ -71,7 +71,7 @@ set grid 0.005
 set pitch_track 1.0
 set stub_w 0.4
 set ring_margin 1.0
-set group_gap 4.0
+set group_gap 2.0
 
 proc iu {um} { return [expr {int(round($um / $::grid))}] }
 
@@ -485,7 +485,8 @@ foreach name [array names used] {
 }
 
 # spines: one m3 riser left of the rows for every net on more than one row or tap, and every
-# port that is not a gate line
+# port that is not a gate line; sp, si and pdb reach nothing inside, so theirs are bare stubs
+# at the bottom edge beside the step column
 foreach t $taps {
     lassign $t net yt xt
     lappend tracks_drawn [list $net $yt $xt $xt]
@@ -498,8 +499,13 @@ foreach t $tracks_drawn {
 foreach net [lsort [array names rows_of]] {
     if {$rows_of($net) > 1 || [lsearch $ports $net] >= 0} { lappend spine_nets $net }
 }
+set x_bare [expr {$x_step + 2.0}]
 foreach port $ports {
-    if {[lsearch $spine_nets $port] < 0 && ![info exists line_x($port)]} { lappend spine_nets $port }
+    if {[lsearch $spine_nets $port] < 0 && ![info exists line_x($port)]} {
+        rect m3 [expr {$x_bare - 0.2}] [expr {$port_y - 0.2}] [expr {$x_bare + 0.2}] [expr {$port_y + 1.8}]
+        lappend pin_rects [list $port $x_bare]
+        set x_bare [expr {$x_bare + 1.0}]
+    }
 }
 # atest runs beside vss and out between vss and vdd, so that an open atest does not follow out
 set first {atest vss out vdd}
@@ -524,19 +530,13 @@ foreach t $tracks_drawn {
     }
 }
 
-# ports run down to the block's bottom edge, where the macro picks them up; sp, si and pdb
-# reach nothing inside, so theirs are bare stubs
+# ports run down to the block's bottom edge, where the macro picks them up
 file mkdir build/layout
 set pins [open build/layout/$cell.pins w]
 foreach net $spine_nets {
     set x $spine($net)
-    if {[llength $spine_y($net)] == 0} {
-        set ylo $port_y
-        set yhi [expr {$port_y + 2.0}]
-    } else {
-        set ylo [::tcl::mathfunc::min {*}$spine_y($net)]
-        set yhi [::tcl::mathfunc::max {*}$spine_y($net)]
-    }
+    set ylo [::tcl::mathfunc::min {*}$spine_y($net)]
+    set yhi [::tcl::mathfunc::max {*}$spine_y($net)]
     if {[lsearch $ports $net] >= 0} {
         set ylo $port_y
         lappend pin_rects [list $net $x]

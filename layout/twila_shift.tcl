@@ -40,7 +40,7 @@ set grid 0.005
 set pitch_track 0.8
 set stub_w 0.4
 set ring_margin 1.0
-set group_gap 3.0
+set group_gap 2.0
 
 proc iu {um} { return [expr {int(round($um / $::grid))}] }
 
