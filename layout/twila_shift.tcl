@@ -33,8 +33,17 @@ set floorplan {
     }
 }
 
-# the eleven copies sit side by side, so their ports are spread wider than the minimum
-set port_pitch 1.5
+# each port leaves from one of its own terminals: net, device, terminal
+set port_stubs {
+    vddl    mpi  s
+    in      mni  g
+    vss     mn2  s
+    absent  mn3  g
+    present mn1s g
+    out     mno  d
+    outb    mnob d
+    vdd     mpo  s
+}
 
 set grid 0.005
 set pitch_track 0.8
@@ -170,6 +179,10 @@ proc draw_mos {unit x1 cy nets} {
     stub $s $xs $ys
     stack23 $xd $yd
     stub $d $xd $yd
+    set name $::drawing
+    set ::stub_of($name,g) [list $cx $yg]
+    set ::stub_of($name,s) [list $xs $ys]
+    set ::stub_of($name,d) [list $xd $yd]
 }
 
 # mim unit: the bottom plate's own m3 takes its stub beside the plate's m4 contact strip, and the
@@ -274,7 +287,7 @@ foreach row $floorplan {
 
         if {$ring eq "one"} { set x [expr {$x + $m + 0.5}] }
         set gx1 $x
-        foreach u $units {
+        foreach u $units drawing $names {
             lassign $u unit nets
             set slot [lindex [unit_size $unit] 0]
             switch [lindex $unit 0] {
@@ -293,11 +306,15 @@ foreach row $floorplan {
         set top [expr {max($top, $cy + $above + 0.5 + $m)}]
     }
 
-    # channel: one m4 track for every net of the row
+    # channel: one m4 track for every net with more than one terminal in the row; a lone
+    # terminal is a port, reached from below
     set nets {}
     foreach st $row_stubs {
+        incr terminals([lindex $st 0])
+    }
+    foreach st $row_stubs {
         set net [lindex $st 0]
-        if {[lsearch $nets $net] < 0} { lappend nets $net }
+        if {$terminals($net) > 1 && [lsearch $nets $net] < 0} { lappend nets $net }
     }
     set nets [lsort $nets]
     set ytrack [expr {$top + 1.5}]
@@ -308,6 +325,7 @@ foreach row $floorplan {
     }
     foreach st $row_stubs {
         lassign $st net sx sy
+        if {$terminals($net) < 2} { continue }
         set yt $ty($net)
         rect m3 [expr {$sx - $stub_w / 2}] [expr {$sy - 0.2}] [expr {$sx + $stub_w / 2}] [expr {$yt + 0.2}]
         rect via3 [expr {$sx - 0.16}] [expr {$yt - 0.16}] [expr {$sx + 0.16}] [expr {$yt + 0.16}]
@@ -324,34 +342,9 @@ foreach name [array names used] {
     if {$used($name) != [lindex $dev($name) 4]} { error "$name placed $used($name) times" }
 }
 
-# spines: one m3 riser left of the rows for every net on more than one row, and every port
-set spine_nets {}
-foreach t $tracks {
-    set net [lindex $t 0]
-    incr rows_of($net)
-}
-foreach net [lsort [array names rows_of]] {
-    if {$rows_of($net) > 1 || [lsearch $ports $net] >= 0} { lappend spine_nets $net }
-}
-foreach port $ports {
-    if {[lsearch $spine_nets $port] < 0} { error "port $port has no wire" }
-}
-set xs [expr {$x_start - 1.5}]
-foreach net $spine_nets {
-    set spine($net) $xs
-    if {[lsearch $ports $net] >= 0} {
-        set xs [expr {$xs - $port_pitch}]
-    } else {
-        set xs [expr {$xs - $pitch_track}]
-    }
-}
+# tracks, labelled where they carry no port
 foreach t $tracks {
     lassign $t net yt xl xr
-    if {[info exists spine($net)]} {
-        set xl $spine($net)
-        rect via3 [expr {$xl - 0.16}] [expr {$yt - 0.16}] [expr {$xl + 0.16}] [expr {$yt + 0.16}]
-        lappend spine_y($net) $yt
-    }
     rect m4 [expr {$xl - 0.2}] [expr {$yt - 0.2}] [expr {$xr + 0.2}] [expr {$yt + 0.2}]
     if {[lsearch $ports $net] < 0} {
         box values [iu $xr] [iu $yt] [iu $xr] [iu $yt]
@@ -359,28 +352,26 @@ foreach t $tracks {
     }
 }
 
-# ports run down to the block's bottom edge, where the macro picks them up
+# below the single row nothing else is on m3, so each port runs straight down from the stub
+# named here to the bottom edge, and the ports spread along the cell as their devices do
 file mkdir build/layout
 set pins [open build/layout/$cell.pins w]
 set port_y -1.0
-foreach net $spine_nets {
-    set x $spine($net)
-    set ylo [::tcl::mathfunc::min {*}$spine_y($net)]
-    set yhi [::tcl::mathfunc::max {*}$spine_y($net)]
-    if {$yhi - $ylo < 2.0} { set yhi [expr {$ylo + 2.0}] }
-    if {[lsearch $ports $net] >= 0} {
-        set ylo $port_y
-    }
-    rect m3 [expr {$x - 0.2}] [expr {$ylo - 0.2}] [expr {$x + 0.2}] [expr {$yhi + 0.2}]
-    if {[lsearch $ports $net] >= 0} {
-        box values [iu [expr {$x - 0.2}]] [iu [expr {$ylo - 0.2}]] [iu [expr {$x + 0.2}]] [iu [expr {$ylo + 1.0}]]
-        label $net c metal3
-        port make
-        puts $pins [format "%s metal3 %.3f %.3f %.3f %.3f" $net [expr {$x - 0.2}] [expr {$ylo - 0.2}] \
-            [expr {$x + 0.2}] [expr {$ylo + 1.0}]]
-    }
+foreach {net device terminal} $port_stubs {
+    set index [lsearch {d g s} $terminal]
+    if {[lindex $dev($device) [expr {5 + $index}]] ne $net} { error "port $net is not $device's $terminal" }
+    lassign $stub_of($device,$terminal) x y
+    rect m3 [expr {$x - 0.2}] [expr {$port_y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    box values [iu [expr {$x - 0.2}]] [iu [expr {$port_y - 0.2}]] [iu [expr {$x + 0.2}]] [iu [expr {$port_y + 1.0}]]
+    label $net c metal3
+    port make
+    puts $pins [format "%s metal3 %.3f %.3f %.3f %.3f" $net [expr {$x - 0.2}] [expr {$port_y - 0.2}] \
+        [expr {$x + 0.2}] [expr {$port_y + 1.0}]]
 }
 close $pins
+foreach port $ports {
+    if {[lsearch $port_stubs $port] < 0} { error "port $port has no stub named" }
+}
 
 # density
 select top cell
