@@ -26,7 +26,7 @@ set devices {
     mptatp p 2   0.5 1 1  atest  spgb  vsel  vdd
     mdiffn n 40  0.5 1 1  out    sig   atest vss
     mdiffp p 80  0.5 2 1  out    sigb  atest vdd
-    rx0    r 1   335 1 1  t0     -     vss   vss
+    rx0    r 1   335 1 1  vss    -     t0    vss
 }
 for {set k 1} {$k <= 15} {incr k} {
     lappend devices rx$k r 2 5 1 1 t$k - t[expr {$k - 1}] vss
@@ -280,6 +280,7 @@ proc group_units {group} {
     }
     return $units
 }
+
 # build
 # keep snap internal: with the default snap the generators' contacts come out misshapen
 tech unlock *
