@@ -96,7 +96,10 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 LAYOUT_BLOCKS := $(patsubst layout/%.tcl,%,$(wildcard layout/twila_*.tcl))
 
-layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
+layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds) build/layout/twila.gds
+
+# the macro reads every block's GDS, pins and marks
+build/layout/twila.gds: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout

@@ -554,6 +554,11 @@ foreach pin [lsort -index 0 $pin_rects] {
 }
 close $pins
 
+# centre of the r_x string, which pairs with r_ptat and r_1 at the top level
+set marks [open build/layout/$cell.marks w]
+puts $marks [format "string %.3f %.3f" [expr {($x_base + $x_step) / 2}] $y_base]
+close $marks
+
 # density
 select top cell
 lassign [box values] bx1 by1 bx2 by2
