@@ -96,47 +96,4 @@ xmcsi nsi pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=5 ps=5 
 xmcsv nsv pdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=5 ps=5
 xmcsc nsc pdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
 
-* estimated wire capacitance
-cw_p1 p1 vss 4f
-cw_p2 p2 vss 4f
-cw_vnc vnc vss 8f
-cw_gn gn vss 7f
-cw_n1 n1 vss 4f
-cw_n2 n2 vss 4f
-cw_ea ea vss 4f
-cw_rb rb vss 4f
-cw_eb eb vss 11f
-cw_p3 p3 vss 4f
-cw_n3 n3 vss 4f
-cw_y y vss 6f
-cw_e3 e3 vss 11f
-cw_pb pb vss 4f
-cw_r1a r1a vss 4f
-cw_r1b r1b vss 4f
-cw_r1c r1c vss 4f
-cw_r1d r1d vss 4f
-cw_r1e r1e vss 4f
-cw_r1f r1f vss 4f
-cw_r1g r1g vss 4f
-cw_r1h r1h vss 4f
-cw_r1i r1i vss 4f
-cw_sg sg vss 12f
-cw_su su vss 5f
-cw_sk1 sk1 vss 4f
-cw_sk2 sk2 vss 4f
-cw_sk3 sk3 vss 4f
-cw_sk4 sk4 vss 4f
-cw_sk5 sk5 vss 4f
-cw_sk6 sk6 vss 4f
-cw_sk7 sk7 vss 4f
-cw_sh1 sh1 vss 4f
-cw_sh2 sh2 vss 4f
-cw_sh3 sh3 vss 4f
-cw_sh4 sh4 vss 4f
-cw_sh5 sh5 vss 4f
-cw_sh6 sh6 vss 4f
-cw_sh7 sh7 vss 4f
-cw_nsi nsi vss 2f
-cw_nsv nsv vss 2f
-cw_nsc nsc vss 2f
 .ends twila_ptat
