@@ -57,7 +57,9 @@ set drops {
 
 set ports {vdd vss vptp vptpc vbgp pd pdb}
 
-# floorplan right of the resistor row, bottom row first; a group is {kind body ring units}
+# floorplan right of the resistor row, bottom row first; a group is {kind body ring units}.
+# Every device on sg sits at the left end of its row, because each femtofarad on sg delays the
+# start-up's release (the wires of a first floorplan added 0.6 us at ss, -40 C and 3.0 V)
 set floorplan {
     {
         {p vdd one {dummy mp1c mp2c mp3c mpbc dummy}}
@@ -66,13 +68,13 @@ set floorplan {
         {array vss none {pnp}}
     }
     {
-        {p vdd one {dummy mdet mpb mp1 mp2 mp3 mp2 mp1 mpb mdet2 dummy}}
+        {p vdd one {dummy mdet mdet2 mpb mp1 mp2 mp3 mp2 mp1 mpb dummy}}
     }
     {
-        {chain vss one {chain}}
-        {n vss one {mid mpdg mpds mcsv mcsc}}
-        {p vdd one {msi msv msc miu mpdu mpdb mcsi}}
         {mim vss none {csg}}
+        {p vdd one {msi msv msc miu mpdu mpdb mcsi}}
+        {n vss one {mid mpds mpdg mcsv mcsc}}
+        {chain vss one {chain}}
     }
 }
 
