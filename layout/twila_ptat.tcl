@@ -551,7 +551,7 @@ foreach row $floorplan {
             set slot [lindex [unit_size $unit] 0]
             switch [lindex $unit 0] {
                 p - n { draw_mos $unit $x $cy $nets }
-                array { draw_array $x $cy }
+                array { draw_array $x $cy; set array_at [list [expr {$x + 2.5 * 6.44}] [expr {$cy + 2.5 * 6.44}]] }
                 chain { draw_chain $x $cy }
                 mim { draw_mim $x $cy }
             }
@@ -632,6 +632,7 @@ foreach drop $drops { set res_width [expr {$res_width + 2 * [lindex $drop 1] + 4
 set rx0 [expr {$xs - 1.5 - $ring_margin - 0.5 - $res_width}]
 set ryc [expr {$ring_margin + 0.5 + 3.0 + $r1_l / 2 + 2.8}]
 lassign [draw_res_row $rx0 $ryc] rx1 rtop
+set resistors_at [list [expr {($rx0 + $rx1) / 2}] $ryc]
 set ring_box [list [expr {$rx0 - 0.5}] [expr {$ryc - $r1_l / 2 - 2.8 - 3.5}] [expr {$rx1 + 0.5}] [expr {$rtop + 2.8 + 0.5}]]
 set row_stubs {}
 draw_ring r vss {*}$ring_box
@@ -705,6 +706,12 @@ foreach net $spine_nets {
     }
 }
 close $pins
+
+# centres of the groups that pair with other blocks at the top level
+set marks [open build/layout/twila_ptat.marks w]
+puts $marks [format "pnp_array %.3f %.3f" {*}$array_at]
+puts $marks [format "resistors %.3f %.3f" {*}$resistors_at]
+close $marks
 
 # density: gate and resistor area of the schematic's devices, pnps at their drawn cell
 select top cell
