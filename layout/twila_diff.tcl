@@ -603,8 +603,19 @@ foreach {mark name} {q1q2_array pnp converters m1} {
 }
 close $marks
 
-# output
+# density: gate and resistor area of the table's devices, pnps at their drawn cell
 select top cell
+set bbox [box values]
+set area [expr {([lindex $bbox 2] - [lindex $bbox 0]) * ([lindex $bbox 3] - [lindex $bbox 1]) * $grid * $grid}]
+set device [expr {100 * 6.7 * 6.7}]
+foreach {name kind w l nf count d g s b} $devices {
+    set device [expr {$device + $w * $l}]
+}
+puts [format "area_um2 = %.0f" $area]
+puts [format "device_um2 = %.0f" $device]
+puts [format "density_pct = %.1f" [expr {100 * $device / $area}]]
+
+# output
 file mkdir build/layout
 gds write build/layout/twila_diff.gds
 quit -noprompt

@@ -450,3 +450,33 @@ The 30 samples of `make thermometer-yield` (runs/thermometer/tt.txt, tt, schemat
 
 ## Model mismatch in the temperature law
 The model drew no mismatch in its temperature terms, so its 1,000-part trim yield passed every part while 5 of 30 transistor samples drifted more than 15 mV. Per-part terms of V_0, S and V_PTAT at -40 and 125 C (DV0_*, DS_*, DVP_*, zero at the 27 C trim) are now drawn with the spreads that the transistor samples show. They are tied to the trim temperature, because tying them to the fit temperature failed the ss fit, whose fit temperature is -40 C. Over 1,000 model parts the drift means and sigmas land within 0.3 mV of the 30 transistor samples at each of the four readings, and 847 of 1,000 parts are within 15 mV (runs/model/yield.txt, model with the tt fits).
+
+## Drawn blocks
+Every leaf block is drawn by a Magic script of its own under layout/, in the style of layout/twila_diff.tcl, and the macro by layout/twila.tcl. The notes below are the failures met while drawing, each with its cause and fix. Figures are from the extracted blocks unless a note says otherwise.
+
+### Start-up slowed by the PTAT core's wiring
+The schematic's wire estimates for the core nodes were 7 to 12 fF, and the extraction gives 178 fF on sg, 175 fF on gn, 120 fF on vnc, 148 fF on vptpc and 284 fF on vptp. With the first floorplan the start-up at ss, -40 C and 3.0 V went from 8.47 to 9.57 us (startup bench, twila_diff and twila_ptat extracted). Removing the wire capacitance from the extracted netlist one group of nets at a time gave 0.6 us for sg, 0.4 us for vnc and gn together and 0.3 us for vptpc, and 8.37 us with all five removed. The detector units and the start-up devices were moved to the left end of their rows beside the spines, which shortened sg and gave 9.37 us. About 45 fF of sg's 74 fF to vss is the MIM plate's fringe, which Magic extracts on top of the device.
+
+### Slope moved when the I_PTAT copies were split into narrow fingers
+Splitting the load's xmp0 into 20 um fingers moved slope_typical from 0.4937 to 0.4892 V/dec, because the PTAT mirror's unit is one 80 um finger and the narrow-width effect changed the copy ratio. The copies keep the unit's 80 um finger (and the replicas their 40 um finger), with tap stripes between fingers for latch-up reach.
+
+### Shorts in minimum-width fingers
+Straps over the 0.42 um finger of twila_load's xmpdk shorted pd to vss, and in twila_shift two m2 straps across a 0.42 um finger shorted source to drain. In both the contacts now sit on the finger's centre line and the straps leave sideways.
+
+### Dummy bodies in the isolated p-wells
+The load's dummies in the replicas' isolated p-wells were tied to the deep n-well net (vdd), which LVS refused. They are now tied to their well's body.
+
+### Probes of extracted devices
+Extracted devices have no schematic names, so probes such as `@m.xdut.xload.xm9a...` failed. benches/load.sp and benches/model.py now read V_DSAT and V_TH from copies of xm9a and xm9b in the bench, driven by voltage sources at the devices' terminal voltages. The block benches load_replica, load_mux and slope_terms of benches/blocks.toml still probe load devices by name, which works because that configuration simulates schematics.
+
+### Stubs of two rows crossing in twila_atest
+In the first draw of twila_atest, stubs from an upper row ran down into the lower row's channel and crossed that row's stubs on the same 1 um grid, which shorted out to pd. Each gating chain now sits in the same row as the gate it drives, so only vsel and the ports leave a row.
+
+### Rounding of midway switches
+A tree switch placed midway between two others sat on a 2.5 nm fraction, and rounding to the 5 nm grid left only 25 nm of metal1 over via1. Switch rows are rounded to 10 nm.
+
+### ATEST's coupling to OUT
+ATEST's spine picked up 37 fF from OUT's spine beside it. The spines now run atest, vss, out, vdd, which brings it to 15 fF. Drawn, ATEST carries about 160 fF against about 65 fF in the schematic, and the ATEST open rise in the system bench fell from 0.738 to 0.304 V at tt, against its limit of 0.1 V.
+
+### Rules met while drawing
+MIM to unrelated metal3 needs 1.34 um, a precision resistor 0.525 um to an N+ tap and about 1.5 um to a tap ring, deep n-well 4.5 um to n-well, and diffusion may sit at most 15 um from a tap. A 150 um ring contact strip comes out of the GDS writer as two rows too close together, so long rings are drawn in 40 um pieces.
