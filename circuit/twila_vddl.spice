@@ -21,6 +21,11 @@ xmdet sense vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21
 * sense must follow a fast vdd ramp while vddl is absent, which the stack alone is too weak to do
 xcsense vdd sense sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 ff, outweighs sense's load to vss
 
+* floating vddl
+* the stack's gates couple vddl to vdd, so a floating vddl followed a vdd ramp, turned the stack off
+* and latched present; this capacitor holds it near vss until the clamp takes over
+xcvddl vddl vss sky130_fd_pr__cap_mim_m3_1 w=20 l=21 $ 0.85 pf over the stack, about five times the gates' coupling to vdd
+
 * buffers to the eleven shifters
 xmpp present sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ low threshold, so a ramp reads absent
 xmnp present sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ low threshold, so a ramp reads absent

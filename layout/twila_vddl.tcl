@@ -25,15 +25,18 @@ set devices {
     mpp    p 0.42 0.5 1 1  present sense   vdd     vdd
     mpa    p 2    0.5 1 1  absent  present vdd     vdd
     csense c 4    4   1 1  vdd     -       sense   -
+    cvddl  c 20   21  1 1  vddl    -       vss     -
 }
 
 set ports {vdd vss vddl absent present}
 
-# floorplan, bottom row first; a group is {kind body ring units}, and ring "stack" puts its
-# units one above the other in series, the first one's source on the ring
+# floorplan, bottom row first; a group is {kind body ring units}, ring "stack" puts its
+# units one above the other in series, the first one's source on the ring, and ring "over"
+# lays a mim over the group before it
 set floorplan {
     {
         {p vdd stack {mpu1 mpu2 mpu3 mpu4 mpu5 mpu6 mpu7 mpu8 mpu9 mpu10 mpu11 mpu12}}
+        {c vss over {cvddl}}
         {c vdd none {csense}}
     }
     {
@@ -256,6 +259,7 @@ proc draw_stack {kind body names x1 ybase} {
     set ry1 [expr {$ybase - 1.1 - 0.5}]
     set ry2 [expr {$ylast + 1.1 + 0.5}]
     draw_ring $kind $body $rx1 $ry1 [expr {$x1 + $slot + 0.5}] $ry2
+    set ::over_site [list $cx $ry1 [expr {$ylast - 0.8}]]
     set y0 [lindex $centres 0]
     stack12 $rx1 $y0
     rect m2 $rx1 [expr {$y0 - 0.16}] [expr {$xl + 0.13}] [expr {$y0 + 0.16}]
@@ -335,6 +339,14 @@ foreach row $floorplan {
 
     foreach group $row {
         lassign $group kind body ring names
+        if {$ring eq "over"} {
+            lassign [lindex [group_units $group] 0] unit nets
+            lassign $unit ckind cw cl
+            lassign $over_site ox oy1 oy2
+            if {$cl + 0.4 > $oy2 - $oy1} { error "$names: no room over the group before it" }
+            draw_cap $unit [expr {$ox - $cw / 2.0 - 3.2}] [expr {($oy1 + $oy2) / 2}] $nets
+            continue
+        }
         if {$ring eq "stack"} {
             set x [expr {$x + $ring_margin + 0.5}]
             lassign [draw_stack $kind $body $names $x [expr {$y_row + $ring_margin + 0.5 + 1.1}]] x ytop
