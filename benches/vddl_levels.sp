@@ -16,6 +16,11 @@ xnone vdd 0 vddl_none absent_none present_none twila_vddl
 rfloat vdd vddl_float 1g
 xfloat vdd 0 vddl_float absent_float present_float twila_vddl
 
+* floating again, on a 1 ms vdd ramp, which gives the leak longer to lift vddl
+vslow vdd_slow 0 pwl(0 0 1m {vdd})
+rslow vdd_slow vddl_slow 1g
+xslow vdd_slow 0 vddl_slow absent_slow present_slow twila_vddl
+
 * the eleven shifters' gates
 cabsent_low absent_low 0 50f
 cpresent_low present_low 0 50f
@@ -25,13 +30,16 @@ cabsent_none absent_none 0 50f
 cpresent_none present_none 0 50f
 cabsent_float absent_float 0 50f
 cpresent_float present_float 0 50f
+cabsent_slow absent_slow 0 50f
+cpresent_slow present_slow 0 50f
 
 .control
 set num_threads=1
 save v(vdd) v(vddl_float) i(vm_low) i(vm_high)
 + v(absent_low) v(present_low) v(absent_high) v(present_high)
 + v(absent_none) v(present_none) v(absent_float) v(present_float)
-tran 10n 20u
++ v(vdd_slow) v(vddl_slow) v(absent_slow) v(present_slow)
+tran 10n 1.1m 0 0.5u
 meas tran rail avg v(vdd) from=15u to=20u
 meas tran absent_low_v avg v(absent_low) from=15u to=20u
 meas tran present_low_v avg v(present_low) from=15u to=20u
@@ -42,6 +50,11 @@ meas tran present_none_v avg v(present_none) from=15u to=20u
 meas tran absent_float_v avg v(absent_float) from=15u to=20u
 meas tran present_float_v avg v(present_float) from=15u to=20u
 meas tran vddl_float_v avg v(vddl_float) from=15u to=20u
+meas tran rail_slow avg v(vdd_slow) from=1.05m to=1.1m
+meas tran absent_slow_v avg v(absent_slow) from=1.05m to=1.1m
+meas tran present_slow_v avg v(present_slow) from=1.05m to=1.1m
+meas tran vddl_slow_v avg v(vddl_slow) from=1.05m to=1.1m
+meas tran vddl_slow_peak max v(vddl_slow)
 meas tran idd_low avg i(vm_low) from=15u to=20u
 meas tran idd_high avg i(vm_high) from=15u to=20u
 
@@ -64,10 +77,16 @@ if abs(present_none_v) > error
 end
 let level_error_mv = error * 1e3
 
-* a floating vddl is read apart: the row holds vddl driven
+* a floating vddl is read apart, on both ramps
 let float_error = abs(rail - absent_float_v)
 if abs(present_float_v) > float_error
   let float_error = abs(present_float_v)
+end
+if abs(rail_slow - absent_slow_v) > float_error
+  let float_error = abs(rail_slow - absent_slow_v)
+end
+if abs(present_slow_v) > float_error
+  let float_error = abs(present_slow_v)
 end
 let float_error_mv = float_error * 1e3
 let idd_low_ua = abs(idd_low) * 1e6
@@ -81,6 +100,10 @@ echo "present_none_v = $&present_none_v"
 echo "absent_float_v = $&absent_float_v"
 echo "present_float_v = $&present_float_v"
 echo "vddl_float_v = $&vddl_float_v"
+echo "absent_slow_v = $&absent_slow_v"
+echo "present_slow_v = $&present_slow_v"
+echo "vddl_slow_v = $&vddl_slow_v"
+echo "vddl_slow_peak = $&vddl_slow_peak"
 echo "idd_low_ua = $&idd_low_ua"
 echo "idd_high_ua = $&idd_high_ua"
 echo "level_error_mv = $&level_error_mv"
