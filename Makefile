@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all transfer test pytest signoff blocks crossings powerup yield thermometer-yield thermometer-terms psrr-tran system-cpu gradient layout layout-plot logic flow clean model-fits model-records datasheet-plots
+.PHONY: all transfer test pytest signoff blocks crossings powerup yield thermometer-yield thermometer-terms psrr-tran system-cpu gradient layout layout-plot logic flow clean model-fits model-records datasheet-plots vddl-float
 
 all: transfer
 
@@ -68,6 +68,11 @@ system-cpu:
 gradient: layout
 	@for temp in -40 27 125; do \
 	    $(call record,gradient,signoff sim benches/drawn.toml gradient --corner tt --at temp=$$temp --out build/gradient.$$temp,tt_$$temp); done
+
+# the shifters and the vddl detector drawn, vddl present, at 0 V and floating
+vddl-float: layout
+	@for corner in $(CORNERS) sf_cold fs_cold; do \
+	    $(call record,vddl_float,signoff sim benches/drawn.toml shift_dc --corner $$corner,$$corner); done
 
 logic:
 	$(PYTHON) benches/logic/run.py

@@ -121,6 +121,7 @@ The project needs ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, Yosys, Ope
 | `make thermometer-terms` | the readout's mismatch sigma by device group at tt, recorded in runs/thermometer |
 | `make psrr-tran` | a 50 mV sine on vdd at 100 kHz and 1 MHz against the AC supply rejection at tt, recorded in runs/psrr |
 | `make system-cpu` | the system bench at ss with its CPU time, recorded in runs/system |
+| `make vddl-float` | the shift_dc bench on the drawn twila_shift and twila_vddl at the five corners and at sf_cold and fs_cold, vddl present, at 0 V and floating, recorded in runs/vddl_float |
 | `make logic` | runs the register testbench (benches/logic/twila_ctrl_tb.sv) in Icarus and prints failures and unknown outputs |
 | `make flow` | takes the register through the stock OpenROAD flow for sky130hd into build/flow and prints slack and violations |
 | `make model-fits` | the model bench at the five corners and at -40 and 125 C at tt, recorded in runs/model |
