@@ -1,7 +1,7 @@
 TWILA design review
 ===================
 
-The plan was read against the specification before any circuit was drawn, and concrete cases were worked from the kit's model cards without simulation. A second reading of the revised plan added R2-1 to R2-5, and reviews of simulated results added R3-1 to R3-7, R4-1 to R4-6, R5-1 to R5-6 and R6-1 to R6-4. Each finding below was first run on the first-cut schematic where a short simulation could show it, and the last column names the bench, row or record that now covers it, and the run behind each figure it gives.
+The plan was read against the specification before any circuit was drawn, and concrete cases were worked from the kit's model cards without simulation. A second reading of the revised plan added R2-1 to R2-5, and reviews of simulated results added R3-1 to R3-7, R4-1 to R4-6, R5-1 to R5-6 and R6-1 to R6-5. Each finding below was first run on the first-cut schematic where a short simulation could show it, and the last column names the bench, row or record that now covers it, and the run behind each figure it gives.
 
 .. list-table::
    :header-rows: 1
@@ -178,10 +178,10 @@ The plan was read against the specification before any circuit was drawn, and co
      - Restated in the plan; supply current now includes the companion replica.
      - idd row, 316 uA at tt in the whole-circuit run (`signoff run signoff/twila.toml`, twila_diff extracted, other blocks schematic); trim tests at codes 0 and 15.
    * - R5-1
-     - The core row's pending reason began with 'tool:', but the sign-off command reports as documented that the core bench holds twila_ptat, which has no layout.
+     - The core row's pending reason began with 'tool:', but the sign-off command reports as documented that the core bench holds twila_ptat, which had no layout.
      - serious
-     - The reason is restated as a design reason without 'tool:': twila_ptat, which biases the drawn core in the core bench, is not drawn yet. The row is met once twila_ptat has a layout, which a later issue draws.
-     - core_conformance in `signoff run signoff/twila_diff.toml` (twila_diff extracted, twila_ptat schematic), listed in signoff/pending with its figures at the five corners.
+     - The reason was restated as a design reason, and the row waited for twila_ptat's layout. twila_ptat is now drawn (layout/twila_ptat.tcl), so the core bench holds two drawn blocks and the row is credited as extracted. It has left the pending list.
+     - core_conformance in `signoff run signoff/twila_diff.toml` (twila_diff and twila_ptat extracted), RUNREF_DIFF.
    * - R5-2
      - Over 30 mismatch samples at tt, 6 drifted more than 15 mV after trim, worst 19.4 mV at 50 uA and -40 C.
      - serious
@@ -205,8 +205,8 @@ The plan was read against the specification before any circuit was drawn, and co
    * - R5-6
      - twila_diff leaves most of its area empty.
      - minor
-     - Not redrawn yet. With the cascode stack the block was 0.297 mm2, and with the power-down devices it is 0.304 mm2, of which about 12.2 % is device area; the blocks still to be drawn get denser floorplans, and twila_diff is redrawn after them.
-     - twila_diff.area_um2 in `signoff run signoff/twila_diff.toml` (extracted layout), against W times L summed over circuit/twila_diff.spice and the pnp array.
+     - twila_diff is not redrawn. The blocks drawn after it are denser, but none reaches the 35 % aimed at, for the reasons in the datasheet (Layout): the 10 MOhm dividers and the 335 um base of each R_X string set tall resistor columns in twila_load and twila_atest, each row of twila_ptat keeps its own wiring channel, and the shifter and the vddl detector are a dozen minimum thick-oxide devices whose wells and rings set their size.
+     - area_um2 and device_um2 printed by each block's script (`make layout`), and CELL.area_um2 of each block's own configuration: DENSITY_SUMMARY.
    * - R6-1
      - Each of the eleven level shifters detected vddl with a weak pull-up that drew 0.44 uA at ff and -40 C, 4.8 uA in all, so no power-down state could reach 1 uA.
      - fatal
@@ -227,3 +227,8 @@ The plan was read against the specification before any circuit was drawn, and co
      - serious
      - The 27 C point is taken through the same 5 pF sampler and 8 us window as in use, and ATEST's source resistance (124 to 166 kOhm) and the window are stated. The error is budgeted term by term in the design notes (Temperature readout); the PTAT mirror, not the core pair, is the largest term.
      - thermometer row of signoff/twila.toml, five corners, in the CI run on commit 65ae0be: 0.22 to 0.43 C against 2 C. `make thermometer-yield` (runs/thermometer/tt.txt, 30 samples, schematic, commit b027d8f): mean plus three sigma 2.3 C at -40 C and 3.6 C at 125 C; `make thermometer-terms` (runs/thermometer/terms.txt).
+   * - R6-5
+     - Pairs that cancel temperature sit in different blocks (Q1/Q2 against the PTAT pnps, converters against the load, R_X against R_PTAT), so a gradient across the die moves the output; no uniform-temperature bench sees it.
+     - serious
+     - The macro (layout/twila.tcl) sets the PTAT pnp array under the Q1/Q2 array, the load's halves under the converters, and the R_X strings of twila_atest and twila_load beside R_PTAT and R_1, all standing in one orientation, and prints their distances: 98, 80, 99 and 165 um. The gradient sensitivity is stated in the datasheet (Layout).
+     - `make gradient` (benches/gradient.py, runs/gradient, tt at -40, 27 and 125 C, every block extracted, commit af489fa): with twila_ptat and twila_load 1 C warmer than twila_diff the output moves by -3.9, -13.7 and -22.6 mV at 0.5, 5 and 50 uA at 27 C, and by up to -23.7 mV at -40 C; twila_load alone gives about three quarters of it.
