@@ -20,6 +20,9 @@ DIVIDER_WIDTH = 0.35
 
 # divider capacitors: ten equal mim cells, seven across the upper arm and three across the lower
 C_UPPER = 4.0e-12
+# the drawn taps carry routing capacitance to their lower side that the schematic does not hold
+# (extraction of the drawn load, tt), so each lower arm's cells give up that much between them
+LOWER_WIRING = {"a": 17e-15, "b": 26e-15}
 CELLS_UPPER = 7
 CELLS_LOWER = 3
 
@@ -74,10 +77,12 @@ def divider(n, drain, source):
 
     side = (C_UPPER / CELLS_UPPER / 2e-15) ** 0.5
     for cell in range(CELLS_UPPER):
-        lines.append(f"xc3{n}{cell} {drain} t{n} {CAP} w={side:.1f} l={side:.1f}"
+        lines.append(f"xc3{n}{cell} t{n} {drain} {CAP} w={side:.1f} l={side:.1f}"
                      + (f" $ {C_UPPER / CELLS_UPPER * 1e12:.3f} pf cell" if cell == 0 else ""))
+    lower_side = ((C_UPPER / CELLS_UPPER - LOWER_WIRING[n] / CELLS_LOWER) / 2e-15) ** 0.5
     for cell in range(CELLS_LOWER):
-        lines.append(f"xc4{n}{cell} t{n} {source} {CAP} w={side:.1f} l={side:.1f}")
+        lines.append(f"xc4{n}{cell} t{n} {source} {CAP} w={lower_side:.2f} l={lower_side:.2f}"
+                     + (f" $ less {LOWER_WIRING[n] * 1e15:.0f} ff of drawn tap wiring" if cell == 0 else ""))
     return lines
 
 

@@ -8,16 +8,16 @@ xm9a mid ga vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=4 ad=4 as=4 pd=9 ps=
 xr3a mid ta mid sky130_fd_pr__res_high_po w=0.35 l=3231 $ 3.00 mohm
 xr4a ta vss vss sky130_fd_pr__res_high_po w=0.35 l=7538 $ 7.00 mohm, 0.2 % of the half's conductance
 xcpa ta ta mid sky130_fd_pr__res_high_po w=1 l=2342 $ 0.248 pf of poly, no current
-xc3a0 mid ta sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9 $ 0.571 pf cell
-xc3a1 mid ta sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
-xc3a2 mid ta sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
-xc3a3 mid ta sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
-xc3a4 mid ta sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
-xc3a5 mid ta sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
-xc3a6 mid ta sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
-xc4a0 ta vss sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
-xc4a1 ta vss sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
-xc4a2 ta vss sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
+xc3a0 ta mid sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9 $ 0.571 pf cell
+xc3a1 ta mid sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
+xc3a2 ta mid sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
+xc3a3 ta mid sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
+xc3a4 ta mid sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
+xc3a5 ta mid sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
+xc3a6 ta mid sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
+xc4a0 ta vss sky130_fd_pr__cap_mim_m3_1 w=16.82 l=16.82 $ less 17 ff of drawn tap wiring
+xc4a1 ta vss sky130_fd_pr__cap_mim_m3_1 w=16.82 l=16.82
+xc4a2 ta vss sky130_fd_pr__cap_mim_m3_1 w=16.82 l=16.82
 
 * tap follower and matched drop, half a
 xmf0a nfa ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=4 ad=20 as=20 pd=41 ps=41 $ four bias units, 20 ua, so the foot follows a step within a few mv
@@ -92,16 +92,16 @@ xm9b out gb mid mid sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=4 ad=4 as=4 pd=9 ps=
 xr3b out tb out sky130_fd_pr__res_high_po w=0.35 l=3231 $ 3.00 mohm
 xr4b tb mid mid sky130_fd_pr__res_high_po w=0.35 l=7538 $ 7.00 mohm, 0.2 % of the half's conductance
 xcpb tb tb out sky130_fd_pr__res_high_po w=1 l=2342 $ 0.248 pf of poly, no current
-xc3b0 out tb sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9 $ 0.571 pf cell
-xc3b1 out tb sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
-xc3b2 out tb sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
-xc3b3 out tb sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
-xc3b4 out tb sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
-xc3b5 out tb sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
-xc3b6 out tb sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
-xc4b0 tb mid sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
-xc4b1 tb mid sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
-xc4b2 tb mid sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
+xc3b0 tb out sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9 $ 0.571 pf cell
+xc3b1 tb out sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
+xc3b2 tb out sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
+xc3b3 tb out sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
+xc3b4 tb out sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
+xc3b5 tb out sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
+xc3b6 tb out sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
+xc4b0 tb mid sky130_fd_pr__cap_mim_m3_1 w=16.77 l=16.77 $ less 26 ff of drawn tap wiring
+xc4b1 tb mid sky130_fd_pr__cap_mim_m3_1 w=16.77 l=16.77
+xc4b2 tb mid sky130_fd_pr__cap_mim_m3_1 w=16.77 l=16.77
 
 * tap follower and matched drop, half b
 xmf0b nfb ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=4 ad=20 as=20 pd=41 ps=41 $ four bias units, 20 ua, so the foot follows a step within a few mv
