@@ -22,7 +22,7 @@ DIVIDER_WIDTH = 0.35
 C_UPPER = 4.0e-12
 # the drawn taps carry routing capacitance to their lower side that the schematic does not hold
 # (extraction of the drawn load, tt), so each lower arm's cells give up that much between them
-LOWER_WIRING = {"a": 17e-15, "b": 26e-15}
+LOWER_WIRING = {"a": 34e-15, "b": 52e-15}
 CELLS_UPPER = 7
 CELLS_LOWER = 3
 

@@ -15,9 +15,9 @@ xc3a3 ta mid sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
 xc3a4 ta mid sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
 xc3a5 ta mid sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
 xc3a6 ta mid sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
-xc4a0 ta vss sky130_fd_pr__cap_mim_m3_1 w=16.82 l=16.82 $ less 17 ff of drawn tap wiring
-xc4a1 ta vss sky130_fd_pr__cap_mim_m3_1 w=16.82 l=16.82
-xc4a2 ta vss sky130_fd_pr__cap_mim_m3_1 w=16.82 l=16.82
+xc4a0 ta vss sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73 $ less 34 ff of drawn tap wiring
+xc4a1 ta vss sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73
+xc4a2 ta vss sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73
 
 * tap follower and matched drop, half a
 xmf0a nfa ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=4 ad=20 as=20 pd=41 ps=41 $ four bias units, 20 ua, so the foot follows a step within a few mv
@@ -99,9 +99,9 @@ xc3b3 tb out sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
 xc3b4 tb out sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
 xc3b5 tb out sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
 xc3b6 tb out sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
-xc4b0 tb mid sky130_fd_pr__cap_mim_m3_1 w=16.77 l=16.77 $ less 26 ff of drawn tap wiring
-xc4b1 tb mid sky130_fd_pr__cap_mim_m3_1 w=16.77 l=16.77
-xc4b2 tb mid sky130_fd_pr__cap_mim_m3_1 w=16.77 l=16.77
+xc4b0 tb mid sky130_fd_pr__cap_mim_m3_1 w=16.64 l=16.64 $ less 52 ff of drawn tap wiring
+xc4b1 tb mid sky130_fd_pr__cap_mim_m3_1 w=16.64 l=16.64
+xc4b2 tb mid sky130_fd_pr__cap_mim_m3_1 w=16.64 l=16.64
 
 * tap follower and matched drop, half b
 xmf0b nfb ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=4 ad=20 as=20 pd=41 ps=41 $ four bias units, 20 ua, so the foot follows a step within a few mv
