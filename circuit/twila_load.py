@@ -21,7 +21,8 @@ DIVIDER_WIDTH = 0.35
 # divider capacitors: ten equal mim cells, seven across the upper arm and three across the lower
 C_UPPER = 4.0e-12
 # the drawn taps carry routing capacitance to their lower side that the schematic does not hold
-# (extraction of the drawn load, tt), so each lower arm's cells give up that much between them
+# (17 and 26 ff in the extraction at tt); the lower cells give up twice that between them, the
+# trim at which the drawn load's step overshoot came back under 0.8 % at every corner
 LOWER_WIRING = {"a": 34e-15, "b": 52e-15}
 CELLS_UPPER = 7
 CELLS_LOWER = 3
@@ -82,7 +83,7 @@ def divider(n, drain, source):
     lower_side = ((C_UPPER / CELLS_UPPER - LOWER_WIRING[n] / CELLS_LOWER) / 2e-15) ** 0.5
     for cell in range(CELLS_LOWER):
         lines.append(f"xc4{n}{cell} t{n} {source} {CAP} w={lower_side:.2f} l={lower_side:.2f}"
-                     + (f" $ less {LOWER_WIRING[n] * 1e15:.0f} ff of drawn tap wiring" if cell == 0 else ""))
+                     + (f" $ {LOWER_WIRING[n] * 1e15:.0f} ff less, for the drawn tap wiring" if cell == 0 else ""))
     return lines
 
 
@@ -109,7 +110,7 @@ def half(name, drain, source, body):
     lines.append(mos(f"xmf4{n}", f"q{n}", "nk", "vss", "vss", NFET, 40, 8, 4, "10 ua, half of the follower bias"))
     lines.append(mos(f"xmk{n}", f"p{n}", f"q{n}", "vss", "vss", NFET, 200, 2, 4,
                      "any current at the foot, triode when the foot is low"))
-    lines.append(f"xcq{n} q{n} vss {CAP} w=50 l=50 $ 5 pf, dominant pole of the servo")
+    lines.append(f"xcq{n} q{n} vss {CAP} w=100 l=100 $ 20 pf, dominant pole of the servo, against the drawn replica well's 0.4 pf on p")
 
     lines.append(f"\n* replica near threshold in an isolated p-well, half {n}")
     lines.append(mos(f"xmr{n}", f"b{n}", f"b{n}", f"p{n}", f"p{n}", NFET, 160, 8, 4,

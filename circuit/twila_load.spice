@@ -15,7 +15,7 @@ xc3a3 ta mid sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
 xc3a4 ta mid sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
 xc3a5 ta mid sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
 xc3a6 ta mid sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
-xc4a0 ta vss sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73 $ less 34 ff of drawn tap wiring
+xc4a0 ta vss sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73 $ 34 ff less, for the drawn tap wiring
 xc4a1 ta vss sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73
 xc4a2 ta vss sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73
 
@@ -28,7 +28,7 @@ xmf3a pa pa fa fa sky130_fd_pr__pfet_g5v0d10v5 w=14 l=1.4 ad=7 as=7 pd=15 ps=15 
 * foot sink, servoed, half a
 xmf4a qa nk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=20 as=20 pd=41 ps=41 $ 10 ua, half of the follower bias
 xmka pa qa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=4 ad=100 as=100 pd=201 ps=201 $ any current at the foot, triode when the foot is low
-xcqa qa vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf, dominant pole of the servo
+xcqa qa vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pf, dominant pole of the servo, against the drawn replica well's 0.4 pf on p
 
 * replica near threshold in an isolated p-well, half a
 xmra ba ba pa pa sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 nf=4 ad=80 as=80 pd=161 ps=161 $ same l as the load, body at source; its overdrive sets the slope's first-order drift
@@ -99,7 +99,7 @@ xc3b3 tb out sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
 xc3b4 tb out sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
 xc3b5 tb out sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
 xc3b6 tb out sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
-xc4b0 tb mid sky130_fd_pr__cap_mim_m3_1 w=16.64 l=16.64 $ less 52 ff of drawn tap wiring
+xc4b0 tb mid sky130_fd_pr__cap_mim_m3_1 w=16.64 l=16.64 $ 52 ff less, for the drawn tap wiring
 xc4b1 tb mid sky130_fd_pr__cap_mim_m3_1 w=16.64 l=16.64
 xc4b2 tb mid sky130_fd_pr__cap_mim_m3_1 w=16.64 l=16.64
 
@@ -112,7 +112,7 @@ xmf3b pb pb fb fb sky130_fd_pr__pfet_g5v0d10v5 w=14 l=1.4 ad=7 as=7 pd=15 ps=15 
 * foot sink, servoed, half b
 xmf4b qb nk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=20 as=20 pd=41 ps=41 $ 10 ua, half of the follower bias
 xmkb pb qb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=4 ad=100 as=100 pd=201 ps=201 $ any current at the foot, triode when the foot is low
-xcqb qb vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf, dominant pole of the servo
+xcqb qb vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pf, dominant pole of the servo, against the drawn replica well's 0.4 pf on p
 
 * replica near threshold in an isolated p-well, half b
 xmrb bb bb pb pb sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 nf=4 ad=80 as=80 pd=161 ps=161 $ same l as the load, body at source; its overdrive sets the slope's first-order drift

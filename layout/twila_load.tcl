@@ -388,7 +388,7 @@ proc half_nets {half} {
 
 proc divider_caps {half} {
     lassign [half_nets $half] drain source
-    set caps [list [list xcq$half q$half vss 50]]
+    set caps [list [list xcq$half q$half vss 100]]
     set lower [dict get {a 16.73 b 16.64} $half]
     for {set k 0} {$k < 3} {incr k} { lappend caps [list xc4$half$k t$half $source $lower] }
     for {set k 0} {$k < 7} {incr k} { lappend caps [list xc3$half$k t$half $drain 16.9] }
