@@ -66,7 +66,7 @@ The plan was read against the specification before any circuit was drawn, and co
      - A broken circuit passes rows (flat output, dead start-up, signed drift).
      - serious
      - Conformance as a share of the fitted line's span, start-up referenced by .ic and printed only with I_PTAT within 25 %, drift and shift as magnitudes.
-     - tests/test_measure.py (flat output fails); startup bench prints no time unless I_PTAT is within 25 % after every ramp; fault_startup_removed caught by the startup row.
+     - tests/test_measure.py (flat output fails); startup bench prints no time unless I_PTAT is within 25 % after every ramp; the planted fault startup_removed is caught by twila_ptat's own row ptat_current, where the core does not start either.
    * - DR-12
      - Fitting against the rail voltage instead of the pin current reads the slope high.
      - minor
@@ -111,7 +111,7 @@ The plan was read against the specification before any circuit was drawn, and co
      - The system row passes with crossed trim nibbles or crossed test selects.
      - serious
      - The system bench writes TRIM = 0x5B, whose nibbles differ, and compares OUT with a run driven straight from sources. ATEST is compared with that run's V_PTAT in V_PTAT mode and with OUT in I_DIFF mode, and a 10 nA probe must move it freely in normal mode.
-     - system, system_vout_match, system_atest_ptat, system_atest_idiff and system_atest_open rows at the five corners in the whole-circuit run (`signoff run signoff/twila.toml`, twila_diff extracted, other blocks schematic). The fault sel_idiff_decode is caught by system_atest_open, where ATEST rises only 0.30 to 0.38 mV under the probe, and ctrl_trim_crossed by logic_bench; tests/test_system.py.
+     - system, system_vout_match, system_atest_ptat, system_atest_idiff and system_atest_open rows at the five corners in the whole-circuit run (`signoff run signoff/twila.toml`, twila_diff extracted, other blocks schematic). The faults sel_idiff_decode and ctrl_trim_crossed are caught by logic_bench (with sel_idiff_decode, ATEST rose only 0.30 to 0.38 mV under the probe of system_atest_open); tests/test_system.py.
    * - R3-1
      - Drift after trim 31 mV at 125 C and a slope that falls 3.5 % from -40 to 125 C.
      - fatal

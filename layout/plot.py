@@ -10,7 +10,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 CELLS = ["twila_diff", "twila_ptat", "twila_load", "twila_atest", "twila_shift", "twila_vddl", "twila"]
-WIDTH_PIXELS = 900
+LONG_SIDE_PIXELS = 900
 TITLE_LAYER = (255, 0)
 
 # gds layer, datatype and colour, drawn bottom first
@@ -67,9 +67,11 @@ def plot(name):
     view.zoom_fit()
 
     full = top.dbbox()
-    height_pixels = int(WIDTH_PIXELS * full.height() / full.width()) + 1
+    scale = LONG_SIDE_PIXELS / max(full.width(), full.height())
+    width_pixels = int(full.width() * scale) + 1
+    height_pixels = int(full.height() * scale) + 1
     png.parent.mkdir(exist_ok=True)
-    view.save_image(str(png), WIDTH_PIXELS, height_pixels)
+    view.save_image(str(png), width_pixels, height_pixels)
     print(f"wrote {png}, area {area:.0f} um2")
 
 

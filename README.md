@@ -20,17 +20,17 @@ TWILA is a temperature-compensated logarithmic amplifier for a power-controller 
    twila_ctrl (1.8 V logic): TRIM and TEST registers ──► the eleven level shifters
 ```
 
-| Block | File | Contents |
-|---|---|---|
-| twila_diff | circuit/twila_diff.spice | Q1/Q2 array, followers, triode converters with replica-biased companions, cascoded subtracting mirror, output mirror with the 4-bit gain trim |
-| twila_ptat | circuit/twila_ptat.spice | self-biased Delta-V_BE core with start-up and power-down, I_PTAT and the bandgap-weighted I_BG |
-| twila_load | circuit/twila_load.spice | two series triode halves, their dividers, tap followers, replicas and floating V_PTAT strings with the 4-bit slope trim (typed out by circuit/twila_load.py) |
-| twila_atest | circuit/twila_atest.spice | replica V_PTAT string and the test-mode switches to ATEST |
-| twila_shift | circuit/twila_shift.spice | 1.8 V to 3.3 V level shifter whose output is 0 while vddl is absent |
-| twila_vddl | circuit/twila_vddl.spice | the one vddl detector of the eleven level shifters, below 0.1 uA |
-| twila | circuit/twila.spice | top level, joins the blocks |
-| twila_ctrl | rtl/twila_ctrl.sv | TRIM and TEST registers with break-before-make test selects and the PD bit |
-| model | model/twila.va | Verilog-A model of the macro for OpenVAF, fitted by twila/fit.py |
+| Block | File | Layout | Contents |
+|---|---|---|---|
+| twila_diff | circuit/twila_diff.spice | layout/twila_diff.tcl | Q1/Q2 array, followers, triode converters with replica-biased companions, cascoded subtracting mirror, output mirror with the 4-bit gain trim |
+| twila_ptat | circuit/twila_ptat.spice | layout/twila_ptat.tcl | self-biased Delta-V_BE core with start-up and power-down, I_PTAT and the bandgap-weighted I_BG |
+| twila_load | circuit/twila_load.spice | layout/twila_load.tcl | two series triode halves, their dividers, tap followers, replicas and floating V_PTAT strings with the 4-bit slope trim (typed out by circuit/twila_load.py) |
+| twila_atest | circuit/twila_atest.spice | layout/twila_atest.tcl | replica V_PTAT string and the test-mode switches to ATEST |
+| twila_shift | circuit/twila_shift.spice | layout/twila_shift.tcl | 1.8 V to 3.3 V level shifter whose output is 0 while vddl is absent |
+| twila_vddl | circuit/twila_vddl.spice | layout/twila_vddl.tcl | the one vddl detector of the eleven level shifters, below 0.1 uA |
+| twila | circuit/twila.spice | layout/twila.tcl (macro and LEF) | top level, joins the blocks |
+| twila_ctrl | rtl/twila_ctrl.sv | stock sky130hd flow (flow/run.py) | TRIM and TEST registers with break-before-make test selects and the PD bit |
+| model | model/twila.va |  | Verilog-A model of the macro for OpenVAF, fitted by twila/fit.py |
 
 ## Ports
 
@@ -99,9 +99,9 @@ The table below was printed by `python3 tools/datasheet_table.py` from the two r
 
 ## Layout
 
-twila_diff is drawn by layout/twila_diff.tcl, one Magic script that places the kit's device generators from a size table and wires them explicitly. The 10 x 10 pnp array has Q1's four units at its centre, and the follower, converter and companion pairs and the subtracting mirror stand in common centroid with shorted dummies. `make layout` writes build/layout/twila_diff.gds, which is never committed, and `make layout-plot` redraws the picture below. The drawn block is 0.304 mm2 (twila_diff.area_um2 of `signoff run signoff/twila_diff.toml` in the CI run on commit 65ae0be, extracted layout), up from 0.297 mm2 with the power-down devices and 0.285 mm2 before the cascode bias stack. Its devices take about 12.2 % of that: 0.037 mm2 of gate and resistor area (W times L summed over circuit/twila_diff.spice) and of the 67 x 67 um pnp array. Each row of devices has its own wiring channel, so most of the block is empty. The blocks still to be drawn will get denser floorplans, and twila_diff will be redrawn after them.
+Every block is drawn by a Magic script of its own under layout/, which places the kit's device generators from a size table and wires them explicitly, and layout/twila.tcl assembles the macro from the blocks' GDS files. `make layout` writes build/layout/CELL.gds for every block and build/layout/twila.gds with its LEF abstract twila.lef; none of them is committed, and `make layout-plot` redraws the pictures in doc/. The macro is 899 x 1030 um (0.926 mm2), with every port on metal4 at its left edge. The blocks' areas and device shares, the distances between the pairs that cancel temperature across blocks and the output's sensitivity to a temperature difference between the blocks (`make gradient`) are in the datasheet (Layout).
 
-![twila_diff as drawn](doc/twila_diff_layout.png)
+![the macro as drawn](doc/twila_layout.png)
 
 ## Tools
 
@@ -112,8 +112,10 @@ The project needs ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, Yosys, Ope
 | Command | What it does |
 |---|---|
 | `make` | simulates the whole circuit at tt and prints its transfer |
-| `make test` | runs the tests in tests/, draws twila_diff and runs `signoff run` on each configuration in signoff/ |
-| `make layout` | writes build/layout/twila_diff.gds from layout/twila_diff.tcl |
+| `make test` | runs the tests in tests/, draws every block and the macro and runs `signoff run` on each configuration in signoff/ |
+| `make layout` | writes each block's GDS from its script under layout/, then the macro's GDS and LEF from layout/twila.tcl |
+| `make layout-plot` | redraws doc/CELL_layout.png for every block and the macro (needs the klayout module, $PYTHON_EXE) |
+| `make gradient` | the output's change with twila_ptat and twila_load 1 C above twila_diff, at tt and -40, 27 and 125 C, every block extracted, recorded in runs/gradient |
 | `make crossings` | each block's short bench at the crossings beyond the five corners, and the trimmed drift at the mixed process corners, recorded in runs/crossings |
 | `make powerup` | supply orders, late bias, a live pin before the supply and 1 us and 1 ms ramps, recorded in runs/powerup |
 | `make yield` | 30 mismatch samples trimmed by twila/trim.py and read at -40 and 125 C, recorded in runs/yield |

@@ -227,17 +227,49 @@ The longer records run on the compiled model with the fits of `make model-fits` 
 
 ## Layout
 
-twila_diff is drawn by layout/twila_diff.tcl with the kit's Magic device generators. The 10 x 10 pnp array has Q1's four units at its centre, and the follower, converter and companion pairs and the subtracting mirror stand in common centroid with shorted dummies. In `signoff run signoff/twila_diff.toml` in the CI run on commit 65ae0be its DRC and LVS are clean, its extracted netlist is the one every whole-circuit bench simulates, and the block is 0.304 mm2 (twila_diff.area_um2, 304,040 um2), of which about 12.2 % is device area (W times L summed over circuit/twila_diff.spice, and the 67 x 67 um pnp array). The cascode bias stack added 0.012 mm2 and the power-down devices (the ibias switch in its own well, its pull-up and the two converter-gate pull-downs) 0.007 mm2. Each row of devices has its own wiring channel, so most of the block is empty; the blocks still to be drawn will get denser floorplans. The other analog blocks (twila_ptat, twila_load, twila_atest, the eleven twila_shift and twila_vddl) are not drawn. They are simulated from their schematics, with junction areas and estimated wire capacitance, and their area is not known yet.
+TWILA is delivered as one macro, build/layout/twila.gds with its abstract build/layout/twila.lef, both written by Magic from layout/twila.tcl. The macro is 899 x 1030 um (0.926 mm2). Every port is a metal4 pin at its left edge, and metal5 is free over the whole macro. The difference block sits in the middle row with its ports facing down into a channel of metal4 tracks. Below the channel the PTAT generator, the test switches and the load stand turned half round with their ports facing up, and the eleven level shifters with the vddl detector form an upper row over a channel of their own. The supply tracks are 4 um wide. In `signoff run signoff/twila_macro.toml` the macro is clean in DRC and LVS against circuit/twila.spice, its LEF passes the abstract check, and the transfer bench on the extracted macro meets 3 % conformance at the five corners (table above).
+
+Each leaf block is drawn by a Magic script of its own with the kit's device generators and explicit wires. Matched groups stand in common centroid with shorted dummies: the Q1/Q2 array and the converter, follower, companion and mirror pairs of twila_diff, the PTAT mirror units, the core pair and the 5 x 5 pnp array with its two 1:8 cells in twila_ptat, and the two load halves and their replicas in twila_load. R_PTAT, its copy and the ten segments of R_1 stand interleaved in one row, and the R_X strings of twila_load and twila_atest stand in the same orientation as they do. The 10 MOhm dividers are serpentines of straight generator segments with their MIM cells over them. Each block has its own configuration (signoff/CELL.toml), in which DRC and LVS are clean and one row on the block alone is met at the five corners.
+
+| Block | Script | Area (um2) | Device area (um2) | Device share | MIM (um2) | Own row |
+|---|---|---|---|---|---|---|
+| twila_diff | layout/twila_diff.tcl | 305,216 | 37,240 | 12.2 % | 0 | core_conformance |
+| twila_ptat | layout/twila_ptat.tcl | 53,011 | 11,640 | 22.0 % | 511 | ptat_current |
+| twila_load | layout/twila_load.tcl | 198,856 | 23,390 | 11.8 % | 25,669 | load_tap_alone |
+| twila_atest | layout/twila_atest.tcl | 15,772 | 2,331 | 14.8 % | 0 | atest_open |
+| twila_shift (x 11) | layout/twila_shift.tcl | 1,042 | 9.7 | 0.9 % | 9 | shift_levels |
+| twila_vddl | layout/twila_vddl.tcl | 2,022 | 106 | 5.3 % | 436 | vddl_levels, vddl_float |
+| twila (macro) | layout/twila.tcl | 925,747 | 74,813 | 8.1 % | 26,714 | macro_conformance |
+
+The areas are the bounding boxes that each script prints in `make layout` on commit LAYOUTREF, equal to CELL.area_um2 of its own configuration. Device area is W times L of every MOS channel and resistor body and the drawn size of every pnp cell (6.7 x 6.7 um); MIM cells are given apart because they can sit over other devices. No block reaches the 35 % aimed at. Every row of twila_ptat has its own wiring channel and the 145 um segments of R_1 set a 160 um column. The two 10 MOhm dividers (21.5 mm of 0.35 um poly) and the 335 um base of each R_X string set tall resistor columns in twila_load and twila_atest, and the load's 20 pF of servo capacitance takes 20,000 um2 of MIM. The shifter and the vddl detector are a dozen minimum thick-oxide devices whose wells, rings and contact spacings set their size.
+
+### Temperature gradient
+
+Pairs that cancel temperature across blocks are placed together, and layout/twila.tcl prints their distances, centre to centre: the PTAT pnp array is 98 um from the Q1/Q2 array, the load's halves 80 um from the converters, and the R_X strings of twila_atest and twila_load 99 and 165 um from R_PTAT and R_1. A temperature difference between the blocks still moves the output, because the slope's temperature compensation is shared between them. The recorded run `make gradient` (benches/gradient.py, runs/gradient, tt, every block extracted, commit af489fa) puts twila_ptat and twila_load 1 C above twila_diff. The kit's MOS models take no instance temperature in ngspice, so each block is simulated at its own temperature and the blocks are joined at their DC interfaces; the same joining at one temperature agrees with the whole circuit within 0.22 mV.
+
+| Pin current | Output change, -40 C | 27 C | 125 C |
+|---|---|---|---|
+| 0.5 uA | -4.5 mV/C | -3.9 mV/C | -3.3 mV/C |
+| 5 uA | -15.2 mV/C | -13.7 mV/C | -12.0 mV/C |
+| 50 uA | -23.7 mV/C | -22.6 mV/C | -20.5 mV/C |
+
+About three quarters of the change comes from twila_load and the rest from twila_ptat. A difference of 0.1 C between the blocks therefore moves the output by up to 2.4 mV at 50 uA, and the macro should be placed away from the controller's power devices, where the die is isothermal to a tenth of a degree across 1 mm. The divider and servo MIMs changed after this run (Design notes, Drawn load's step response); they carry no DC current, so the figures stand.
 
 The register went through the stock OpenROAD flow for sky130hd in the flow bench of the CI run on commit 65ae0be (flow/run.py). With the PD bit it has 55 cells after synthesis, 15 of them flip-flops (713 um2), and 1,216 um2 of cells on a 60 x 60 um die after routing (51 % utilisation). With a 5 % derate the worst setup slack at the slow corner is 4.46 ns and the worst hold slack at the fast corner is 0.19 ns for the 20 ns clock, and routing, antenna and KLayout DRC report no violation. The flow's own `make lvs` fails as installed, so the register has had no LVS.
 
-The picture below was generated by layout/plot.py (`make layout-plot`) from the GDS that `make layout` writes.
+The pictures below were generated by layout/plot.py (`make layout-plot`) from the GDS that `make layout` writes on commit LAYOUTREF.
 
-![twila_diff as drawn](twila_diff_layout.png)
+![the macro as drawn](twila_layout.png)
+
+| | |
+|---|---|
+| ![twila_diff](twila_diff_layout.png) | ![twila_load](twila_load_layout.png) |
+| ![twila_ptat](twila_ptat_layout.png) | ![twila_atest](twila_atest_layout.png) |
+| ![twila_shift](twila_shift_layout.png) | ![twila_vddl](twila_vddl_layout.png) |
 
 ## Power-up
 
-The output and ATEST are not clamped during power-up. The power-up record (`make powerup`, runs/powerup, every block from its schematic, with 500 V on the rail) brings up vdd, vddl, IBIAS and the pin in five orders and ramps both supplies in 1 us and in 1 ms. The output peaks at 2.12 V at tt and at up to 2.71 V at ss, and ATEST peaks at 2.14 V at tt and at up to 2.35 V at ff_cold, before both settle. In every order the output is within 10 mV of its final value at most 26 us after the last of the supplies, the bias and the pin starts to rise, and it settles to within 0.004 mV of the value it reaches when everything starts together. The ADC input must tolerate these levels while the supplies come up, and the controller should ignore the output until then.
+The output and ATEST are not clamped during power-up. The power-up record (`make powerup`, runs/powerup, every block from its schematic before the blocks were drawn, with 500 V on the rail) brings up vdd, vddl, IBIAS and the pin in five orders and ramps both supplies in 1 us and in 1 ms. The output peaks at 2.12 V at tt and at up to 2.71 V at ss, and ATEST peaks at 2.14 V at tt and at up to 2.35 V at ff_cold, before both settle. In every order the output is within 10 mV of its final value at most 26 us after the last of the supplies, the bias and the pin starts to rise, and it settles to within 0.004 mV of the value it reaches when everything starts together. The ADC input must tolerate these levels while the supplies come up, and the controller should ignore the output until then.
 
 ## Open items
 

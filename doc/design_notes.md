@@ -480,3 +480,25 @@ ATEST's spine picked up 37 fF from OUT's spine beside it. The spines now run ate
 
 ### Rules met while drawing
 MIM to unrelated metal3 needs 1.34 um, a precision resistor 0.525 um to an N+ tap and about 1.5 um to a tap ring, deep n-well 4.5 um to n-well, and diffusion may sit at most 15 um from a tap. A 150 um ring contact strip comes out of the GDS writer as two rows too close together, so long rings are drawn in 40 um pieces.
+
+### Drawn load's step response
+With the first drawn load the whole run on commit 2998c28 missed three rows that its schematic met: stability (1.02 to 1.80 % against 1 %), loop_stability (18.3 to 20.9 % against 10 %) and wake (7.6 to 16.9 us against 10 us, worst at ss and 3.6 V), and settling at ss rose from 1.97 to 5.85 us. Two causes were found.
+
+The divider's capacitive ratio fell below its resistive tap of 0.70. The extraction adds about 27 fF a MIM cell between the plates' edges and up to 221 fF on the taps from the bottom plates and the tap wiring, which left the capacitive ratio at 0.692 and 0.696 in the two halves. The output then overshoots a current step and creeps back with the divider's time constant of about 13 us, which the 10 mV band of the wake row sees. Three moves were made, each measured with the settling bench (`signoff sim signoff/twila.toml settling`) and the wake bench at tt and 3.0 V:
+
+| Move | Capacitive ratio, half a / b | Overshoot (tt / ss / ff_cold) | Wake at tt, 3.0 V |
+|---|---|---|---|
+| first draw | 0.692 / 0.696 | 1.29 / 1.77 / 1.80 % | 12.2 us |
+| tap on every top plate, so the bottom plates sit on the drain or source | 0.698 / 0.697 | 1.10 % at ss | 8.4 us |
+| lower cells smaller by the measured tap wiring, 17 and 26 fF | | 0.53 / 0.91 / 0.99 % | |
+| lower cells smaller by twice that, 34 and 52 fF (kept) | | 0.36 / 0.70 / 0.80 % | |
+
+The residue that the first trim left is not explained by the lumped capacitances read from the extraction; the kept trim was set by the overshoot itself.
+
+The tap chains' servo loops lost phase margin to the replica's isolated p-well. Its junction to the deep n-well puts 0.42 pF on node p, against the 0.2 pF that the schematic carried as an estimate. The same schematic with 0.42 pF on p gave 10.2 % overshoot against 1.8 % without it (loops bench at tt). The servo capacitor xcq went from 5 to 12.8 pF (9.3 % at tt) and then to 20 pF, which gives 4.9 to 7.1 % at the five corners (loops bench, drawn load). The load grew from 157,901 to 198,856 um2, almost all of it the two larger MIMs.
+
+### A floating vddl in the drawn detector
+The twelve pull-up gates of twila_vddl tie vddl to vdd through their channels and n-well, 158 to 200 fF at tt and ss on the extracted block, against about 14 fF to vss. With vddl left floating on 1 GOhm to vdd, vddl followed a vdd ramp at about 0.9 of vdd, the stack never turned on, the block read present and turned its clamp off, and the leak then held vddl at 2.5 to 3.2 V. The drawn block latched so at ss and ff_cold in shift_dc, and the schematic at the crossing sf_cold, whose record had ended with exit status 0 because shift_dc judges nothing. A 0.85 pF MIM from vddl to vss now sits over the stack inside its ring, at no cost in area or current. A floating vddl stays below 0.34 V through vdd ramps of 1 us to 3 ms at every corner and crossing run (`make vddl-float`, runs/vddl_float), and the row vddl_float of twila_vddl's own configuration judges ramps of 2 us and 1 ms, with the planted fault vddl_cap_removed caught by it. With a 1 GOhm leak a ramp of 10 ms still latches present at ff and 125 C, because the leak outruns the clamp while vdd is below about 0.6 V.
+
+### CI time with extracted blocks
+The whole run of signoff/twila.toml on commit 2998c28, with every block extracted, took 34 minutes and 146 CPU-minutes on five jobs, against about 100 CPU-minutes for the whole of CI before, so CI would have passed its budget of 150 CPU-minutes. The start-up bench alone took about 34 job-minutes, and the faults 51, of which startup_removed took 17 and sel_idiff_decode 12, each rerunning a long row at every corner. startup_removed is now judged by twila_ptat's own row ptat_current (the core does not start in that bench either, a few seconds a corner), and sel_idiff_decode by the register bench, where it gives 2,076 failures. Both rows they were judged by before are unchanged.
