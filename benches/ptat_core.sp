@@ -30,9 +30,9 @@ let r_kohm = r_ptat/1e3
 echo "i_ptat_ua = $&i_ptat_ua"
 echo "r_ptat_kohm = $&r_kohm"
 echo "i_ptat_law = $&ratio"
+* a core that never started prints its ratio near 0, so the row fails with a figure
 if i_unit < 0.5e-6
   echo "i_ptat: core not running"
-  quit 1
 end
 .endc
 .end

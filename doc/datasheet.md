@@ -241,7 +241,7 @@ Each leaf block is drawn by a Magic script of its own with the kit's device gene
 | twila_vddl | layout/twila_vddl.tcl | 2,022 | 106 | 5.3 % | 436 | vddl_levels, vddl_float |
 | twila (macro) | layout/twila.tcl | 925,747 | 74,813 | 8.1 % | 26,714 | macro_conformance |
 
-The areas are the bounding boxes that each script prints in `make layout` on commit LAYOUTREF, equal to CELL.area_um2 of its own configuration. Device area is W times L of every MOS channel and resistor body and the drawn size of every pnp cell (6.7 x 6.7 um); MIM cells are given apart because they can sit over other devices. No block reaches the 35 % aimed at. Every row of twila_ptat has its own wiring channel and the 145 um segments of R_1 set a 160 um column. The two 10 MOhm dividers (21.5 mm of 0.35 um poly) and the 335 um base of each R_X string set tall resistor columns in twila_load and twila_atest, and the load's 20 pF of servo capacitance takes 20,000 um2 of MIM. The shifter and the vddl detector are a dozen minimum thick-oxide devices whose wells, rings and contact spacings set their size.
+The areas are the bounding boxes that each script prints in `make layout` on commit LAYOUTREF; CELL.area_um2 of each block's own configuration agrees within 0.5 %. Device area is W times L of every MOS channel and resistor body and the drawn size of every pnp cell (6.7 x 6.7 um); MIM cells are given apart because they can sit over other devices. No block reaches the 35 % aimed at. Every row of twila_ptat has its own wiring channel and the 145 um segments of R_1 set a 160 um column. The two 10 MOhm dividers (21.5 mm of 0.35 um poly) and the 335 um base of each R_X string set tall resistor columns in twila_load and twila_atest, and the load's 20 pF of servo capacitance takes 20,000 um2 of MIM. The shifter and the vddl detector are a dozen minimum thick-oxide devices whose wells, rings and contact spacings set their size.
 
 ### Temperature gradient
 
@@ -273,16 +273,16 @@ The output and ATEST are not clamped during power-up. The power-up record (`make
 
 ## Open items
 
-The first four items are listed in signoff/pending, which CI prints. The others are outside what this release draws and checks, or findings without a limit.
+The first three items are listed in signoff/pending, which CI prints. The others are outside what this release draws and checks, or findings without a limit.
 
 | Item | Status |
 |---|---|
-| core_conformance credited as extracted | twila_ptat, which biases the drawn core in the core bench, is not drawn yet, so the row is judged with one schematic block in its bench and stays open until twila_ptat has a layout. Its figure with the extracted twila_diff is given in the table above. |
 | drift over mismatch | In the 30-sample trimmed records (`make yield`, runs/yield, schematic) mean plus three sigma reaches 24 mV at tt and 23 mV at fs_low_3v0, at 50 uA and -40 C, against a target of 15 mV; the specification's drift row, judged at each corner without mismatch, is met. What remains is mostly the slope's systematic bend below 0 C (design notes, Drift contribution table). |
 | supply rejection to 100 kHz | 15.2 to 24.5 dB against the project's 40 dB at the five corners (psrr row). Ripple on vdd reaches OUT through the PTAT mirror's gate lines and the companion gate. |
 | supply rejection at 1 MHz | 13.3 to 20.7 dB against the project's 30 dB at the five corners (psrr row). |
 | thermometer over mismatch | Over 30 samples at tt the mean plus three sigma of the temperature error is 3.6 C at 125 C, and 3 of 30 samples read more than 2 C off there (Temperature readout); the 2 C row, judged at each corner without mismatch, is met. The PTAT mirror is the largest term. |
-| undrawn blocks | twila_ptat, twila_load, twila_atest, twila_shift and twila_vddl have no layout, so their area and their extracted figures are not known. |
+| device share of the drawn blocks | No block reaches the 35 % device share aimed at: twila_ptat has 22.0 %, twila_atest 14.8 %, twila_diff 12.2 %, twila_load 11.8 % and the shifter and the vddl detector less than 6 % (Layout). twila_diff is not redrawn. |
+| floating vddl on a slow ramp | With vddl left floating on 1 GOhm to vdd, a vdd ramp of 10 ms or longer still latches the vddl detector present at ff and 125 C, because the leak outruns the clamp while vdd is below about 0.6 V. Ramps of up to 3 ms read absent at every corner. |
 | register LVS | The stock flow's `make lvs` fails as installed, so the routed register has no LVS. |
 
 The mixed process corners (fs and sf at both temperature ends) were run once outside CI in `make crossings` (runs/crossings, schematic), where the trimmed drift reached 13.5 mV at fs and 125 C. Noise was not simulated.
