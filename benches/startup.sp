@@ -31,14 +31,14 @@ foreach ramp 1u 20u 1m
   reset
   let stop = $ramp + 40u
   let start = stop - 5u
-  let tmax = 20n
+  let tmax = 50n
   if $ramp > 100u
     let tmax = 500n
   end
   set stop = "$&stop"
   set start = "$&start"
   set tmax = "$&tmax"
-  tran 20n $stop 0 $tmax
+  tran 50n $stop 0 $tmax
   set ramp_plot = $curplot
   meas tran top avg v(xdut.xload.sb15) from=$start to=$stop
   meas tran foot avg v(xdut.xload.bb) from=$start to=$stop
@@ -60,7 +60,7 @@ foreach ramp 1u 20u 1m
       alterparam ic_gate = $&gate_end
       alterparam ic_vptp = $&vptp_end
       reset
-      tran 20n 40u 0 20n
+      tran 50n 40u 0 50n
       meas tran vref avg v(out) from=35u to=40u
       meas tran top_ref avg v(xdut.xload.sb15) from=35u to=40u
       meas tran foot_ref avg v(xdut.xload.bb) from=35u to=40u
