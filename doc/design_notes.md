@@ -502,3 +502,17 @@ The twelve pull-up gates of twila_vddl tie vddl to vdd through their channels an
 
 ### CI time with extracted blocks
 The whole run of signoff/twila.toml on commit 2998c28, with every block extracted, took 34 minutes and 146 CPU-minutes on five jobs, against about 100 CPU-minutes for the whole of CI before, so CI would have passed its budget of 150 CPU-minutes. The start-up bench alone took about 34 job-minutes, and the faults 51, of which startup_removed took 17 and sel_idiff_decode 12, each rerunning a long row at every corner. startup_removed is now judged by twila_ptat's own row ptat_current (the core does not start in that bench either, a few seconds a corner), and sel_idiff_decode by the register bench, where it gives 2,076 failures. Both rows they were judged by before are unchanged.
+
+### Start-up past 10 us at -40 C with every block drawn
+With every block extracted the start-up row misses at -40 C at ss (11.5 and 11.3 us at 3.0 and 3.6 V) and ff_cold (11.0 and 10.9 us), against 8.5 us at worst with the schematics (whole run of `make test` on commit a4c0fae). The drawn PTAT core alone brings ss, -40 C, 3.0 V from 8.47 to 9.37 us through its wiring (Start-up slowed by the PTAT core's wiring). The rest comes from the drawn load. Its divider's capacitive ratio sets how long OUT takes to come within 10 mV after a power-up, and the trim that brings the step overshoot under 1 % lengthens it. The first drawn load met the row but missed stability, loop_stability and wake. Three attempts were measured with the startup bench at ss, -40 C and 3.0 V (`signoff sim signoff/twila.toml startup --corner ss --at temp=-40 --at vdd=3.0`), none of them kept:
+
+| Attempt | Start-up | Cost |
+|---|---|---|
+| kept design (lower cells less 34 and 52 fF, servo capacitor 20 pF) | 11.47 us | |
+| servo capacitor 12.8 pF instead of 20 pF | 11.49 us | loop_stability 9.3 % at tt |
+| sg capacitor of twila_ptat 0.87 pF instead of 1 pF (its extracted wiring taken off) | 11.32 us | less hold of sg on a fast ramp |
+| start-up injector xmsv of twice the width | 11.23 us | |
+| divider lower cells less 17 and 26 fF | 10.97 us | stability 0.91 % at ss, 0.99 % at ff_cold |
+| divider lower cells untrimmed | 10.55 us | stability 1.10 % at ss |
+
+The row stands in signoff/pending with its figures. Meeting it needs a faster PTAT start-up or a divider whose capacitive ratio holds for both a small step and a power-up from zero, and neither was found within this issue.
