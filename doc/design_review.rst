@@ -181,7 +181,7 @@ The plan was read against the specification before any circuit was drawn, and co
      - The core row's pending reason began with 'tool:', but the sign-off command reports as documented that the core bench holds twila_ptat, which had no layout.
      - serious
      - The reason was restated as a design reason, and the row waited for twila_ptat's layout. twila_ptat is now drawn (layout/twila_ptat.tcl), so the core bench holds two drawn blocks and the row is credited as extracted. It has left the pending list.
-     - core_conformance in `signoff run signoff/twila_diff.toml` (twila_diff and twila_ptat extracted), RUNREF_DIFF.
+     - core_conformance in `signoff run signoff/twila_diff.toml` (twila_diff and twila_ptat extracted), in the CI run on commit CIREF: CORE_FIGS against 3 %.
    * - R5-2
      - Over 30 mismatch samples at tt, 6 drifted more than 15 mV after trim, worst 19.4 mV at 50 uA and -40 C.
      - serious
@@ -206,7 +206,7 @@ The plan was read against the specification before any circuit was drawn, and co
      - twila_diff leaves most of its area empty.
      - minor
      - twila_diff is not redrawn. The blocks drawn after it are denser, but none reaches the 35 % aimed at, for the reasons in the datasheet (Layout): the 10 MOhm dividers and the 335 um base of each R_X string set tall resistor columns in twila_load and twila_atest, each row of twila_ptat keeps its own wiring channel, and the shifter and the vddl detector are a dozen minimum thick-oxide devices whose wells and rings set their size.
-     - area_um2 and device_um2 printed by each block's script (`make layout`), and CELL.area_um2 of each block's own configuration: DENSITY_SUMMARY.
+     - area_um2 and device_um2 printed by each block's script (`make layout`), and CELL.area_um2 of each block's own configuration (commit LAYOUTREF): twila_diff 12.2 % of 305,216 um2, twila_ptat 22.0 % of 53,011 um2, twila_load 11.8 % of 198,856 um2, twila_atest 14.8 % of 15,772 um2, twila_shift 0.9 % of 1,042 um2 and twila_vddl 5.3 % of 2,022 um2.
    * - R6-1
      - Each of the eleven level shifters detected vddl with a weak pull-up that drew 0.44 uA at ff and -40 C, 4.8 uA in all, so no power-down state could reach 1 uA.
      - fatal

@@ -49,53 +49,11 @@ TWILA is a temperature-compensated logarithmic amplifier for a power-controller 
 
 ## Results
 
-The table below was printed by `python3 tools/datasheet_table.py` from the two runs that CI made on a clean clone of commit 65ae0be on 2026-12-25: `signoff run signoff/twila.toml`, whose benches simulate twila_diff from its extracted layout and the other blocks from their schematics, and `signoff run signoff/twila_diff.toml` for the core row. A cell with a range holds the figures at both ends of the supply and temperature ranges. The drift is in mV at -40 and 125 C against 27 C after trim, the offset is the sigma of 30 mismatch samples, and settling, supply current and the rows at default codes are judged at one corner only, as the specification sets them. The model row compares the Verilog-A model with the transistors. saturation, adc_sample, psrr_100k, psrr_1m, thermometer, the powerdown_ rows, wake and the system_ rows are the project's own rows in signoff/twila.toml; the psrr rows are missed and listed in signoff/pending. The logic rows are the register bench in Icarus and the flow rows the stock sky130hd flow, neither of which has the run's corners, so signoff files their figures under tt. The margin is the worst distance from the limit, in the row's unit.
+The table below was printed by `python3 tools/datasheet_table.py` from the runs that CI made on a clean clone of commit CIREF on 2026-12-25. `signoff run signoff/twila.toml` simulates every block from its extracted layout, `signoff run signoff/twila_diff.toml` holds the core row on the drawn twila_diff and twila_ptat, `signoff run signoff/twila_macro.toml` the transfer of the macro extracted whole, and each block's own configuration its row on that block alone. A cell with a range holds the figures at both ends of the supply and temperature ranges. The drift is in mV at -40 and 125 C against 27 C after trim, the offset is the sigma of 30 mismatch samples, and settling, supply current and the rows at default codes are judged at one corner only, as the specification sets them. The model row compares the Verilog-A model with the transistors. saturation, adc_sample, psrr_100k, psrr_1m, thermometer, the powerdown_ rows, wake, the system_ rows and the rows below core_conformance are the project's own. The logic rows are the register bench in Icarus and the flow rows the stock sky130hd flow, neither of which has the run's corners, so signoff files their figures under tt. The margin is the worst distance from the limit, in the row's unit.
 
-| Row | Limit | Unit | tt | ss | ff | ss_hot | ff_cold | Margin | Netlist |
-|---|---|---|---|---|---|---|---|---|---|
-| function_typical | at most 3 | % | 0.5206 |  |  |  |  | 2.48 | twila_diff extracted, other blocks schematic |
-| slope_typical | 0.485 to 0.515 | V/dec | 0.4937 |  |  |  |  | 0.00873 | twila_diff extracted, other blocks schematic |
-| system | at most 3 | % | 0.5639 | 1.312 | 0.296 | 0.2332 | 1.286 | 1.69 | twila_diff extracted, other blocks schematic |
-| conformance | at most 3 | % | 0.5333 | 1.126 | 0.3015 | 0.2687 | 1.173 | 1.83 | twila_diff extracted, other blocks schematic |
-| slope | 0.485 to 0.515 | V/dec | 0.5013 | 0.4919 | 0.4969 | 0.5003 | 0.4967 | 0.00687 | twila_diff extracted, other blocks schematic |
-| drift | at most 15 | mV | 3.686 to 6.784 | 4.204 to 8.775 | 3.375 to 6.8 | 3.694 to 8.064 | 2.194 to 7.261 | 6.22 | twila_diff extracted, other blocks schematic |
-| offset | at most 0.03 | V | 0.01841 |  |  |  |  | 0.0116 | twila_diff extracted, other blocks schematic |
-| settling | at most 10 | us |  | 1.974 |  |  |  | 8.03 | twila_diff extracted, other blocks schematic |
-| supply_step | at most 5 | mV | 0.666 | 0.77 | 0.216 | 0.636 | 0.101 | 4.23 | twila_diff extracted, other blocks schematic |
-| supply_current | at most 500 | uA | 312.9 |  |  |  |  | 187 | twila_diff extracted, other blocks schematic |
-| conformance_20v (stretch) | at most 1 | % | 0.2485 | 0.589 | 0.1102 | 0.07238 | 0.6139 | 0.386 | twila_diff extracted, other blocks schematic |
-| stability | at most 1 | % | 0.1111 | 0.169 | 0.07373 | 0.2297 | 0.1277 | 0.77 | twila_diff extracted, other blocks schematic |
-| startup | at most 10 | us | 6.628 to 7.263 | 6.905 to 8.472 | 6.267 to 6.59 | 6.356 to 7 | 6.579 to 8.07 | 1.53 | twila_diff extracted, other blocks schematic |
-| loop_stability | at most 10 | % | 5.287 | 5.335 | 5.282 | 6.243 | 4.342 | 3.76 | twila_diff extracted, other blocks schematic |
-| model | at most 10 | mV | 2.062 | 1.746 | 3.963 | 3.496 | 1.684 | 6.04 | model against twila_diff extracted, other blocks schematic |
-| logic_bench | at most 0 |  | 0 |  |  |  |  | 0 | twila_ctrl RTL in Icarus, no corners |
-| logic_reset | at most 0 |  | 0 |  |  |  |  | 0 | twila_ctrl RTL in Icarus, no corners |
-| flow_setup | at least 0 | ns | 4.465 |  |  |  |  | 4.46 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
-| flow_hold | at least 0 | ns | 0.1865 |  |  |  |  | 0.186 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
-| flow_route | at most 0 |  | 0 |  |  |  |  | 0 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
-| load_triode | at least 0 | mV | 150.1 | 36.28 | 312.5 | 310.8 | 37.64 | 36.3 | twila_diff extracted, other blocks schematic |
-| load_tap_follower | at most 10 | mV | 6.152 | 6.142 | 6.286 | 6.516 | 5.92 | 3.48 | twila_diff extracted, other blocks schematic |
-| saturation | at least 50 | mV | 130.5 | 81.86 | 84.34 | 188.1 | 76.24 | 26.2 | twila_diff extracted, other blocks schematic |
-| adc_sample | at most 5 | us | 2.523 | 1.987 | 3.154 | 3.122 | 1.863 | 1.85 | twila_diff extracted, other blocks schematic |
-| system_vout_match | at most 3 | mV | 0.02426 | 0.00658 | 0.01133 | 0.03866 | 0.004614 | 2.96 | twila_diff extracted, other blocks schematic |
-| system_atest_ptat | at most 3 | mV | 0.05735 | 0.344 | 0.3632 | 0.1835 | 0.04261 | 2.64 | twila_diff extracted, other blocks schematic |
-| system_atest_idiff | at most 3 | mV | 9.91e-06 | 9.289e-06 | 2.249e-05 | 3.005e-05 | 7.16e-06 | 3 | twila_diff extracted, other blocks schematic |
-| system_atest_open | at least 0.1 | V | 0.7378 | 0.7205 | 0.7337 | 0.6938 | 0.7652 | 0.594 | twila_diff extracted, other blocks schematic |
-| system_pd_out | at most 20 | mV | 0.0009925 | 0.0008464 | 0.006709 | 0.004465 | 0.0005418 | 20 | twila_diff extracted, other blocks schematic |
-| system_pd_idd | at most 1 | uA | 0.05535 | 0.03964 | 0.1155 | 0.06591 | 0.05715 | 0.884 | twila_diff extracted, other blocks schematic |
-| psrr_100k | at least 40 | dB | 19.3 | 15.24 | 24.46 | 20.69 | 15.66 | -24.8 | twila_diff extracted, other blocks schematic |
-| psrr_1m | at least 30 | dB | 17.5 | 13.27 | 20.69 | 20.48 | 13.92 | -16.7 | twila_diff extracted, other blocks schematic |
-| thermometer | at most 2 | C | 0.2491 | 0.2204 | 0.2661 | 0.3893 | 0.4324 | 1.57 | twila_diff extracted, other blocks schematic |
-| powerdown_idd | at most 1 | uA | 0.002657 to 0.03084 | 0.001983 to 0.02908 | 0.04496 to 0.0808 | 0.01538 to 0.03828 | 0.002215 to 0.04072 | 0.919 | twila_diff extracted, other blocks schematic |
-| powerdown_iddl | at most 1 | uA | 3.317e-05 to 3.983e-05 | 1.922e-05 to 2.342e-05 | 0.003602 to 0.004186 | 0.0007143 to 0.0008164 | 1.944e-05 to 2.369e-05 | 0.996 | twila_diff extracted, other blocks schematic |
-| powerdown_out | at most 20 | mV | 0.0001414 to 0.0001963 | 9.525e-05 to 0.0002907 | 0.0002327 to 0.0002831 | 0.0002149 to 0.0002742 | 6.271e-05 to 0.0001393 | 20 | twila_diff extracted, other blocks schematic |
-| powerdown_atest_open | at least 0.1 | V | 0.7831 to 0.7992 | 0.7693 to 0.7851 | 0.5545 to 0.5634 | 0.68 to 0.6937 | 0.8183 to 0.8351 | 0.454 | twila_diff extracted, other blocks schematic |
-| powerdown_pin | at most 1 | V | 0.7462 to 0.7462 | 0.8592 to 0.8592 | 0.5672 to 0.5672 | 0.5678 to 0.5678 | 0.8583 to 0.8583 | 0.141 | twila_diff extracted, other blocks schematic |
-| powerdown_pin_unpowered | at most 1 | V | 0.7462 to 0.7462 | 0.8592 to 0.8592 | 0.5672 to 0.5672 | 0.5678 to 0.5678 | 0.8583 to 0.8583 | 0.141 | twila_diff extracted, other blocks schematic |
-| wake | at most 10 | us | 6.131 to 7.665 | 5.873 to 8.545 | 7.384 to 7.79 | 7.616 to 7.931 | 7.182 to 7.713 | 1.45 | twila_diff extracted, other blocks schematic |
-| core_conformance | at most 3 | % | 0.2796 | 0.2665 | 0.4052 | 0.3981 | 0.2836 | 2.59 | twila_diff extracted, twila_ptat schematic |
+RESULTS_TABLE
 
-`signoff run signoff/twila.toml` met every row of the specification at the five corners and every project row but the two supply-rejection ones, and caught its six planted faults (cascode_single_diode by saturation, startup_removed by startup, pd_sg_free by wake, sel_idiff_decode by system_atest_open, ctrl_trim_crossed by logic_bench and string_step_length by model). It ends SIGNOFF OPEN because psrr_100k and psrr_1m are missed at every corner (15.2 to 24.5 dB against 40 dB to 100 kHz, 13.3 to 20.7 dB against 30 dB at 1 MHz) and stand in signoff/pending after three recorded attempts. In power-down the IP draws at most 0.081 uA from vdd and 0.0042 uA from vddl, and it wakes to within 10 mV in at most 8.55 us; the thermometer reads within 0.43 C from -40 to 125 C without mismatch. `signoff run signoff/twila_diff.toml` ends SIGNOFF OPEN with DRC and LVS clean and its layout fault caught by LVS: twila_ptat, which biases the drawn core in the core bench, is not drawn yet, so the core row is listed in signoff/pending with its figures. One finding stays listed there as well: over 30 mismatch samples trimmed at 27 C (`make yield`), mean plus three sigma of the drift reaches 24 mV at tt and 23 mV at fs_low_3v0 against a target of 15 mV, mostly from the slope's systematic bend below 0 C. The CI run took 18 min 52 s on 8 cores and 120.5 CPU-minutes.
+SUMMARY_TEXT
 
 ## Layout
 

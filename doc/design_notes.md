@@ -427,7 +427,7 @@ The supply current of a transient alternates around its value from step to step 
 ## One vddl detector for the eleven shifters
 Each level shifter detected vddl with five series PMOS pull-ups whose gates sat at vss, drawing 0.42 to 0.55 uA each (0.546 uA at ff_cold), 4.8 uA for eleven, which alone broke the 1 uA power-down budget. One detector (twila_vddl) now serves all eleven. Twelve PMOS of 0.42/20 in series, with their gates on vddl, pull against an NMOS gated by vddl. With vddl up the stack has only vdd - vddl - |V_T| of drive and draws at most 38.7 nA (ff, -40 C, 3.6 V, vddl 1.6 V); with vddl gone it runs at full drive. A 32 fF capacitor from vdd holds the sense node high through a fast vdd ramp, and a first inverter with a low threshold makes a ramp read as absent. The eleven shifters and the detector draw at most 92 nA from vdd and 11 nA from vddl (sf, 125 C, 3.6 V, vddl 1.6 V; shift_bank and shift_dc benches of benches/blocks.toml, schematic).
 
-The weaker shared stack first detected a falling vddl 0.8 us after vddl had reached 0 V. A weaker sense NMOS (0.42/4 in place of 1/1) and the low-threshold first inverter brought that to 0.3 us at tt, and the vddl level at which the outputs release on a rising vddl went up by about 0.1 V (0.957 to 1.075 V at tt; shift_powerup bench).
+The weaker shared stack first detected a falling vddl 0.8 us after vddl had reached 0 V. A weaker sense NMOS (0.42/4 in place of 1/1) and the low-threshold first inverter brought that to 0.3 us at tt, and the vddl level at which the outputs release on a rising vddl went up by about 0.1 V (0.957 to 1.075 V at tt; shift_powerup bench, schematic). The same bench gave 1.067 V at tt on commit c56deeb, before and after the detector's capacitor.
 
 ## Temperature readout
 
