@@ -181,7 +181,7 @@ The plan was read against the specification before any circuit was drawn, and co
      - The core row's pending reason began with 'tool:', but the sign-off command reports as documented that the core bench holds twila_ptat, which had no layout.
      - serious
      - The reason was restated as a design reason, and the row waited for twila_ptat's layout. twila_ptat is now drawn (layout/twila_ptat.tcl), so the core bench holds two drawn blocks and the row is credited as extracted. It has left the pending list.
-     - core_conformance in `signoff run signoff/twila_diff.toml` (twila_diff and twila_ptat extracted), in the CI run on commit CIREF: CORE_FIGS against 3 %.
+     - core_conformance in `signoff run signoff/twila_diff.toml` (twila_diff and twila_ptat extracted), in the CI run on commit f786ef3: 0.279 %, 0.2649 %, 0.4071 %, 0.3985 % and 0.2805 % at tt, ss, ff, ss_hot and ff_cold against 3 %.
    * - R5-2
      - Over 30 mismatch samples at tt, 6 drifted more than 15 mV after trim, worst 19.4 mV at 50 uA and -40 C.
      - serious
@@ -196,7 +196,7 @@ The plan was read against the specification before any circuit was drawn, and co
      - Supply ripple reaches the output at about -25 dB at 100 kHz and -18 dB at 1 MHz.
      - serious
      - The psrr bench names three coupling paths (PTAT mirror gate lines, the companion gate, the cascode bias at tt). The cascode stack of R5-3 removed the third; three attempts on the first two are recorded and none was kept.
-     - psrr_100k and psrr_1m rows in the whole run of signoff/twila.toml (CI run on commit 65ae0be, twila_diff extracted): 15.2 to 24.5 dB and 13.3 to 20.7 dB, listed as pending; `make psrr-tran` (runs/psrr, tt) agrees with the AC figure within 0.013 dB.
+     - psrr_100k and psrr_1m rows in the whole run of signoff/twila.toml (CI run on commit f786ef3, every block extracted): 11.8 to 20.8 dB and 13.9 to 21.9 dB, listed as pending (15.2 to 24.5 and 13.3 to 20.7 dB with only twila_diff drawn); `make psrr-tran` (runs/psrr, tt) agrees with the AC figure within 0.013 dB.
    * - R5-5
      - OUT is a 30 kOhm node, and a sampling capacitor reset between conversions reads low after a short window.
      - minor
@@ -206,7 +206,7 @@ The plan was read against the specification before any circuit was drawn, and co
      - twila_diff leaves most of its area empty.
      - minor
      - twila_diff is not redrawn. The blocks drawn after it are denser, but none reaches the 35 % aimed at, for the reasons in the datasheet (Layout): the 10 MOhm dividers and the 335 um base of each R_X string set tall resistor columns in twila_load and twila_atest, each row of twila_ptat keeps its own wiring channel, and the shifter and the vddl detector are a dozen minimum thick-oxide devices whose wells and rings set their size.
-     - area_um2 and device_um2 printed by each block's script (`make layout`), and CELL.area_um2 of each block's own configuration (commit LAYOUTREF): twila_diff 12.2 % of 305,216 um2, twila_ptat 22.0 % of 53,011 um2, twila_load 11.8 % of 198,856 um2, twila_atest 14.8 % of 15,772 um2, twila_shift 0.9 % of 1,042 um2 and twila_vddl 5.3 % of 2,022 um2.
+     - area_um2 and device_um2 printed by each block's script (`make layout`), and CELL.area_um2 of each block's own configuration (commit f786ef3): twila_diff 12.2 % of 305,216 um2, twila_ptat 22.0 % of 53,011 um2, twila_load 11.8 % of 198,856 um2, twila_atest 14.8 % of 15,772 um2, twila_shift 0.9 % of 1,042 um2 and twila_vddl 5.3 % of 2,022 um2.
    * - R6-1
      - Each of the eleven level shifters detected vddl with a weak pull-up that drew 0.44 uA at ff and -40 C, 4.8 uA in all, so no power-down state could reach 1 uA.
      - fatal
@@ -216,7 +216,7 @@ The plan was read against the specification before any circuit was drawn, and co
      - Forcing the PTAT core off stops its start-up detector; sg then discharges only through the sink stacks, so after a short power-down the core starts against one stack, and after a long one the injectors pull on a clamped gate.
      - serious
      - In power-down sg is held at vss, so the start-up stays armed, each injector leg is cut at its rail by a device driven by pd, and vptp and vbgp are pulled to vdd. OUT is pulled to vss until the release.
-     - wake row of signoff/twila.toml, pulses of 0.5 us, 20 us and 1 ms at 500 V, vdd 3.0 and 3.6 V, five corners, in the CI run on commit 65ae0be: 5.87 to 8.55 us, worst at ss and 3.6 V after the 0.5 us pulse, with I_PTAT back within 0.001 % after every wake. The planted fault pd_sg_free, which leaves sg free, fails it on the 0.5 us pulse.
+     - wake row of signoff/twila.toml, pulses of 0.5 us, 20 us and 1 ms at 500 V, vdd 3.0 and 3.6 V, five corners, in the CI run on commit f786ef3 (every block extracted): 6.03 to 8.59 us, worst at ss and 3.6 V after the 0.5 us pulse, with I_PTAT back within 0.001 % after every wake. The planted fault pd_sg_free, which leaves sg free, fails it on the 0.5 us pulse.
    * - R6-3
      - A drift budget of 5 mV systematic plus three sigma of 3 mV cannot close: the slope's bend below 0 C and the groups that tilt the temperature null dominate.
      - serious

@@ -49,11 +49,60 @@ TWILA is a temperature-compensated logarithmic amplifier for a power-controller 
 
 ## Results
 
-The table below was printed by `python3 tools/datasheet_table.py` from the runs that CI made on a clean clone of commit CIREF on 2026-12-25. `signoff run signoff/twila.toml` simulates every block from its extracted layout, `signoff run signoff/twila_diff.toml` holds the core row on the drawn twila_diff and twila_ptat, `signoff run signoff/twila_macro.toml` the transfer of the macro extracted whole, and each block's own configuration its row on that block alone. A cell with a range holds the figures at both ends of the supply and temperature ranges. The drift is in mV at -40 and 125 C against 27 C after trim, the offset is the sigma of 30 mismatch samples, and settling, supply current and the rows at default codes are judged at one corner only, as the specification sets them. The model row compares the Verilog-A model with the transistors. saturation, adc_sample, psrr_100k, psrr_1m, thermometer, the powerdown_ rows, wake, the system_ rows and the rows below core_conformance are the project's own. The logic rows are the register bench in Icarus and the flow rows the stock sky130hd flow, neither of which has the run's corners, so signoff files their figures under tt. The margin is the worst distance from the limit, in the row's unit.
+The table below was printed by `python3 tools/datasheet_table.py` from the runs that CI made on a clean clone of commit f786ef3 on 2026-12-25. `signoff run signoff/twila.toml` simulates every block from its extracted layout, `signoff run signoff/twila_diff.toml` holds the core row on the drawn twila_diff and twila_ptat, `signoff run signoff/twila_macro.toml` the transfer of the macro extracted whole, and each block's own configuration its row on that block alone. A cell with a range holds the figures at both ends of the supply and temperature ranges. The drift is in mV at -40 and 125 C against 27 C after trim, the offset is the sigma of 30 mismatch samples, and settling, supply current and the rows at default codes are judged at one corner only, as the specification sets them. The model row compares the Verilog-A model with the transistors. saturation, adc_sample, psrr_100k, psrr_1m, thermometer, the powerdown_ rows, wake, the system_ rows and the rows below core_conformance are the project's own. The logic rows are the register bench in Icarus and the flow rows the stock sky130hd flow, neither of which has the run's corners, so signoff files their figures under tt. The margin is the worst distance from the limit, in the row's unit.
 
-RESULTS_TABLE
+| Row | Limit | Unit | tt | ss | ff | ss_hot | ff_cold | Margin | Netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| function_typical | at most 3 | % | 0.522 |  |  |  |  | 2.48 | every block extracted |
+| slope_typical | 0.485 to 0.515 | V/dec | 0.4917 |  |  |  |  | 0.0067 | every block extracted |
+| system | at most 3 | % | 0.5597 | 1.328 | 0.2951 | 0.2333 | 1.244 | 1.67 | every block extracted |
+| conformance | at most 3 | % | 0.5442 | 1.142 | 0.3091 | 0.2759 | 1.136 | 1.86 | every block extracted |
+| slope | 0.485 to 0.515 | V/dec | 0.4992 | 0.4925 | 0.5004 | 0.5011 | 0.4917 | 0.00672 | every block extracted |
+| drift | at most 15 | mV | 3.447 to 7.146 | 4.102 to 8.716 | 3.038 to 8.39 | 3.673 to 8.093 | 1.725 to 8.118 | 6.28 | every block extracted |
+| offset | at most 0.03 | V | 0.0155 |  |  |  |  | 0.0145 | every block extracted |
+| settling | at most 10 | us |  | 1.967 |  |  |  | 8.03 | every block extracted |
+| supply_step | at most 5 | mV | 0.569 | 0.929 | 0.236 | 0.718 | 0.285 | 4.07 | every block extracted |
+| supply_current | at most 500 | uA | 312.3 |  |  |  |  | 188 | every block extracted |
+| conformance_20v (stretch) | at most 1 | % | 0.2465 | 0.5956 | 0.1103 | 0.07234 | 0.5909 | 0.404 | every block extracted |
+| stability | at most 1 | % | 0.3054 | 0.4328 | 0.2838 | 0.466 | 0.5269 | 0.473 | every block extracted |
+| startup | at most 10 | us | 6.835 to 9.922 | 7.132 to 11.45 | 6.518 to 8.5 | 7.003 to 8.756 | 6.814 to 10.96 | -1.45 | every block extracted |
+| loop_stability | at most 10 | % | 5.92 | 5.253 | 6.744 | 7.132 | 4.918 | 2.87 | every block extracted |
+| model | at most 10 | mV | 2.018 | 1.59 | 4.016 | 3.364 | 1.662 | 5.98 | model against every block extracted |
+| logic_bench | at most 0 |  | 0 |  |  |  |  | 0 | twila_ctrl RTL in Icarus, no corners |
+| logic_reset | at most 0 |  | 0 |  |  |  |  | 0 | twila_ctrl RTL in Icarus, no corners |
+| flow_setup | at least 0 | ns | 4.465 |  |  |  |  | 4.46 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
+| flow_hold | at least 0 | ns | 0.1865 |  |  |  |  | 0.186 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
+| flow_route | at most 0 |  | 0 |  |  |  |  | 0 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
+| load_triode | at least 0 | mV | 150.1 | 36.21 | 312.5 | 310.8 | 37.52 | 36.2 | every block extracted |
+| load_tap_follower | at most 10 | mV | 6.191 | 6.15 | 6.346 | 6.513 | 6.013 | 3.49 | every block extracted |
+| saturation | at least 50 | mV | 131.5 | 82.63 | 83.82 | 187.9 | 77.64 | 27.6 | every block extracted |
+| adc_sample | at most 5 | us | 2.574 | 1.839 | 3.336 | 3.304 | 1.67 | 1.66 | every block extracted |
+| system_vout_match | at most 3 | mV | 0.01634 | 0.03963 | 0.02761 | 0.01469 | 0.01009 | 2.96 | every block extracted |
+| system_atest_ptat | at most 3 | mV | 0.02617 | 0.1924 | 0.4382 | 0.1797 | 0.3001 | 2.56 | every block extracted |
+| system_atest_idiff | at most 3 | mV | 9.938e-06 | 9.384e-06 | 2.56e-05 | 3.389e-05 | 7.144e-06 | 3 | every block extracted |
+| system_atest_open | at least 0.1 | V | 0.3044 | 0.3003 | 0.2993 | 0.2908 | 0.31 | 0.191 | every block extracted |
+| system_pd_out | at most 20 | mV | 0.0007331 | 0.0009252 | 0.005201 | 0.003261 | 0.0003503 | 20 | every block extracted |
+| system_pd_idd | at most 1 | uA | 0.05637 | 0.0385 | 0.1177 | 0.06829 | 0.05547 | 0.882 | every block extracted |
+| psrr_100k | at least 40 | dB | 15.56 | 11.76 | 20.83 | 17.62 | 12.19 | -28.2 | every block extracted |
+| psrr_1m | at least 30 | dB | 18.56 | 13.89 | 21.91 | 21.72 | 14.42 | -16.1 | every block extracted |
+| thermometer | at most 2 | C | 0.2492 | 0.2196 | 0.2673 | 0.3762 | 0.4356 | 1.56 | every block extracted |
+| powerdown_idd | at most 1 | uA | 0.002912 to 0.03112 | 0.002171 to 0.02928 | 0.04489 to 0.08074 | 0.01533 to 0.03825 | 0.002428 to 0.04095 | 0.919 | every block extracted |
+| powerdown_iddl | at most 1 | uA | 3.316e-05 to 3.982e-05 | 1.921e-05 to 2.342e-05 | 0.003591 to 0.004176 | 0.000704 to 0.0008061 | 1.944e-05 to 2.369e-05 | 0.996 | every block extracted |
+| powerdown_out | at most 20 | mV | 2.62e-05 to 0.0003544 | 8.508e-05 to 0.0004113 | 0.0002561 to 0.000429 | 0.0002476 to 0.0003196 | 8.849e-05 to 0.0005284 | 20 | every block extracted |
+| powerdown_atest_open | at least 0.1 | V | 0.3135 to 0.3163 | 0.3102 to 0.3132 | 0.2626 to 0.2646 | 0.2937 to 0.2963 | 0.3199 to 0.3226 | 0.163 | every block extracted |
+| powerdown_pin | at most 1 | V | 0.7462 to 0.7462 | 0.8592 to 0.8592 | 0.5672 to 0.5672 | 0.5678 to 0.5678 | 0.8583 to 0.8583 | 0.141 | every block extracted |
+| powerdown_pin_unpowered | at most 1 | V | 0.7462 to 0.7462 | 0.8592 to 0.8592 | 0.5672 to 0.5672 | 0.5678 to 0.5678 | 0.8583 to 0.8583 | 0.141 | every block extracted |
+| wake | at most 10 | us | 6.342 to 8.034 | 6.028 to 8.59 | 7.549 to 7.998 | 7.835 to 8.162 | 6.747 to 7.661 | 1.41 | every block extracted |
+| core_conformance | at most 3 | % | 0.279 | 0.2649 | 0.4071 | 0.3985 | 0.2805 | 2.59 | twila_diff and twila_ptat extracted |
+| macro_conformance | at most 3 | % | 0.522 | 1.169 | 0.302 | 0.2742 | 1.105 | 1.83 | the macro extracted whole |
+| ptat_current | 0.995 to 1.035 |  | 1.015 | 1.014 | 1.017 | 1.014 | 1.017 | 0.0178 | twila_ptat extracted |
+| load_tap_alone | at most 10 | mV | 6.178 | 6.156 | 6.255 | 6.422 | 6.015 | 3.58 | twila_load extracted |
+| atest_open | at least 0.1 | V | 0.261 | 0.2556 | 0.2587 | 0.2545 | 0.2615 | 0.155 | twila_atest extracted |
+| shift_levels | at most 30 | mV | 7.266e-06 | 5.975e-06 | 0.004 | 0.001 | 5.618e-06 | 30 | twila_shift extracted |
+| vddl_levels | at most 30 | mV | 0.001 | 1.25e-05 | 0.021 | 0.005 | 0.001 | 30 | twila_vddl extracted |
+| vddl_float | at most 30 | mV | 8.769e-06 | 6.023e-06 | 0.004 | 0.001 | 5.618e-06 | 30 | twila_vddl extracted |
 
-SUMMARY_TEXT
+`signoff run signoff/twila.toml` met every row of the specification at the five corners but start-up, which has missed 10 us at -40 C at ss and ff_cold (11.4 us at worst) since every block is drawn, and every project row but the two supply-rejection ones. These three stand in signoff/pending with their figures and three recorded attempts each, so the run ends SIGNOFF OPEN. It caught its five planted faults (cascode_single_diode by saturation, pd_sg_free by wake, sel_idiff_decode and ctrl_trim_crossed by logic_bench, string_step_length by model). Each block's own configuration (signoff/twila_diff.toml, twila_ptat, twila_load, twila_atest, twila_shift and twila_vddl) ends SIGNOFF PASS with DRC and LVS clean and its row met at the five corners, and catches its planted faults: layout_swapped_drain and layout_ptat_mirror_drain by LVS, startup_removed by ptat_current and vddl_cap_removed by vddl_float. signoff/twila_macro.toml ends SIGNOFF PASS: the macro is clean in DRC and in LVS against circuit/twila.spice, its LEF passes the abstract check, and its transfer, extracted whole, meets 3 % at the five corners. In power-down the IP draws at most 0.081 uA from vdd and 0.0042 uA from vddl, and it wakes to within 10 mV in at most 8.6 us; the thermometer reads within 0.44 C from -40 to 125 C without mismatch. One finding stays listed in signoff/pending as well: over 30 mismatch samples trimmed at 27 C (`make yield`, schematic), mean plus three sigma of the drift reaches 24 mV at tt and 23 mV at fs_low_3v0 against a target of 15 mV, mostly from the slope's systematic bend below 0 C. The CI run took 22 min 59 s on 8 cores and 138.4 CPU-minutes (135.2 user, 3.2 system).
 
 ## Layout
 

@@ -63,17 +63,66 @@ In power-down every bias stops. twila_diff cuts the host's ibias pin from its mi
 
 ## Electrical characteristics
 
-The conditions are those of the Pins table with the pin driven through 10 MOhm and OUT loaded with 10 pF. Every figure comes from a simulation. The whole-circuit rows ran in the whole run of signoff/twila.toml that CI made on a clean clone of commit CIREF on 2026-12-25 (`signoff run`, VERDICT_TEXT), with every block simulated from its extracted layout. core_conformance ran in `signoff run signoff/twila_diff.toml` of the same CI run on the drawn twila_diff and twila_ptat, macro_conformance in `signoff run signoff/twila_macro.toml` on the macro extracted whole, and the rows below it in each block's own configuration on that block alone. The five corners are tt (27 C, 3.3 V), ss (-40 C, 3.0 V, passives high), ff (125 C, 3.6 V, passives low), ss_hot (125 C, 3.0 V, passives low) and ff_cold (-40 C, 3.6 V, passives high). A cell with a range holds the figures at both ends of the supply and temperature ranges at that corner. The drift is the change from 27 C at -40 and 125 C after trim, and the offset is the sigma of 30 mismatch samples at tt before trim. Rows judged at one corner only are left empty at the others, as the specification sets them. The register rows have no corners, and signoff files their figure under tt. The margin is the worst distance from the limit, in the row's unit.
+The conditions are those of the Pins table with the pin driven through 10 MOhm and OUT loaded with 10 pF. Every figure comes from a simulation. The whole-circuit rows ran in the whole run of signoff/twila.toml that CI made on a clean clone of commit f786ef3 on 2026-12-25 (`signoff run`, SIGNOFF OPEN: every row of the specification met but start-up at -40 C at ss and ff_cold, the project's supply-rejection rows missed, these three listed in signoff/pending, and its five planted faults caught), with every block simulated from its extracted layout. core_conformance ran in `signoff run signoff/twila_diff.toml` of the same CI run on the drawn twila_diff and twila_ptat, macro_conformance in `signoff run signoff/twila_macro.toml` on the macro extracted whole, and the rows below it in each block's own configuration on that block alone. The five corners are tt (27 C, 3.3 V), ss (-40 C, 3.0 V, passives high), ff (125 C, 3.6 V, passives low), ss_hot (125 C, 3.0 V, passives low) and ff_cold (-40 C, 3.6 V, passives high). A cell with a range holds the figures at both ends of the supply and temperature ranges at that corner. The drift is the change from 27 C at -40 and 125 C after trim, and the offset is the sigma of 30 mismatch samples at tt before trim. Rows judged at one corner only are left empty at the others, as the specification sets them. The register rows have no corners, and signoff files their figure under tt. The margin is the worst distance from the limit, in the row's unit.
 
 The table was printed by tools/datasheet_table.py from those run folders.
 
-RESULTS_TABLE
+| Row | Limit | Unit | tt | ss | ff | ss_hot | ff_cold | Margin | Netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| function_typical | at most 3 | % | 0.522 |  |  |  |  | 2.48 | every block extracted |
+| slope_typical | 0.485 to 0.515 | V/dec | 0.4917 |  |  |  |  | 0.0067 | every block extracted |
+| system | at most 3 | % | 0.5597 | 1.328 | 0.2951 | 0.2333 | 1.244 | 1.67 | every block extracted |
+| conformance | at most 3 | % | 0.5442 | 1.142 | 0.3091 | 0.2759 | 1.136 | 1.86 | every block extracted |
+| slope | 0.485 to 0.515 | V/dec | 0.4992 | 0.4925 | 0.5004 | 0.5011 | 0.4917 | 0.00672 | every block extracted |
+| drift | at most 15 | mV | 3.447 to 7.146 | 4.102 to 8.716 | 3.038 to 8.39 | 3.673 to 8.093 | 1.725 to 8.118 | 6.28 | every block extracted |
+| offset | at most 0.03 | V | 0.0155 |  |  |  |  | 0.0145 | every block extracted |
+| settling | at most 10 | us |  | 1.967 |  |  |  | 8.03 | every block extracted |
+| supply_step | at most 5 | mV | 0.569 | 0.929 | 0.236 | 0.718 | 0.285 | 4.07 | every block extracted |
+| supply_current | at most 500 | uA | 312.3 |  |  |  |  | 188 | every block extracted |
+| conformance_20v (stretch) | at most 1 | % | 0.2465 | 0.5956 | 0.1103 | 0.07234 | 0.5909 | 0.404 | every block extracted |
+| stability | at most 1 | % | 0.3054 | 0.4328 | 0.2838 | 0.466 | 0.5269 | 0.473 | every block extracted |
+| startup | at most 10 | us | 6.835 to 9.922 | 7.132 to 11.45 | 6.518 to 8.5 | 7.003 to 8.756 | 6.814 to 10.96 | -1.45 | every block extracted |
+| loop_stability | at most 10 | % | 5.92 | 5.253 | 6.744 | 7.132 | 4.918 | 2.87 | every block extracted |
+| model | at most 10 | mV | 2.018 | 1.59 | 4.016 | 3.364 | 1.662 | 5.98 | model against every block extracted |
+| logic_bench | at most 0 |  | 0 |  |  |  |  | 0 | twila_ctrl RTL in Icarus, no corners |
+| logic_reset | at most 0 |  | 0 |  |  |  |  | 0 | twila_ctrl RTL in Icarus, no corners |
+| flow_setup | at least 0 | ns | 4.465 |  |  |  |  | 4.46 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
+| flow_hold | at least 0 | ns | 0.1865 |  |  |  |  | 0.186 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
+| flow_route | at most 0 |  | 0 |  |  |  |  | 0 | twila_ctrl through the stock sky130hd flow, its own slow and fast corners |
+| load_triode | at least 0 | mV | 150.1 | 36.21 | 312.5 | 310.8 | 37.52 | 36.2 | every block extracted |
+| load_tap_follower | at most 10 | mV | 6.191 | 6.15 | 6.346 | 6.513 | 6.013 | 3.49 | every block extracted |
+| saturation | at least 50 | mV | 131.5 | 82.63 | 83.82 | 187.9 | 77.64 | 27.6 | every block extracted |
+| adc_sample | at most 5 | us | 2.574 | 1.839 | 3.336 | 3.304 | 1.67 | 1.66 | every block extracted |
+| system_vout_match | at most 3 | mV | 0.01634 | 0.03963 | 0.02761 | 0.01469 | 0.01009 | 2.96 | every block extracted |
+| system_atest_ptat | at most 3 | mV | 0.02617 | 0.1924 | 0.4382 | 0.1797 | 0.3001 | 2.56 | every block extracted |
+| system_atest_idiff | at most 3 | mV | 9.938e-06 | 9.384e-06 | 2.56e-05 | 3.389e-05 | 7.144e-06 | 3 | every block extracted |
+| system_atest_open | at least 0.1 | V | 0.3044 | 0.3003 | 0.2993 | 0.2908 | 0.31 | 0.191 | every block extracted |
+| system_pd_out | at most 20 | mV | 0.0007331 | 0.0009252 | 0.005201 | 0.003261 | 0.0003503 | 20 | every block extracted |
+| system_pd_idd | at most 1 | uA | 0.05637 | 0.0385 | 0.1177 | 0.06829 | 0.05547 | 0.882 | every block extracted |
+| psrr_100k | at least 40 | dB | 15.56 | 11.76 | 20.83 | 17.62 | 12.19 | -28.2 | every block extracted |
+| psrr_1m | at least 30 | dB | 18.56 | 13.89 | 21.91 | 21.72 | 14.42 | -16.1 | every block extracted |
+| thermometer | at most 2 | C | 0.2492 | 0.2196 | 0.2673 | 0.3762 | 0.4356 | 1.56 | every block extracted |
+| powerdown_idd | at most 1 | uA | 0.002912 to 0.03112 | 0.002171 to 0.02928 | 0.04489 to 0.08074 | 0.01533 to 0.03825 | 0.002428 to 0.04095 | 0.919 | every block extracted |
+| powerdown_iddl | at most 1 | uA | 3.316e-05 to 3.982e-05 | 1.921e-05 to 2.342e-05 | 0.003591 to 0.004176 | 0.000704 to 0.0008061 | 1.944e-05 to 2.369e-05 | 0.996 | every block extracted |
+| powerdown_out | at most 20 | mV | 2.62e-05 to 0.0003544 | 8.508e-05 to 0.0004113 | 0.0002561 to 0.000429 | 0.0002476 to 0.0003196 | 8.849e-05 to 0.0005284 | 20 | every block extracted |
+| powerdown_atest_open | at least 0.1 | V | 0.3135 to 0.3163 | 0.3102 to 0.3132 | 0.2626 to 0.2646 | 0.2937 to 0.2963 | 0.3199 to 0.3226 | 0.163 | every block extracted |
+| powerdown_pin | at most 1 | V | 0.7462 to 0.7462 | 0.8592 to 0.8592 | 0.5672 to 0.5672 | 0.5678 to 0.5678 | 0.8583 to 0.8583 | 0.141 | every block extracted |
+| powerdown_pin_unpowered | at most 1 | V | 0.7462 to 0.7462 | 0.8592 to 0.8592 | 0.5672 to 0.5672 | 0.5678 to 0.5678 | 0.8583 to 0.8583 | 0.141 | every block extracted |
+| wake | at most 10 | us | 6.342 to 8.034 | 6.028 to 8.59 | 7.549 to 7.998 | 7.835 to 8.162 | 6.747 to 7.661 | 1.41 | every block extracted |
+| core_conformance | at most 3 | % | 0.279 | 0.2649 | 0.4071 | 0.3985 | 0.2805 | 2.59 | twila_diff and twila_ptat extracted |
+| macro_conformance | at most 3 | % | 0.522 | 1.169 | 0.302 | 0.2742 | 1.105 | 1.83 | the macro extracted whole |
+| ptat_current | 0.995 to 1.035 |  | 1.015 | 1.014 | 1.017 | 1.014 | 1.017 | 0.0178 | twila_ptat extracted |
+| load_tap_alone | at most 10 | mV | 6.178 | 6.156 | 6.255 | 6.422 | 6.015 | 3.58 | twila_load extracted |
+| atest_open | at least 0.1 | V | 0.261 | 0.2556 | 0.2587 | 0.2545 | 0.2615 | 0.155 | twila_atest extracted |
+| shift_levels | at most 30 | mV | 7.266e-06 | 5.975e-06 | 0.004 | 0.001 | 5.618e-06 | 30 | twila_shift extracted |
+| vddl_levels | at most 30 | mV | 0.001 | 1.25e-05 | 0.021 | 0.005 | 0.001 | 30 | twila_vddl extracted |
+| vddl_float | at most 30 | mV | 8.769e-06 | 6.023e-06 | 0.004 | 0.001 | 5.618e-06 | 30 | twila_vddl extracted |
 
 conformance_20v is the specification's stretch row, which gates nothing. load_triode, load_tap_follower and the system_ rows are checks of this design kept as rows. saturation (every current source and cascode of twila_diff saturated by 50 mV at 0.5 and 50 uA), adc_sample (Output drive) and psrr_100k and psrr_1m (the least rejection of supply ripple from 1 kHz to 100 kHz and at 1 MHz, at 0.5 and 50 uA) are the project's own rows; the psrr rows are missed at every corner and listed in signoff/pending. The start-up row of the specification is missed at -40 C at ss and ff_cold since every block is drawn (11.5 us at worst against 10 us; 8.5 us with the schematics) and is listed in signoff/pending with three recorded attempts (design notes, Start-up past 10 us at -40 C with every block drawn). With the blocks drawn, ATEST's open rise is lower (0.29 to 0.31 V against 0.69 to 0.77 V with the schematics) because the drawn pin carries about 160 fF, and the supply rejection fell by up to 3.7 dB. The rows from core_conformance down are each on one drawn block or on the macro: the core bench, the macro's transfer, I_PTAT against its design law, the tap follower error, ATEST open, the shifter's and the detector's output levels and a floating vddl. The model row compares the Verilog-A model with the transistors over the 5 to 500 V sweep, at the default codes and at gain 3 and slope 13.
 
 ## Output drive
 
-OUT is the load's own node and has no buffer. The adc_sample bench (benches/adc_sample.sp, row adc_sample) loads it as a controller's SAR ADC does: the 10 pF stays on, and a 5 pF sampling capacitor is reset to 0 V before each sample and joined to OUT for a window, at 100 kS/s. The figures below are from the whole run of signoff/twila.toml of 2026-12-25 on commit 275ded4 (twila_diff extracted, other blocks schematic), at 5 and 500 V on the rail; the CI run on commit 65ae0be gave the same windows within 0.002 us (adc_sample row in the table above). The output resistance is taken from the probe current drawn from OUT. The error is the sampled value against the settled output at the end of a window of the given length, and the last column is the window after which the sample stays within 1 mV.
+OUT is the load's own node and has no buffer. The adc_sample bench (benches/adc_sample.sp, row adc_sample) loads it as a controller's SAR ADC does: the 10 pF stays on, and a 5 pF sampling capacitor is reset to 0 V before each sample and joined to OUT for a window, at 100 kS/s. The figures below are from the whole run of signoff/twila.toml of 2026-12-25 on commit 275ded4 (twila_diff extracted, other blocks schematic), at 5 and 500 V on the rail. With every block drawn the windows of the adc_sample row in the table above (CI run on commit f786ef3) are within 0.19 us of these, the longest 3.34 us at ff. The output resistance is taken from the probe current drawn from OUT. The error is the sampled value against the settled output at the end of a window of the given length, and the last column is the window after which the sample stays within 1 mV.
 
 | Corner | Output resistance, 5 / 500 V | Error after 0.5 us | Error after 1 us | Error after 2 us | Window for 1 mV |
 |---|---|---|---|---|---|
@@ -87,23 +136,23 @@ A window of 3.2 us holds every corner within 1 mV (the row allows 5 us). A 1 us 
 
 ## Power-down and wake
 
-The powerdown bench (benches/powerdown.py) enters power-down from normal operation at 500 V and averages the supply currents 180 to 200 us later, at vdd 3.0 and 3.6 V and vddl 1.6 and 1.95 V. The wake bench (benches/wake.py) releases power-down pulses of 0.5 us, 20 us and 1 ms at 500 V and takes the time from pd falling until OUT stays within 10 mV of its value before the first pulse, at vdd 3.0 and 3.6 V. The figures below are from the whole run of signoff/twila.toml in the CI run on commit 65ae0be (twila_diff extracted, other blocks schematic), printed from its values and bench logs. The system rows write PD through twila_ctrl in the system bench. A range holds both supply ends (and both vddl ends for the currents).
+The powerdown bench (benches/powerdown.py) enters power-down from normal operation at 500 V and averages the supply currents 180 to 200 us later, at vdd 3.0 and 3.6 V and vddl 1.6 and 1.95 V. The wake bench (benches/wake.py) releases power-down pulses of 0.5 us, 20 us and 1 ms at 500 V and takes the time from pd falling until OUT stays within 10 mV of its value before the first pulse, at vdd 3.0 and 3.6 V. The figures below are from the whole run of signoff/twila.toml in the CI run on commit f786ef3 (every block extracted), printed from its values and bench logs. The system rows write PD through twila_ctrl in the system bench. A range holds both supply ends (and both vddl ends for the currents).
 
 | Figure | Row | Unit | tt | ss | ff | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| current from vdd | powerdown_idd | uA | 0.00266 to 0.0308 | 0.00198 to 0.0291 | 0.045 to 0.0808 | 0.0154 to 0.0383 | 0.00222 to 0.0407 |
-| current from vddl into the IP | powerdown_iddl | uA | 3.3e-05 to 4e-05 | 1.9e-05 to 2.3e-05 | 0.0036 to 0.0042 | 0.00071 to 0.00082 | 1.9e-05 to 2.4e-05 |
-| OUT | powerdown_out | mV | 0.000141 to 0.000196 | 9.52e-05 to 0.000291 | 0.000233 to 0.000283 | 0.000215 to 0.000274 | 6.27e-05 to 0.000139 |
-| ATEST rise, 10 nA for 5 us | powerdown_atest_open | V | 0.783 to 0.799 | 0.769 to 0.785 | 0.554 to 0.563 | 0.68 to 0.694 | 0.818 to 0.835 |
-| pin at 50 uA | powerdown_pin | V | 0.746 | 0.859 | 0.567 | 0.568 | 0.858 |
+| current from vdd | powerdown_idd | uA | 0.00291 to 0.0311 | 0.00217 to 0.0293 | 0.0449 to 0.0807 | 0.0153 to 0.0383 | 0.00243 to 0.041 |
+| current from vddl into the IP | powerdown_iddl | uA | 3.3e-05 to 4e-05 | 1.9e-05 to 2.3e-05 | 0.0036 to 0.0042 | 0.0007 to 0.00081 | 1.9e-05 to 2.4e-05 |
+| OUT | powerdown_out | mV | 2.62e-05 to 0.000354 | 8.51e-05 to 0.000411 | 0.000256 to 0.000429 | 0.000248 to 0.00032 | 8.85e-05 to 0.000528 |
+| ATEST rise, 10 nA for 5 us | powerdown_atest_open | V | 0.314 to 0.316 | 0.31 to 0.313 | 0.263 to 0.265 | 0.294 to 0.296 | 0.32 to 0.323 |
+| pin at 50 uA | powerdown_pin | V | 0.746 | 0.859 | 0.567 | 0.568 | 0.858 to 0.858 |
 | pin at 50 uA, vdd at 0 V | powerdown_pin_unpowered | V | 0.746 | 0.859 | 0.567 | 0.568 | 0.858 |
-| wake to 10 mV | wake | us | 6.13 to 7.67 | 5.87 to 8.55 | 7.38 to 7.79 | 7.62 to 7.93 | 7.18 to 7.71 |
-| OUT, written through twila_ctrl | system_pd_out | mV | 0.000993 | 0.000846 | 0.00671 | 0.00447 | 0.000542 |
-| current from vdd, 7.5 to 9.5 us after PD | system_pd_idd | uA | 0.0553 | 0.0396 | 0.116 | 0.0659 | 0.0571 |
+| wake to 10 mV | wake | us | 6.34 to 8.03 | 6.03 to 8.59 | 7.55 to 8 | 7.84 to 8.16 | 6.75 to 7.66 |
+| OUT, written through twila_ctrl | system_pd_out | mV | 0.000733 | 0.000925 | 0.0052 | 0.00326 | 0.00035 |
+| current from vdd, 7.5 to 9.5 us after PD | system_pd_idd | uA | 0.0564 | 0.0385 | 0.118 | 0.0683 | 0.0555 |
 
-The worst wake is 8.55 us, at ss and 3.6 V after the 0.5 us pulse. OUT overshoots its settled value by up to 39 mV during a wake (ss, 3.6 V), and the open ATEST pin drifts up to 1.09 V there, so a controller should ignore both for 10 us after pd falls.
+The worst wake is 8.59 us, at ss and 3.6 V after the 0.5 us pulse. With the drawn load OUT overshoots its settled value by up to 290 mV during a wake at the cold corners (ss and ff_cold, 205 to 290 mV) and by at most 21 mV at the others, and the open ATEST pin rises to at most 0.18 V, so a controller should ignore both for 10 us after pd falls.
 
-After every wake the core current is back within 0.001 % of its value before any power-down. The wake after a long pulse is about as long as a start-up from a 1 us supply ramp, because the companion gate of twila_diff recharges from zero in both. The current drawn while power-down is entered decays over about 10 us, and the system bench reads 0.040 to 0.116 uA 7.5 to 9.5 us after PD is written.
+After every wake the core current is back within 0.001 % of its value before any power-down. The wake after a long pulse is about as long as a start-up from a 1 us supply ramp, because the companion gate of twila_diff recharges from zero in both. The current drawn while power-down is entered decays over about 10 us, and the system bench reads 0.039 to 0.118 uA 7.5 to 9.5 us after PD is written.
 
 ## Trim
 
@@ -113,17 +162,17 @@ The tester works at 27 C and 3.3 V with IBIAS at 20 uA, through ATEST alone.
 2. With TEST = 10, ATEST is joined to OUT. The tester holds ATEST and forces the pin at (0.5 uA, 1.00 V), (50 uA, 1.00 V) and (50 uA, 0.40 V), and reads the current out of ATEST. The two pin currents give the converter gain A, the two voltages give the load conductance G free of the offset, and S = A ln 10 / G.
 3. The gain code that brings the least-squares slope over 5 to 500 V nearest 0.50 V/decade is written to TRIM, and TEST returns to 00.
 
-`python3 -m twila.trim READINGS.json` computes both codes from the tester's readings and rejects readings out of range, out of order or garbled, and a code that lands on 0 or 15 with more than half a step of error. The readings below are those of the trimmed bench in the whole run of signoff/twila.toml in the CI run on commit 65ae0be (twila_diff extracted, other blocks schematic). Each corner is trimmed at 27 C and 3.3 V at its own process and passives.
+`python3 -m twila.trim READINGS.json` computes both codes from the tester's readings and rejects readings out of range, out of order or garbled, and a code that lands on 0 or 15 with more than half a step of error. The readings below are those of the trimmed bench in the whole run of signoff/twila.toml in the CI run on commit f786ef3 (every block extracted). Each corner is trimmed at 27 C and 3.3 V at its own process and passives.
 
 The table was printed by tools/trim_readings.py from that run folder.
 
 | Corner | V_PTAT at code 8 (V) | I_ATEST at 0.5 uA, 1.00 V (uA) | at 50 uA, 1.00 V (uA) | at 50 uA, 0.40 V (uA) | Slope code | Gain code |
 |---|---|---|---|---|---|---|
-| tt | 0.5743 | -26.009 | 6.199 | 25.740 | 8 | 9 |
-| ss | 0.5741 | -24.841 | 6.877 | 25.637 | 8 | 7 |
-| ff | 0.5744 | -27.303 | 5.400 | 25.776 | 8 | 10 |
-| ss_hot | 0.5737 | -25.704 | 5.952 | 25.234 | 8 | 9 |
-| ff_cold | 0.5749 | -26.408 | 6.353 | 26.205 | 8 | 9 |
+| tt | 0.5742 | -26.069 | 6.030 | 25.598 | 8 | 9 |
+| ss | 0.5740 | -24.784 | 6.884 | 25.584 | 8 | 7 |
+| ff | 0.5744 | -27.489 | 5.045 | 25.409 | 8 | 11 |
+| ss_hot | 0.5736 | -25.614 | 5.980 | 25.192 | 8 | 9 |
+| ff_cold | 0.5749 | -26.627 | 5.977 | 25.895 | 8 | 9 |
 
 ## Temperature readout
 
@@ -133,23 +182,23 @@ V_PTAT on ATEST is proportional to absolute temperature, and the tester keeps it
 
 which twila.trim converts, rejecting a reading out of range or not finite and a trim without its 27 C point. ATEST's source resistance in mode 01 is up to 124 to 166 kOhm at the five corners (the largest over -40 to 125 C at each), so a sampling ADC must wait for it. The thermometer bench (benches/thermometer.py) samples ATEST with 5 pF reset to 0 V through an 8 us window, which leaves at most 0.06 mV (0.03 C) of settling error, and takes the 27 C point through that same sampler at 3.3 V after the slope trim. It then reads at -40, 0, 27, 85 and 125 C at the corner's supply.
 
-The table below is from the thermometer bench in the CI run on commit 65ae0be (twila_diff extracted, other blocks schematic). The errors are signed, in C, and zero at 27 C by construction; the source resistance is the largest over the readings and the settling error the sampler's worst.
+The table below is from the thermometer bench in the CI run on commit f786ef3 (every block extracted). The errors are signed, in C, and zero at 27 C by construction; the source resistance is the largest over the readings and the settling error the sampler's worst.
 
 | Corner | Worst error (C) | -40 C | 0 C | 85 C | 125 C | ATEST source (kOhm) | settling error (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.25 | +0.25 | +0.07 | +0.00 | +0.21 | 144.6 | 0.016 |
-| ss | 0.22 | +0.22 | +0.03 | -0.05 | +0.17 | 166.1 | 0.056 |
-| ff | 0.27 | +0.27 | +0.09 | +0.04 | +0.25 | 123.8 | 0.003 |
-| ss_hot | 0.39 | +0.06 | -0.04 | +0.10 | +0.39 | 131.0 | 0.002 |
-| ff_cold | 0.43 | +0.43 | +0.16 | -0.11 | +0.01 | 159.7 | 0.039 |
+| tt | 0.25 | +0.25 | +0.07 | -0.00 | +0.19 | 144.4 | 0.058 |
+| ss | 0.22 | +0.22 | +0.03 | -0.05 | +0.14 | 165.7 | 0.134 |
+| ff | 0.27 | +0.27 | +0.09 | +0.04 | +0.23 | 123.6 | 0.028 |
+| ss_hot | 0.38 | +0.06 | -0.04 | +0.10 | +0.38 | 130.8 | 0.030 |
+| ff_cold | 0.44 | +0.44 | +0.16 | -0.12 | -0.02 | 159.3 | 0.122 |
 
-The worst error without mismatch is 0.43 C against the row's 2 C.
+The worst error without mismatch is 0.44 C against the row's 2 C.
 
 Over 30 mismatch samples at tt (`make thermometer-yield`, runs/thermometer/tt.txt, schematic, commit b027d8f) the error has a sigma of 0.70 C at -40 C and 1.12 C at 125 C with means of +0.25 and +0.20 C, so the mean plus three sigma is 2.3 C at -40 C and 3.6 C at 125 C, and 3 of the 30 samples read more than 2 C off at 125 C. The largest terms are the PTAT mirror (0.86 C a sigma at 125 C), the PTAT core pair (0.59 C) and ATEST's copy mirror (0.32 C) (`make thermometer-terms`, runs/thermometer/terms.txt). An error in the calibration temperature moves every reading by that error times T/300.15 K.
 
 ## Curves
 
-The curves were generated by tools/datasheet_plots.py (`make datasheet-plots`) from the whole run of signoff/twila.toml in the CI run on commit 65ae0be, and each names that run in its caption. The drift plot adds the model's temperature record as lines (runs/model/temperature.txt, model with the tt fits).
+The curves were generated by tools/datasheet_plots.py (`make datasheet-plots`) from the whole run of signoff/twila.toml in the CI run on commit f786ef3, and each names that run in its caption. The drift plot adds the model's temperature record as lines (runs/model/temperature.txt, model with the tt fits).
 
 ![transfer at -40, 27 and 125 C](plots/transfer.png)
 
@@ -167,19 +216,19 @@ model/twila.va is a Verilog-A model of the macro for OpenVAF, described in full 
 
 with I_PIN the current of a pin junction of emission coefficient N. S and V_0 follow the PTAT law of the circuit, with residual first- and second-order temperature terms from fits at -40, 27 and 125 C at tt. The trim codes act on the load's linear image of the output through the gain ratio (56 + gain)/64 and the string ratio of V_PTAT, and the output is driven through R_OUT behind one internal pole.
 
-The model bench fits the parameters from block benches of twila_diff, twila_ptat and twila_load run at the same corner in the same run, compiles the model and runs it over the 5 to 500 V staircase beside the transistors, at the default codes and at gain 3 and slope 13, which the fit never sees. The table below was printed by tools/model_parameters.py from the whole run of signoff/twila.toml in the CI run on commit 65ae0be. Each corner is fitted at its own temperature, so V_PTAT is 0.446 V at the cold corners and 0.760 V at the hot ones.
+The model bench fits the parameters from block benches of twila_diff, twila_ptat and twila_load run at the same corner in the same run, compiles the model and runs it over the 5 to 500 V staircase beside the transistors, at the default codes and at gain 3 and slope 13, which the fit never sees. The table below was printed by tools/model_parameters.py from the whole run of signoff/twila.toml in the CI run on commit f786ef3. Each corner is fitted at its own temperature, so V_PTAT is 0.446 to 0.447 V at the cold corners and 0.761 to 0.763 V at the hot ones.
 
 | Parameter | Unit | tt | ss | ff | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| S | V/decade | 0.4935 | 0.4984 | 0.4818 | 0.4925 | 0.4890 |
-| V_0 (I_0 = 5 uA) | V | 0.7012 | 0.7286 | 0.6769 | 0.6916 | 0.7105 |
-| C | mV/decade^2 | -7.72 | -16.52 | -3.80 | -2.27 | -16.13 |
-| R_OUT | kOhm | 30.7 | 27.0 | 35.8 | 37.8 | 25.6 |
-| V_PTAT | V | 0.5743 | 0.4463 | 0.7625 | 0.7614 | 0.4474 |
-| V_OVR | mV | 15.9 | -0.2 | 44.2 | 45.0 | 0.3 |
+| S | V/decade | 0.4915 | 0.4990 | 0.4779 | 0.4932 | 0.4840 |
+| V_0 (I_0 = 5 uA) | V | 0.6983 | 0.7297 | 0.6715 | 0.6926 | 0.7026 |
+| C | mV/decade^2 | -7.68 | -16.87 | -3.78 | -2.30 | -15.54 |
+| R_OUT | kOhm | 30.7 | 27.2 | 35.7 | 37.9 | 25.5 |
+| V_PTAT | V | 0.5743 | 0.4463 | 0.7625 | 0.7613 | 0.4474 |
+| V_OVR | mV | 15.9 | -0.1 | 44.0 | 45.2 | 0.1 |
 | N (pin junction) |  | 1.0157 | 1.0148 | 1.0182 | 1.0185 | 1.0145 |
-| fit residual | mV | 0.47 | 1.20 | 0.22 | 0.43 | 1.10 |
-| model against transistors (row model) | mV | 2.06 | 1.75 | 3.96 | 3.50 | 1.68 |
+| fit residual | mV | 0.45 | 1.18 | 0.21 | 0.44 | 1.04 |
+| model against transistors (row model) | mV | 2.02 | 1.59 | 4.02 | 3.36 | 1.66 |
 
 The longer records run on the compiled model with the fits of `make model-fits` (runs/model, commit b185064) and are model figures, not transistor figures. Over the 201-step staircase the conformance is 0.16 to 1.22 % at the five corners. From -40 to 125 C in 5 C steps at tt the output stays within 5.56 mV of its 27 C value. The 1,000-part trim yield draws the offset, V_PTAT and slope spreads and, for each part, temperature terms with the means and sigmas of the 30 transistor samples of `make yield` and `make thermometer-yield`. Its drift lands within 0.3 mV of the transistor samples' means and sigmas at each reading, and 847 of 1,000 parts stay within 15 mV (slope code 4 to 13, gain code 6 to 12, drift 2.1 to 25.8 mV). The model also has the pd input (power-down as a continuous-time lag, since OpenVAF has no timers) and ATEST's V_PTAT in mode 01 behind its source resistance, selected by the instance parameter TEST_MODE.
 
@@ -199,7 +248,7 @@ Each leaf block is drawn by a Magic script of its own with the kit's device gene
 | twila_vddl | layout/twila_vddl.tcl | 2,022 | 106 | 5.3 % | 436 | vddl_levels, vddl_float |
 | twila (macro) | layout/twila.tcl | 925,747 | 74,813 | 8.1 % | 26,714 | macro_conformance |
 
-The areas are the bounding boxes that each script prints in `make layout` on commit LAYOUTREF; CELL.area_um2 of each block's own configuration agrees within 0.5 %. Device area is W times L of every MOS channel and resistor body and the drawn size of every pnp cell (6.7 x 6.7 um); MIM cells are given apart because they can sit over other devices. No block reaches the 35 % aimed at. Every row of twila_ptat has its own wiring channel and the 145 um segments of R_1 set a 160 um column. The two 10 MOhm dividers (21.5 mm of 0.35 um poly) and the 335 um base of each R_X string set tall resistor columns in twila_load and twila_atest, and the load's 20 pF of servo capacitance takes 20,000 um2 of MIM. The shifter and the vddl detector are a dozen minimum thick-oxide devices whose wells, rings and contact spacings set their size.
+The areas are the bounding boxes that each script prints in `make layout` on commit f786ef3; CELL.area_um2 of each block's own configuration agrees within 0.5 %. Device area is W times L of every MOS channel and resistor body and the drawn size of every pnp cell (6.7 x 6.7 um); MIM cells are given apart because they can sit over other devices. No block reaches the 35 % aimed at. Every row of twila_ptat has its own wiring channel and the 145 um segments of R_1 set a 160 um column. The two 10 MOhm dividers (21.5 mm of 0.35 um poly) and the 335 um base of each R_X string set tall resistor columns in twila_load and twila_atest, and the load's 20 pF of servo capacitance takes 20,000 um2 of MIM. The shifter and the vddl detector are a dozen minimum thick-oxide devices whose wells, rings and contact spacings set their size.
 
 ### Temperature gradient
 
@@ -213,9 +262,9 @@ Pairs that cancel temperature across blocks are placed together, and layout/twil
 
 About three quarters of the change comes from twila_load and the rest from twila_ptat. A difference of 0.1 C between the blocks therefore moves the output by up to 2.4 mV at 50 uA, and the macro should be placed away from the controller's power devices, where the die is isothermal to a tenth of a degree across 1 mm. The divider and servo MIMs changed after this run (Design notes, Drawn load's step response); they carry no DC current, so the figures stand.
 
-The register went through the stock OpenROAD flow for sky130hd in the flow bench of the CI run on commit 65ae0be (flow/run.py). With the PD bit it has 55 cells after synthesis, 15 of them flip-flops (713 um2), and 1,216 um2 of cells on a 60 x 60 um die after routing (51 % utilisation). With a 5 % derate the worst setup slack at the slow corner is 4.46 ns and the worst hold slack at the fast corner is 0.19 ns for the 20 ns clock, and routing, antenna and KLayout DRC report no violation. The flow's own `make lvs` fails as installed, so the register has had no LVS.
+The register went through the stock OpenROAD flow for sky130hd in the flow bench of the CI run on commit f786ef3 (flow/run.py). With the PD bit it has 55 cells after synthesis, 15 of them flip-flops (713 um2), and 1,216 um2 of cells on a 60 x 60 um die after routing (51 % utilisation). With a 5 % derate the worst setup slack at the slow corner is 4.46 ns and the worst hold slack at the fast corner is 0.19 ns for the 20 ns clock, and routing, antenna and KLayout DRC report no violation. The flow's own `make lvs` fails as installed, so the register has had no LVS.
 
-The pictures below were generated by layout/plot.py (`make layout-plot`) from the GDS that `make layout` writes on commit LAYOUTREF.
+The pictures below were generated by layout/plot.py (`make layout-plot`) from the GDS that `make layout` writes on commit f786ef3.
 
 ![the macro as drawn](twila_layout.png)
 

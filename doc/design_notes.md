@@ -501,7 +501,7 @@ The tap chains' servo loops lost phase margin to the replica's isolated p-well. 
 The twelve pull-up gates of twila_vddl tie vddl to vdd through their channels and n-well, 158 to 200 fF at tt and ss on the extracted block, against about 14 fF to vss. With vddl left floating on 1 GOhm to vdd, vddl followed a vdd ramp at about 0.9 of vdd, the stack never turned on, the block read present and turned its clamp off, and the leak then held vddl at 2.5 to 3.2 V. The drawn block latched so at ss and ff_cold in shift_dc, and the schematic at the crossing sf_cold, whose record had ended with exit status 0 because shift_dc judges nothing. A 0.85 pF MIM from vddl to vss now sits over the stack inside its ring, at no cost in area or current. A floating vddl stays below 0.34 V through vdd ramps of 1 us to 3 ms at every corner and crossing run (`make vddl-float`, runs/vddl_float), and the row vddl_float of twila_vddl's own configuration judges ramps of 2 us and 1 ms, with the planted fault vddl_cap_removed caught by it. With a 1 GOhm leak a ramp of 10 ms still latches present at ff and 125 C, because the leak outruns the clamp while vdd is below about 0.6 V.
 
 ### CI time with extracted blocks
-The whole run of signoff/twila.toml on commit 2998c28, with every block extracted, took 34 minutes and 146 CPU-minutes on five jobs, against about 100 CPU-minutes for the whole of CI before, so CI would have passed its budget of 150 CPU-minutes. The start-up bench alone took about 34 job-minutes, and the faults 51, of which startup_removed took 17 and sel_idiff_decode 12, each rerunning a long row at every corner. startup_removed is now judged by twila_ptat's own row ptat_current (the core does not start in that bench either, a few seconds a corner), and sel_idiff_decode by the register bench, where it gives 2,076 failures. Both rows they were judged by before are unchanged.
+The whole run of signoff/twila.toml on commit 2998c28, with every block extracted, took 34 minutes and 146 CPU-minutes on five jobs, against about 100 CPU-minutes for the whole of CI before, so CI would have passed its budget of 150 CPU-minutes. The start-up bench alone took about 34 job-minutes, and the faults 51, of which startup_removed took 17 and sel_idiff_decode 12, each rerunning a long row at every corner. startup_removed is now judged by twila_ptat's own row ptat_current (the core does not start in that bench either, a few seconds a corner), and sel_idiff_decode by the register bench, where it gives 2,076 failures. Both rows they were judged by before are unchanged. The start-up bench now steps at up to 50 ns instead of 20 ns before its 1 ms ramp, which moved the figure at ss, -40 C and 3.0 V from 11.466 to 11.447 us and cut the bench from 38 to 26 job-minutes, and the whole run and the macro use ngspice's KLU solver in place of Sparse 1.3, with the same figures to four digits at tt on the transfer, trimmed and supply-rejection benches and on the start-up at ss and -40 C. A clean-clone CI on commit 1fe130a, before KLU, took 25 min 27 s and 154.8 CPU-minutes; the one on commit f786ef3, with it, took 22 min 59 s and 138.4 CPU-minutes on 8 cores.
 
 ### Start-up past 10 us at -40 C with every block drawn
 With every block extracted the start-up row misses at -40 C at ss (11.5 and 11.3 us at 3.0 and 3.6 V) and ff_cold (11.0 and 10.9 us), against 8.5 us at worst with the schematics (whole run of `make test` on commit a4c0fae). The drawn PTAT core alone brings ss, -40 C, 3.0 V from 8.47 to 9.37 us through its wiring (Start-up slowed by the PTAT core's wiring). The rest comes from the drawn load. Its divider's capacitive ratio sets how long OUT takes to come within 10 mV after a power-up, and the trim that brings the step overshoot under 1 % lengthens it. The first drawn load met the row but missed stability, loop_stability and wake. Three attempts were measured with the startup bench at ss, -40 C and 3.0 V (`signoff sim signoff/twila.toml startup --corner ss --at temp=-40 --at vdd=3.0`), none of them kept:
