@@ -280,13 +280,14 @@ The output and ATEST are not clamped during power-up. The power-up record (`make
 
 ## Open items
 
-The first three items are listed in signoff/pending, which CI prints. The others are outside what this release draws and checks, or findings without a limit.
+The first four items are listed in signoff/pending, which CI prints. The others are outside what this release draws and checks, or findings without a limit.
 
 | Item | Status |
 |---|---|
 | drift over mismatch | In the 30-sample trimmed records (`make yield`, runs/yield, schematic) mean plus three sigma reaches 24 mV at tt and 23 mV at fs_low_3v0, at 50 uA and -40 C, against a target of 15 mV; the specification's drift row, judged at each corner without mismatch, is met. What remains is mostly the slope's systematic bend below 0 C (design notes, Drift contribution table). |
-| supply rejection to 100 kHz | 15.2 to 24.5 dB against the project's 40 dB at the five corners (psrr row). Ripple on vdd reaches OUT through the PTAT mirror's gate lines and the companion gate. |
-| supply rejection at 1 MHz | 13.3 to 20.7 dB against the project's 30 dB at the five corners (psrr row). |
+| supply rejection to 100 kHz | 11.8 to 20.8 dB against the project's 40 dB at the five corners (psrr row), 3.7 dB less at worst than with only twila_diff drawn. Ripple on vdd reaches OUT through the PTAT mirror's gate lines and the companion gate. |
+| supply rejection at 1 MHz | 13.9 to 21.9 dB against the project's 30 dB at the five corners (psrr row). |
+| start-up at -40 C | 11.4 us at ss and 11.0 us at ff_cold against the specification's 10 us, since every block is drawn (8.5 us with the schematics); met at tt, ff and ss_hot. The drawn PTAT core's wiring and the load's divider MIMs, trimmed against the step overshoot, account for it (design notes, Start-up past 10 us at -40 C with every block drawn). |
 | thermometer over mismatch | Over 30 samples at tt the mean plus three sigma of the temperature error is 3.6 C at 125 C, and 3 of 30 samples read more than 2 C off there (Temperature readout); the 2 C row, judged at each corner without mismatch, is met. The PTAT mirror is the largest term. |
 | device share of the drawn blocks | No block reaches the 35 % device share aimed at: twila_ptat has 22.0 %, twila_atest 14.8 %, twila_diff 12.2 %, twila_load 11.8 % and the shifter and the vddl detector less than 6 % (Layout). twila_diff is not redrawn. |
 | floating vddl on a slow ramp | With vddl left floating on 1 GOhm to vdd, a vdd ramp of 10 ms or longer still latches the vddl detector present at ff and 125 C, because the leak outruns the clamp while vdd is below about 0.6 V. Ramps of up to 3 ms read absent at every corner. |
