@@ -236,7 +236,7 @@ The longer records run on the compiled model with the fits of `make model-fits` 
 
 TWILA is delivered as one macro, build/layout/twila.gds with its abstract build/layout/twila.lef, both written by Magic from layout/twila.tcl. The macro is 899 x 1030 um (0.926 mm2). Every port is a metal4 pin at its left edge, and metal5 is free over the whole macro. The difference block sits in the middle row with its ports facing down into a channel of metal4 tracks. Below the channel the PTAT generator, the test switches and the load stand turned half round with their ports facing up, and the eleven level shifters with the vddl detector form an upper row over a channel of their own. The supply tracks are 4 um wide. In `signoff run signoff/twila_macro.toml` the macro is clean in DRC and LVS against circuit/twila.spice, its LEF passes the abstract check, and the transfer bench on the extracted macro meets 3 % conformance at the five corners (table above).
 
-Each leaf block is drawn by a Magic script of its own with the kit's device generators and explicit wires. Matched groups stand in common centroid with shorted dummies: the Q1/Q2 array and the converter, follower, companion and mirror pairs of twila_diff, the PTAT mirror units, the core pair and the 5 x 5 pnp array with its two 1:8 cells in twila_ptat, and the two load halves and their replicas in twila_load. R_PTAT, its copy and the ten segments of R_1 stand interleaved in one row, and the R_X strings of twila_load and twila_atest stand in the same orientation as they do. The 10 MOhm dividers are serpentines of straight generator segments with their MIM cells over them. Each block has its own configuration (signoff/CELL.toml), in which DRC and LVS are clean and one row on the block alone is met at the five corners.
+Each leaf block is drawn by a Magic script of its own with the kit's device generators and explicit wires. Matched groups stand in common centroid with shorted dummies: the Q1/Q2 array and the converter, follower, companion and mirror pairs of twila_diff, the PTAT mirror units, the core pair and the 5 x 5 pnp array with its two 1:8 cells in twila_ptat, and the two load halves and their replicas in twila_load. R_PTAT and its copy stand one above the other at the centre of the row of R_1's ten segments, five on each side, all of the same width and orientation, and the R_X strings of twila_load and twila_atest stand in the same orientation as they do. The 10 MOhm dividers are serpentines of straight generator segments with their MIM cells over them. Each block has its own configuration (signoff/CELL.toml), in which DRC and LVS are clean and one row on the block alone is met at the five corners.
 
 | Block | Script | Area (um2) | Device area (um2) | Device share | MIM (um2) | Own row |
 |---|---|---|---|---|---|---|
