@@ -161,14 +161,11 @@ proc clear_of {xs} {
     return 1
 }
 
-proc pin_ends {cell} {
+# the lowest point of a cell's pins, which is where they meet a channel
+proc pin_floor {cell} {
     set ymin 1e9
-    set ymax -1e9
-    dict for {net r} $::pins($cell) {
-        set ymin [expr {min($ymin, [lindex $r 1])}]
-        set ymax [expr {max($ymax, [lindex $r 3])}]
-    }
-    return [list $ymin $ymax]
+    dict for {net r} $::pins($cell) { set ymin [expr {min($ymin, [lindex $r 1])}] }
+    return $ymin
 }
 
 proc place {inst cell row orient at nets dy} {
@@ -222,7 +219,7 @@ set cursor(upper) 0.0
 foreach row {middle lower} {
     foreach {inst cell row_of orient at nets} $instances {
         if {$row_of ne $row} continue
-        lassign [pin_ends $cell] ymin ymax
+        set ymin [pin_floor $cell]
         if {$row eq "middle"} {
             if {$orient ni {0 h}} { error "$inst: the middle row's pins must face down" }
             set dy [expr {-$ymin}]
@@ -241,7 +238,6 @@ foreach inst [array names placed_box] {
 }
 foreach net $riser_nets {
     set riser($net) $column_x
-    lappend taken $column_x
     set column_x [expr {$column_x - $pitch_track}]
 }
 
@@ -260,7 +256,7 @@ set upper_floor [expr {$ytrack + 1.4}]
 foreach {inst cell row orient at nets} $instances {
     if {$row ne "upper"} continue
     if {$orient ni {0 h}} { error "$inst: the upper row's pins must face down" }
-    lassign [pin_ends $cell] ymin ymax
+    set ymin [pin_floor $cell]
     place $inst $cell upper $orient $at $nets [expr {$upper_floor - $ymin}]
 }
 
