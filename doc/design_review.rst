@@ -1,7 +1,7 @@
 TWILA design review
 ===================
 
-The plan was read against the specification before any circuit was drawn, and concrete cases were worked from the kit's model cards without simulation. A second reading of the revised plan added R2-1 to R2-5, and reviews of simulated results added R3-1 to R3-7, R4-1 to R4-6, R5-1 to R5-6 and R6-1 to R6-5. Each finding below was first run on the first-cut schematic where a short simulation could show it, and the last column names the bench, row or record that now covers it, and the run behind each figure it gives.
+The plan was read against the specification before any circuit was drawn, and concrete cases were worked from the kit's model cards without simulation. A second reading of the revised plan added R2-1 to R2-5, and reviews of simulated results added R3-1 to R3-7, R4-1 to R4-6, R5-1 to R5-6 and R6-1 to R6-6. Each finding below was first run on the first-cut schematic where a short simulation could show it, and the last column names the bench, row or record that now covers it, and the run behind each figure it gives.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +232,8 @@ The plan was read against the specification before any circuit was drawn, and co
      - serious
      - The macro (layout/twila.tcl) sets the PTAT pnp array under the Q1/Q2 array, the load's halves under the converters, and the R_X strings of twila_atest and twila_load beside R_PTAT and R_1, all standing in one orientation, and prints their distances: 98, 80, 99 and 165 um. The gradient sensitivity is stated in the datasheet (Layout).
      - `make gradient` (benches/gradient.py, runs/gradient, tt at -40, 27 and 125 C, every block extracted, commit af489fa): with twila_ptat and twila_load 1 C warmer than twila_diff the output moves by -3.9, -13.7 and -22.6 mV at 0.5, 5 and 50 uA at 27 C, and by up to -23.7 mV at -40 C; twila_load alone gives about three quarters of it.
+   * - R6-6
+     - Start-up figures were for 50 V only; the ibias sink's output resistance was unstated.
+     - minor
+     - Documents state both: slower at 500 V; a host sink of at least 20 MOhm.
+     - None; no bench runs start-up at 500 V or a weaker sink.

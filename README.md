@@ -39,7 +39,7 @@ TWILA is a temperature-compensated logarithmic amplifier for a power-controller 
 | vdd, vss | supply | 3.0 to 3.6 V | analog supply and ground |
 | vddl | supply | 1.6 to 1.95 V | logic supply of the level shifters |
 | pin | input | one V_EB | sense current through the external 10 MOhm |
-| ibias | bias | vdd less one V_SG | 20 uA drawn out by the host |
+| ibias | bias | vdd less one V_SG | 20 uA drawn out by the host, through a sink of at least 20 MOhm output resistance |
 | out | output | 0 to 1.5 V | log output into 10 pF |
 | atest | analog | 0 to 1.5 V | V_PTAT, or out itself in I_DIFF mode; open otherwise |
 | gain[3:0], slope[3:0] | input | vddl | trim codes from twila_ctrl, reset 8 and 8 |
@@ -102,7 +102,7 @@ The table below was printed by `python3 tools/datasheet_table.py` from the runs 
 | vddl_levels | at most 30 | mV | 0.001 | 1.25e-05 | 0.021 | 0.005 | 0.001 | 30 | twila_vddl extracted |
 | vddl_float | at most 30 | mV | 8.769e-06 | 6.023e-06 | 0.004 | 0.001 | 5.618e-06 | 30 | twila_vddl extracted |
 
-`signoff run signoff/twila.toml` met every row of the specification at the five corners but start-up, which has missed 10 us at -40 C at ss and ff_cold (11.4 us at worst) since every block is drawn, and every project row but the two supply-rejection ones. These three stand in signoff/pending with their figures and three recorded attempts each, so the run ends SIGNOFF OPEN. It caught its five planted faults (cascode_single_diode by saturation, pd_sg_free by wake, sel_idiff_decode and ctrl_trim_crossed by logic_bench, string_step_length by model). Each block's own configuration (signoff/twila_diff.toml, twila_ptat, twila_load, twila_atest, twila_shift and twila_vddl) ends SIGNOFF PASS with DRC and LVS clean and its row met at the five corners, and catches its planted faults: layout_swapped_drain and layout_ptat_mirror_drain by LVS, startup_removed by ptat_current and vddl_cap_removed by vddl_float. signoff/twila_macro.toml ends SIGNOFF PASS: the macro is clean in DRC and in LVS against circuit/twila.spice, its LEF passes the abstract check, and its transfer, extracted whole, meets 3 % at the five corners. In power-down the IP draws at most 0.081 uA from vdd and 0.0042 uA from vddl, and it wakes to within 10 mV in at most 8.6 us; the thermometer reads within 0.44 C from -40 to 125 C without mismatch. One finding stays listed in signoff/pending as well: over 30 mismatch samples trimmed at 27 C (`make yield`, schematic), mean plus three sigma of the drift reaches 24 mV at tt and 23 mV at fs_low_3v0 against a target of 15 mV, mostly from the slope's systematic bend below 0 C. The CI run took 22 min 59 s on 8 cores and 138.4 CPU-minutes (135.2 user, 3.2 system).
+`signoff run signoff/twila.toml` met every row of the specification at the five corners but start-up, and every project row but the two supply-rejection ones. Start-up has missed 10 us at -40 C at ss and ff_cold (11.4 us at worst) since every block is drawn, with 50 V on the rail, where its bench holds it; with 500 V on the rail it is slower and misses 10 us at -40 C at ss and ff_cold, and the bench does not run at 500 V. These three stand in signoff/pending with their figures and three recorded attempts each, so the run ends SIGNOFF OPEN. It caught its five planted faults (cascode_single_diode by saturation, pd_sg_free by wake, sel_idiff_decode and ctrl_trim_crossed by logic_bench, string_step_length by model). Each block's own configuration (signoff/twila_diff.toml, twila_ptat, twila_load, twila_atest, twila_shift and twila_vddl) ends SIGNOFF PASS with DRC and LVS clean and its row met at the five corners, and catches its planted faults: layout_swapped_drain and layout_ptat_mirror_drain by LVS, startup_removed by ptat_current and vddl_cap_removed by vddl_float. signoff/twila_macro.toml ends SIGNOFF PASS: the macro is clean in DRC and in LVS against circuit/twila.spice, its LEF passes the abstract check, and its transfer, extracted whole, meets 3 % at the five corners. In power-down the IP draws at most 0.081 uA from vdd and 0.0042 uA from vddl, and it wakes to within 10 mV in at most 8.6 us; the thermometer reads within 0.44 C from -40 to 125 C without mismatch. One finding stays listed in signoff/pending as well: over 30 mismatch samples trimmed at 27 C (`make yield`, schematic), mean plus three sigma of the drift reaches 24 mV at tt and 23 mV at fs_low_3v0 against a target of 15 mV, mostly from the slope's systematic bend below 0 C. The CI run took 22 min 59 s on 8 cores and 138.4 CPU-minutes (135.2 user, 3.2 system).
 
 ## Layout
 

@@ -31,7 +31,7 @@ The load is two triode NMOS halves in series. The gate of each half sits at 0.70
 | vdd, vss | supply | 3.0 to 3.6 V | analog supply and ground |
 | vddl | supply | 1.6 to 1.95 V | logic supply of the register and the level-shifter inputs |
 | pin | input | one V_EB, 0.45 to 0.9 V | sense current through the external 10 MOhm |
-| ibias | bias | vdd less one V_SG | 20 uA drawn out by the host, temperature-independent |
+| ibias | bias | vdd less one V_SG | 20 uA drawn out by the host, temperature-independent, through a sink of at least 20 MOhm output resistance (Electrical characteristics) |
 | out | output | 0 to 1.5 V in operation | log output into 10 pF |
 | atest | analog | 0 to 1.5 V in operation | V_PTAT in V_PTAT mode, out itself in I_DIFF mode, open in normal mode |
 | gain[3:0], slope[3:0] | input | vddl | trim codes, from twila_ctrl |
@@ -63,7 +63,7 @@ In power-down every bias stops. twila_diff cuts the host's ibias pin from its mi
 
 ## Electrical characteristics
 
-The conditions are those of the Pins table with the pin driven through 10 MOhm and OUT loaded with 10 pF. Every figure comes from a simulation. The whole-circuit rows ran in the whole run of signoff/twila.toml that CI made on a clean clone of commit f786ef3 on 2026-12-25 (`signoff run`, SIGNOFF OPEN: every row of the specification met but start-up at -40 C at ss and ff_cold, the project's supply-rejection rows missed, these three listed in signoff/pending, and its five planted faults caught), with every block simulated from its extracted layout. core_conformance ran in `signoff run signoff/twila_diff.toml` of the same CI run on the drawn twila_diff and twila_ptat, macro_conformance in `signoff run signoff/twila_macro.toml` on the macro extracted whole, and the rows below it in each block's own configuration on that block alone. The five corners are tt (27 C, 3.3 V), ss (-40 C, 3.0 V, passives high), ff (125 C, 3.6 V, passives low), ss_hot (125 C, 3.0 V, passives low) and ff_cold (-40 C, 3.6 V, passives high). A cell with a range holds the figures at both ends of the supply and temperature ranges at that corner. The drift is the change from 27 C at -40 and 125 C after trim, and the offset is the sigma of 30 mismatch samples at tt before trim. Rows judged at one corner only are left empty at the others, as the specification sets them. The register rows have no corners, and signoff files their figure under tt. The margin is the worst distance from the limit, in the row's unit.
+The conditions are those of the Pins table with the pin driven through 10 MOhm, OUT loaded with 10 pF and ibias drawn by a 20 uA host sink of 20 MOhm output resistance. The supply-step figures hold with that sink: the ibias pin follows vdd at one V_SG below it, so a sink of lower output resistance, such as a plain current mirror, turns a supply step into a change of I_REF and so of OUT. Every figure comes from a simulation. The whole-circuit rows ran in the whole run of signoff/twila.toml that CI made on a clean clone of commit f786ef3 on 2026-12-25 (`signoff run`, SIGNOFF OPEN: every row of the specification met but start-up at -40 C at ss and ff_cold, the project's supply-rejection rows missed, these three listed in signoff/pending, and its five planted faults caught), with every block simulated from its extracted layout. core_conformance ran in `signoff run signoff/twila_diff.toml` of the same CI run on the drawn twila_diff and twila_ptat, macro_conformance in `signoff run signoff/twila_macro.toml` on the macro extracted whole, and the rows below it in each block's own configuration on that block alone. The five corners are tt (27 C, 3.3 V), ss (-40 C, 3.0 V, passives high), ff (125 C, 3.6 V, passives low), ss_hot (125 C, 3.0 V, passives low) and ff_cold (-40 C, 3.6 V, passives high). A cell with a range holds the figures at both ends of the supply and temperature ranges at that corner. The drift is the change from 27 C at -40 and 125 C after trim, and the offset is the sigma of 30 mismatch samples at tt before trim. Rows judged at one corner only are left empty at the others, as the specification sets them. The register rows have no corners, and signoff files their figure under tt. The margin is the worst distance from the limit, in the row's unit.
 
 The table was printed by tools/datasheet_table.py from those run folders.
 
@@ -118,7 +118,7 @@ The table was printed by tools/datasheet_table.py from those run folders.
 | vddl_levels | at most 30 | mV | 0.001 | 1.25e-05 | 0.021 | 0.005 | 0.001 | 30 | twila_vddl extracted |
 | vddl_float | at most 30 | mV | 8.769e-06 | 6.023e-06 | 0.004 | 0.001 | 5.618e-06 | 30 | twila_vddl extracted |
 
-conformance_20v is the specification's stretch row, which gates nothing. load_triode, load_tap_follower and the system_ rows are checks of this design kept as rows. saturation (every current source and cascode of twila_diff saturated by 50 mV at 0.5 and 50 uA), adc_sample (Output drive) and psrr_100k and psrr_1m (the least rejection of supply ripple from 1 kHz to 100 kHz and at 1 MHz, at 0.5 and 50 uA) are the project's own rows; the psrr rows are missed at every corner and listed in signoff/pending. The start-up row of the specification is missed at -40 C at ss and ff_cold since every block is drawn (11.5 us at worst against 10 us; 8.5 us with the schematics) and is listed in signoff/pending with three recorded attempts (design notes, Start-up past 10 us at -40 C with every block drawn). With the blocks drawn, ATEST's open rise is lower (0.29 to 0.31 V against 0.69 to 0.77 V with the schematics) because the drawn pin carries about 160 fF, and the supply rejection fell by up to 3.7 dB. The rows from core_conformance down are each on one drawn block or on the macro: the core bench, the macro's transfer, I_PTAT against its design law, the tap follower error, ATEST open, the shifter's and the detector's output levels and a floating vddl. The model row compares the Verilog-A model with the transistors over the 5 to 500 V sweep, at the default codes and at gain 3 and slope 13.
+conformance_20v is the specification's stretch row, which gates nothing. load_triode, load_tap_follower and the system_ rows are checks of this design kept as rows. saturation (every current source and cascode of twila_diff saturated by 50 mV at 0.5 and 50 uA), adc_sample (Output drive) and psrr_100k and psrr_1m (the least rejection of supply ripple from 1 kHz to 100 kHz and at 1 MHz, at 0.5 and 50 uA) are the project's own rows; the psrr rows are missed at every corner and listed in signoff/pending. The start-up row of the specification is missed at -40 C at ss and ff_cold since every block is drawn (11.5 us at worst against 10 us; 8.5 us with the schematics) and is listed in signoff/pending with three recorded attempts (design notes, Start-up past 10 us at -40 C with every block drawn). These start-up figures, and the row met at tt, ff and ss_hot, are with 50 V on the rail, where the start-up bench holds it; with 500 V on the rail start-up is slower and misses 10 us at -40 C at ss and ff_cold, and the bench does not run there. With the blocks drawn, ATEST's open rise is lower (0.29 to 0.31 V against 0.69 to 0.77 V with the schematics) because the drawn pin carries about 160 fF, and the supply rejection fell by up to 3.7 dB. The rows from core_conformance down are each on one drawn block or on the macro: the core bench, the macro's transfer, I_PTAT against its design law, the tap follower error, ATEST open, the shifter's and the detector's output levels and a floating vddl. The model row compares the Verilog-A model with the transistors over the 5 to 500 V sweep, at the default codes and at gain 3 and slope 13.
 
 ## Output drive
 
@@ -287,7 +287,7 @@ The first four items are listed in signoff/pending, which CI prints. The others 
 | drift over mismatch | In the 30-sample trimmed records (`make yield`, runs/yield, schematic) mean plus three sigma reaches 24 mV at tt and 23 mV at fs_low_3v0, at 50 uA and -40 C, against a target of 15 mV; the specification's drift row, judged at each corner without mismatch, is met. What remains is mostly the slope's systematic bend below 0 C (design notes, Drift contribution table). |
 | supply rejection to 100 kHz | 11.8 to 20.8 dB against the project's 40 dB at the five corners (psrr row), 3.7 dB less at worst than with only twila_diff drawn. Ripple on vdd reaches OUT through the PTAT mirror's gate lines and the companion gate. |
 | supply rejection at 1 MHz | 13.9 to 21.9 dB against the project's 30 dB at the five corners (psrr row). |
-| start-up at -40 C | 11.4 us at ss and 11.0 us at ff_cold against the specification's 10 us, since every block is drawn (8.5 us with the schematics); met at tt, ff and ss_hot. The drawn PTAT core's wiring and the load's divider MIMs, trimmed against the step overshoot, account for it (design notes, Start-up past 10 us at -40 C with every block drawn). |
+| start-up at -40 C | 11.4 us at ss and 11.0 us at ff_cold against the specification's 10 us with 50 V on the rail, where the start-up bench holds it, since every block is drawn (8.5 us with the schematics); met at tt, ff and ss_hot at 50 V. The drawn PTAT core's wiring and the load's divider MIMs, trimmed against the step overshoot, account for the miss (design notes, Start-up past 10 us at -40 C with every block drawn). With 500 V on the rail start-up is slower and misses 10 us at -40 C at ss and ff_cold; the bench does not run at 500 V. |
 | thermometer over mismatch | Over 30 samples at tt the mean plus three sigma of the temperature error is 3.6 C at 125 C, and 3 of 30 samples read more than 2 C off there (Temperature readout); the 2 C row, judged at each corner without mismatch, is met. The PTAT mirror is the largest term. |
 | device share of the drawn blocks | No block reaches the 35 % device share aimed at: twila_ptat has 22.0 %, twila_atest 14.8 %, twila_diff 12.2 %, twila_load 11.8 % and the shifter and the vddl detector less than 6 % (Layout). twila_diff is not redrawn. |
 | floating vddl on a slow ramp | With vddl left floating on 1 GOhm to vdd, a vdd ramp of 10 ms or longer still latches the vddl detector present at ff and 125 C, because the leak outruns the clamp while vdd is below about 0.6 V. Ramps of up to 3 ms read absent at every corner. |

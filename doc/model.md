@@ -113,7 +113,7 @@ I_DIFF is fitted as a quadratic in decades and the load current as a cubic in vo
 
 The model bench (benches/model.py, bench `model` of signoff/twila.toml) runs the block deck at the run's corner, fits, compiles model/twila.va with openvaf into the run folder and runs the model over an 11-step staircase from 5 to 500 V through 10 MOhm into 10 pF. Beside it the whole circuit runs the same staircase on transistors, with twila_diff from its extracted layout, at the default codes and at gain 3 and slope 13. The second code pair is predicted from the code laws, never fitted, so a slip in the string between codes 8 and 13 or in the gain units shows in the error. error_mv is the worst magnitude of the difference of the outputs over both sweeps. The bench exits non-zero when a simulation, the fit or the compilation fails.
 
-The block deck draws ibias through the same host sink as the harness (20 uA with its compliance at 0 V), so that the fit sees the bias that the whole circuit gets. While twila_diff's ibias switch was starved at ss and -40 C (the design notes, Power-down), the host pin fell to 74 mV there and an ideal 20 uA source in the fit left the model 23.5 mV from the whole circuit.
+The block deck draws ibias through the same host sink as the harness (20 uA with its compliance at 0 V and 20 MOhm of output resistance, the least that the datasheet asks of the host's sink), so that the fit sees the bias that the whole circuit gets. While twila_diff's ibias switch was starved at ss and -40 C (the design notes, Power-down), the host pin fell to 74 mV there and an ideal 20 uA source in the fit left the model 23.5 mV from the whole circuit.
 
 The table below holds the runs of `make model-fits` (runs/model/fit_CORNER.txt), twila_diff from its extracted layout and the other blocks from their schematics. The seven runs take about 6 minutes. The records in runs/model were taken on commit b185064.
 
