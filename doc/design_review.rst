@@ -233,7 +233,7 @@ The plan was read against the specification before any circuit was drawn, and co
      - The macro (layout/twila.tcl) sets the PTAT pnp array under the Q1/Q2 array, the load's halves under the converters, and the R_X strings of twila_atest and twila_load beside R_PTAT and R_1, all standing in one orientation, and prints their distances: 98, 80, 99 and 165 um. The gradient sensitivity is stated in the datasheet (Layout).
      - `make gradient` (benches/gradient.py, runs/gradient, tt at -40, 27 and 125 C, every block extracted, commit af489fa): with twila_ptat and twila_load 1 C warmer than twila_diff the output moves by -3.9, -13.7 and -22.6 mV at 0.5, 5 and 50 uA at 27 C, and by up to -23.7 mV at -40 C; twila_load alone gives about three quarters of it.
    * - R6-6
-     - Start-up figures were for 50 V only; the ibias sink's output resistance was unstated.
+     - Start-up figures held at 50 V alone; ibias sink resistance unstated.
      - minor
-     - Documents state both: slower at 500 V; a host sink of at least 20 MOhm.
-     - None; no bench runs start-up at 500 V or a weaker sink.
+     - Documents now state both: 500 V slower, sink at least 20 MOhm.
+     - None: startup bench 50 V only; `make powerup` (500 V, schematic) outside CI; no weaker-sink bench.
